@@ -1,0 +1,91 @@
+Design review findings
+======================
+
+We keep one row per finding of the plan's design review (R1 to R12) and of the second review of the plan (S1 to S3, issue 6). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
+
+Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` (signoff 1.6c) and from ``make check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - R1
+     - A one-eighth fault on a 0.42 um pfet asks for 0.0525 um, which the generator refuses and the kit does not model.
+     - high
+     - Every pfet of the ring is at least 3.36 um wide, and the N widths scale with it.
+     - ``tests/test_sizes.py::test_no_pfet_below_3_36_um`` and the one-step-under case. The ``pfet_eighth`` fault is not built yet.
+   * - R2
+     - A row-end dummy tied to its well's net joins a bulk-driven ring net to a supply.
+     - high
+     - Rows end on a supply diffusion, and a dummy's gate and both diffusions are on that supply with its body on the well.
+     - ``tests/test_devices.py`` (dummy on a signal net refused, dummies on the supply at both ends, row ending on a signal refused). Signoff LVS of ``nfet_lvt_test``, ``pfet_lvt_test`` and ``st_stage`` passes with the dummies dropped as shorted devices. The two-tub cell and the checker's test are not built yet.
+   * - R3
+     - Tracks at the least met1 pitch cannot hold a via pad beside a used track.
+     - medium
+     - Track pitch set by the via pad, and a via reserves its neighbouring tracks.
+     - Not built yet (router).
+   * - R4
+     - The router cannot reach the MIM top plate on met4.
+     - medium
+     - Via stacks to met4, a MIM primitive with met3 and met4 ports, capm keep-outs.
+     - Not built yet (MIM test cell).
+   * - R5
+     - A signed gain slope fails a magnitude limit and disagrees with the .ac magnitude.
+     - low
+     - The bench prints magnitudes and reports the sign in ``gain_sense``.
+     - Not built yet (gain bench).
+   * - R6
+     - A ring that does not start voids its run instead of counting a miss.
+     - high
+     - ``started`` and ``swing_ratio`` come from the waveform in the post script.
+     - Not built yet (startup bench and its post script).
+   * - R7
+     - Both variants share one name, one pending list and one set of faults.
+     - medium
+     - ``name = "ulvro-$variant"`` and per-variant paths for GDS, netlists and sizes.
+     - ``signoff/ulvro.toml`` writes to ``build/signoff/ulvro-st``. The ``stb`` variant and its CI run are not built yet.
+   * - R8
+     - A centroid tolerance of one grid step lets a one-step error pass.
+     - low
+     - Centroids exact in integer database units, no tolerance.
+     - Not built yet (checker).
+   * - R9
+     - A start at one width gives no margin at sf and fs.
+     - high
+     - Width chosen by the lowest supply at which the ring still starts at sf and fs. The schematic is split into fingers as the layout is.
+     - Finger split: ``tests/test_netlists.py`` (the stage schematic and the typed ring against the layout's finger order). The margin study is not built yet.
+   * - R10
+     - Single-unit pfets cannot share a centre with the others.
+     - medium
+     - pfets of 3.36 um and more, placed 4:2:2 like the N devices.
+     - ``st_stage`` draws both rows as A B C A A C B A, and ``tests/test_cells.py`` measures ten 1.68 um and ten 27.5 um channels. The checker is not built yet.
+   * - R11
+     - A ring at its DC point stays there in simulation.
+     - high
+     - A fixed 100 pA, 10 us kick into one net at every corner and sample.
+     - Not built yet (startup bench).
+   * - R12
+     - A swing measured on one net passes a weak stage.
+     - high
+     - ``swing_ratio`` is the least swing over all 13 ring nets.
+     - Not built yet (post script and ``pfet_eighth``).
+   * - S1
+     - A placer that lays a pair out as A A B B records offsets of one finger pitch, and a checker that trusts the record passes it.
+     - high
+     - The checker derives the least offset from the unit counts and rows, without placer code, and fails a larger one.
+     - Not built yet. The rule stands in the ``mantle:checker:placement`` row.
+   * - S2
+     - With four units drawn as eight fingers, one eighth of a 1.68 um pfet finger is 0.21 um, so ``pfet_eighth`` stops at the build.
+     - high
+     - The fault scales each device's total width and draws fewer fingers (one 0.42 um finger for P1 and P2, two for P0). The 3.36 um unit stays.
+     - ``tests/test_sizes.py::test_eighth_of_a_finger_is_refused`` shows the refusal. The fault is not built yet, and the rule stands in the ``mantle:fault:pfet_eighth`` row.
+   * - S3
+     - The area budget leaves out dummies and diffusion breaks. The drawn classic stage is 505.03 um², so thirteen stages take about 6,570 um² before ring wiring, against the plan's 4,000 um² for the whole classic ring. The bulk-driven ring is further from its budget.
+     - high
+     - The bulk-driven widths are fixed only from a drawn tile with its neighbour, with N rows ending on VDD beside N2, and 1:1:1 swept at every corner.
+     - Not built yet. The rule stands in the ``mantle:cell:ulvro_stb`` row.

@@ -1,0 +1,90 @@
+import pytest
+
+from mantle.devices import Finger, FingerRow, Mosfet, chain
+from mantle.layout import Cell
+from mantle.tech import RuleError
+
+from geometry import gates
+
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def drawn(model, w, l, nf=2):
+    cell = Cell("probe")
+    Mosfet(model, w=w, l=l, nf=nf, source="s", drain="d", gate="g").draw(cell)
+    return cell
+
+
+# WIDTH AND LENGTH AT AND UNDER THE RULES
+@pytest.mark.parametrize("model", [NFET, PFET])
+def test_width_one_step_under_difftap_2_is_refused(model):
+    with pytest.raises(RuleError, match="difftap.2"):
+        Mosfet(model, w=0.415, l=0.5)
+
+
+@pytest.mark.parametrize("model", [NFET, PFET])
+def test_length_one_step_under_poly_1b_is_refused(model):
+    with pytest.raises(RuleError, match="poly.1b"):
+        Mosfet(model, w=1.0, l=0.345)
+
+
+@pytest.mark.parametrize("model", [NFET, PFET])
+def test_least_width_and_length_are_drawn_to_size(model):
+    channels = list(gates(drawn(model, 0.42, 0.35, nf=2)).each())
+    assert len(channels) == 4  # two fingers and a dummy at each end
+    for channel in channels:
+        box = channel.bbox()
+        assert (box.width(), box.height()) == (350, 420)
+        assert channel.is_box()
+
+
+def test_width_off_grid_is_refused_not_rounded():
+    with pytest.raises(RuleError, match="grid"):
+        Mosfet(NFET, w=0.4225, l=0.5)
+
+
+def test_unknown_device_is_refused():
+    with pytest.raises(RuleError, match="nokit_nfet"):
+        Mosfet("nokit_nfet", w=1.0, l=0.5)
+
+
+# ROW ENDS AND DUMMIES
+def test_odd_finger_count_is_refused():
+    with pytest.raises(RuleError, match="supply"):
+        Mosfet(NFET, w=1.0, l=0.5, nf=3, source="vss")
+
+
+def test_row_that_ends_on_a_signal_is_refused():
+    fingers = [Finger("m", "g", "vss", "d"), Finger("m", "g", "d", "out")]
+    with pytest.raises(RuleError, match="supply"):
+        FingerRow(NFET, 1000, 500, fingers, "vss")
+
+
+def test_dummy_on_a_signal_net_is_refused():
+    fingers = [Finger("dummy", "o1", "vss", "vss"), Finger("m", "g", "vss", "d"), Finger("m", "g", "d", "vss")]
+    with pytest.raises(RuleError, match="dummy"):
+        FingerRow(NFET, 1000, 500, fingers, "vss")
+
+
+def test_dummies_sit_on_the_supply_at_both_ends():
+    device = Mosfet(NFET, w=1.0, l=0.5, nf=4, dummies=2, source="vss", drain="d", gate="g")
+    fingers = device.row.fingers
+    assert [f.dummy for f in fingers] == [True, True, False, False, False, False, True, True]
+    for finger in fingers:
+        if finger.dummy:
+            assert (finger.gate, finger.left, finger.right) == ("vss", "vss", "vss")
+
+
+def test_chain_breaks_where_nets_differ_and_turns_fingers_to_share():
+    devices = {"a": ("in", "vss", "x"), "c": ("out", "vdd", "x")}
+    fingers = chain(["a", "c", "c", "a"], devices, "vss", {"in": "top", "out": "bottom"})
+    active = [f for f in fingers if not f.dummy]
+    assert [(f.left, f.right) for f in active] == [("vss", "x"), ("x", "vdd"), ("vdd", "x"), ("x", "vss")]
+    assert not any(f.split for f in active)
+
+
+def test_chain_that_cannot_end_on_the_supply_is_refused():
+    devices = {"a": ("in", "vss", "x"), "b": ("in", "x", "out")}
+    with pytest.raises(RuleError, match="ends on"):
+        chain(["a", "b"], devices, "vss", {"in": "top"})
