@@ -16,7 +16,7 @@ $(VENV)/installed: pyproject.toml
 
 check: all
 	$(PY) -m pytest -q
-	@echo "== signoff/pending"
+	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run signoff/ulvro.toml -D variant=$(VARIANT)
 
