@@ -88,3 +88,10 @@ def test_chain_that_cannot_end_on_the_supply_is_refused():
     devices = {"a": ("in", "vss", "x"), "b": ("in", "x", "out")}
     with pytest.raises(RuleError, match="ends on"):
         chain(["a", "b"], devices, "vss", {"in": "top"})
+
+
+def test_unshared_fingers_get_their_own_islands():
+    cell = Cell("probe")
+    row = Mosfet(NFET, w=1.0, l=0.5, nf=4, shared=False, source="vss", drain="d", gate="g").draw(cell)
+    assert len(row.islands) == 4  # the end dummies share the first and last finger's island
+    assert gates(cell).count() == 6
