@@ -17,7 +17,7 @@ $(VENV)/installed: pyproject.toml
 check: all
 	$(PY) -m pytest -q
 	@echo "signoff/pending:"
-	@grep -v '^#' signoff/pending | grep -v '^$$'
+	@sed '/^#/d;/^$$/d' signoff/pending
 	signoff run signoff/ulvro.toml -D variant=$(VARIANT)
 
 clean:
