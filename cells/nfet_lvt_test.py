@@ -4,5 +4,5 @@ NAME = "nfet_lvt_test"
 VARIANTS = ("st",)
 
 
-def build(variant="st"):
+def build(variant="st", name=NAME):
     return one_device(NAME, "sky130_fd_pr__nfet_01v8_lvt", supply="vss", ring="p")

@@ -1,9 +1,10 @@
 from mantle.devices import FingerRow
 from mantle.layout import Box, Cell
-from mantle.sizes import load
-from mantle.stage import MODEL, SUPPLY, finger_width, fingers
+from mantle.tech import rule, snap_down
 from mantle.wells import CLEARANCE, GuardRing
-from mantle.wiring import column, strap
+from mantle.wiring import STRAP, column, strap
+from ulvro.sizes import load
+from ulvro.stage import CONTACTS, MODEL, SIDES, SUPPLY, finger_width, fingers
 
 NAME = "st_stage"
 VARIANTS = ("st",)
@@ -11,58 +12,113 @@ VARIANTS = ("st",)
 RING_GAP = 400  # p ring to the n ring's well
 COLUMN_GAP = 500  # guard ring to the first column
 COLUMN_PITCH = 700
+STRAP_PITCH = STRAP + rule("m2.2")
+STRAP_MARGIN = 160  # strap centre to the diffusion edge, which keeps via.5a on the stripe
+ROW_NETS = {"n": ("vss", "x", "out", "vdd"), "p": ("vdd", "y", "out", "vss")}  # strap order, bottom up
 
 
-def row(sizes, kind, sides):
-    return FingerRow(MODEL[kind], finger_width(sizes, kind), sizes.l, fingers(kind, sides), SUPPLY[kind])
+def names(variant):
+    """The stage, and a cell of its own for every stage whose sizes are overridden."""
+    return [NAME] + [f"{NAME}_{stage}" for stage in sorted(load(variant).overrides)]
 
 
-def levels(diff, count, pitch=400, margin=160):
-    """Centres of count met2 straps across a diffusion, spread evenly and kept clear of its edges."""
-    span = diff.height - 2 * margin
-    if count > 1 and span // (count - 1) < pitch:
-        raise ValueError(f"{count} straps do not fit across a {diff.height} nm diffusion")
-    step = span // (count - 1) if count > 1 else 0
-    return [diff.y1 + margin + k * step - (k * step) % 5 for k in range(count)]
+def devices_of(sizes, name):
+    if name == NAME:
+        return sizes.devices
+    stage = name[len(NAME) + 1:]
+    if not name.startswith(NAME + "_") or not stage.isdigit() or int(stage) not in sizes.overrides:
+        raise ValueError(f"{name} is not a stage cell of this sizes file")
+    return sizes.overrides[int(stage)]
 
 
-def build(variant="st"):
-    sizes = load(variant)
-    cell = Cell(NAME)
-    nrow = row(sizes, "n", {"in": "top", "out": "bottom"})
-    prow = row(sizes, "p", {"in": "bottom", "out": "top"})
+def levels(geometry, nets):
+    """Strap centre of each net: across the diffusion where all straps fit, else beyond the gate pads.
+
+    Beyond the pads, the first half of the nets goes below the row and the rest above it.
+    """
+    diff = geometry.diff
+    span = diff.height - 2 * STRAP_MARGIN
+    if span >= (len(nets) - 1) * STRAP_PITCH:
+        step = span // (len(nets) - 1)
+        return {net: snap_down(diff.y1 + STRAP_MARGIN + k * step) for k, net in enumerate(nets)}
+    pads = {side: pad for (_, side), pad in geometry.pads.items()}
+    half = len(nets) // 2
+    found = {}
+    for k, net in enumerate(reversed(nets[:half])):
+        found[net] = snap_down(pads["bottom"].cy - (k + 1) * STRAP_PITCH)
+    for k, net in enumerate(nets[half:]):
+        found[net] = snap_down(pads["top"].cy + (k + 1) * STRAP_PITCH)
+    return found
+
+
+def reach(cell, geometry, net, y):
+    """The net's met1 stripes, lengthened where needed to hold a via under a strap centred on y."""
+    strap_y1 = snap_down(y - STRAP // 2)
+    low = strap_y1 + rule("m2.4") - rule("via.5a")
+    high = strap_y1 + rule("m2.4") + rule("via.1a") + rule("via.5a")
+    stripes = []
+    for stripe in geometry.metal_of(net):
+        grown = Box(stripe.x1, min(stripe.y1, low), stripe.x2, max(stripe.y2, high))
+        if grown.y1 < stripe.y1:
+            cell.box("met1", Box(stripe.x1, grown.y1, stripe.x2, stripe.y1 + rule("m1.1")))
+        if grown.y2 > stripe.y2:
+            cell.box("met1", Box(stripe.x1, stripe.y2 - rule("m1.1"), stripe.x2, grown.y2))
+        stripes.append(grown)
+    return stripes
+
+
+def draw_row(cell, devices, l, kind, y0):
+    """One network's row at y0, with its stripes reaching their straps; returns geometry, levels, drops, extent."""
+    row = FingerRow(MODEL[kind], finger_width(devices, kind), l, fingers(devices, kind), SUPPLY[kind],
+                    contacts=CONTACTS)
+    geometry = row.draw(cell, 0, y0)
+    at = levels(geometry, ROW_NETS[kind])
+    drops = {net: reach(cell, geometry, net, y) for net, y in at.items()}
+    extent = geometry.extent
+    for stripes in drops.values():
+        for stripe in stripes:
+            extent = extent.union(stripe)
+    return geometry, at, drops, extent
+
+
+def build(variant="st", name=NAME):
+    return draw(load(variant), name)
+
+
+def draw(sizes, name=NAME):
+    devices = devices_of(sizes, name)
+    cell = Cell(name)
 
     # N ROW IN A P+ RING
-    n = nrow.draw(cell, 0, 0)
-    pring = GuardRing("p", "vss").draw(cell, n.extent.grown(CLEARANCE))
+    n, n_levels, n_drops, n_extent = draw_row(cell, devices, sizes.l, "n", 0)
+    pring = GuardRing("p", "vss").draw(cell, n_extent.grown(CLEARANCE))
 
     # P ROW IN AN N+ RING, ABOVE
-    probe = prow.draw(Cell("probe"), 0, 0)
-    well_below = CLEARANCE + GuardRing("n", "vdd").width + 180 - probe.extent.y1
-    y0 = pring.outer.y2 + RING_GAP + well_below
-    y0 -= y0 % 5
-    p = prow.draw(cell, 0, y0)
-    nring = GuardRing("n", "vdd").draw(cell, p.extent.grown(CLEARANCE))
+    probe = draw_row(Cell("probe"), devices, sizes.l, "p", 0)[3]
+    well_below = CLEARANCE + GuardRing("n", "vdd").width + rule("difftap.10") - probe.y1
+    y0 = snap_down(pring.outer.y2 + RING_GAP + well_below)
+    p, p_levels, p_drops, p_extent = draw_row(cell, devices, sizes.l, "p", y0)
+    nring = GuardRing("n", "vdd").draw(cell, p_extent.grown(CLEARANCE))
 
     # COLUMNS OUTSIDE BOTH RINGS
-    left = min(pring.outer.x1, nring.outer.x1 - 180) - COLUMN_GAP
-    right = max(pring.outer.x2, nring.outer.x2 + 180) + COLUMN_GAP
+    well = rule("difftap.10")
+    left = min(pring.outer.x1, nring.outer.x1 - well) - COLUMN_GAP
+    right = max(pring.outer.x2, nring.outer.x2 + well) + COLUMN_GAP
     x_in, x_vdd = left - 130, left - 130 - COLUMN_PITCH
     x_out, x_vss = right + 130, right + 130 + COLUMN_PITCH
-
-    n_levels = dict(zip(("vss", "x", "out", "vdd"), levels(n.diff, 4, pitch=2000)))
-    p_levels = dict(zip(("vdd", "y", "out", "vss"), levels(p.diff, 4)))
     pads = {
-        "n_in": n.pads[("in", "top")], "n_out": n.pads[("out", "bottom")],
-        "p_in": p.pads[("in", "bottom")], "p_out": p.pads[("out", "top")],
+        "n_in": n.pads[("in", SIDES["n"]["in"])], "n_out": n.pads[("out", SIDES["n"]["out"])],
+        "p_in": p.pads[("in", SIDES["p"]["in"])], "p_out": p.pads[("out", SIDES["p"]["out"])],
     }
-    reach = 200  # column beyond its last via
-    cols = {
-        "in": column(cell, x_in, pads["n_in"].cy - reach, pads["p_in"].cy + reach),
-        "out": column(cell, x_out, pads["n_out"].cy - reach, pads["p_out"].cy + reach),
-        "vdd": column(cell, x_vdd, n_levels["vdd"] - reach, p_levels["vdd"] + reach),
-        "vss": column(cell, x_vss, n_levels["vss"] - reach, p_levels["vss"] + reach),
+    overhang = 200  # column beyond its last via
+    stops = {
+        "in": (pads["n_in"].cy, pads["p_in"].cy),
+        "out": (pads["n_out"].cy, pads["p_out"].cy, n_levels["out"], p_levels["out"]),
+        "vdd": (n_levels["vdd"], p_levels["vdd"]),
+        "vss": (n_levels["vss"], p_levels["vss"]),
     }
+    x = {"in": x_in, "out": x_out, "vdd": x_vdd, "vss": x_vss}
+    cols = {net: column(cell, x[net], min(ys) - overhang, max(ys) + overhang) for net, ys in stops.items()}
 
     # GATES TO THE COLUMNS
     strap(cell, pads["n_in"].cy, cols["in"].x1, pads["n_in"].x2, [pads["n_in"], cols["in"]])
@@ -72,17 +128,17 @@ def build(variant="st"):
 
     # N ROW DIFFUSIONS
     ring = [pring.segments["left"], pring.segments["right"]]
-    strap(cell, n_levels["vss"], pring.outer.x1, cols["vss"].x2, n.metal_of("vss") + ring + [cols["vss"]])
-    strap(cell, n_levels["x"], n.diff.x1, n.diff.x2, n.metal_of("x"))
-    strap(cell, n_levels["out"], n.diff.x1, cols["out"].x2, n.metal_of("out") + [cols["out"]])
-    strap(cell, n_levels["vdd"], cols["vdd"].x1, n.diff.x2, n.metal_of("vdd") + [cols["vdd"]])
+    strap(cell, n_levels["vss"], pring.outer.x1, cols["vss"].x2, n_drops["vss"] + ring + [cols["vss"]])
+    strap(cell, n_levels["x"], n.diff.x1, n.diff.x2, n_drops["x"])
+    strap(cell, n_levels["out"], n.diff.x1, cols["out"].x2, n_drops["out"] + [cols["out"]])
+    strap(cell, n_levels["vdd"], cols["vdd"].x1, n.diff.x2, n_drops["vdd"] + [cols["vdd"]])
 
     # P ROW DIFFUSIONS
     ring = [nring.segments["left"], nring.segments["right"]]
-    strap(cell, p_levels["vdd"], cols["vdd"].x1, nring.outer.x2, p.metal_of("vdd") + ring + [cols["vdd"]])
-    strap(cell, p_levels["y"], p.diff.x1, p.diff.x2, p.metal_of("y"))
-    strap(cell, p_levels["out"], p.diff.x1, cols["out"].x2, p.metal_of("out") + [cols["out"]])
-    strap(cell, p_levels["vss"], p.diff.x1, cols["vss"].x2, p.metal_of("vss") + [cols["vss"]])
+    strap(cell, p_levels["vdd"], cols["vdd"].x1, nring.outer.x2, p_drops["vdd"] + ring + [cols["vdd"]])
+    strap(cell, p_levels["y"], p.diff.x1, p.diff.x2, p_drops["y"])
+    strap(cell, p_levels["out"], p.diff.x1, cols["out"].x2, p_drops["out"] + [cols["out"]])
+    strap(cell, p_levels["vss"], p.diff.x1, cols["vss"].x2, p_drops["vss"] + [cols["vss"]])
 
     # PORTS
     cell.port("in", "met1", cols["in"])

@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-We keep one row per finding of the plan's design review (R1 to R12) and of the second review of the plan (S1 to S3, issue 6). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
+We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), and of the findings that the project added to them (S1 to S3). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
 
-Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` (signoff 1.6c) and from ``make check``.
+Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` (signoff 1.6c) and from ``make check``. Runs named "on a scratch copy" were made outside CI, on a copy of the project whose sizes file and signoff configuration were changed as the row says.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` (signoff 1.6c
      - A one-eighth fault on a 0.42 um pfet asks for 0.0525 um, which the generator refuses and the kit does not model.
      - high
      - Every pfet of the ring is at least 3.36 um wide, and the N widths scale with it.
-     - ``tests/test_sizes.py::test_no_pfet_below_3_36_um`` and the one-step-under case. The ``pfet_eighth`` fault is not built yet.
+     - ``tests/test_sizes.py::test_no_pfet_below_3_36_um`` and the one-step-under case. The ``pfet_eighth`` fault is not built yet (see R15).
    * - R2
      - A row-end dummy tied to its well's net joins a bulk-driven ring net to a supply.
      - high
@@ -58,12 +58,12 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` (signoff 1.6c
      - A start at one width gives no margin at sf and fs.
      - high
      - Width chosen by the lowest supply at which the ring still starts at sf and fs. The schematic is split into fingers as the layout is.
-     - Finger split: ``tests/test_netlists.py`` (the stage schematic and the typed ring against the layout's finger order). The margin study is not built yet.
+     - Finger split: the stage and ring schematics are typed from the sizes file in the layout's finger order (``tests/test_netlists.py``, ``tests/test_stage.py``), and signoff LVS of ``st_stage`` compares the widths. The margin study is not built yet.
    * - R10
      - Single-unit pfets cannot share a centre with the others.
      - medium
      - pfets of 3.36 um and more, placed 4:2:2 like the N devices.
-     - ``st_stage`` draws both rows as A B C A A C B A, and ``tests/test_cells.py`` measures ten 1.68 um and ten 27.5 um channels. The checker is not built yet.
+     - ``st_stage`` draws both rows as A B C A A C B A, and ``tests/test_stage.py::test_committed_stage_draws_the_sizes_file`` measures ten 1.68 um and ten 27.5 um channels on the written GDS. ``tests/test_stage.py`` also holds every device on the row's centre for finger counts 2m:m:m with m even. The checker is not built yet.
    * - R11
      - A ring at its DC point stays there in simulation.
      - high
@@ -83,9 +83,29 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` (signoff 1.6c
      - With four units drawn as eight fingers, one eighth of a 1.68 um pfet finger is 0.21 um, so ``pfet_eighth`` stops at the build.
      - high
      - The fault scales each device's total width and draws fewer fingers (one 0.42 um finger for P1 and P2, two for P0). The 3.36 um unit stays.
-     - ``tests/test_sizes.py::test_eighth_of_a_finger_is_refused`` shows the refusal. The fault is not built yet, and the rule stands in the ``mantle:fault:pfet_eighth`` row.
+     - ``tests/test_sizes.py::test_eighth_of_a_finger_is_refused`` shows the refusal of 0.21 um fingers. The stage-7 override with fewer fingers is built (R15). The fault is not built yet, and the rule stands in the ``mantle:fault:pfet_eighth`` row.
    * - S3
      - The area budget leaves out dummies and diffusion breaks. The drawn classic stage is 505.03 um², so thirteen stages take about 6,570 um² before ring wiring, against the plan's 4,000 um² for the whole classic ring. The bulk-driven ring is further from its budget.
      - high
      - The bulk-driven widths are fixed only from a drawn tile with its neighbour, with N rows ending on VDD beside N2, and 1:1:1 swept at every corner.
      - Not built yet. The rule stands in the ``mantle:cell:ulvro_stb`` row.
+   * - R13
+     - The 60 mV balance of a classic stage lies near 27 um or 190 um of N unit, outside the 55 to 60 um start window.
+     - high
+     - The window is swept over a fixed range with bisected edges, and the sizes file changes only in the window study.
+     - Not built yet (sizing and the window study).
+   * - R14
+     - Start-up runs as long as four sf periods take 54 to 68 CPU-minutes a variant.
+     - high
+     - A run ends once every net has crossed VDD/2 the counted number of times, and the sf length is only a cap.
+     - Not built yet (startup bench).
+   * - R15
+     - One entry per device for all 13 stages leaves no way to draw one stage's pfets at one eighth, and a new finger count changes every stage.
+     - high
+     - The sizes file gives every device its units, fingers per unit and finger width, and an optional override of one stage's devices under the same validation. An overridden stage is drawn as its own cell (``st_stage_7``) with its own schematic, and the ring's schematic types its fingers from the override.
+     - ``tests/test_stage.py::test_stage_7_override_is_its_own_cell_at_one_eighth`` counts the P channel widths of ``st_stage_7`` on its GDS (four 0.42 um channels, one eighth of the stage's total) and the P lines of its schematic and of stage 7 in the ring. ``tests/test_sizes.py`` refuses overrides past each limit, and ``tests/test_build.py`` builds and removes the override cell with the file. Signoff DRC and LVS of ``st_stage_7`` passed on a scratch copy with the cell listed in the configuration, not in CI. The ``pfet_eighth`` fault is not built yet.
+   * - R16
+     - An XOR on every layer of Magic's round trip fails on a correct export, because Magic regrows implants, lvtn and contacts.
+     - medium
+     - The XOR covers only the layers that Magic keeps as drawn, and signoff judges the ``.mag`` views.
+     - Not built yet (Magic export).

@@ -2,6 +2,8 @@ import importlib.util
 import pathlib
 import sys
 
+from mantle.output import discard, replace
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
@@ -12,7 +14,7 @@ def load(path):
     return module
 
 
-def cells(variant):
+def modules(variant):
     found = []
     for path in sorted((ROOT / "cells").glob("*.py")):
         module = load(path)
@@ -21,23 +23,71 @@ def cells(variant):
     return found
 
 
+def cell_names(module, variant):
+    """A generator may draw several cells, such as a stage with its own sizes."""
+    return module.names(variant) if hasattr(module, "names") else [module.NAME]
+
+
+def output(variant, name):
+    return ROOT / "build" / "gds" / variant / f"{name}.gds"
+
+
 def main(argv):
     if not argv:
         print("usage: python -m mantle.build VARIANT [CELL ...]", file=sys.stderr)
         return 2
-    variant, wanted = argv[0], set(argv[1:])
-    modules = cells(variant)
-    if not modules:
+    variant, wanted = argv[0], argv[1:]
+    found = modules(variant)
+    if not found:
         print(f"no cell is built for variant {variant!r}", file=sys.stderr)
-        return 1
-    for module in modules:
-        if wanted and module.NAME not in wanted:
+        return 2
+
+    # CELLS OF THIS VARIANT
+    failed = []
+    jobs = []
+    for module in found:
+        try:
+            names = cell_names(module, variant)
+        except Exception as error:
+            discard(output(variant, module.NAME))
+            print(f"{module.NAME}: cannot list its cells: {error}", file=sys.stderr)
+            failed.append(module.NAME)
             continue
-        cell = module.build(variant)
-        out = ROOT / "build" / "gds" / variant / f"{module.NAME}.gds"
-        cell.write(str(out))
+        jobs += [(module, name) for name in names]
+    known = {name for _, name in jobs}
+    unknown = [name for name in wanted if name not in known]
+    if unknown:
+        listed = ", ".join(sorted(known)) or "none"
+        print(f"no cell {', '.join(unknown)} in variant {variant!r} (cells: {listed})", file=sys.stderr)
+        return 2
+
+    # DRAW AND WRITE
+    written = set()
+    for module, name in jobs:
+        if wanted and name not in wanted:
+            continue
+        out = output(variant, name)
+        try:
+            cell = module.build(variant, name)
+            replace(out, cell.write)
+        except Exception as error:
+            discard(out)
+            print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
+            failed.append(name)
+            continue
+        written.add(out)
         box = cell.bbox()
-        print(f"{module.NAME}: {box.width / 1000:.3f} x {box.height / 1000:.3f} um -> {out.relative_to(ROOT)}")
+        print(f"{name}: {box.width / 1000:.3f} x {box.height / 1000:.3f} um -> {out.relative_to(ROOT)}")
+
+    # a whole build leaves only what it has just written, so no stale layout outlives its cell
+    if not wanted:
+        for stale in sorted(output(variant, "*").parent.glob("*.gds")):
+            if stale not in written:
+                discard(stale)
+                print(f"removed {stale.relative_to(ROOT)}: not built by this run")
+    if failed:
+        print(f"build failed for {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -80,7 +80,7 @@ class RowGeometry:
 class FingerRow:
     """One row of gates of one width and length, with diffusions shared where nets meet."""
 
-    def __init__(self, model, w, l, fingers, supply):
+    def __init__(self, model, w, l, fingers, supply, contacts=None):
         self.kind = model_kind(model)
         self.model = model
         self.w, self.l = w, l
@@ -89,11 +89,20 @@ class FingerRow:
             raise ValueError("a row needs at least one finger")
         if fingers[0].left != supply or fingers[-1].right != supply:
             raise RuleError(f"the row must end on its supply diffusion {supply!r} at both ends")
+        inner = fingers[len(self._end_run(fingers)):len(fingers) - len(self._end_run(fingers[::-1]))]
+        if any(finger.dummy for finger in inner):
+            raise RuleError("a dummy inside the row would be left untied: dummies go at the row ends")
         for finger in fingers:
             if finger.side not in ("top", "bottom"):
                 raise ValueError(f"gate side {finger.side!r} is neither top nor bottom")
             if finger.dummy and {finger.gate, finger.left, finger.right} != {supply}:
                 raise RuleError("a dummy's gate and both diffusions must be on the row's supply")
+        self.contacts = dict(contacts or {})
+        for net, place in self.contacts.items():
+            if place not in ("middle", "left", "right"):
+                raise ValueError(f"gate contact of {net!r} at {place!r}: give middle, left or right")
+            if not any(f.gate == net and not f.dummy for f in fingers):
+                raise ValueError(f"gate contact of {net!r} is placed, but no finger has that gate")
         self.fingers = fingers
         self.supply = supply
 
@@ -185,15 +194,32 @@ class FingerRow:
             if not finger.dummy:
                 a1, a2 = spans.get((finger.gate, finger.side), (gate_x[index], gate_x[index] + l))
                 spans[(finger.gate, finger.side)] = (min(a1, gate_x[index]), max(a2, gate_x[index] + l))
+
+        # a contact at a row end sits beyond the outermost met1 stripe, so that the stripes can be
+        # lengthened across the strap band without meeting the gate pad
+        stripes = [d.metal for d in geometry.diffusions if d.metal is not None]
+        contact_x = {}
+        for (net, side), (a1, a2) in spans.items():
+            place = self.contacts.get(net, "middle")
+            if place == "left":
+                lx = min(s.x1 for s in stripes) - rule("m1.2") - PAD_M1[0] + (PAD_M1[0] - rule("licon.1")) // 2
+            elif place == "right":
+                lx = max(s.x2 for s in stripes) + rule("m1.2") + (PAD_M1[0] - rule("licon.1")) // 2
+            else:
+                lx = (a1 + a2) // 2 - rule("licon.1") // 2
+            lx = snap_down(lx)
+            contact_x[(net, side)] = lx
+            spans[(net, side)] = (min(a1, lx - rule("licon.8a")), max(a2, lx + rule("licon.1") + rule("licon.8a")))
         for (net_a, side_a), (a1, a2) in spans.items():
             for (net_b, side_b), (b1, b2) in spans.items():
                 if side_a == side_b and net_a < net_b and a1 < b2 + rule("poly.2") and b1 < a2 + rule("poly.2"):
                     raise RuleError(f"gate straps of {net_a!r} and {net_b!r} cross on the {side_a} side")
+        dummy_side = self._dummy_sides(gate_x, spans)
 
         for index, finger in enumerate(self.fingers):
             gx = gate_x[index]
             geometry.gates.append(Box(gx, y0, gx + l, diff_top))
-            side = self._dummy_side(index) if finger.dummy else finger.side
+            side = dummy_side[index] if finger.dummy else finger.side
             sy1, sy2 = strap_y(side)
             if side == "top":
                 put("poly", Box(gx, y0 - rule("poly.8"), gx + l, sy2))
@@ -204,7 +230,7 @@ class FingerRow:
         for (net, side), (a1, a2) in spans.items():
             sy1, sy2 = strap_y(side)
             put("poly", Box(a1, sy1, a2, sy2))
-            lx = snap_down((a1 + a2) // 2 - rule("licon.1") // 2)
+            lx = contact_x[(net, side)]
             ly = sy1 + rule("licon.8")
             contact = Box(lx, ly, lx + rule("licon.1"), ly + rule("licon.1"))
             licons[side].append(contact)
@@ -218,7 +244,7 @@ class FingerRow:
             members = self._dummies(end)
             if not members:
                 continue
-            side = self._dummy_side(members[0])
+            side = dummy_side[members[0]]
             sy1, sy2 = strap_y(side)
             ly = sy1 + rule("licon.8")
             for index in members:
@@ -266,6 +292,15 @@ class FingerRow:
         geometry.gate_x = gate_x
         return geometry
 
+    @staticmethod
+    def _end_run(fingers):
+        run = []
+        for finger in fingers:
+            if not finger.dummy:
+                break
+            run.append(finger)
+        return run
+
     def _dummies(self, end):
         members = []
         order = range(len(self.fingers)) if end == "left" else reversed(range(len(self.fingers)))
@@ -275,15 +310,31 @@ class FingerRow:
             members.append(index)
         return sorted(members)
 
-    def _dummy_side(self, index):
-        """Dummies are tied on the side away from their neighbour's gate strap."""
-        step = 1 if index < len(self.fingers) // 2 else -1
-        k = index
-        while 0 <= k < len(self.fingers) and self.fingers[k].dummy:
-            k += step
-        if not 0 <= k < len(self.fingers):
-            return "top"
-        return "bottom" if self.fingers[k].side == "top" else "top"
+    def _dummy_sides(self, gate_x, spans):
+        """Side on which each dummy is tied: away from its neighbour's gate strap, unless a strap passes there.
+
+        Every dummy of one row end takes the same side.
+        """
+        sides = {}
+        for end in ("left", "right"):
+            members = self._dummies(end)
+            if not members:
+                continue
+            blocked = set()
+            for index in members:
+                x1, x2 = gate_x[index] - rule("poly.2"), gate_x[index] + self.l + rule("poly.2")
+                blocked |= {side for (_, side), (a1, a2) in spans.items() if a1 < x2 and x1 < a2}
+            neighbour = members[-1] + 1 if end == "left" else members[0] - 1
+            if 0 <= neighbour < len(self.fingers) and not self.fingers[neighbour].dummy:
+                preferred = "bottom" if self.fingers[neighbour].side == "top" else "top"
+            else:
+                preferred = "top"
+            free = [side for side in (preferred, "bottom" if preferred == "top" else "top") if side not in blocked]
+            if not free:
+                raise RuleError(f"the {end} dummies cannot be tied: gate straps pass them on both sides")
+            for index in members:
+                sides[index] = free[0]
+        return sides
 
     @staticmethod
     def _pad(contact, size):

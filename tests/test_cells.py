@@ -2,7 +2,7 @@ import importlib.util
 
 import pytest
 
-from mantle.sizes import ROOT
+from mantle.build import ROOT
 from mantle.tech import LAYERS
 
 from geometry import gates, region
@@ -41,13 +41,6 @@ def test_ports_are_labelled_on_metal(name, ports):
     for port, (metal, box) in cell.ports.items():
         text = found[port]
         assert box.x1 <= text.x <= box.x2 and box.y1 <= text.y <= box.y2
-
-
-def test_st_stage_channels_have_the_sizes_file_widths():
-    cell = build("st_stage")
-    heights = sorted(channel.bbox().height() for channel in gates(cell).each())
-    assert heights == [1680] * 10 + [27500] * 10  # eight fingers and two dummies in each row
-    assert {channel.bbox().width() for channel in gates(cell).each()} == {500}
 
 
 def test_st_stage_pfets_sit_in_one_well():

@@ -1,10 +1,11 @@
+import klayout.db as kdb
 import pytest
 
 from mantle.devices import Finger, FingerRow, Mosfet, chain
 from mantle.layout import Cell
 from mantle.tech import RuleError
 
-from geometry import gates
+from geometry import gates, region
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -95,3 +96,61 @@ def test_unshared_fingers_get_their_own_islands():
     row = Mosfet(NFET, w=1.0, l=0.5, nf=4, shared=False, source="vss", drain="d", gate="g").draw(cell)
     assert len(row.islands) == 4  # the end dummies share the first and last finger's island
     assert gates(cell).count() == 6
+
+
+# GATE CONTACTS AT THE ROW ENDS
+def stage_like(contacts):
+    devices = {"a": ("in", "vss", "x"), "b": ("in", "x", "out"), "c": ("out", "vdd", "x")}
+    fingers = chain(list("abca"), devices, "vss", {"in": "top", "out": "bottom"})
+    return FingerRow(NFET, 1000, 500, fingers, "vss", contacts=contacts)
+
+
+def tied_side(cell, geometry, index):
+    """The side to which a dummy's poly runs past its end cap."""
+    gate = geometry.gates[index]
+    poly = region(cell, "poly")
+    above = poly & kdb.Region(kdb.Box(gate.x1, gate.y2 + 200, gate.x2, gate.y2 + 300))
+    below = poly & kdb.Region(kdb.Box(gate.x1, gate.y1 - 300, gate.x2, gate.y1 - 200))
+    assert above.is_empty() != below.is_empty()
+    return "top" if not above.is_empty() else "bottom"
+
+
+def test_end_contacts_sit_one_spacing_beyond_the_outer_stripes():
+    cell = Cell("probe")
+    geometry = stage_like({"in": "left", "out": "right"}).draw(cell, 0, 0)
+    stripes = [d.metal for d in geometry.diffusions if d.metal is not None]
+    assert geometry.pads[("in", "top")].x2 == min(s.x1 for s in stripes) - 140
+    assert geometry.pads[("out", "bottom")].x1 == max(s.x2 for s in stripes) + 140
+
+
+def test_middle_contacts_keep_both_dummies_away_from_their_neighbour():
+    cell = Cell("probe")
+    geometry = stage_like({}).draw(cell, 0, 0)
+    assert tied_side(cell, geometry, 0) == "bottom"
+    assert tied_side(cell, geometry, len(geometry.gates) - 1) == "bottom"
+
+
+def test_dummy_is_tied_away_from_a_strap_that_passes_it():
+    cell = Cell("probe")
+    geometry = stage_like({"in": "left", "out": "right"}).draw(cell, 0, 0)
+    assert tied_side(cell, geometry, 0) == "bottom"  # in passes the left dummy on top
+    assert tied_side(cell, geometry, len(geometry.gates) - 1) == "top"  # out passes the right one below
+
+
+def test_dummies_with_straps_on_both_sides_are_refused():
+    with pytest.raises(RuleError, match="left dummies"):
+        stage_like({"in": "left", "out": "left"}).draw(Cell("probe"), 0, 0)
+
+
+@pytest.mark.parametrize("contacts, words", [({"in": "centre"}, "middle, left or right"),
+                                             ({"g": "left"}, "no finger")])
+def test_contact_request_that_cannot_be_met_is_refused(contacts, words):
+    with pytest.raises(ValueError, match=words):
+        stage_like(contacts)
+
+
+def test_dummy_inside_the_row_is_refused():
+    pair = [Finger("m", "g", "vss", "d"), Finger("m", "g", "d", "vss")]
+    fingers = pair + [Finger("dummy", "vss", "vss", "vss")] + pair
+    with pytest.raises(RuleError, match="inside the row"):
+        FingerRow(NFET, 1000, 500, fingers, "vss")

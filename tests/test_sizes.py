@@ -1,32 +1,60 @@
+import copy
 import json
 
 import pytest
 
-from mantle.sizes import ROOT, Sizes, load
-from mantle.tech import RuleError
+from mantle.build import ROOT
+from ulvro.sizes import DEVICES, Sizes, SizesError, load
 
 SIZES = sorted((ROOT / "netlists").glob("*/ulvro.sizes.json"))
 BASE = {
-    "variant": "st", "stages": 13, "l_um": 0.5, "wn_unit_um": 55, "wp_unit_um": 3.36,
-    "units": {"n0": 2, "n1": 1, "n2": 1, "p0": 2, "p1": 1, "p2": 1}, "fingers_per_unit": 2,
+    "source": "test case",
+    "variant": "st",
+    "stages": 13,
+    "l_um": 0.5,
+    "n": {name: {"units": units, "fingers_per_unit": 2, "finger_um": 27.5}
+          for name, units in (("n0", 2), ("n1", 1), ("n2", 1))},
+    "p": {name: {"units": units, "fingers_per_unit": 2, "finger_um": 1.68}
+          for name, units in (("p0", 2), ("p1", 1), ("p2", 1))},
 }
+EIGHTH = {"p": {"p0": {"units": 2, "fingers_per_unit": 1, "finger_um": 0.42},
+                "p1": {"units": 1, "fingers_per_unit": 1, "finger_um": 0.42},
+                "p2": {"units": 1, "fingers_per_unit": 1, "finger_um": 0.42}}}
 
 
-def sizes(**changes):
-    data = json.loads(json.dumps(BASE))
-    for key, value in changes.items():
-        if key in data["units"]:
-            data["units"][key] = value
-        else:
-            data[key] = value
-    return Sizes(data)
+def changed(path, value):
+    """BASE with the value at a dotted key replaced, or removed where value is ... ."""
+    data = copy.deepcopy(BASE)
+    *parents, last = path.split(".")
+    node = data
+    for key in parents:
+        node = node[key]
+    if value is ...:
+        del node[last]
+    else:
+        node[last] = value
+    return data
+
+
+def refused(data, *words):
+    with pytest.raises(SizesError) as caught:
+        Sizes(data, "case.json")
+    for word in ("case.json",) + words:
+        assert word in str(caught.value)
+    return str(caught.value)
+
+
+# COMMITTED FILES
+@pytest.mark.parametrize("path", SIZES, ids=[p.parent.name for p in SIZES])
+def test_committed_sizes_load(path):
+    assert load(path.parent.name, path).stages == 13
 
 
 @pytest.mark.parametrize("path", SIZES, ids=[p.parent.name for p in SIZES])
 def test_no_pfet_below_3_36_um(path):
     found = load(path.parent.name, path)
     assert found.narrow_pfets() == []
-    assert all(found.finger(name) >= 420 for name in ("p0", "p1", "p2", "n0", "n1", "n2"))
+    assert all(device.finger >= 420 for device in found.devices.values())
 
 
 def test_sizes_file_exists_for_the_classic_ring():
@@ -34,55 +62,183 @@ def test_sizes_file_exists_for_the_classic_ring():
 
 
 def test_pfet_one_step_under_3_36_um_is_flagged():
-    assert sizes(wp_unit_um=3.35).narrow_pfets() == ["p1", "p2"]
-    assert sizes(wp_unit_um=3.36).narrow_pfets() == []
+    assert Sizes(changed("p.p1.finger_um", 1.675)).narrow_pfets() == ["p1"]
+    assert Sizes(changed("p.p1.finger_um", 1.68)).narrow_pfets() == []
 
 
 def test_the_narrow_one_is_named_in_either_order():
-    assert sizes(wp_unit_um=1.68, p1=2, p2=1).narrow_pfets() == ["p2"]
-    assert sizes(wp_unit_um=1.68, p1=1, p2=2).narrow_pfets() == ["p1"]
+    data = changed("p.p1.units", 2)
+    data["p"]["p2"]["finger_um"] = 0.84
+    assert Sizes(data).narrow_pfets() == ["p2"]
+    data = changed("p.p2.units", 2)
+    data["p"]["p1"]["finger_um"] = 0.84
+    assert Sizes(data).narrow_pfets() == ["p1"]
+
+
+# LIMITS, AT AND ONE STEP PAST
+@pytest.mark.parametrize("key", [f"{name[0]}.{name}.finger_um" for name in DEVICES])
+def test_finger_at_0_42_um_is_taken_and_0_415_refused(key):
+    assert Sizes(changed(key, 0.42)).devices[key.split(".")[1]].finger == 420
+    refused(changed(key, 0.415), key, "difftap.2")
+
+
+def test_length_at_0_35_um_is_taken_and_0_345_refused():
+    assert Sizes(changed("l_um", 0.35)).l == 350
+    refused(changed("l_um", 0.345), "l_um", "poly.1b")
+
+
+def test_three_stages_are_taken_and_two_refused():
+    assert Sizes(changed("stages", 3)).stages == 3
+    refused(changed("stages", 2), "stages", "at least 3")
+
+
+def test_even_stage_count_is_refused():
+    refused(changed("stages", 14), "stages", "odd")
+
+
+@pytest.mark.parametrize("key", ["n.n0.units", "p.p2.fingers_per_unit"])
+def test_counts_of_one_are_taken_and_zero_refused(key):
+    Sizes(changed(key, 1))
+    refused(changed(key, 0), key, "at least 1")
+
+
+@pytest.mark.parametrize("key, value", [
+    ("n.n1.finger_um", -27.5),
+    ("l_um", -0.5),
+    ("p.p0.finger_um", 1.6825),
+])
+def test_negative_and_off_grid_lengths_are_refused(key, value):
+    refused(changed(key, value), key)
+
+
+# KEYS AND TYPES
+@pytest.mark.parametrize("key", ["source", "variant", "stages", "l_um", "n", "p", "n.n2", "p.p1.finger_um",
+                                 "n.n0.units", "p.p2.fingers_per_unit"])
+def test_missing_key_is_named(key):
+    refused(changed(key, ...), key, "missing")
+
+
+@pytest.mark.parametrize("key, value", [
+    ("l_um", "0.5"),
+    ("stages", "13"),
+    ("stages", 13.0),
+    ("stages", True),
+    ("n.n0.units", 2.5),
+    ("p.p1.finger_um", None),
+    ("p.p1.finger_um", [1.68]),
+    ("n", [1, 2, 3]),
+    ("variant", 5),
+])
+def test_wrong_type_is_named(key, value):
+    refused(changed(key, value), key)
+
+
+@pytest.mark.parametrize("key", ["n.n3", "p.p0.width_um", "overide", "n.p0"])
+def test_unknown_key_is_named(key):
+    refused(changed(key, 1), key.split(".")[-1], "not a sizes key")
+
+
+def test_top_level_that_is_no_object_is_refused():
+    refused([1, 2], "JSON object")
+
+
+# FILES
+def write(tmp_path, text):
+    path = tmp_path / "ulvro.sizes.json"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "empty"),
+    ("   \n", "empty"),
+    ('{"variant": "st", "stages": 13,', "not JSON"),
+    ("[13]", "JSON object"),
+])
+def test_bad_file_is_named(tmp_path, text, words):
+    path = write(tmp_path, text)
+    with pytest.raises(SizesError, match=words) as caught:
+        load("st", path)
+    assert str(path) in str(caught.value)
+
+
+def test_missing_file_is_named(tmp_path):
+    path = tmp_path / "ulvro.sizes.json"
+    with pytest.raises(SizesError, match="cannot be read") as caught:
+        load("st", path)
+    assert str(path) in str(caught.value)
+
+
+def test_key_error_names_the_file(tmp_path):
+    path = write(tmp_path, json.dumps(changed("l_um", 0.345)))
+    with pytest.raises(SizesError) as caught:
+        load("st", path)
+    assert str(caught.value).startswith(f"{path}: l_um")
+
+
+def test_wrong_variant_is_refused(tmp_path):
+    with pytest.raises(SizesError, match="variant"):
+        load("stb", write(tmp_path, json.dumps(BASE)))
+
+
+# OVERRIDE OF ONE STAGE
+def with_override(stage="7", devices=EIGHTH):
+    data = copy.deepcopy(BASE)
+    data["overrides"] = {stage: copy.deepcopy(devices)}
+    return data
+
+
+def test_eighth_override_of_stage_7():
+    sizes = Sizes(with_override())
+    assert sorted(sizes.overrides) == [7]
+    for name in ("p0", "p1", "p2"):
+        assert sizes.stage(7)[name].width * 8 == sizes.stage(6)[name].width
+    for name in ("n0", "n1", "n2"):
+        assert sizes.stage(7)[name] == sizes.stage(6)[name]
+    assert sizes.narrow_pfets() == []
+
+
+def test_override_names_a_single_device():
+    sizes = Sizes(with_override(devices={"n": {"n2": {"units": 1, "fingers_per_unit": 2, "finger_um": 13.75}}}))
+    assert sizes.stage(7)["n2"].finger == 13750
+    assert sizes.stage(7)["n0"] == sizes.stage(1)["n0"]
+
+
+@pytest.mark.parametrize("stage", ["0", "14", "seven", "-1"])
+def test_override_of_no_stage_is_refused(stage):
+    refused(with_override(stage=stage), f"overrides.{stage}", "stage number")
+
+
+def test_override_at_the_last_stage_is_taken():
+    assert sorted(Sizes(with_override(stage="13")).overrides) == [13]
+
+
+def test_override_under_the_same_rules():
+    devices = copy.deepcopy(EIGHTH)
+    devices["p"]["p1"]["finger_um"] = 0.415
+    refused(with_override(devices=devices), "overrides.7.p.p1.finger_um", "difftap.2")
+    devices = copy.deepcopy(EIGHTH)
+    del devices["p"]["p2"]["units"]
+    refused(with_override(devices=devices), "overrides.7.p.p2.units", "missing")
+
+
+@pytest.mark.parametrize("devices, words", [
+    ({}, "n or p"),
+    ({"q": {}}, "not a sizes key"),
+    ({"p": {"n0": EIGHTH["p"]["p0"]}}, "not a sizes key"),
+    ({"p": {"p0": BASE["p"]["p0"]}}, "changes nothing"),
+])
+def test_override_that_is_empty_or_wrong_is_refused(devices, words):
+    refused(with_override(devices=devices), "overrides.7", words)
+
+
+def test_overrides_that_are_no_object_are_refused():
+    data = copy.deepcopy(BASE)
+    data["overrides"] = [7]
+    refused(data, "overrides")
 
 
 def test_eighth_of_a_finger_is_refused():
-    # one eighth of every 1.68 um finger, as the plan's fault would draw it
-    with pytest.raises(RuleError):
-        from mantle.devices import check_size
-        check_size(sizes(wp_unit_um=0.42).finger("p1"), 500)
-
-
-def test_missing_key_is_refused():
-    data = dict(BASE)
-    del data["wp_unit_um"]
-    with pytest.raises(ValueError, match="wp_unit_um"):
-        Sizes(data)
-
-
-def test_unknown_device_is_refused():
-    data = json.loads(json.dumps(BASE))
-    data["units"]["p3"] = 1
-    with pytest.raises(ValueError, match="units"):
-        Sizes(data)
-
-
-def test_unit_that_splits_off_grid_is_refused():
-    with pytest.raises(RuleError, match="grid"):
-        sizes(wp_unit_um=3.365)
-
-
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        load("st", tmp_path / "ulvro.sizes.json")
-
-
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "ulvro.sizes.json"
-    path.write_text('{"variant": "st", "stages": 13,')
-    with pytest.raises(ValueError, match="not JSON"):
-        load("st", path)
-
-
-def test_wrong_variant_fails(tmp_path):
-    path = tmp_path / "ulvro.sizes.json"
-    path.write_text(json.dumps(BASE))
-    with pytest.raises(ValueError, match="variant"):
-        load("stb", path)
+    # one eighth of each 1.68 um finger, where the fault would keep the finger count
+    devices = {"p": {name: dict(BASE["p"][name], finger_um=0.21) for name in ("p0", "p1", "p2")}}
+    refused(with_override(devices=devices), "overrides.7.p.p0.finger_um", "difftap.2")

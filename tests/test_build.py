@@ -1,0 +1,158 @@
+import json
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from mantle.build import ROOT
+from mantle.output import replace, write_text
+
+from test_sizes import EIGHTH
+
+SOURCES = ("cells", "mantle", "ulvro", "netlists")
+
+
+@pytest.fixture
+def tree(tmp_path):
+    """A copy of the sources, built once, so that a test may break its sizes file."""
+    for name in SOURCES:
+        shutil.copytree(ROOT / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
+    assert run(tmp_path, "ulvro.netlists").returncode == 0
+    assert run(tmp_path, "mantle.build").returncode == 0
+    return tmp_path
+
+
+def run(root, module, *argv):
+    return subprocess.run([sys.executable, "-m", module, "st", *argv], cwd=root, capture_output=True, text=True)
+
+
+def outputs(root):
+    return {path.relative_to(root).as_posix(): path.stat().st_mtime_ns
+            for folder in ("build/gds/st", "netlists/st") for path in (root / folder).iterdir()}
+
+
+def sizes_file(root):
+    return root / "netlists" / "st" / "ulvro.sizes.json"
+
+
+# FAILED BUILDS
+@pytest.mark.parametrize("text", ["", "{", '{"variant": "st"}'])
+def test_failed_build_leaves_no_output_of_the_stage(tree, text):
+    sizes_file(tree).write_text(text)
+    netlists = run(tree, "ulvro.netlists")
+    layouts = run(tree, "mantle.build")
+    assert netlists.returncode == 1 and "ulvro.sizes.json" in netlists.stderr
+    assert layouts.returncode == 1 and "st_stage" in layouts.stderr
+    assert "Traceback" not in netlists.stderr + layouts.stderr
+    left = set(outputs(tree))
+    for name in ("build/gds/st/st_stage.gds", "netlists/st/st_stage.spice", "netlists/st/ulvro.spice"):
+        assert name not in left
+    assert {"build/gds/st/nfet_lvt_test.gds", "build/gds/st/pfet_lvt_test.gds"} <= left
+    assert not [name for name in left if pathlib.Path(name).name.startswith(".")]
+
+
+def test_plan_that_cannot_be_drawn_fails_both_views(tree):
+    data = json.loads(sizes_file(tree).read_text())
+    data["n"]["n0"]["units"] = 3
+    sizes_file(tree).write_text(json.dumps(data))
+    for module in ("ulvro.netlists", "mantle.build"):
+        result = run(tree, module)
+        assert result.returncode == 1 and "6:2:2" in result.stderr
+    left = set(outputs(tree))
+    assert "build/gds/st/st_stage.gds" not in left and "netlists/st/ulvro.spice" not in left
+
+
+def test_override_cells_come_and_go_with_the_file(tree):
+    data = json.loads(sizes_file(tree).read_text())
+    data["overrides"] = {"7": EIGHTH}
+    sizes_file(tree).write_text(json.dumps(data))
+    assert run(tree, "ulvro.netlists").returncode == 0
+    assert run(tree, "mantle.build").returncode == 0
+    assert {"build/gds/st/st_stage_7.gds", "netlists/st/st_stage_7.spice"} <= set(outputs(tree))
+
+    del data["overrides"]
+    sizes_file(tree).write_text(json.dumps(data))
+    assert run(tree, "ulvro.netlists").returncode == 0
+    assert run(tree, "mantle.build").returncode == 0
+    assert not [name for name in outputs(tree) if "st_stage_7" in name]
+
+
+def test_unknown_cell_is_an_error(tree):
+    before = outputs(tree)
+    result = run(tree, "mantle.build", "no_such_cell")
+    assert result.returncode == 2
+    assert "no_such_cell" in result.stderr and "st_stage" in result.stderr
+    assert outputs(tree) == before
+
+
+def test_unknown_variant_is_an_error(tree):
+    result = subprocess.run([sys.executable, "-m", "mantle.build", "nokit"], cwd=tree, capture_output=True,
+                            text=True)
+    assert result.returncode == 2 and "nokit" in result.stderr
+
+
+def test_one_named_cell_is_built_alone(tree):
+    before = outputs(tree)
+    assert run(tree, "mantle.build", "nfet_lvt_test").returncode == 0
+    after = outputs(tree)
+    assert after.keys() == before.keys()
+    changed = {name for name in after if after[name] != before[name]}
+    assert changed == {"build/gds/st/nfet_lvt_test.gds"}
+
+
+# WRITES THROUGH A TEMPORARY FILE
+def test_write_that_fails_half_way_leaves_the_old_file_and_no_temporary(tmp_path):
+    target = tmp_path / "cell.gds"
+    target.write_text("old")
+
+    def half(temporary):
+        pathlib.Path(temporary).write_text("half")
+        raise RuntimeError("stopped")
+
+    with pytest.raises(RuntimeError):
+        replace(target, half)
+    assert target.read_text() == "old"
+    assert [path.name for path in tmp_path.iterdir()] == ["cell.gds"]
+
+
+def test_write_moves_the_whole_file_into_place(tmp_path):
+    target = tmp_path / "deep" / "ulvro.spice"
+    write_text(target, "* title\n.end\n")
+    assert target.read_text() == "* title\n.end\n"
+    assert [path.name for path in target.parent.iterdir()] == ["ulvro.spice"]
+
+
+HALF_WRITER = '''
+NAME = "half_writer"
+VARIANTS = ("st",)
+
+
+class Half:
+    def write(self, path):
+        open(path, "w").write("half")
+        raise OSError("device full")
+
+
+def build(variant, name=NAME):
+    return Half()
+'''
+
+
+def test_layout_that_fails_while_written_leaves_no_layout(tree):
+    (tree / "cells" / "half_writer.py").write_text(HALF_WRITER)
+    old = tree / "build" / "gds" / "st" / "half_writer.gds"
+    old.write_text("an older layout")
+    result = run(tree, "mantle.build")
+    assert result.returncode == 1 and "device full" in result.stderr
+    assert not old.exists()
+    assert not [name for name in outputs(tree) if pathlib.Path(name).name.startswith(".")]
+    assert "build/gds/st/st_stage.gds" in outputs(tree)
+
+
+def test_named_cell_of_a_broken_sizes_file_is_removed(tree):
+    sizes_file(tree).write_text("{")
+    result = run(tree, "mantle.build", "st_stage")
+    assert result.returncode == 2 and "ulvro.sizes.json" in result.stderr
+    assert "build/gds/st/st_stage.gds" not in outputs(tree)

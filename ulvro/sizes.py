@@ -1,0 +1,170 @@
+import json
+import math
+import pathlib
+
+from mantle.tech import GRID, rule
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NETWORKS = {"n": ("n0", "n1", "n2"), "p": ("p0", "p1", "p2")}
+DEVICES = NETWORKS["n"] + NETWORKS["p"]
+TOP_KEYS = ("source", "variant", "stages", "l_um", "n", "p")
+DEVICE_KEYS = ("units", "fingers_per_unit", "finger_um")
+PFET_LEAST_UM = 3.36  # eight times the least pfet finger, so that one eighth can still be drawn
+
+
+class SizesError(ValueError):
+    """A sizes file that cannot be used, named with its key and the rule it breaks."""
+
+
+class Device:
+    __slots__ = ("name", "units", "fingers_per_unit", "finger")
+
+    def __init__(self, name, units, fingers_per_unit, finger):
+        self.name = name
+        self.units = units
+        self.fingers_per_unit = fingers_per_unit
+        self.finger = finger  # nm
+
+    @property
+    def fingers(self):
+        return self.units * self.fingers_per_unit
+
+    @property
+    def width(self):
+        """Total gate width in nm."""
+        return self.fingers * self.finger
+
+    def __eq__(self, other):
+        return isinstance(other, Device) and all(getattr(self, k) == getattr(other, k) for k in self.__slots__)
+
+    def __repr__(self):
+        return f"{self.name}: {self.units} x {self.fingers_per_unit} x {self.finger / 1000:g} um"
+
+
+class Sizes:
+    """The devices of every stage, read through one validation."""
+
+    def __init__(self, data, origin="sizes"):
+        self.origin = str(origin)
+        if not isinstance(data, dict):
+            self._fail("", "must hold a JSON object")
+        self._keys(data, "", TOP_KEYS, optional=("overrides",))
+        if not isinstance(data["source"], str) or not data["source"].strip():
+            self._fail("source", "must say where the sizes come from, as a string")
+        self.source = data["source"]
+        if not isinstance(data["variant"], str) or not data["variant"]:
+            self._fail("variant", "must be a variant name, as a string")
+        self.variant = data["variant"]
+        self.stages = self._whole(data["stages"], "stages", least=3)
+        if self.stages % 2 == 0:
+            self._fail("stages", f"must be odd for a ring to oscillate, not {self.stages}")
+        self.l = self._length(data["l_um"], "l_um", "poly.1b")
+        self.devices = {}
+        for kind, names in NETWORKS.items():
+            self.devices.update(self._network(data[kind], kind, names, names))
+
+        self.overrides = {}
+        overrides = data.get("overrides", {})
+        if not isinstance(overrides, dict):
+            self._fail("overrides", "must map a stage number to its devices")
+        for stage, changes in overrides.items():
+            key = f"overrides.{stage}"
+            if not stage.isdigit() or not 1 <= int(stage) <= self.stages:
+                self._fail(key, f"names no stage: give a stage number from 1 to {self.stages}")
+            if not isinstance(changes, dict) or not changes:
+                self._fail(key, "must give the n or p devices of that stage")
+            self._keys(changes, key, (), optional=tuple(NETWORKS))
+            devices = dict(self.devices)
+            for kind, network in changes.items():
+                devices.update(self._network(network, f"{key}.{kind}", NETWORKS[kind], ()))
+            if devices == self.devices:
+                self._fail(key, "changes nothing")
+            self.overrides[int(stage)] = devices
+
+    # VALIDATION
+    def _fail(self, key, rule_text):
+        where = f"{self.origin}: {key}" if key else self.origin
+        raise SizesError(f"{where} {rule_text}")
+
+    def _keys(self, data, where, required, optional=()):
+        prefix = f"{where}." if where else ""
+        missing = [key for key in required if key not in data]
+        if missing:
+            self._fail(prefix + missing[0], "is missing")
+        unknown = sorted(set(data) - set(required) - set(optional))
+        if unknown:
+            self._fail(prefix + unknown[0], f"is not a sizes key (known here: {', '.join(required + optional)})")
+
+    def _number(self, value, key):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            self._fail(key, f"must be a number, not {value!r}")
+        return value
+
+    def _whole(self, value, key, least):
+        self._number(value, key)
+        if not isinstance(value, int):
+            self._fail(key, f"must be a whole number, not {value!r}")
+        if value < least:
+            self._fail(key, f"must be at least {least}, not {value}")
+        return value
+
+    def _length(self, value, key, rule_name):
+        self._number(value, key)
+        nm = round(value * 1000)
+        if abs(nm - value * 1000) > 1e-6 or nm % GRID:
+            self._fail(key, f"{value} um is off the {GRID} nm grid")
+        if nm < rule(rule_name):
+            self._fail(key, f"{value} um is under {rule_name}, the least of {rule(rule_name) / 1000:g} um")
+        return nm
+
+    def _network(self, data, key, names, required):
+        if not isinstance(data, dict):
+            self._fail(key, f"must map each of {', '.join(names)} to its sizes")
+        self._keys(data, key, required, optional=tuple(n for n in names if n not in required))
+        devices = {}
+        for name, entry in data.items():
+            where = f"{key}.{name}"
+            if not isinstance(entry, dict):
+                self._fail(where, "must give units, fingers_per_unit and finger_um")
+            self._keys(entry, where, DEVICE_KEYS)
+            devices[name] = Device(
+                name,
+                self._whole(entry["units"], f"{where}.units", least=1),
+                self._whole(entry["fingers_per_unit"], f"{where}.fingers_per_unit", least=1),
+                self._length(entry["finger_um"], f"{where}.finger_um", "difftap.2"),
+            )
+        return devices
+
+    # QUERIES
+    def stage(self, number):
+        """The devices of one stage, with its override if it has one."""
+        if not 1 <= number <= self.stages:
+            raise ValueError(f"stage {number} is not in a ring of {self.stages}")
+        return self.overrides.get(number, self.devices)
+
+    def narrow_pfets(self):
+        """The pfets under 3.36 um in every stage but an overridden one, which leave no legal one-eighth fault."""
+        least = round(PFET_LEAST_UM * 1000)
+        return [name for name in NETWORKS["p"] if self.devices[name].width < least]
+
+
+def path_of(variant):
+    return ROOT / "netlists" / variant / "ulvro.sizes.json"
+
+
+def load(variant, path=None):
+    path = pathlib.Path(path) if path else path_of(variant)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizesError(f"{path}: cannot be read ({error.strerror})") from None
+    if not text.strip():
+        raise SizesError(f"{path}: is empty")
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizesError(f"{path}: is not JSON ({error})") from None
+    sizes = Sizes(data, path)
+    if sizes.variant != variant:
+        raise SizesError(f"{path}: variant holds {sizes.variant!r}, not {variant!r}")
+    return sizes

@@ -1,0 +1,74 @@
+from mantle.devices import chain
+from mantle.tech import RuleError
+
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+MODEL = {"n": NFET, "p": PFET}
+SUPPLY = {"n": "vss", "p": "vdd"}
+SIDES = {"n": {"in": "top", "out": "bottom"}, "p": {"in": "bottom", "out": "top"}}
+CONTACTS = {"in": "left", "out": "right"}  # gate pads face the stage's in and out columns
+
+# gate, diffusion, diffusion
+NETWORKS = {
+    "n": {"n0": ("in", "vss", "x"), "n1": ("in", "x", "out"), "n2": ("out", "vdd", "x")},
+    "p": {"p0": ("in", "vdd", "y"), "p1": ("in", "y", "out"), "p2": ("out", "y", "vss")},
+}
+
+# ROW ORDERS: A is device 0, B device 1, C device 2
+CENTRED = "ABCAACBA"  # every group on the row's centre
+HALF = "ABCA"  # A centred, B and C half a finger pitch either side
+
+
+class PlanError(RuleError):
+    """A finger plan that the stage drawing cannot honour."""
+
+
+def order(devices, kind):
+    """Device names of one network's row in layout order, from the finger counts of the sizes file.
+
+    The rows are interleaved for finger counts 2m:m:m of one finger width. Other plans wait for the
+    common-centroid placer and are refused.
+    """
+    names = list(NETWORKS[kind])
+    counts = [devices[name].fingers for name in names]
+    widths = {devices[name].finger for name in names}
+    plan = ", ".join(f"{name} {devices[name].units} units x {devices[name].fingers_per_unit} fingers"
+                     for name in names)
+    if len(widths) != 1:
+        listed = ", ".join(f"{name} {devices[name].finger / 1000:g} um" for name in names)
+        raise PlanError(f"{kind} fingers of unequal width ({listed}) cannot share the stage's row; "
+                        "rows of mixed width wait for the common-centroid placer")
+    m = counts[1]
+    if counts != [2 * m, m, m]:
+        raise PlanError(f"{kind} finger counts {counts[0]}:{counts[1]}:{counts[2]} ({plan}) are not of the form "
+                        "2m:m:m, the only counts that the stage interleaves until the common-centroid "
+                        "placer lands")
+    letters = CENTRED * (m // 2) + (HALF if m % 2 else "")
+    return [names["ABC".index(letter)] for letter in letters]
+
+
+def fingers(devices, kind, dummies=1):
+    """The row of one network in layout order, dummies included."""
+    return chain(order(devices, kind), NETWORKS[kind], SUPPLY[kind], SIDES[kind], dummies)
+
+
+def finger_width(devices, kind):
+    order(devices, kind)
+    return devices[f"{kind}0"].finger
+
+
+def spice_lines(devices, l, prefix, nets):
+    """One X line per active finger, in layout order; nets maps the stage's nets to the caller's."""
+    lines = []
+    for kind in ("n", "p"):
+        body = nets[SUPPLY[kind]]
+        count = {}
+        for finger in fingers(devices, kind):
+            if finger.dummy:
+                continue
+            count[finger.group] = count.get(finger.group, 0) + 1
+            width = devices[finger.group].finger / 1000
+            name = f"XM{prefix}{finger.group.upper()}_{count[finger.group]}"
+            lines.append(f"{name} {nets[finger.right]} {nets[finger.gate]} {nets[finger.left]} {body} "
+                         f"{MODEL[kind]} W={width:g} L={l / 1000:g}")
+    return lines

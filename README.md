@@ -4,18 +4,20 @@ MANTLE is a Python library of matched layout primitives for SKY130, built on `kl
 
 ## The classic stage
 
-`st_stage` is the ring's stage. N0 and N1 are in series from `vss` to `out` with their gates on `in`, and N2 feeds the N0-N1 node from `vdd` with its gate on `out`. The P network mirrors it. Every device has L = 0.5 um and the unit counts are N0:N1:N2 = P0:P1:P2 = 2:1:1.
+`st_stage` is the ring's stage. N0 and N1 are in series from `vss` to `out` with their gates on `in`, and N2 feeds the N0-N1 node from `vdd` with its gate on `out`. The P network mirrors it. Every device has L = 0.5 um.
 
-Each network is one row of eight fingers in the order A B C A A C B A (A = N0 or P0, B = N1 or P1, C = N2 or P2), with one tied dummy at each end. Both rows end on their supply diffusion, and a dummy has its gate and both diffusions on that supply. The N row sits in a p+ guard ring at `vss` and the P row in an n+ guard ring, in an n-well at `vdd`.
+Each network is one row with a tied dummy at each end. With finger counts of 4:2:2 the row order is A B C A A C B A (A = N0 or P0, B = N1 or P1, C = N2 or P2), which puts every device on the row's centre. Both rows end on their supply diffusion, and a dummy has its gate and both diffusions on that supply. The N row sits in a p+ guard ring at `vss` and the P row in an n+ guard ring, in an n-well at `vdd`. The gate of `in` is contacted at the left end of each row and `out` at the right end, next to their columns.
 
-| device | units | finger | fingers | total width |
+The committed sizes are:
+
+| device | units | fingers per unit | finger | total width |
 |---|---|---|---|---|
-| N0 | 2 | 27.5 um | 4 | 110 um |
-| N1, N2 | 1 | 27.5 um | 2 | 55 um |
-| P0 | 2 | 1.68 um | 4 | 6.72 um |
-| P1, P2 | 1 | 1.68 um | 2 | 3.36 um |
+| N0 | 2 | 2 | 27.5 um | 110 um |
+| N1, N2 | 1 | 2 | 27.5 um | 55 um |
+| P0 | 2 | 2 | 1.68 um | 6.72 um |
+| P1, P2 | 1 | 2 | 1.68 um | 3.36 um |
 
-These sizes are provisional and are held in `netlists/st/ulvro.sizes.json`, which both the layout generator and the ring's netlist writer read. Every pfet is at least 3.36 um wide, so that one eighth of it is still a legal 0.42 um device.
+These sizes are provisional. Every pfet is at least 3.36 um wide, so that one eighth of it is still a legal 0.42 um device.
 
 | port | layer | net |
 |---|---|---|
@@ -24,24 +26,60 @@ These sizes are provisional and are held in `netlists/st/ulvro.sizes.json`, whic
 | `vdd` | met1, n+ ring | P row sources, N2 |
 | `vss` | met1, p+ ring | N row sources, P2 |
 
-The stage measures 14.050 um by 35.945 um (505.03 um², from `signoff run signoff/ulvro.toml`).
+The stage measures 14.050 um by 35.945 um (505.03 um², from `signoff run signoff/ulvro.toml -D variant=st`).
+
+## The sizes file
+
+`netlists/<variant>/ulvro.sizes.json` is the only source of the stage's devices. The layout generator and the netlist writer both read it through `ulvro.sizes`, so the two views always hold the same fingers. It gives the stage count, L, and for each device its unit count, fingers per unit and finger width:
+
+    "n": {"n0": {"units": 2, "fingers_per_unit": 2, "finger_um": 27.5}, "n1": ..., "n2": ...},
+    "p": {"p0": ..., "p1": ..., "p2": ...}
+
+Finger width is a sizing variable, because the kit's width bins change the current per um of a pfet_01v8_lvt with the width of its finger. `benches/pfet_width_bins.sp` measures it at |VGS| = |VDS| = 150 mV, 27 °C, L = 0.5 um, with one finger (ngspice 45, tt, as run by `tests/test_width_bins.py`):
+
+| finger | 1.68 um | 3.36 um | 6.72 um | 10 um |
+|---|---|---|---|---|
+| current per um | 2.38 nA | 1.47 nA | 0.62 nA | 0.60 nA |
+
+A file is refused, with its path, the key and the rule, when a key is missing or unknown, a number is a string or a fraction where a count belongs, the stage count is even or under 3, a finger is under 0.42 um (`difftap.2`) or off the 5 nm grid, or L is under 0.35 um (`poly.1b`). The stage refuses, with the counts, any plan whose N or P finger counts are not of the form 2m:m:m, and any row whose fingers differ in width. Both wait for the common-centroid placer. With m odd, N0 and P0 stay on the centre and the other two devices sit half a finger pitch to either side.
+
+An optional `overrides` entry gives one stage's devices of its own, under the same rules:
+
+    "overrides": {"7": {"p": {"p0": {"units": 2, "fingers_per_unit": 1, "finger_um": 0.42}, ...}}}
+
+That stage is then drawn as its own cell (`st_stage_7`) with its own schematic, and the ring's schematic types its fingers from the override.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| `mantle/` | technology and rules, devices, guard rings, wiring, the sizes file reader, the stage's finger order |
+| `mantle/` | the library: technology and rules, devices, guard rings, wiring, the layout build |
+| `ulvro/` | the ring's own code: stage networks and finger order, the sizes reader, the netlist writers |
 | `cells/` | one layout generator per cell |
-| `netlists/` | hand-written schematics, and `write_ring.py` with the ring netlist it types out |
+| `netlists/` | the sizes files, hand-written test-cell schematics, and the stage and ring schematics that `ulvro/netlists.py` types out |
+| `benches/` | ngspice decks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table |
 | `tests/` | pytest tests |
 
 ## Building and checking
 
+The project needs:
+
+- Python 3.11 or newer as `python3` on `PATH` (or `make PYTHON=...`), with `venv`.
+- Access to PyPI for the virtual environment, which `make` fills from the pinned `requirements.txt`.
+- `PDK_ROOT` pointing at a folder that holds the `sky130A` kit.
+- `signoff`, with the Magic, netgen, KLayout and ngspice that it calls, on `PATH`. `signoff` is the project's sign-off. It judges DRC, LVS, extraction and the specification table, and only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- The shared folder with the locked specification beside the project (`../shared`), for `signoff lock` and the lock check of `signoff run`.
+
+Then:
+
     make
     make check
 
-`make` installs the package into `.venv` and builds every layout and netlist of the classic variant into `build/`. `make check` runs the tests, prints `signoff/pending` and runs `signoff run signoff/ulvro.toml -D variant=st` whole.
+| command | writes |
+|---|---|
+| `make` | `.venv/`; the stage and ring schematics in `netlists/<variant>/` (tracked, so a changed sizes file shows in `git diff`); the layouts in `build/gds/<variant>/<cell>.gds` |
+| `make check` | runs the tests, prints `signoff/pending` and runs `signoff run signoff/ulvro.toml -D variant=st` whole, into `build/signoff/ulvro-st/` |
 
-The project needs `signoff`, which judges DRC, LVS, extraction and the specification table with Magic, netgen, KLayout and ngspice on the sky130A kit. Only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `make check` prints.
+`VARIANT=st` is the default and the only variant built so far. Every output is written under a temporary name and moved into place when it is complete. A cell that fails to build leaves none of its outputs behind, and a whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell.
