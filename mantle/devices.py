@@ -302,13 +302,11 @@ class FingerRow:
         return run
 
     def _dummies(self, end):
-        members = []
-        order = range(len(self.fingers)) if end == "left" else reversed(range(len(self.fingers)))
-        for index in order:
-            if not self.fingers[index].dummy:
-                break
-            members.append(index)
-        return sorted(members)
+        """Indices of the dummies at one end of the row."""
+        if end == "left":
+            return list(range(len(self._end_run(self.fingers))))
+        count = len(self._end_run(self.fingers[::-1]))
+        return list(range(len(self.fingers) - count, len(self.fingers)))
 
     def _dummy_sides(self, gate_x, spans):
         """Side on which each dummy is tied: away from its neighbour's gate strap, unless a strap passes there.

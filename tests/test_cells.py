@@ -5,7 +5,7 @@ import pytest
 from mantle.build import ROOT
 from mantle.tech import LAYERS
 
-from geometry import gates, region
+from geometry import region
 
 
 def build(name):

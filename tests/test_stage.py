@@ -69,13 +69,15 @@ def test_even_m_centres_every_device(m):
     assert set(centroids(row).values()) == {centre}
 
 
-def test_odd_m_centres_device_0_and_keeps_1_and_2_within_half_a_pitch():
-    sizes = sizes_with(lambda d: [d["p"][k].update(fingers_per_unit=1) for k in d["p"]])
+@pytest.mark.parametrize("m", [1, 3, 5])
+def test_odd_m_centres_device_0_and_keeps_1_and_2_at_the_least_offset(m):
+    # an odd count m of B among 4m positions cannot sit closer to the centre than 1/(2m) of a pitch
+    sizes = sizes_with(lambda d: [d["p"][k].update(fingers_per_unit=m) for k in d["p"]])
     row = order(sizes.devices, "p")
     found = centroids(row)
     centre = Fraction(len(row) - 1, 2)
     assert found["p0"] == centre
-    assert sorted(abs(found[name] - centre) for name in ("p1", "p2")) == [Fraction(1, 2)] * 2
+    assert sorted(found[name] - centre for name in ("p1", "p2")) == [Fraction(-1, 2 * m), Fraction(1, 2 * m)]
 
 
 def test_n0_of_three_units_is_refused_with_its_counts():

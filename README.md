@@ -41,7 +41,7 @@ Finger width is a sizing variable, because the kit's width bins change the curre
 |---|---|---|---|---|
 | current per um | 2.38 nA | 1.47 nA | 0.62 nA | 0.60 nA |
 
-A file is refused, with its path, the key and the rule, when a key is missing or unknown, a number is a string or a fraction where a count belongs, the stage count is even or under 3, a finger is under 0.42 um (`difftap.2`) or off the 5 nm grid, or L is under 0.35 um (`poly.1b`). The stage refuses, with the counts, any plan whose N or P finger counts are not of the form 2m:m:m, and any row whose fingers differ in width. Both wait for the common-centroid placer. With m odd, N0 and P0 stay on the centre and the other two devices sit half a finger pitch to either side.
+A file is refused, with its path, the key and the rule, when a key is missing or unknown, a number is a string or a fraction where a count belongs, the stage count is even or under 3, a finger is under 0.42 um (`difftap.2`) or off the 5 nm grid, or L is under 0.35 um (`poly.1b`). The stage refuses, with the counts, any plan whose N or P finger counts are not of the form 2m:m:m, and any row whose fingers differ in width. Both wait for the common-centroid placer. With m odd, N0 and P0 stay on the centre and the other two devices sit 1/(2m) of a finger pitch to either side, the least offset that an odd count allows.
 
 An optional `overrides` entry gives one stage's devices of its own, under the same rules:
 
