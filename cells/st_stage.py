@@ -4,9 +4,9 @@ from mantle.tech import rule, snap_down
 from mantle.wells import CLEARANCE, GuardRing
 from mantle.wiring import STRAP, column, strap
 from ulvro.sizes import load
-from ulvro.stage import CONTACTS, MODEL, SIDES, SUPPLY, finger_width, fingers
+from ulvro.stage import CONTACTS, MODEL, SIDES, STAGE, SUPPLY, finger_width, fingers, stage_cells
 
-NAME = "st_stage"
+NAME = STAGE
 VARIANTS = ("st",)
 
 RING_GAP = 400  # p ring to the n ring's well
@@ -18,17 +18,7 @@ ROW_NETS = {"n": ("vss", "x", "out", "vdd"), "p": ("vdd", "y", "out", "vss")}  #
 
 
 def names(variant):
-    """The stage, and a cell of its own for every stage whose sizes are overridden."""
-    return [NAME] + [f"{NAME}_{stage}" for stage in sorted(load(variant).overrides)]
-
-
-def devices_of(sizes, name):
-    if name == NAME:
-        return sizes.devices
-    stage = name[len(NAME) + 1:]
-    if not name.startswith(NAME + "_") or not stage.isdigit() or int(stage) not in sizes.overrides:
-        raise ValueError(f"{name} is not a stage cell of this sizes file")
-    return sizes.overrides[int(stage)]
+    return list(stage_cells(load(variant)))
 
 
 def levels(geometry, nets):
@@ -86,7 +76,10 @@ def build(variant="st", name=NAME):
 
 
 def draw(sizes, name=NAME):
-    devices = devices_of(sizes, name)
+    cells = stage_cells(sizes)
+    if name not in cells:
+        raise ValueError(f"{name} is not a stage cell of {sizes.origin} (cells: {', '.join(cells)})")
+    devices = cells[name]
     cell = Cell(name)
 
     # N ROW IN A P+ RING

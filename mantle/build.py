@@ -28,8 +28,12 @@ def cell_names(module, variant):
     return module.names(variant) if hasattr(module, "names") else [module.NAME]
 
 
+def folder(variant):
+    return ROOT / "build" / "gds" / variant
+
+
 def output(variant, name):
-    return ROOT / "build" / "gds" / variant / f"{name}.gds"
+    return folder(variant) / f"{name}.gds"
 
 
 def main(argv):
@@ -81,7 +85,7 @@ def main(argv):
 
     # a whole build leaves only what it has just written, so no stale layout outlives its cell
     if not wanted:
-        for stale in sorted(output(variant, "*").parent.glob("*.gds")):
+        for stale in sorted(folder(variant).glob("*.gds")):
             if stale not in written:
                 discard(stale)
                 print(f"removed {stale.relative_to(ROOT)}: not built by this run")

@@ -156,3 +156,19 @@ def test_named_cell_of_a_broken_sizes_file_is_removed(tree):
     result = run(tree, "mantle.build", "st_stage")
     assert result.returncode == 2 and "ulvro.sizes.json" in result.stderr
     assert "build/gds/st/st_stage.gds" not in outputs(tree)
+
+
+def test_netlist_set_that_fails_while_written_is_removed_whole(tmp_path, monkeypatch):
+    import ulvro.netlists as netlists
+
+    (tmp_path / "ulvro.spice").write_text("* an older ring\n")
+
+    def failing(path, text):
+        if path.name == "ulvro.spice":
+            raise OSError("device full")
+        write_text(path, text)
+
+    monkeypatch.setattr(netlists, "folder", lambda variant: tmp_path)
+    monkeypatch.setattr(netlists, "write_text", failing)
+    assert netlists.main(["st"]) == 1
+    assert list(tmp_path.iterdir()) == []

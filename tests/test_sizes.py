@@ -242,3 +242,9 @@ def test_eighth_of_a_finger_is_refused():
     # one eighth of each 1.68 um finger, where the fault would keep the finger count
     devices = {"p": {name: dict(BASE["p"][name], finger_um=0.21) for name in ("p0", "p1", "p2")}}
     refused(with_override(devices=devices), "overrides.7.p.p0.finger_um", "difftap.2")
+
+
+def test_stage_named_twice_in_the_overrides_is_refused():
+    data = with_override()
+    data["overrides"]["07"] = copy.deepcopy(EIGHTH)
+    refused(data, "overrides.07", "second time")

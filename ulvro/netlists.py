@@ -2,10 +2,9 @@ import sys
 
 from mantle.build import ROOT
 from mantle.output import discard, write_text
-from ulvro.sizes import SizesError, load, path_of
-from ulvro.stage import PlanError, spice_lines
+from ulvro.sizes import load, path_of
+from ulvro.stage import STAGE, spice_lines, stage_cells
 
-STAGE = "st_stage"
 RING = "ulvro"
 STAGE_NETS = {name: name for name in ("in", "out", "vdd", "vss", "x", "y")}
 
@@ -47,11 +46,14 @@ def ring(sizes):
     return "\n".join(lines) + "\n"
 
 
+def present(out):
+    """The generated netlists now in a variant's folder."""
+    return [out / f"{STAGE}.spice", out / f"{RING}.spice"] + sorted(out.glob(f"{STAGE}_*.spice"))
+
+
 def texts(sizes):
     """Every netlist that the sizes file drives, by file name."""
-    found = {f"{STAGE}.spice": stage(sizes, STAGE, sizes.devices)}
-    for k in sorted(sizes.overrides):
-        found[f"{STAGE}_{k}.spice"] = stage(sizes, f"{STAGE}_{k}", sizes.overrides[k])
+    found = {f"{name}.spice": stage(sizes, name, devices) for name, devices in stage_cells(sizes).items()}
     found[f"{RING}.spice"] = ring(sizes)
     return found
 
@@ -64,19 +66,19 @@ def main(argv):
             print(f"ulvro.netlists types the classic ring only, not {variant!r}", file=sys.stderr)
             return 2
         out = folder(variant)
-        previous = [out / f"{STAGE}.spice", out / f"{RING}.spice"] + sorted(out.glob(f"{STAGE}_*.spice"))
+        previous = present(out)
         try:
             written = texts(load(variant))
-        except (SizesError, PlanError) as error:
-            # no netlist may outlive the sizes that it was typed from
-            for path in previous:
+            for name, text in written.items():
+                write_text(out / name, text)
+                print(f"{name[:-len('.spice')]}: {(out / name).relative_to(ROOT)}")
+        except Exception as error:
+            # no netlist may outlive the sizes that it was typed from, nor stand beside a half-written set
+            for path in present(out):
                 discard(path)
-            print(f"netlists of {variant}: {error}", file=sys.stderr)
+            print(f"netlists of {variant}: {type(error).__name__}: {error}", file=sys.stderr)
             status = 1
             continue
-        for name, text in written.items():
-            write_text(out / name, text)
-            print(f"{name[:-len('.spice')]}: {(out / name).relative_to(ROOT)}")
         for path in previous:
             if path.name not in written:
                 discard(path)

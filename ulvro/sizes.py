@@ -2,10 +2,11 @@ import json
 import math
 import pathlib
 
+from mantle.build import ROOT
 from mantle.tech import GRID, rule
+from ulvro.stage import NETWORKS as STAGE_NETWORKS
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-NETWORKS = {"n": ("n0", "n1", "n2"), "p": ("p0", "p1", "p2")}
+NETWORKS = {kind: tuple(devices) for kind, devices in STAGE_NETWORKS.items()}
 DEVICES = NETWORKS["n"] + NETWORKS["p"]
 TOP_KEYS = ("source", "variant", "stages", "l_um", "n", "p")
 DEVICE_KEYS = ("units", "fingers_per_unit", "finger_um")
@@ -67,10 +68,12 @@ class Sizes:
         overrides = data.get("overrides", {})
         if not isinstance(overrides, dict):
             self._fail("overrides", "must map a stage number to its devices")
-        for stage, changes in overrides.items():
-            key = f"overrides.{stage}"
-            if not stage.isdigit() or not 1 <= int(stage) <= self.stages:
+        for number, changes in overrides.items():
+            key = f"overrides.{number}"
+            if not number.isdigit() or not 1 <= int(number) <= self.stages:
                 self._fail(key, f"names no stage: give a stage number from 1 to {self.stages}")
+            if int(number) in self.overrides:
+                self._fail(key, f"names stage {int(number)} a second time")
             if not isinstance(changes, dict) or not changes:
                 self._fail(key, "must give the n or p devices of that stage")
             self._keys(changes, key, (), optional=tuple(NETWORKS))
@@ -79,7 +82,7 @@ class Sizes:
                 devices.update(self._network(network, f"{key}.{kind}", NETWORKS[kind], ()))
             if devices == self.devices:
                 self._fail(key, "changes nothing")
-            self.overrides[int(stage)] = devices
+            self.overrides[int(number)] = devices
 
     # VALIDATION
     def _fail(self, key, rule_text):

@@ -3,6 +3,7 @@ from mantle.tech import RuleError
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
+STAGE = "st_stage"
 MODEL = {"n": NFET, "p": PFET}
 SUPPLY = {"n": "vss", "p": "vdd"}
 SIDES = {"n": {"in": "top", "out": "bottom"}, "p": {"in": "bottom", "out": "top"}}
@@ -45,6 +46,14 @@ def order(devices, kind):
                         "placer lands")
     letters = CENTRED * (m // 2) + (HALF if m % 2 else "")
     return [names["ABC".index(letter)] for letter in letters]
+
+
+def stage_cells(sizes):
+    """Devices of every stage cell by name: the stage, and one cell for each stage with sizes of its own."""
+    cells = {STAGE: sizes.devices}
+    for number in sorted(sizes.overrides):
+        cells[f"{STAGE}_{number}"] = sizes.overrides[number]
+    return cells
 
 
 def fingers(devices, kind, dummies=1):
