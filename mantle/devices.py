@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from mantle.layout import Box
@@ -9,14 +10,14 @@ MODELS = {
 }
 
 # ROW GEOMETRY (nm)
-END = rule("licon.5a") + rule("licon.1") + rule("licon.11")  # diffusion beyond the last gate
-SHARED = 2 * rule("licon.11") + rule("licon.1")  # diffusion between two gates
+SIDE = 2 * rule("licon.11") + rule("licon.1")  # diffusion from a gate to the next gate or to its island's end
+EDGE = SIDE - rule("licon.11") - rule("licon.1")  # island end to its contact column, above licon.5a
 BREAK = rule("difftap.3")  # gap between two diffusion islands
 STRAP_GAP = rule("poly.8") + rule("poly.2")  # diff edge to gate strap
 STRAP = rule("licon.1") + 2 * rule("licon.8")  # gate strap height
-SD_METAL = 260  # met1 stripe width, wide enough for a via
-PAD_M1 = (320, 290)  # met1 pad over an mcon, wide enough for a via
-PAD_M2 = (320, 260)
+SD_METAL = rule("via.1a") + 2 * rule("via.4a")  # met1 stripe width, enough for a via
+PAD_M1 = (rule("via.1a") + 2 * rule("via.5a"), rule("ct.1") + 2 * rule("m1.5"))  # met1 over a gate mcon
+SURFACE = {"nsdm", "psdm", "lvtn", "nwell"}  # layers left out of a row's extent
 
 
 def model_kind(model):
@@ -26,10 +27,28 @@ def model_kind(model):
     return MODELS[model]
 
 
+def length(name, value):
+    """A length in um, checked and returned in nm."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TypeError(f"{name} must be a number of um, not {value!r} ({type(value).__name__})")
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number of um, not {value}")
+    try:
+        return um(value)
+    except RuleError as error:
+        raise RuleError(f"{name}: {error}") from None
+
+
+def count(name, value, least):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise TypeError(f"{name} must be a whole number, not {value!r} ({type(value).__name__})")
+    if value < least:
+        raise ValueError(f"{name} is {value}: give {least} or more")
+    return value
+
+
 def check_size(w, l):
-    """Widths and lengths in nm, refused below the rule and never rounded."""
-    if w % GRID or l % GRID:
-        raise RuleError(f"W {w} nm or L {l} nm is off the {GRID} nm grid")
+    """Width and length in nm, refused below the rule and never rounded."""
     if w < rule("difftap.2"):
         raise RuleError(f"W {w / 1000:g} um is under difftap.2, the least channel width "
                         f"({rule('difftap.2') / 1000:g} um)")
@@ -55,9 +74,10 @@ class Finger:
 @dataclass
 class Diffusion:
     net: str
-    box: Box  # the diffusion under this contact column
-    licon_x: int  # left edge of the contact column
-    metal: Box = None  # met1 stripe, absent on a dummy's outer diffusion
+    box: Box  # the diffusion of this contact column, from gate edge to gate edge or island end
+    contact_x: int  # left edge of the contact column
+    outer: bool = False  # a dummy's outer diffusion, tied on li1 alone
+    metal: Box = None  # met1 stripe
 
 
 @dataclass
@@ -67,30 +87,51 @@ class RowGeometry:
     l: int
     supply: str
     fingers: list
+    shapes: list = field(default_factory=list)  # (layer, Box) in drawing order
     gates: list = field(default_factory=list)  # poly over diff, one per finger
     diffusions: list = field(default_factory=list)
+    beside: list = field(default_factory=list)  # (left, right) diffusion index of each finger
     islands: list = field(default_factory=list)
+    diff: Box = None  # every island
+    column: tuple = None  # (y1, y2) of the li1 over every contact column
+    spans: dict = field(default_factory=dict)  # (net, side) -> x1, x2 of the gate strap
+    contact_x: dict = field(default_factory=dict)  # (net, side) -> left edge of the strap's licon
+    dummy_side: dict = field(default_factory=dict)  # finger index -> side where a dummy is tied
+    licons: dict = field(default_factory=lambda: {"top": [], "bottom": []})  # gate licons by side
     pads: dict = field(default_factory=dict)  # (net, side) -> met1 pad of the gate strap
-    extent: Box = None  # every drawn shape but implants and wells
+    extent: Box = None  # every shape but implants, lvtn and well
+
+    def add(self, layer, box):
+        self.shapes.append((layer, box))
+        return box
 
     def metal_of(self, net):
         return [d.metal for d in self.diffusions if d.net == net and d.metal is not None]
 
+    def band(self, side):
+        """The gate strap band of one side, whether or not a strap is drawn there."""
+        if side == "top":
+            return Box(self.diff.x1, self.diff.y2 + STRAP_GAP, self.diff.x2, self.diff.y2 + STRAP_GAP + STRAP)
+        return Box(self.diff.x1, self.diff.y1 - STRAP_GAP - STRAP, self.diff.x2, self.diff.y1 - STRAP_GAP)
+
 
 class FingerRow:
-    """One row of gates of one width and length, with diffusions shared where nets meet."""
+    """One row of gates of one width and length, with diffusions shared where nets meet.
 
-    def __init__(self, model, w, l, fingers, supply, contacts=None):
+    W and L are in um. Positions and the geometry that a row returns are in database units (nm).
+    """
+
+    def __init__(self, model: str, w: float, l: float, fingers: list, supply: str, contacts: dict = None):
         self.kind = model_kind(model)
         self.model = model
-        self.w, self.l = w, l
-        check_size(w, l)
+        self.w, self.l = length("W", w), length("L", l)
+        check_size(self.w, self.l)
         if not fingers:
             raise ValueError("a row needs at least one finger")
-        if fingers[0].left != supply or fingers[-1].right != supply:
-            raise RuleError(f"the row must end on its supply diffusion {supply!r} at both ends")
-        inner = fingers[len(self._end_run(fingers)):len(fingers) - len(self._end_run(fingers[::-1]))]
-        if any(finger.dummy for finger in inner):
+        if all(finger.dummy for finger in fingers):
+            raise ValueError("a row needs at least one finger that is not a dummy")
+        left, right = len(self._end_run(fingers)), len(self._end_run(fingers[::-1]))
+        if any(finger.dummy for finger in fingers[left:len(fingers) - right]):
             raise RuleError("a dummy inside the row would be left untied: dummies go at the row ends")
         for finger in fingers:
             if finger.side not in ("top", "bottom"):
@@ -106,50 +147,70 @@ class FingerRow:
         self.fingers = fingers
         self.supply = supply
 
-    def draw(self, cell, x0, y0):
-        w, l = self.w, self.l
-        geometry = RowGeometry(self.model, w, l, self.supply, self.fingers)
-        diff_top = y0 + w
-        drawn = []
+    def plan(self, x0: int = 0, y0: int = 0) -> RowGeometry:
+        """Every shape of the row with its lower left diffusion corner at (x0, y0), drawn nowhere."""
+        if x0 % GRID or y0 % GRID:
+            raise RuleError(f"row corner ({x0}, {y0}) is off the {GRID} nm grid")
+        geometry = RowGeometry(self.model, self.w, self.l, self.supply, self.fingers)
+        self._islands(geometry, x0, y0)
+        self._contact_columns(geometry)
+        self._gate_straps(geometry)
+        self._dummy_ties(geometry)
+        self._npc(geometry)
+        self._implants(geometry)
+        boxes = [box for layer, box in geometry.shapes if layer not in SURFACE]
+        geometry.extent = boxes[0]
+        for box in boxes[1:]:
+            geometry.extent = geometry.extent.union(box)
+        return geometry
 
-        def put(layer, box):
-            drawn.append(box)
-            return cell.box(layer, box)
+    def draw(self, cell, x0: int = 0, y0: int = 0) -> RowGeometry:
+        geometry = self.plan(x0, y0)
+        for layer, box in geometry.shapes:
+            cell.box(layer, box)
+        return geometry
 
-        # GATES AND DIFFUSION ISLANDS
-        gate_x = []
-        regions = []  # (x1, x2, net, contact column x)
-        left_of, right_of = [], []
-        island_start = x0
+    # ISLANDS AND GATES
+    def _islands(self, geometry, x0, y0):
+        y1, y2 = y0, y0 + self.w
+
+        def diffusion(x, net, contact_x):
+            geometry.diffusions.append(Diffusion(net, Box(x, y1, x + SIDE, y2), contact_x))
+            return x + SIDE
+
+        start = x0
+        x = diffusion(x0, self.fingers[0].left, x0 + EDGE)
         for index, finger in enumerate(self.fingers):
-            if index == 0:
-                gx = x0 + END
-                regions.append((x0, gx, finger.left, x0 + rule("licon.5a")))
-            else:
+            if index > 0:
                 previous = self.fingers[index - 1]
-                px = gate_x[-1] + l
                 if previous.right == finger.left and not finger.split:
-                    gx = px + SHARED
-                    regions.append((px, gx, finger.left, px + rule("licon.11")))
+                    x = diffusion(x, finger.left, x + rule("licon.11"))
                 else:
-                    regions.append((px, px + END, previous.right, px + rule("licon.11")))
-                    right_of.append(len(regions) - 1)
-                    geometry.islands.append(Box(island_start, y0, px + END, diff_top))
-                    island_start = px + END + BREAK
-                    gx = island_start + END
-                    regions.append((island_start, gx, finger.left, island_start + rule("licon.5a")))
-            left_of.append(len(regions) - 1)
-            if index > 0 and len(right_of) < index:
-                right_of.append(len(regions) - 1)
-            gate_x.append(gx)
-        last = gate_x[-1] + l
-        regions.append((last, last + END, self.fingers[-1].right, last + rule("licon.11")))
-        right_of.append(len(regions) - 1)
-        geometry.islands.append(Box(island_start, y0, last + END, diff_top))
-        for island in geometry.islands:
-            put("diff", island)
+                    x = diffusion(x, previous.right, x + rule("licon.11"))
+                    geometry.islands.append(Box(start, y1, x, y2))
+                    start = x + BREAK
+                    x = diffusion(start, finger.left, start + EDGE)
+            geometry.gates.append(Box(x, y1, x + self.l, y2))
+            x += self.l
+        x = diffusion(x, self.fingers[-1].right, x + rule("licon.11"))
+        geometry.islands.append(Box(start, y1, x, y2))
 
-        # CONTACT COLUMNS
+        for gate in geometry.gates:
+            left = next(k for k, d in enumerate(geometry.diffusions) if d.box.x2 == gate.x1)
+            right = next(k for k, d in enumerate(geometry.diffusions) if d.box.x1 == gate.x2)
+            geometry.beside.append((left, right))
+        geometry.diff = geometry.islands[0]
+        for island in geometry.islands:
+            geometry.diff = geometry.diff.union(island)
+            geometry.add("diff", island)
+        if self.fingers[0].dummy:
+            geometry.diffusions[0].outer = True
+        if self.fingers[-1].dummy:
+            geometry.diffusions[-1].outer = True
+
+    # CONTACT COLUMNS, WITH A MET1 STRIPE ON EVERY DIFFUSION BUT A DUMMY'S OUTER ONE
+    def _contact_columns(self, geometry):
+        w, y0 = self.w, geometry.diff.y1
         licon_n = max(1, (w - 2 * rule("licon.5c") - rule("licon.1")) // (2 * rule("licon.1")) + 1)
         licon_span = (2 * licon_n - 1) * rule("licon.1")
         licon_y = y0 + snap_down((w - licon_span) // 2)
@@ -159,138 +220,117 @@ class FingerRow:
         mcon_span = mcon_n * rule("ct.1") + (mcon_n - 1) * rule("ct.2")
         mcon_y = li_y1 + snap_down((li_y2 - li_y1 - mcon_span) // 2)
         metal_y1 = min(y0, mcon_y - rule("m1.5"))
-        metal_y2 = max(diff_top, mcon_y + mcon_span + rule("m1.5"))
+        metal_y2 = max(y0 + w, mcon_y + mcon_span + rule("m1.5"))
         while (metal_y2 - metal_y1) * SD_METAL < rule("m1.6"):
             metal_y1 -= GRID
             metal_y2 += GRID
+        geometry.column = (li_y1, li_y2)
 
-        outer = set()
-        if self.fingers[0].dummy:
-            outer.add(0)
-        if self.fingers[-1].dummy:
-            outer.add(len(regions) - 1)
-        for index, (x1, x2, net, cx) in enumerate(regions):
+        for diffusion in geometry.diffusions:
+            cx = diffusion.contact_x
             for k in range(licon_n):
                 ly = licon_y + 2 * k * rule("licon.1")
-                put("licon", Box(cx, ly, cx + rule("licon.1"), ly + rule("licon.1")))
-            put("li1", Box(cx, li_y1, cx + rule("licon.1"), li_y2))
-            diffusion = Diffusion(net, Box(x1, y0, x2, diff_top), cx)
-            if index not in outer:
-                for k in range(mcon_n):
-                    my = mcon_y + k * (rule("ct.1") + rule("ct.2"))
-                    put("mcon", Box(cx, my, cx + rule("ct.1"), my + rule("ct.1")))
-                mx = snap_down(cx + rule("licon.1") // 2 - SD_METAL // 2)
-                diffusion.metal = put("met1", Box(mx, metal_y1, mx + SD_METAL, metal_y2))
-            geometry.diffusions.append(diffusion)
+                geometry.add("licon", Box(cx, ly, cx + rule("licon.1"), ly + rule("licon.1")))
+            geometry.add("li1", Box(cx, li_y1, cx + rule("licon.1"), li_y2))
+            if diffusion.outer:
+                continue
+            for k in range(mcon_n):
+                my = mcon_y + k * (rule("ct.1") + rule("ct.2"))
+                geometry.add("mcon", Box(cx, my, cx + rule("ct.1"), my + rule("ct.1")))
+            mx = snap_down(cx + rule("licon.1") // 2 - SD_METAL // 2)
+            diffusion.metal = geometry.add("met1", Box(mx, metal_y1, mx + SD_METAL, metal_y2))
 
-        # GATE STRAPS, ONE PER NET AND SIDE
-        def strap_y(side):
-            if side == "top":
-                return diff_top + STRAP_GAP, diff_top + STRAP_GAP + STRAP
-            return y0 - STRAP_GAP - STRAP, y0 - STRAP_GAP
-
+    # GATE STRAPS, ONE PER NET AND SIDE
+    def _gate_straps(self, geometry):
         spans = {}
-        for index, finger in enumerate(self.fingers):
+        for finger, gate in zip(self.fingers, geometry.gates):
             if not finger.dummy:
-                a1, a2 = spans.get((finger.gate, finger.side), (gate_x[index], gate_x[index] + l))
-                spans[(finger.gate, finger.side)] = (min(a1, gate_x[index]), max(a2, gate_x[index] + l))
+                a1, a2 = spans.get((finger.gate, finger.side), (gate.x1, gate.x2))
+                spans[(finger.gate, finger.side)] = (min(a1, gate.x1), max(a2, gate.x2))
 
         # a contact at a row end sits beyond the outermost met1 stripe, so that the stripes can be
         # lengthened across the strap band without meeting the gate pad
         stripes = [d.metal for d in geometry.diffusions if d.metal is not None]
-        contact_x = {}
+        overhang = (PAD_M1[0] - rule("licon.1")) // 2
         for (net, side), (a1, a2) in spans.items():
             place = self.contacts.get(net, "middle")
             if place == "left":
-                lx = min(s.x1 for s in stripes) - rule("m1.2") - PAD_M1[0] + (PAD_M1[0] - rule("licon.1")) // 2
+                lx = min(s.x1 for s in stripes) - rule("m1.2") - PAD_M1[0] + overhang
             elif place == "right":
-                lx = max(s.x2 for s in stripes) + rule("m1.2") + (PAD_M1[0] - rule("licon.1")) // 2
+                lx = max(s.x2 for s in stripes) + rule("m1.2") + overhang
             else:
                 lx = (a1 + a2) // 2 - rule("licon.1") // 2
             lx = snap_down(lx)
-            contact_x[(net, side)] = lx
-            spans[(net, side)] = (min(a1, lx - rule("licon.8a")), max(a2, lx + rule("licon.1") + rule("licon.8a")))
-        for (net_a, side_a), (a1, a2) in spans.items():
-            for (net_b, side_b), (b1, b2) in spans.items():
+            geometry.contact_x[(net, side)] = lx
+            geometry.spans[(net, side)] = (min(a1, lx - rule("licon.8a")),
+                                           max(a2, lx + rule("licon.1") + rule("licon.8a")))
+        for (net_a, side_a), (a1, a2) in geometry.spans.items():
+            for (net_b, side_b), (b1, b2) in geometry.spans.items():
                 if side_a == side_b and net_a < net_b and a1 < b2 + rule("poly.2") and b1 < a2 + rule("poly.2"):
                     raise RuleError(f"gate straps of {net_a!r} and {net_b!r} cross on the {side_a} side")
-        dummy_side = self._dummy_sides(gate_x, spans)
+        geometry.dummy_side = self._dummy_sides(geometry)
 
-        for index, finger in enumerate(self.fingers):
-            gx = gate_x[index]
-            geometry.gates.append(Box(gx, y0, gx + l, diff_top))
-            side = dummy_side[index] if finger.dummy else finger.side
-            sy1, sy2 = strap_y(side)
+        for index, (finger, gate) in enumerate(zip(self.fingers, geometry.gates)):
+            side = geometry.dummy_side[index] if finger.dummy else finger.side
+            band = geometry.band(side)
             if side == "top":
-                put("poly", Box(gx, y0 - rule("poly.8"), gx + l, sy2))
+                geometry.add("poly", Box(gate.x1, gate.y1 - rule("poly.8"), gate.x2, band.y2))
             else:
-                put("poly", Box(gx, sy1, gx + l, diff_top + rule("poly.8")))
+                geometry.add("poly", Box(gate.x1, band.y1, gate.x2, gate.y2 + rule("poly.8")))
 
-        licons = {"top": [], "bottom": []}
-        for (net, side), (a1, a2) in spans.items():
-            sy1, sy2 = strap_y(side)
-            put("poly", Box(a1, sy1, a2, sy2))
-            lx = contact_x[(net, side)]
-            ly = sy1 + rule("licon.8")
+        for (net, side), (a1, a2) in geometry.spans.items():
+            band = geometry.band(side)
+            geometry.add("poly", Box(a1, band.y1, a2, band.y2))
+            lx, ly = geometry.contact_x[(net, side)], band.y1 + rule("licon.8")
             contact = Box(lx, ly, lx + rule("licon.1"), ly + rule("licon.1"))
-            licons[side].append(contact)
-            put("licon", contact)
-            put("li1", contact.grown(rule("li.5"), 0))
-            put("mcon", contact)
-            geometry.pads[(net, side)] = put("met1", self._pad(contact, PAD_M1))
+            geometry.licons[side].append(contact)
+            geometry.add("licon", contact)
+            geometry.add("li1", contact.grown(rule("li.5"), 0))
+            geometry.add("mcon", contact)
+            geometry.pads[(net, side)] = geometry.add("met1", self._pad(contact))
 
-        # DUMMY TIES: gate poly and both diffusions joined on li1
+    # DUMMY TIES: gate poly and both diffusions joined on li1
+    def _dummy_ties(self, geometry):
+        li_y1, li_y2 = geometry.column
         for end in ("left", "right"):
             members = self._dummies(end)
             if not members:
                 continue
-            side = dummy_side[members[0]]
-            sy1, sy2 = strap_y(side)
-            ly = sy1 + rule("licon.8")
+            side = geometry.dummy_side[members[0]]
+            ly = geometry.band(side).y1 + rule("licon.8")
             for index in members:
-                lx = gate_x[index] + snap_down((l - rule("licon.1")) // 2)
+                gate = geometry.gates[index]
+                lx = gate.x1 + snap_down((self.l - rule("licon.1")) // 2)
                 contact = Box(lx, ly, lx + rule("licon.1"), ly + rule("licon.1"))
-                licons[side].append(contact)
-                put("licon", contact)
-            ends = (regions[left_of[members[0]]], regions[right_of[members[-1]]])
-            bar_x1 = min(r[3] for r in ends)
-            bar_x2 = max(r[3] for r in ends) + rule("licon.1")
-            put("li1", Box(bar_x1, ly, bar_x2, ly + rule("licon.1")))
-            for region in ends:
-                cx = region[3]
+                geometry.licons[side].append(contact)
+                geometry.add("licon", contact)
+            ends = [geometry.diffusions[geometry.beside[members[0]][0]],
+                    geometry.diffusions[geometry.beside[members[-1]][1]]]
+            geometry.add("li1", Box(ends[0].contact_x, ly, ends[1].contact_x + rule("licon.1"), ly + rule("licon.1")))
+            for diffusion in ends:
+                cx = diffusion.contact_x
                 if side == "top":
-                    put("li1", Box(cx, li_y2 - rule("li.1"), cx + rule("licon.1"), ly + rule("licon.1")))
+                    geometry.add("li1", Box(cx, li_y2 - rule("li.1"), cx + rule("licon.1"), ly + rule("licon.1")))
                 else:
-                    put("li1", Box(cx, ly, cx + rule("licon.1"), li_y1 + rule("li.1")))
-            for index in members:
-                for region in (regions[left_of[index]], regions[right_of[index]]):
-                    if region[2] != self.supply:
-                        raise RuleError("a dummy's diffusion is not on the row's supply")
+                    geometry.add("li1", Box(cx, ly, cx + rule("licon.1"), li_y1 + rule("li.1")))
 
-        for side, contacts in licons.items():
+    # NITRIDE OPENING OVER THE POLY CONTACTS
+    @staticmethod
+    def _npc(geometry):
+        for contacts in geometry.licons.values():
             if contacts:
                 x1 = min(c.x1 for c in contacts) - rule("licon.15")
                 x2 = max(c.x2 for c in contacts) + rule("licon.15")
                 y1 = contacts[0].y1 - rule("licon.15")
-                put("npc", Box(x1, y1, x2, y1 + rule("licon.1") + 2 * rule("licon.15")))
+                geometry.add("npc", Box(x1, y1, x2, y1 + rule("licon.1") + 2 * rule("licon.15")))
 
-        # IMPLANT, THRESHOLD ADJUST AND WELL
-        diff_box = geometry.islands[0]
-        for island in geometry.islands[1:]:
-            diff_box = diff_box.union(island)
+    # IMPLANT, THRESHOLD ADJUST AND WELL
+    def _implants(self, geometry):
         implant = "nsdm" if self.kind == "nfet" else "psdm"
-        cell.box(implant, diff_box.grown(rule("psd.5a")))
-        lvtn = cell.box("lvtn", diff_box.grown(rule("lvtn.4b")))
+        geometry.add(implant, geometry.diff.grown(rule("psd.5a")))
+        lvtn = geometry.add("lvtn", geometry.diff.grown(rule("lvtn.4b")))
         if self.kind == "pfet":
-            cell.box("nwell", lvtn.grown(rule("lvtn.10")))
-
-        extent = drawn[0]
-        for box in drawn[1:]:
-            extent = extent.union(box)
-        geometry.extent = extent
-        geometry.diff = diff_box
-        geometry.gate_x = gate_x
-        return geometry
+            geometry.add("nwell", lvtn.grown(rule("lvtn.10")))
 
     @staticmethod
     def _end_run(fingers):
@@ -305,10 +345,10 @@ class FingerRow:
         """Indices of the dummies at one end of the row."""
         if end == "left":
             return list(range(len(self._end_run(self.fingers))))
-        count = len(self._end_run(self.fingers[::-1]))
-        return list(range(len(self.fingers) - count, len(self.fingers)))
+        number = len(self._end_run(self.fingers[::-1]))
+        return list(range(len(self.fingers) - number, len(self.fingers)))
 
-    def _dummy_sides(self, gate_x, spans):
+    def _dummy_sides(self, geometry):
         """Side on which each dummy is tied: away from its neighbour's gate strap, unless a strap passes there.
 
         Every dummy of one row end takes the same side.
@@ -320,13 +360,11 @@ class FingerRow:
                 continue
             blocked = set()
             for index in members:
-                x1, x2 = gate_x[index] - rule("poly.2"), gate_x[index] + self.l + rule("poly.2")
-                blocked |= {side for (_, side), (a1, a2) in spans.items() if a1 < x2 and x1 < a2}
-            neighbour = members[-1] + 1 if end == "left" else members[0] - 1
-            if 0 <= neighbour < len(self.fingers) and not self.fingers[neighbour].dummy:
-                preferred = "bottom" if self.fingers[neighbour].side == "top" else "top"
-            else:
-                preferred = "top"
+                gate = geometry.gates[index]
+                x1, x2 = gate.x1 - rule("poly.2"), gate.x2 + rule("poly.2")
+                blocked |= {side for (_, side), (a1, a2) in geometry.spans.items() if a1 < x2 and x1 < a2}
+            neighbour = self.fingers[members[-1] + 1 if end == "left" else members[0] - 1]
+            preferred = "bottom" if neighbour.side == "top" else "top"
             free = [side for side in (preferred, "bottom" if preferred == "top" else "top") if side not in blocked]
             if not free:
                 raise RuleError(f"the {end} dummies cannot be tied: gate straps pass them on both sides")
@@ -335,37 +373,42 @@ class FingerRow:
         return sides
 
     @staticmethod
-    def _pad(contact, size):
-        cx = contact.x1 + rule("licon.1") // 2
-        cy = contact.y1 + rule("licon.1") // 2
-        return Box(snap_down(cx - size[0] // 2), snap_down(cy - size[1] // 2),
-                   snap_down(cx - size[0] // 2) + size[0], snap_down(cy - size[1] // 2) + size[1])
+    def _pad(contact):
+        width, height = PAD_M1
+        x1 = snap_down(contact.cx - width // 2)
+        y1 = snap_down(contact.cy - height // 2)
+        return Box(x1, y1, x1 + width, y1 + height)
 
 
 class Mosfet:
-    """One device of nf fingers, sources at both row ends, with tied dummies."""
+    """One device of nf fingers with its source at the left end and tied dummies at both ends.
 
-    def __init__(self, model, w, l, nf=2, dummies=1, gate_side="top", shared=True,
-                 source="s", drain="d", gate="g", supply=None):
+    W and L are in um. With shared=False every finger has an island of its own. A dummy that cannot share
+    its neighbour's diffusion, beside a drain or in an unshared row, has an island of its own too, so that
+    every finger sees the same diffusion on both sides.
+    """
+
+    def __init__(self, model: str, w: float, l: float, nf: int = 2, dummies: int = 1, gate_side: str = "top",
+                 shared: bool = True, source: str = "s", drain: str = "d", gate: str = "g", supply: str = None):
         self.model = model
         self.kind = model_kind(model)
-        self.w, self.l = um(w), um(l)
-        check_size(self.w, self.l)
-        if nf < 1:
-            raise ValueError("a device needs at least one finger")
+        self.nf = count("nf", nf, 1)
+        count("dummies", dummies, 0)
         supply = supply or source
+        self.source, self.drain, self.gate, self.gate_side, self.supply = source, drain, gate, gate_side, supply
         fingers = []
         for index in range(nf):
             left, right = (source, drain) if index % 2 == 0 else (drain, source)
-            fingers.append(Finger("device", gate, left, right, gate_side, split=index > 0 and not shared))
-        if fingers[-1].right != source:
-            raise RuleError(f"{nf} shared fingers end on the drain: a row must end on its supply "
-                            "diffusion, so give an even finger count")
-        dummy = [Finger("dummy", supply, supply, supply) for _ in range(dummies)]
-        self.row = FingerRow(model, self.w, self.l, dummy + fingers + dummy, supply)
-        self.nf = nf
+            fingers.append(Finger("device", gate, left, right, gate_side, split=not shared))
+        left = [Finger("dummy", supply, supply, supply) for _ in range(dummies)]
+        right = [Finger("dummy", supply, supply, supply, split=not shared and k == 0) for k in range(dummies)]
+        self.row = FingerRow(model, w, l, left + fingers + right, supply)
+        self.w, self.l = self.row.w, self.row.l
 
-    def draw(self, cell, x0=0, y0=0):
+    def plan(self, x0: int = 0, y0: int = 0) -> RowGeometry:
+        return self.row.plan(x0, y0)
+
+    def draw(self, cell, x0: int = 0, y0: int = 0) -> RowGeometry:
         return self.row.draw(cell, x0, y0)
 
 

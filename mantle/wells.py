@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from mantle.layout import Box
 from mantle.tech import rule, snap_down
 
-RING = 410  # tap width: a licon with licon.7 on both sides
+RING = rule("licon.1") + 2 * rule("licon.7")  # tap width: a licon with licon.7 on both sides
 CLEARANCE = 400  # ring to the nearest shape it guards
 
 

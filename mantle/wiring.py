@@ -1,8 +1,10 @@
 from mantle.layout import Box
-from mantle.tech import rule, snap_down
+from mantle.tech import RuleError, rule, snap_down
 
 STRAP = 2 * rule("m2.4") + rule("via.1a")  # met2 strap height over a via
+STRAP_PITCH = STRAP + rule("m2.2")
 VIA_PITCH = rule("via.1a") + rule("via.2")
+STRAP_MARGIN = STRAP // 2 - rule("m2.4") + rule("via.5a")  # strap centre to a stripe end, for via.5a
 
 
 def via(cell, x, y):
@@ -46,3 +48,45 @@ def column(cell, x, y1, y2, width=2 * rule("via.4a") + rule("via.1a")):
     """A vertical met1 bar for joining straps outside the guard rings."""
     x1 = snap_down(x - width // 2)
     return cell.box("met1", Box(x1, y1, x1 + width, y2))
+
+
+def levels(geometry, nets, below):
+    """Centre y of the met2 strap of each net of a row, nets given bottom up.
+
+    The straps are spread across the diffusion where all of them fit. Otherwise the first `below` nets go
+    under the row and the rest over it, a strap pitch apart from the gate strap band outward, and the
+    stripes must be lengthened to them (see reach).
+    """
+    diff = geometry.diff
+    if len(nets) == 1:
+        return {nets[0]: snap_down(diff.cy)}
+    span = diff.height - 2 * STRAP_MARGIN
+    if span >= (len(nets) - 1) * STRAP_PITCH:
+        step = span // (len(nets) - 1)
+        return {net: snap_down(diff.y1 + STRAP_MARGIN + k * step) for k, net in enumerate(nets)}
+    found = {}
+    for k, net in enumerate(reversed(nets[:below])):
+        found[net] = snap_down(geometry.band("bottom").cy - (k + 1) * STRAP_PITCH)
+    for k, net in enumerate(nets[below:]):
+        found[net] = snap_down(geometry.band("top").cy + (k + 1) * STRAP_PITCH)
+    return found
+
+
+def reach(geometry, net, y):
+    """The net's met1 stripes, each lengthened where needed to hold a via under a strap centred on y.
+
+    A lengthened stripe that would come within m1.2 of another net's gate pad is refused.
+    """
+    strap_y1 = snap_down(y - STRAP // 2)
+    low = strap_y1 + rule("m2.4") - rule("via.5a")
+    high = strap_y1 + rule("m2.4") + rule("via.1a") + rule("via.5a")
+    stripes = []
+    for stripe in geometry.metal_of(net):
+        grown = Box(stripe.x1, min(stripe.y1, low), stripe.x2, max(stripe.y2, high))
+        for (gate, _), pad in geometry.pads.items():
+            near = grown.grown(rule("m1.2"))
+            if near.x1 < pad.x2 and pad.x1 < near.x2 and near.y1 < pad.y2 and pad.y1 < near.y2:
+                raise RuleError(f"the met1 stripe of {net!r}, lengthened to its strap at y {y}, comes within "
+                                f"m1.2 ({rule('m1.2')} nm) of the gate pad of {gate!r}")
+        stripes.append(grown)
+    return stripes

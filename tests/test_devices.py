@@ -5,7 +5,7 @@ from mantle.devices import Finger, FingerRow, Mosfet, chain
 from mantle.layout import Cell
 from mantle.tech import RuleError
 
-from geometry import gates, region
+from geometry import diffusion_lengths, dummy_ends, gate_boxes, gates, island_lengths, region
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -50,22 +50,51 @@ def test_unknown_device_is_refused():
         Mosfet("nokit_nfet", w=1.0, l=0.5)
 
 
+# SIZES AND COUNTS THAT ARE NOT NUMBERS
+@pytest.mark.parametrize("w, error, words", [("1.0", TypeError, "W must be a number"),
+                                             (float("nan"), ValueError, "finite"),
+                                             (float("inf"), ValueError, "finite"),
+                                             (True, TypeError, "W must be a number")])
+def test_width_that_is_not_a_length_fails_clearly(w, error, words):
+    with pytest.raises(error, match=words):
+        Mosfet(NFET, w=w, l=0.5)
+
+
+@pytest.mark.parametrize("key, value, error", [("dummies", -1, ValueError), ("dummies", 1.0, TypeError),
+                                               ("nf", 0, ValueError), ("nf", 1.5, TypeError)])
+def test_count_that_is_not_a_count_fails_clearly(key, value, error):
+    with pytest.raises(error, match=key):
+        Mosfet(NFET, w=1.0, l=0.5, **{key: value})
+
+
+def test_row_takes_um_and_refuses_off_grid():
+    row = FingerRow(NFET, 0.42, 0.35, [Finger("m", "g", "vss", "d")], "vss")
+    assert (row.w, row.l) == (420, 350)
+    with pytest.raises(RuleError, match="L: .*grid"):
+        FingerRow(NFET, 0.42, 0.352, [Finger("m", "g", "vss", "d")], "vss")
+
+
 # ROW ENDS AND DUMMIES
-def test_odd_finger_count_is_refused():
-    with pytest.raises(RuleError, match="supply"):
-        Mosfet(NFET, w=1.0, l=0.5, nf=3, source="vss")
+@pytest.mark.parametrize("nf", [1, 3, 5])
+@pytest.mark.parametrize("shared", [True, False])
+def test_odd_finger_counts_are_drawn_with_both_dummies(nf, shared):
+    cell = Cell("probe")
+    Mosfet(NFET, w=1.0, l=0.5, nf=nf, shared=shared, source="vss", drain="d", gate="g").draw(cell)
+    assert len(gate_boxes(cell)) == nf + 2
+    assert dummy_ends(cell) == (1, 1)
 
 
-def test_row_that_ends_on_a_signal_is_refused():
-    fingers = [Finger("m", "g", "vss", "d"), Finger("m", "g", "d", "out")]
-    with pytest.raises(RuleError, match="supply"):
-        FingerRow(NFET, 1000, 500, fingers, "vss")
+def test_row_without_dummies_may_end_on_a_signal():
+    fingers = [Finger("m", "g", "vss", "d")]
+    cell = Cell("probe")
+    FingerRow(NFET, 1.0, 0.5, fingers, "vss").draw(cell)
+    assert len(gate_boxes(cell)) == 1
 
 
 def test_dummy_on_a_signal_net_is_refused():
     fingers = [Finger("dummy", "o1", "vss", "vss"), Finger("m", "g", "vss", "d"), Finger("m", "g", "d", "vss")]
     with pytest.raises(RuleError, match="dummy"):
-        FingerRow(NFET, 1000, 500, fingers, "vss")
+        FingerRow(NFET, 1.0, 0.5, fingers, "vss")
 
 
 def test_dummies_sit_on_the_supply_at_both_ends():
@@ -75,6 +104,43 @@ def test_dummies_sit_on_the_supply_at_both_ends():
     for finger in fingers:
         if finger.dummy:
             assert (finger.gate, finger.left, finger.right) == ("vss", "vss", "vss")
+
+
+@pytest.mark.parametrize("cut, ends", [(slice(1, None), (0, 1)), (slice(None, -1), (1, 0))])
+def test_a_missing_dummy_is_found_by_counting_gates(cut, ends):
+    fingers = Mosfet(NFET, w=1.0, l=0.5, nf=2, source="vss").row.fingers[cut]
+    cell = Cell("probe")
+    FingerRow(NFET, 1.0, 0.5, fingers, "vss").draw(cell)
+    assert dummy_ends(cell) == ends
+
+
+def test_two_dummies_at_each_end_are_counted():
+    cell = Cell("probe")
+    Mosfet(NFET, w=1.0, l=0.5, nf=3, dummies=2, shared=False, source="vss").draw(cell)
+    assert dummy_ends(cell) == (2, 2)
+
+
+# EVERY FINGER ON EQUAL DIFFUSION
+@pytest.mark.parametrize("nf", [1, 2, 3, 4])
+@pytest.mark.parametrize("shared", [True, False])
+@pytest.mark.parametrize("dummies", [0, 1, 2])
+def test_every_active_finger_has_equal_diffusion(nf, shared, dummies):
+    cell = Cell("probe")
+    Mosfet(PFET, w=0.6, l=0.5, nf=nf, dummies=dummies, shared=shared, source="vdd").draw(cell)
+    active = slice(dummies, len(gate_boxes(cell)) - dummies)
+    lengths = diffusion_lengths(cell)[active]
+    assert len(set(lengths)) == 1 and lengths[0][0] == lengths[0][1]
+    if not shared:
+        assert len(set(island_lengths(cell)[active])) == 1
+
+
+def test_planned_extent_is_the_drawn_one():
+    device = Mosfet(NFET, w=0.42, l=0.35, nf=3, shared=False)
+    cell = Cell("probe")
+    drawn_row = device.draw(cell, 1000, -500)
+    assert device.plan(1000, -500).extent.as_list() == drawn_row.extent.as_list()
+    box = region(cell, "diff").bbox()
+    assert (box.left, box.bottom) == (1000, -500)
 
 
 def test_chain_breaks_where_nets_differ_and_turns_fingers_to_share():
@@ -91,10 +157,10 @@ def test_chain_that_cannot_end_on_the_supply_is_refused():
         chain(["a", "b"], devices, "vss", {"in": "top"})
 
 
-def test_unshared_fingers_get_their_own_islands():
+def test_unshared_fingers_and_their_dummies_get_their_own_islands():
     cell = Cell("probe")
     row = Mosfet(NFET, w=1.0, l=0.5, nf=4, shared=False, source="vss", drain="d", gate="g").draw(cell)
-    assert len(row.islands) == 4  # the end dummies share the first and last finger's island
+    assert len(row.islands) == 6
     assert gates(cell).count() == 6
 
 
@@ -102,7 +168,7 @@ def test_unshared_fingers_get_their_own_islands():
 def stage_like(contacts):
     devices = {"a": ("in", "vss", "x"), "b": ("in", "x", "out"), "c": ("out", "vdd", "x")}
     fingers = chain(list("abca"), devices, "vss", {"in": "top", "out": "bottom"})
-    return FingerRow(NFET, 1000, 500, fingers, "vss", contacts=contacts)
+    return FingerRow(NFET, 1.0, 0.5, fingers, "vss", contacts=contacts)
 
 
 def tied_side(cell, geometry, index):
@@ -153,4 +219,9 @@ def test_dummy_inside_the_row_is_refused():
     pair = [Finger("m", "g", "vss", "d"), Finger("m", "g", "d", "vss")]
     fingers = pair + [Finger("dummy", "vss", "vss", "vss")] + pair
     with pytest.raises(RuleError, match="inside the row"):
-        FingerRow(NFET, 1000, 500, fingers, "vss")
+        FingerRow(NFET, 1.0, 0.5, fingers, "vss")
+
+
+def test_row_off_the_grid_is_refused():
+    with pytest.raises(RuleError, match="grid"):
+        Mosfet(NFET, w=1.0, l=0.5).plan(2, 0)

@@ -2,7 +2,8 @@ import pytest
 
 from mantle.layout import Box, Cell
 from mantle.tech import RuleError
-from mantle.wiring import encloses, strap
+from mantle.devices import Mosfet
+from mantle.wiring import STRAP_PITCH, encloses, levels, reach, strap
 
 HOLE = Box(0, 0, 150, 150)
 
@@ -33,3 +34,19 @@ def test_strap_grows_over_a_via_at_its_end():
 def test_off_grid_shape_is_refused():
     with pytest.raises(RuleError, match="grid"):
         Cell("probe").box("met1", Box(0, 0, 142, 140))
+
+
+# STRAPS THAT LEAVE A NARROW ROW
+def test_stripe_lengthened_onto_a_gate_pad_is_refused():
+    device = Mosfet("sky130_fd_pr__nfet_01v8_lvt", 0.42, 0.5, nf=2, source="vss")
+    row = device.plan()
+    at = levels(row, ("vss", "d"), below=0)  # both over the row, where the gate pad sits between the stripes
+    with pytest.raises(RuleError, match="m1.2.*gate pad of 'g'"):
+        reach(row, "d", at["d"])
+
+
+def test_straps_beyond_a_narrow_row_split_below_and_above():
+    row = Mosfet("sky130_fd_pr__nfet_01v8_lvt", 0.42, 0.5).plan()
+    at = levels(row, ("a", "b", "c", "d"), below=2)
+    assert at["a"] < at["b"] < row.diff.y1 < row.diff.y2 < at["c"] < at["d"]
+    assert at["b"] - at["a"] == STRAP_PITCH and at["d"] - at["c"] == STRAP_PITCH
