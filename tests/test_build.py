@@ -11,7 +11,7 @@ from mantle.output import replace, write_text
 
 from test_sizes import EIGHTH
 
-SOURCES = ("cells", "mantle", "ulvro", "netlists")
+SOURCES = ("cells", "mantle", "ulvro", "netlists", "tests/cases")
 
 
 @pytest.fixture

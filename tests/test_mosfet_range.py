@@ -1,0 +1,97 @@
+import importlib.util
+import itertools
+import json
+
+import pytest
+
+from mantle.build import ROOT
+from mantle.devices import Mosfet
+from mantle.layout import Cell
+from mantle.single import one_device
+from mantle.tech import rule
+from mantle.wiring import STRAP_MARGIN, STRAP_PITCH, levels
+
+from geometry import Read, diffusion_lengths, dummy_ends, gate_boxes, island_lengths, region
+
+spec = importlib.util.spec_from_file_location("mosfet_range_test", ROOT / "cells" / "mosfet_range_test.py")
+range_cell = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(range_cell)
+
+CASES = range_cell.cases()
+RUNS = itertools.count()
+
+
+def written(tmp_path, cell):
+    path = tmp_path / f"{cell.name}-{next(RUNS)}.gds"
+    cell.write(str(path))
+    return Read(path, cell.name)
+
+
+# EVERY CONFIGURATION, COUNTED ON ITS GDS
+@pytest.mark.parametrize("case", CASES, ids=lambda c: f"{c['device']}-{c['w_um']}-{c['fingers']}-{c['shared']}")
+def test_configuration_is_drawn_to_size(tmp_path, case):
+    cell = Cell("probe")
+    Mosfet(range_cell.MODELS[case["device"]], case["w_um"], case["l_um"], nf=case["fingers"],
+           shared=case["shared"]).draw(cell)
+    read = written(tmp_path, cell)
+    channels = gate_boxes(read)
+    assert dummy_ends(read) == (1, 1)
+    active = channels[1:-1]
+    assert len(active) == case["fingers"]
+    assert {(g.height(), g.width()) for g in channels} == {(round(case["w_um"] * 1000), round(case["l_um"] * 1000))}
+    lengths = diffusion_lengths(read)[1:-1]
+    assert len(set(lengths)) == 1 and lengths[0][0] == lengths[0][1]
+    if not case["shared"]:
+        assert len(set(island_lengths(read)[1:-1])) == 1
+
+
+def test_range_cell_holds_every_finger(tmp_path):
+    read = written(tmp_path, range_cell.build())
+    found = sorted((g.height(), g.width()) for g in gate_boxes(read))
+    wanted = sorted((round(c["w_um"] * 1000), round(c["l_um"] * 1000))
+                    for c in CASES for _ in range(c["fingers"] + 2))
+    assert found == wanted
+
+
+def test_range_cell_ports_are_the_schematics():
+    text = (ROOT / "netlists" / "st" / "mosfet_range_test.spice").read_text()
+    line = next(l for l in text.splitlines() if l.startswith(".subckt"))
+    assert set(range_cell.build().ports) == set(line.split()[2:])
+
+
+# THE CASES FILE
+@pytest.mark.parametrize("text, words", [
+    (None, "cannot read"),
+    ("{", "cannot read"),
+    ('{"devices": []}', "one configuration or more"),
+    ('{"devices": [{"device": "nfet", "w_um": 1, "l_um": 0.5, "fingers": 2}]}', "exactly the keys"),
+    ('{"devices": [{"device": "nfet", "w_um": "1", "l_um": 0.5, "fingers": 2, "shared": true}]}', "w_um"),
+    ('{"devices": [{"device": "nfet", "w_um": 1, "l_um": 0.5, "fingers": 2, "shared": 1}]}', "shared"),
+    ('{"devices": [{"device": "nokit", "w_um": 1, "l_um": 0.5, "fingers": 2, "shared": true}]}', "nokit"),
+])
+def test_garbled_cases_file_fails(tmp_path, text, words):
+    path = tmp_path / "cases.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match=words):
+        range_cell.cases(path)
+
+
+# STRAPS OF A SINGLE DEVICE AT EVERY NARROW WIDTH
+def test_two_straps_fit_across_at_the_threshold_and_not_one_step_under():
+    least = 2 * STRAP_MARGIN + STRAP_PITCH
+    for w, across in ((least, True), (least - 5, False)):
+        row = Mosfet(range_cell.MODELS["nfet"], w / 1000, 0.5).plan()
+        at = levels(row, ("d", "s"), below=2)
+        inside = all(row.diff.y1 < y < row.diff.y2 for y in at.values())
+        assert inside == across
+        assert abs(at["d"] - at["s"]) >= STRAP_PITCH
+
+
+@pytest.mark.parametrize("model, supply, ring", [("sky130_fd_pr__nfet_01v8_lvt", "vss", "p"),
+                                                 ("sky130_fd_pr__pfet_01v8_lvt", "vdd", "n")])
+def test_narrow_single_devices_keep_metal_spacing(model, supply, ring):
+    for w in range(420, 905, 5):
+        cell = one_device("probe", model, supply, ring, w=w / 1000, nf=2)
+        for layer, space in (("met1", "m1.2"), ("met2", "m2.2")):
+            assert region(cell, layer).space_check(rule(space)).is_empty(), f"{layer} at W {w} nm"
