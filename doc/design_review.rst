@@ -23,7 +23,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` (signoff 1.6c
      - A row-end dummy tied to its well's net joins a bulk-driven ring net to a supply.
      - high
      - Rows end on a supply diffusion, and a dummy's gate and both diffusions are on that supply with its body on the well.
-     - ``tests/test_devices.py`` (dummy on a signal net refused, dummies on the supply at both ends, row ending on a signal refused). Signoff LVS of ``nfet_lvt_test``, ``pfet_lvt_test`` and ``st_stage`` passes with the dummies dropped as shorted devices. The two-tub cell and the checker's test are not built yet.
+     - ``tests/test_devices.py`` (dummy on a signal net refused, dummies on the supply at both ends, a dummy missing at either end found by counting tied gates on the layout). Signoff LVS of ``nfet_lvt_test``, ``pfet_lvt_test``, ``mosfet_range_test`` and ``st_stage`` passes with the dummies dropped as shorted devices. The two-tub cell and the checker's test are not built yet.
    * - R3
      - Tracks at the least met1 pitch cannot hold a via pad beside a used track.
      - medium
@@ -85,7 +85,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` (signoff 1.6c
      - The fault scales each device's total width and draws fewer fingers (one 0.42 um finger for P1 and P2, two for P0). The 3.36 um unit stays.
      - ``tests/test_sizes.py::test_eighth_of_a_finger_is_refused`` shows the refusal of 0.21 um fingers. The stage-7 override with fewer fingers is built (R15). The fault is not built yet, and the rule stands in the ``mantle:fault:pfet_eighth`` row.
    * - S3
-     - The area budget leaves out dummies and diffusion breaks. The drawn classic stage is 505.03 um², so thirteen stages take about 6,570 um² before ring wiring, against the plan's 4,000 um² for the whole classic ring. The bulk-driven ring is further from its budget.
+     - The area budget leaves out dummies and diffusion breaks. The drawn classic stage is 457.35 um², so thirteen stages take about 5,950 um² before ring wiring, against the plan's 4,000 um² for the whole classic ring. The bulk-driven ring is further from its budget.
      - high
      - The bulk-driven widths are fixed only from a drawn tile with its neighbour, with N rows ending on VDD beside N2, and 1:1:1 swept at every corner.
      - Not built yet. The rule stands in the ``mantle:cell:ulvro_stb`` row.

@@ -26,7 +26,13 @@ These sizes are provisional. Every pfet is at least 3.36 um wide, so that one ei
 | `vdd` | met1, n+ ring | P row sources, N2 |
 | `vss` | met1, p+ ring | N row sources, P2 |
 
-The stage measures 14.050 um by 35.945 um (505.03 um², from `signoff run signoff/ulvro.toml -D variant=st`).
+The stage measures 12.820 um by 35.675 um (457.35 um², from `signoff run signoff/ulvro.toml -D variant=st`).
+
+## Devices
+
+`mantle.devices` draws the low-Vt MOSFET rows. `Mosfet` is one device of any finger count, shared or unshared, with tied dummies at both ends, and `FingerRow` takes an ordered list of fingers, as the stage rows do. W and L are given in um, from 0.42 um and 0.35 um, on the 5 nm grid. Every gate sees 0.28 um of diffusion on each side, to the next gate or to the end of its island, so the end fingers of a row match the inner ones. Fingers that share no diffusion (the fingers of an unshared device, or a dummy beside a drain) get islands of their own, 0.27 um apart. A row is planned before it is drawn, so that a cell can place rows by their extents. Where a row is too narrow for its met2 straps to cross the diffusion, the straps go beyond the gate strap band and the met1 stripes are lengthened to them.
+
+`mosfet_range_test` holds the fixed configurations of `tests/cases/mosfet_range.json`, from one 0.42 um finger to four fingers of 27.5 um, odd and even counts, shared and unshared. Each device sits in its own guard ring with its own drain, gate and source ports (`d1`, `g1`, `s1` and so on), and its dummies are tied to its source. The nfet rings are joined to `vss` under the cell and the pfet rings to `vdd` over it. The cell passes signoff DRC, LVS and PEX (23 devices, 2408.39 um², from `signoff run signoff/ulvro.toml -D variant=st`).
 
 ## The sizes file
 
@@ -60,7 +66,7 @@ That stage is then drawn as its own cell (`st_stage_7`) with its own schematic, 
 | `benches/` | ngspice decks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table |
-| `tests/` | pytest tests |
+| `tests/` | pytest tests, and the fixed configurations of the test cells in `tests/cases/` |
 
 ## Building and checking
 
