@@ -2,7 +2,7 @@ from mantle.devices import FingerRow
 from mantle.layout import Box, Cell
 from mantle.tech import rule
 from mantle.wells import CLEARANCE, GuardRing
-from mantle.wiring import levels, reach, column, strap
+from mantle.wiring import StrappedRow, column, strap
 from ulvro.sizes import load
 from ulvro.stage import CONTACTS, MODEL, SIDES, STAGE, SUPPLY, finger_width, fingers, stage_cells
 
@@ -16,27 +16,14 @@ ROW_NETS = {"n": ("vss", "x", "out", "vdd"), "p": ("vdd", "y", "out", "vss")}  #
 BELOW = 2  # straps that leave a narrow row go half under it and half over it
 
 
-class Row:
-    """One network's row planned at y0, with its strap levels and stripes lengthened to the straps."""
+class Row(StrappedRow):
+    """One network's row at y0, with its straps' levels."""
 
     def __init__(self, devices, l, kind, y0):
         self.kind = kind
         row = FingerRow(MODEL[kind], finger_width(devices, kind) / 1000, l / 1000, fingers(devices, kind),
                         SUPPLY[kind], contacts=CONTACTS)
-        self.geometry = row.plan(0, y0)
-        self.levels = levels(self.geometry, ROW_NETS[kind], BELOW)
-        self.drops = {net: reach(self.geometry, net, y) for net, y in self.levels.items()}
-        self.extent = self.geometry.extent
-        for stripes in self.drops.values():
-            for stripe in stripes:
-                self.extent = self.extent.union(stripe)
-
-    def draw(self, cell):
-        for layer, box in self.geometry.shapes:
-            cell.box(layer, box)
-        for stripes in self.drops.values():
-            for stripe in stripes:
-                cell.box("met1", stripe)
+        super().__init__(row, ROW_NETS[kind], BELOW, 0, y0)
 
     def pad(self, net):
         return self.geometry.pads[(net, SIDES[self.kind][net])]

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from mantle.devices import Mosfet, RowGeometry
 from mantle.layout import Box, Cell
 from mantle.wells import CLEARANCE, GuardRing, RingGeometry
-from mantle.wiring import levels, reach, strap
+from mantle.wiring import StrappedRow, strap
 
 
 @dataclass
@@ -15,43 +15,34 @@ class Placed:
     gate: Box  # met1 pad
 
 
-def stripes_of(device, x0, y0, nets):
-    """The row planned at (x0, y0), its strap levels and each net's stripes lengthened to its strap."""
-    row = device.plan(x0, y0)
-    at = levels(row, nets, below=len(nets))  # the gate pad is on top, so straps that leave the diffusion go under
-    return row, at, {net: reach(row, net, y) for net, y in at.items()}
-
-
 def place_device(cell, device: Mosfet, ring: str, body: str, x0: int = 0, y0: int = 0) -> Placed:
     """One device in its own guard ring on the body net, with the ring's lower left corner at (x0, y0).
 
-    The drain and the source get a met2 strap each. A source on the body net is strapped to the ring too.
+    The drain and the source get a met2 strap each, across the diffusion where both fit and otherwise on
+    the side away from the gate pad. A source on the body net is strapped to the ring too.
     """
     source, drain = device.source, device.drain
     nets = (drain, source)
+    below = len(nets) if device.gate_side == "top" else 0
+    guard = GuardRing(ring, body)
 
     # OUTLINE AT THE ORIGIN, THEN THE ROW WHERE THE RING STARTS AT (x0, y0)
-    row, _, drops = stripes_of(device, 0, 0, nets)
-    inner = row.extent
-    for stripe in drops[drain] + drops[source]:
-        inner = inner.union(stripe)
-    outer = inner.grown(CLEARANCE + GuardRing(ring, body).width)
-    row, at, drops = stripes_of(device, x0 - outer.x1, y0 - outer.y1, nets)
-    for layer, box in row.shapes:
-        cell.box(layer, box)
-    inner = inner.moved(x0 - outer.x1, y0 - outer.y1)
-    for stripe in drops[drain] + drops[source]:
-        cell.box("met1", stripe)
-    guard = GuardRing(ring, body).draw(cell, inner.grown(CLEARANCE))
+    outer = StrappedRow(device, nets, below).extent.grown(CLEARANCE + guard.width)
+    row = StrappedRow(device, nets, below, x0 - outer.x1, y0 - outer.y1)
+    row.draw(cell)
+    ring_geometry = guard.draw(cell, row.extent.grown(CLEARANCE))
 
     # DRAIN AND SOURCE STRAPS
-    drain_strap = strap(cell, at[drain], row.diff.x1, row.diff.x2, drops[drain])
+    diff = row.geometry.diff
+    drain_strap = strap(cell, row.levels[drain], diff.x1, diff.x2, row.drops[drain])
     if source == body:
-        sides = [guard.segments["left"], guard.segments["right"]]
-        source_strap = strap(cell, at[source], guard.outer.x1, guard.outer.x2, drops[source] + sides)
+        sides = [ring_geometry.segments["left"], ring_geometry.segments["right"]]
+        outer = ring_geometry.outer
+        source_strap = strap(cell, row.levels[source], outer.x1, outer.x2, row.drops[source] + sides)
     else:
-        source_strap = strap(cell, at[source], row.diff.x1, row.diff.x2, drops[source])
-    return Placed(row, guard, drain_strap, source_strap, row.pads[(device.gate, device.gate_side)])
+        source_strap = strap(cell, row.levels[source], diff.x1, diff.x2, row.drops[source])
+    return Placed(row.geometry, ring_geometry, drain_strap, source_strap,
+                  row.geometry.pads[(device.gate, device.gate_side)])
 
 
 def one_device(name, model, supply, ring, w=1.0, l=0.5, nf=4):

@@ -90,3 +90,27 @@ def reach(geometry, net, y):
                                 f"m1.2 ({rule('m1.2')} nm) of the gate pad of {gate!r}")
         stripes.append(grown)
     return stripes
+
+
+class StrappedRow:
+    """A row planned at (x0, y0) with the strap level of each of its nets and the stripes lengthened to them.
+
+    row is anything with plan(x0, y0), such as a FingerRow or a Mosfet. The extent covers the lengthened
+    stripes; the straps themselves are the cell's.
+    """
+
+    def __init__(self, row, nets, below, x0=0, y0=0):
+        self.geometry = row.plan(x0, y0)
+        self.levels = levels(self.geometry, nets, below)
+        self.drops = {net: reach(self.geometry, net, y) for net, y in self.levels.items()}
+        self.extent = self.geometry.extent
+        for stripes in self.drops.values():
+            for stripe in stripes:
+                self.extent = self.extent.union(stripe)
+
+    def draw(self, cell):
+        for layer, box in self.geometry.shapes:
+            cell.box(layer, box)
+        for stripes in self.drops.values():
+            for stripe in stripes:
+                cell.box("met1", stripe)

@@ -7,7 +7,7 @@ import pytest
 from mantle.build import ROOT
 from mantle.devices import Mosfet
 from mantle.layout import Cell
-from mantle.single import one_device
+from mantle.single import one_device, place_device
 from mantle.tech import rule
 from mantle.wiring import STRAP_MARGIN, STRAP_PITCH, levels
 
@@ -95,3 +95,14 @@ def test_narrow_single_devices_keep_metal_spacing(model, supply, ring):
         cell = one_device("probe", model, supply, ring, w=w / 1000, nf=2)
         for layer, space in (("met1", "m1.2"), ("met2", "m2.2")):
             assert region(cell, layer).space_check(rule(space)).is_empty(), f"{layer} at W {w} nm"
+
+
+@pytest.mark.parametrize("side", ["top", "bottom"])
+def test_straps_of_a_narrow_device_leave_on_the_side_away_from_its_gate(side):
+    cell = Cell("probe")
+    device = Mosfet("sky130_fd_pr__nfet_01v8_lvt", 0.42, 0.5, gate_side=side, source="vss")
+    placed = place_device(cell, device, "p", "vss")
+    gate_above = placed.gate.y1 > placed.row.diff.y2
+    for strap in (placed.drain, placed.source):
+        assert (strap.y2 < placed.row.diff.y1) == gate_above
+    assert region(cell, "met1").space_check(rule("m1.2")).is_empty()
