@@ -191,14 +191,11 @@ class FingerRow:
                     start = x + BREAK
                     x = diffusion(start, finger.left, start + EDGE)
             geometry.gates.append(Box(x, y1, x + self.l, y2))
+            geometry.beside.append((len(geometry.diffusions) - 1, len(geometry.diffusions)))  # the next one is right
             x += self.l
         x = diffusion(x, self.fingers[-1].right, x + rule("licon.11"))
         geometry.islands.append(Box(start, y1, x, y2))
 
-        for gate in geometry.gates:
-            left = next(k for k, d in enumerate(geometry.diffusions) if d.box.x2 == gate.x1)
-            right = next(k for k, d in enumerate(geometry.diffusions) if d.box.x1 == gate.x2)
-            geometry.beside.append((left, right))
         geometry.diff = geometry.islands[0]
         for island in geometry.islands:
             geometry.diff = geometry.diff.union(island)

@@ -22,6 +22,9 @@ def place_device(cell, device: Mosfet, ring: str, body: str, x0: int = 0, y0: in
     the side away from the gate pad. A source on the body net is strapped to the ring too.
     """
     source, drain = device.source, device.drain
+    if device.supply != source:
+        raise ValueError(f"dummies on {device.supply!r} would float: place_device straps only the source "
+                         f"{source!r} and the drain, so tie the dummies to the source")
     nets = (drain, source)
     below = len(nets) if device.gate_side == "top" else 0
     guard = GuardRing(ring, body)

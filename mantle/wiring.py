@@ -75,7 +75,7 @@ def levels(geometry, nets, below):
 def reach(geometry, net, y):
     """The net's met1 stripes, each lengthened where needed to hold a via under a strap centred on y.
 
-    A lengthened stripe that would come within m1.2 of another net's gate pad is refused.
+    A lengthened stripe that would come within m1.2 of any gate pad, of its own net too, is refused.
     """
     strap_y1 = snap_down(y - STRAP // 2)
     low = strap_y1 + rule("m2.4") - rule("via.5a")

@@ -48,10 +48,10 @@ def diffusion_lengths(cell):
     """(left, right) diffusion of every channel, from its gate edge to the next gate or the island end."""
     found = []
     islands = [island.bbox() for island in region(cell, "diff").each()]
-    channels_ = gate_boxes(cell)
-    for gate in channels_:
+    every = gate_boxes(cell)
+    for gate in every:
         island = next(i for i in islands if i.contains(gate.p1) and i.contains(gate.p2))
-        inside = [g for g in channels_ if island.contains(g.p1) and g.bottom == gate.bottom]
+        inside = [g for g in every if island.contains(g.p1) and g.bottom == gate.bottom]
         left = max([g.right for g in inside if g.right <= gate.left] + [island.left])
         right = min([g.left for g in inside if g.left >= gate.right] + [island.right])
         found.append((gate.left - left, right - gate.right))

@@ -106,3 +106,9 @@ def test_straps_of_a_narrow_device_leave_on_the_side_away_from_its_gate(side):
     for strap in (placed.drain, placed.source):
         assert (strap.y2 < placed.row.diff.y1) == gate_above
     assert region(cell, "met1").space_check(rule("m1.2")).is_empty()
+
+
+def test_dummies_off_the_source_are_refused_by_a_placed_device():
+    device = Mosfet("sky130_fd_pr__nfet_01v8_lvt", 1.0, 0.5, source="s", supply="vss")
+    with pytest.raises(ValueError, match="would float"):
+        place_device(Cell("probe"), device, "p", "vss")
