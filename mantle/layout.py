@@ -70,6 +70,21 @@ class Cell:
         self.top.shapes(self.layer(layer)).insert(kdb.Box(*box.as_list()))
         return box
 
+    def region(self, layer, keep, cut=()):
+        """The union of the boxes in keep less those in cut, drawn as merged polygons."""
+        found = {}
+        for name, boxes in (("keep", keep), ("cut", cut)):
+            found[name] = kdb.Region()
+            for box in boxes:
+                if any(value % GRID for value in box.as_list()):
+                    raise RuleError(f"{layer} shape {box} is off the {GRID} nm grid")
+                found[name].insert(kdb.Box(*box.as_list()))
+        shapes = (found["keep"] - found["cut"]).merged()
+        if shapes.is_empty():
+            raise RuleError(f"{layer} shape is empty")
+        self.top.shapes(self.layer(layer)).insert(shapes)
+        return shapes
+
     def label(self, layer, text, x, y):
         self.top.shapes(self.layer(layer)).insert(kdb.Text(text, kdb.Trans(x, y)))
 

@@ -49,6 +49,11 @@ RULES = {
     "difftap.11": 130,  # p+ tap to nwell
     "nwell.1": 840,  # nwell width
     "nwell.2a": 1270,  # nwell spacing
+    "nwell.5": 400,  # nwell enclosure of dnwell
+    "nwell.6": 1030,  # dnwell enclosure of a hole in the nwell
+    "nwell.7": 4500,  # nwell to dnwell on another net
+    "dnwell.2": 3000,  # dnwell width
+    "dnwell.3": 6300,  # dnwell spacing
     "lvtn.1a": 380,  # lvtn width
     "lvtn.4b": 180,  # lvtn enclosure of gate
     "lvtn.10": 380,  # nwell enclosure of lvtn
