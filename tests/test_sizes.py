@@ -4,8 +4,9 @@ import json
 import pytest
 
 from mantle.build import ROOT
-from ulvro.sizes import DEVICES, Sizes, SizesError, load
+from ulvro.sizes import DEVICES, Sizes, SizesError, load, path_of
 
+VARIANTS = ["st", "stb"]
 SIZES = sorted((ROOT / "netlists").glob("*/ulvro.sizes.json"))
 BASE = {
     "source": "test case",
@@ -45,20 +46,22 @@ def refused(data, *words):
 
 
 # COMMITTED FILES
-@pytest.mark.parametrize("path", SIZES, ids=[p.parent.name for p in SIZES])
-def test_committed_sizes_load(path):
-    assert load(path.parent.name, path).stages == 13
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_committed_sizes_load(variant):
+    sizes = load(variant, path_of(variant))
+    assert sizes.variant == variant
+    assert sizes.stages == 13
 
 
-@pytest.mark.parametrize("path", SIZES, ids=[p.parent.name for p in SIZES])
-def test_no_pfet_below_3_36_um(path):
-    found = load(path.parent.name, path)
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_no_pfet_below_3_36_um(variant):
+    found = load(variant, path_of(variant))
     assert found.narrow_pfets() == []
     assert all(device.finger >= 420 for device in found.devices.values())
 
 
-def test_sizes_file_exists_for_the_classic_ring():
-    assert [p.parent.name for p in SIZES] == ["st"]
+def test_sizes_file_exists_for_both_rings():
+    assert [p.parent.name for p in SIZES] == VARIANTS
 
 
 def test_pfet_one_step_under_3_36_um_is_flagged():

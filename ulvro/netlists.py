@@ -7,6 +7,7 @@ from ulvro.stage import STAGE, spice_lines, stage_cells
 
 RING = "ulvro"
 STAGE_NETS = {name: name for name in ("in", "out", "vdd", "vss", "x", "y")}
+KINDS = {"st": "classic", "stb": "bulk-driven"}  # Schmitt-trigger ring of each variant
 
 
 def folder(variant):
@@ -33,27 +34,41 @@ def stage(sizes, name, devices):
 def ring(sizes):
     count = sizes.stages
     outputs = [f"o{k}" for k in range(1, count + 1)]
-    lines = header(sizes.variant, f"{RING}: {count}-stage classic Schmitt-trigger ring, flat, one line per "
-                                  "finger in the layout's order")
+    bulk_driven = sizes.variant == "stb"
+    if bulk_driven:
+        title = (f"{RING}: {count}-stage bulk-driven Schmitt-trigger ring, flat, every body on its own gate, "
+                 "one line per finger in the stage's order")
+    else:
+        title = (f"{RING}: {count}-stage classic Schmitt-trigger ring, flat, one line per finger in the "
+                 "layout's order")
+    lines = header(sizes.variant, title)
     lines.append(f".subckt {RING} vdd vss {' '.join(outputs)}")
     for k in range(1, count + 1):
         nets = {"in": outputs[k - 2], "out": outputs[k - 1], "vdd": "vdd", "vss": "vss",
                 "x": f"x{k}", "y": f"y{k}"}
-        own = f", sizes of its own ({STAGE}_{k})" if k in sizes.overrides else ""
+        own = ""
+        if k in sizes.overrides:
+            own = ", sizes of its own" if bulk_driven else f", sizes of its own ({STAGE}_{k})"
         lines.append(f"* STAGE {k}{own}")
-        lines += spice_lines(sizes.stage(k), sizes.l, f"{k}_", nets)
+        lines += spice_lines(sizes.stage(k), sizes.l, f"{k}_", nets, bulk_driven)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
 def present(out):
     """The generated netlists now in a variant's folder."""
-    return [out / f"{STAGE}.spice", out / f"{RING}.spice"] + sorted(out.glob(f"{STAGE}_*.spice"))
+    found = [out / f"{STAGE}.spice", out / f"{RING}.spice"] + sorted(out.glob(f"{STAGE}_*.spice"))
+    return [path for path in found if path.exists()]
 
 
 def texts(sizes):
-    """Every netlist that the sizes file drives, by file name."""
-    found = {f"{name}.spice": stage(sizes, name, devices) for name, devices in stage_cells(sizes).items()}
+    """Every netlist that the sizes file drives, by file name.
+
+    The bulk-driven ring is tiled by net, so its stage has no cell of its own.
+    """
+    found = {}
+    if sizes.variant == "st":
+        found = {f"{name}.spice": stage(sizes, name, devices) for name, devices in stage_cells(sizes).items()}
     found[f"{RING}.spice"] = ring(sizes)
     return found
 
@@ -62,8 +77,8 @@ def main(argv):
     variants = argv or ["st"]
     status = 0
     for variant in variants:
-        if variant != "st":
-            print(f"ulvro.netlists types the classic ring only, not {variant!r}", file=sys.stderr)
+        if variant not in KINDS:
+            print(f"ulvro.netlists types the rings of {', '.join(KINDS)}, not {variant!r}", file=sys.stderr)
             return 2
         out = folder(variant)
         previous = present(out)

@@ -66,11 +66,13 @@ def finger_width(devices, kind):
     return devices[f"{kind}0"].finger
 
 
-def spice_lines(devices, l, prefix, nets):
-    """One X line per active finger, in layout order; nets maps the stage's nets to the caller's."""
+def spice_lines(devices, l, prefix, nets, bulk_driven=False):
+    """One X line per active finger, in layout order; nets maps the stage's nets to the caller's.
+
+    A bulk-driven stage ties each body to its own gate, the classic one to its network's supply.
+    """
     lines = []
     for kind in ("n", "p"):
-        body = nets[SUPPLY[kind]]
         count = {}
         for finger in fingers(devices, kind):
             if finger.dummy:
@@ -78,6 +80,7 @@ def spice_lines(devices, l, prefix, nets):
             count[finger.group] = count.get(finger.group, 0) + 1
             width = devices[finger.group].finger / 1000
             name = f"XM{prefix}{finger.group.upper()}_{count[finger.group]}"
+            body = nets[finger.gate if bulk_driven else SUPPLY[kind]]
             lines.append(f"{name} {nets[finger.right]} {nets[finger.gate]} {nets[finger.left]} {body} "
                          f"{MODEL[kind]} W={width:g} L={l / 1000:g}")
     return lines
