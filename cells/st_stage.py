@@ -2,16 +2,13 @@ from mantle.devices import FingerRow
 from mantle.layout import Box, Cell
 from mantle.tech import rule
 from mantle.wells import CLEARANCE, GuardRing
-from mantle.wiring import StrappedRow, column, strap
+from mantle.wiring import COLUMN, COLUMN_PITCH, OVERHANG, StrappedRow, column, strap
 from ulvro.sizes import load
 from ulvro.stage import CONTACTS, MODEL, SIDES, STAGE, SUPPLY, finger_width, fingers, stage_cells
 
 NAME = STAGE
 VARIANTS = ("st",)
 
-COLUMN = 2 * rule("via.4a") + rule("via.1a")  # met1 column width
-COLUMN_PITCH = COLUMN + rule("m1.2")
-OVERHANG = rule("via.1a") // 2 + rule("via.5a")  # column beyond the centre of its last via
 ROW_NETS = {"n": ("vss", "x", "out", "vdd"), "p": ("vdd", "y", "out", "vss")}  # strap order, bottom up
 BELOW = 2  # straps that leave a narrow row go half under it and half over it
 

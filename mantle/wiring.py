@@ -5,6 +5,9 @@ STRAP = 2 * rule("m2.4") + rule("via.1a")  # met2 strap height over a via
 STRAP_PITCH = STRAP + rule("m2.2")
 VIA_PITCH = rule("via.1a") + rule("via.2")
 STRAP_MARGIN = STRAP // 2 - rule("m2.4") + rule("via.5a")  # strap centre to a stripe end, for via.5a
+COLUMN = 2 * rule("via.4a") + rule("via.1a")  # met1 column width
+COLUMN_PITCH = COLUMN + rule("m1.2")
+OVERHANG = rule("via.1a") // 2 + rule("via.5a")  # column beyond the centre of its last via
 
 
 def via(cell, x, y):
@@ -44,7 +47,7 @@ def strap(cell, y, x1, x2, drops=()):
     return box
 
 
-def column(cell, x, y1, y2, width=2 * rule("via.4a") + rule("via.1a")):
+def column(cell, x, y1, y2, width=COLUMN):
     """A vertical met1 bar for joining straps outside the guard rings."""
     x1 = snap_down(x - width // 2)
     return cell.box("met1", Box(x1, y1, x1 + width, y2))

@@ -24,8 +24,8 @@ def tree(tmp_path):
     return tmp_path
 
 
-def run(root, module, *argv):
-    return subprocess.run([sys.executable, "-m", module, "st", *argv], cwd=root, capture_output=True, text=True)
+def run(root, module, *argv, variant="st"):
+    return subprocess.run([sys.executable, "-m", module, variant, *argv], cwd=root, capture_output=True, text=True)
 
 
 def outputs(root):
@@ -100,6 +100,27 @@ def test_one_named_cell_is_built_alone(tree):
     assert after.keys() == before.keys()
     changed = {name for name in after if after[name] != before[name]}
     assert changed == {"build/gds/st/nfet_lvt_test.gds"}
+
+
+# BULK-DRIVEN VARIANT
+def test_bulk_driven_build_writes_its_own_cells(tree):
+    assert run(tree, "ulvro.netlists", variant="stb").returncode == 0
+    assert run(tree, "mantle.build", variant="stb").returncode == 0
+    built = sorted(path.name for path in (tree / "build" / "gds" / "stb").iterdir())
+    assert built == ["stb_tile.gds", "tub_pair_test.gds"]
+    assert not list((tree / "netlists" / "stb").glob("st_stage*"))
+
+
+def test_bulk_driven_override_leaves_no_tile(tree):
+    assert run(tree, "mantle.build", variant="stb").returncode == 0
+    path = tree / "netlists" / "stb" / "ulvro.sizes.json"
+    data = json.loads(path.read_text())
+    data["overrides"] = {"7": EIGHTH}
+    path.write_text(json.dumps(data))
+    result = run(tree, "mantle.build", variant="stb")
+    assert result.returncode == 1 and "stage 7" in result.stderr
+    built = sorted(found.name for found in (tree / "build" / "gds" / "stb").iterdir())
+    assert built == ["tub_pair_test.gds"]
 
 
 # WRITES THROUGH A TEMPORARY FILE

@@ -1,0 +1,234 @@
+import copy
+import json
+import re
+from fractions import Fraction
+
+import pytest
+
+from mantle.build import ROOT, load
+from mantle.tech import rule
+from ulvro.sizes import Sizes, load as load_sizes, path_of
+from ulvro.stage import MODEL, PlanError
+from ulvro.tile import DEVICES, fingers, order
+
+from geometry import Read, channels, region
+from test_sizes import EIGHTH
+
+tile = load(ROOT / "cells" / "stb_tile.py")
+
+PORTS = ("o", "onext", "x", "xnext", "y", "ynext", "vdd", "vss")
+SCHEMATIC = ROOT / "netlists" / "stb" / "stb_tile.spice"
+LATCH_UP = 15000  # LU.2.1 in Magic's deck, n diffusion to the p+ tap of its well
+LINE = re.compile(r"XM([NP]\d)_(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) W=(\S+) L=(\S+)$")
+
+
+def committed():
+    return load_sizes("stb")
+
+
+def sizes_with(edit):
+    data = json.loads(path_of("stb").read_text())
+    edit(data)
+    return Sizes(data, "case.json")
+
+
+def with_counts(kind, counts):
+    """The committed sizes with one row's finger counts replaced, one unit each."""
+    def edit(data):
+        for name, number in zip(DEVICES[kind], counts):
+            data[kind][name].update(units=1, fingers_per_unit=number)
+    return sizes_with(edit)
+
+
+def centroids(names):
+    positions = {}
+    for index, name in enumerate(names):
+        positions.setdefault(name, []).append(index)
+    return {name: Fraction(sum(found), len(found)) for name, found in positions.items()}
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return tile.build("stb")
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    path = tmp_path_factory.mktemp("stb_tile") / "stb_tile.gds"
+    tile.build("stb").write(str(path))
+    return Read(path, "stb_tile")
+
+
+@pytest.fixture(params=["drawn", "written"])
+def cell(request):
+    return request.getfixturevalue(request.param)
+
+
+# FINGER ORDER
+def test_committed_n_order():
+    block = ["n1", "n0", "n0", "n0", "n0", "n1"]
+    assert order(committed().devices, "n") == ["n2"] * 4 + block * 4 + ["n2"] * 4
+
+
+def test_committed_p_order():
+    assert order(committed().devices, "p") == ["p2", "p1", "p0", "p0", "p0", "p0", "p1", "p2"]
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_every_device_is_on_the_row_centre(kind):
+    row = order(committed().devices, kind)
+    assert set(centroids(row).values()) == {Fraction(len(row) - 1, 2)}
+
+
+@pytest.mark.parametrize("counts", [(4, 2, 2), (8, 4, 2), (4, 2, 6), (16, 8, 8)])
+def test_accepted_counts_are_centred(counts):
+    row = order(with_counts("n", counts).devices, "n")
+    assert [row.count(name) for name in DEVICES["n"]] == list(counts)
+    assert set(centroids(row).values()) == {Fraction(len(row) - 1, 2)}
+
+
+@pytest.mark.parametrize("counts", [
+    (15, 8, 8), (17, 8, 8), (14, 8, 8),  # n0 not twice n1
+    (14, 7, 8), (18, 9, 8),  # n1 odd
+    (16, 8, 7), (16, 8, 9),  # n2 odd
+    (16, 7, 8),  # n0 not twice n1, and n1 odd
+])
+def test_counts_past_the_limits_are_refused(counts):
+    label = ":".join(str(number) for number in counts)
+    with pytest.raises(PlanError, match=f"counts {label} are not 4j:2j:2i"):
+        order(with_counts("n", counts).devices, "n")
+
+
+@pytest.mark.parametrize("kind, name", [("n", "n0"), ("n", "n2"), ("p", "p0"), ("p", "p2")])
+def test_unequal_widths_are_refused(kind, name):
+    sizes = sizes_with(lambda data: data[kind][name].update(finger_um=1.5))
+    with pytest.raises(PlanError, match="unequal width") as caught:
+        order(sizes.devices, kind)
+    assert f"{name} 1.5 um" in str(caught.value)
+
+
+# FINGERS AND DUMMIES
+@pytest.mark.parametrize("kind, supply", [("n", "vdd"), ("p", "vss")])
+def test_row_ends_on_dummies_tied_to_its_supply(kind, supply):
+    row = fingers(committed().devices, kind)
+    for end in (row[0], row[-1]):
+        assert end.dummy
+        assert (end.gate, end.left, end.right) == (supply, supply, supply)
+    assert not any(finger.dummy for finger in row[1:-1])
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_every_active_finger_is_gated_by_o(kind):
+    row = fingers(committed().devices, kind)
+    assert {finger.gate for finger in row if not finger.dummy} == {"o"}
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_active_fingers_sit_between_their_own_nets(kind):
+    for finger in fingers(committed().devices, kind)[1:-1]:
+        assert {finger.left, finger.right} == set(DEVICES[kind][finger.group][1:])
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_shared_diffusions_carry_one_net(kind):
+    row = fingers(committed().devices, kind)
+    for before, after in zip(row, row[1:]):
+        if not after.split:
+            assert after.left == before.right
+
+
+# DRAWN CHANNELS
+@pytest.mark.parametrize("kind, well", [("n", False), ("p", True)])
+def test_drawn_rows_follow_the_sizes_file(cell, kind, well):
+    sizes = committed()
+    devices = [sizes.devices[name] for name in DEVICES[kind]]
+    row = channels(cell, well)
+    assert len(row) == sum(device.fingers for device in devices) + 2  # a dummy at each end
+    assert {width for _, width, _ in row} == {device.finger for device in devices}
+    assert {length for _, _, length in row} == {sizes.l}
+
+
+# WELLS
+def test_p_row_well_keeps_nwell_7_from_the_dnwell(cell):
+    dnwell = region(cell, "dnwell")
+    well = region(cell, "nwell").not_interacting(dnwell)
+    assert dnwell.count() == 1
+    assert well.count() == 1
+    assert well.separation_check(dnwell, rule("nwell.7")).is_empty()
+
+
+def test_tub_n_diffusion_is_near_its_p_tap(cell):
+    dnwell, nwell = region(cell, "dnwell"), region(cell, "nwell")
+    diffusion = (region(cell, "diff") & dnwell) - nwell
+    tap = (region(cell, "tap") & dnwell) - nwell
+
+    # sized() keeps right-angled corners, which gives the square distance that Magic measures
+    reach = tap.sized(LATCH_UP)
+    assert not diffusion.is_empty()
+    assert (diffusion - reach).is_empty()
+
+
+# SCHEMATIC
+def schematic():
+    return SCHEMATIC.read_text().splitlines()
+
+
+def schematic_fingers():
+    found = []
+    for line in schematic():
+        if line.startswith("XM"):
+            match = LINE.match(line)
+            assert match, line
+            name, number, right, gate, left, body, model, w, l = match.groups()
+            found.append(dict(device=name.lower(), number=int(number), right=right, gate=gate, left=left,
+                              body=body, model=model, w=round(float(w) * 1000), l=round(float(l) * 1000)))
+    return found
+
+
+def test_schematic_ports_are_in_order():
+    subckt = [line.split() for line in schematic() if line.startswith(".subckt")]
+    assert subckt == [[".subckt", "stb_tile", *PORTS]]
+
+
+def test_schematic_devices_follow_the_sizes_file():
+    sizes = committed()
+    lines = schematic_fingers()
+    for kind, names in DEVICES.items():
+        for name in names:
+            own = [line for line in lines if line["device"] == name]
+            assert [line["number"] for line in own] == list(range(1, sizes.devices[name].fingers + 1)), name
+            assert {(line["w"], line["l"], line["model"]) for line in own} == {
+                (sizes.devices[name].finger, sizes.l, MODEL[kind])}, name
+
+
+def test_schematic_bodies_are_on_the_gate():
+    assert all(line["body"] == line["gate"] for line in schematic_fingers())
+
+
+def test_schematic_is_split_as_the_layout_is():
+    sizes = committed()
+    expected = [(finger.group, finger.left, finger.right)
+                for kind in ("n", "p") for finger in fingers(sizes.devices, kind) if not finger.dummy]
+    assert [(line["device"], line["left"], line["right"]) for line in schematic_fingers()] == expected
+
+
+# OVERRIDES AND PORTS
+def test_override_of_stage_7_is_refused():
+    sizes = sizes_with(lambda data: data.update(overrides={"7": copy.deepcopy(EIGHTH)}))
+    with pytest.raises(ValueError, match=r"case\.json: stage 7 "):
+        tile.draw(sizes)
+
+
+def test_ports_are_exactly_the_eight_nets(drawn):
+    assert sorted(drawn.ports) == sorted(PORTS)
+
+
+def test_written_ports_carry_their_labels(written):
+    layout = written.layout
+    labels = set()
+    for info in layout.layer_infos():
+        index = layout.find_layer(info)
+        for shape in written.top.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+    assert labels == set(PORTS)
