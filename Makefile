@@ -1,15 +1,17 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-VARIANT ?= st
+VARIANTS ?= st stb
 
 .PHONY: all check clean
 
 # Both steps run even when one fails, so that each removes the outputs it could not make again.
 all: $(VENV)/installed
 	@status=0; \
-	$(PY) -m ulvro.netlists $(VARIANT) || status=1; \
-	$(PY) -m mantle.build $(VARIANT) || status=1; \
+	for variant in $(VARIANTS); do \
+		$(PY) -m ulvro.netlists $$variant || status=1; \
+		$(PY) -m mantle.build $$variant || status=1; \
+	done; \
 	exit $$status
 
 $(VENV)/installed: requirements.txt
@@ -24,7 +26,15 @@ check: all
 	$(PY) -m pytest -q
 	@echo "signoff/pending:"
 	@sed '/^#/d;/^$$/d' signoff/pending
-	signoff run signoff/ulvro.toml -D variant=$(VARIANT)
+	@mkdir -p build; \
+	pids=""; \
+	for variant in $(VARIANTS); do \
+		signoff run signoff/ulvro.toml -D variant=$$variant >build/signoff-$$variant.txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for variant in $(VARIANTS); do echo "signoff run -D variant=$$variant:"; cat build/signoff-$$variant.txt; done; \
+	exit $$status
 
 clean:
 	rm -rf build

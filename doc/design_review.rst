@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), and of the findings that the project added to them (S1 to S3). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
+We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), and of the findings that the project added to them (S1 to S5). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
 
-Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` (signoff 1.6c) and from ``make check``. Runs named "on a scratch copy" were made outside CI, on a copy of the project whose sizes file and signoff configuration were changed as the row says.
+Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D variant=stb`` (signoff 1.6c) and from ``make check``. Runs named "on a scratch copy" were made outside CI, on a copy of the project whose sizes file and signoff configuration were changed as the row says.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,12 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` (signoff 1.6c
      - A one-eighth fault on a 0.42 um pfet asks for 0.0525 um, which the generator refuses and the kit does not model.
      - high
      - Every pfet of the ring is at least 3.36 um wide, and the N widths scale with it.
-     - ``tests/test_sizes.py::test_no_pfet_below_3_36_um`` and the one-step-under case. The ``pfet_eighth`` fault is not built yet (see R15).
+     - ``tests/test_sizes.py::test_no_pfet_below_3_36_um`` on the ``st`` and ``stb`` sizes files, and the one-step-under case. The ``pfet_eighth`` fault is not built yet (see R15).
    * - R2
      - A row-end dummy tied to its well's net joins a bulk-driven ring net to a supply.
      - high
      - Rows end on a supply diffusion, and a dummy's gate and both diffusions are on that supply with its body on the well.
-     - ``tests/test_devices.py`` (dummy on a signal net refused, dummies on the supply at both ends, a dummy missing at either end found by counting tied gates on the layout). Signoff LVS of ``nfet_lvt_test``, ``pfet_lvt_test``, ``mosfet_range_test`` and ``st_stage`` passes with the dummies dropped as shorted devices. The two-tub cell and the checker's test are not built yet.
+     - ``tests/test_devices.py`` (dummy on a signal net refused, dummies on the supply at both ends, a dummy missing at either end found by counting tied gates on the layout) and ``tests/test_stb_tile.py`` (the tile's N row ends on ``vdd`` and its P row on ``vss``, with the dummies on that supply). Signoff LVS of ``tub_pair_test`` passes with its dummies on ``vss`` in tubs whose bodies are ``g1`` and ``g2``, kept apart as two nets, and signoff LVS of ``stb_tile`` passes with its dummies on ``vdd`` in the tub on ``o`` and on ``vss`` in the n-well on ``o``. A dummy tied to its well would join ``o`` to a supply there. The checker's test of a dummy on a signal net is not built yet.
    * - R3
      - Tracks at the least met1 pitch cannot hold a via pad beside a used track.
      - medium
@@ -47,8 +47,8 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` (signoff 1.6c
    * - R7
      - Both variants share one name, one pending list and one set of faults.
      - medium
-     - ``name = "ulvro-$variant"`` and per-variant paths for GDS, netlists and sizes.
-     - ``signoff/ulvro.toml`` writes to ``build/signoff/ulvro-st``. The ``stb`` variant and its CI run are not built yet.
+     - ``name = "ulvro-$variant"``, per-variant paths for GDS, netlists and sizes, and a cell list for each variant in ``signoff/ulvro-<variant>.cells.toml``.
+     - ``make check`` runs ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D variant=stb`` side by side into ``build/signoff/ulvro-st`` and ``build/signoff/ulvro-stb``. The area row is narrowed to ``ulvro-st`` and ``ulvro-stb``, and ``signoff lock`` passes with it. No fault is built yet for either variant.
    * - R8
      - A centroid tolerance of one grid step lets a one-step error pass.
      - low
@@ -85,10 +85,20 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` (signoff 1.6c
      - The fault scales each device's total width and draws fewer fingers (one 0.42 um finger for P1 and P2, two for P0). The 3.36 um unit stays.
      - ``tests/test_sizes.py::test_eighth_of_a_finger_is_refused`` shows the refusal of 0.21 um fingers. The stage-7 override with fewer fingers is built (R15). The fault is not built yet, and the rule stands in the ``mantle:fault:pfet_eighth`` row.
    * - S3
-     - The area budget leaves out dummies and diffusion breaks. The drawn classic stage is 457.35 um², so thirteen stages take about 5,950 um² before ring wiring, against the plan's 4,000 um² for the whole classic ring. The bulk-driven ring is further from its budget.
+     - The area budget leaves out dummies and diffusion breaks. The drawn classic stage is 457.35 um², so thirteen stages take about 5,950 um² before ring wiring, against the plan's 4,000 um² for the whole classic ring. The drawn bulk-driven tile, at a Wn unit of 134 um, is 1127.03 um², so thirteen tiles take about 14,650 um² before ring wiring, against the specification's 10,000 um² for the whole ring.
      - high
      - The bulk-driven widths are fixed only from a drawn tile with its neighbour, with N rows ending on VDD beside N2, and 1:1:1 swept at every corner.
-     - Not built yet. The rule stands in the ``mantle:cell:ulvro_stb`` row.
+     - ``stb_tile`` is drawn alone, with its N row ending on ``vdd`` beside N2 (``tests/test_stb_tile.py``). The tile with its neighbour and the sweep are not built yet, and the rule stands in the ``mantle:cell:ulvro_stb`` row. The area stands in the ``ulvro-stb:spec:area`` row.
+   * - S4
+     - Two tubs in one dnwell parted by an nwell strip exactly ``nwell.1`` (0.84 um) wide pass DRC, but Magic reads both p-wells as one. Signoff LVS of ``tub_pair_test`` drawn that way, in a run outside CI before the fix, found ports ``g1`` and ``g2`` shorted. Magic's GDS reader grows the taps outside the nwell by 0.13 um into a p-well and closes gaps of up to 0.84 um with square grows, so two diagonal neighbours closer than that along both axes merge too.
+     - high
+     - The tub refuses a strip under 0.845 um, and measures the gap between two tubs along the axis where it is widest.
+     - ``tests/test_tub.py`` (a strip of 0.84 um refused, tubs one grid step closer than the strip refused in both orders, diagonal neighbours 0.6 um apart on both axes refused, a strip of 0.845 um drawn and measured). Signoff LVS of ``tub_pair_test`` passes at 0.845 um with the bodies apart. The diagonal case was reasoned from the Magic technology file and was not run through LVS.
+   * - S5
+     - With two fingers per N unit, the bulk-driven N fingers are 67 um long, and the middle of each n diffusion lies more than 15 um from the tub's p+ ring, which Magic's latch-up rule LU.2.1 refuses inside a dnwell.
+     - medium
+     - The ``stb`` sizes file gives eight 16.75 um fingers per N unit. The nfet_01v8_lvt model at L = 0.5 um has one bin from 7 um to 100 um, so 16.75 um and 67 um fingers use the same parameters.
+     - Signoff DRC of ``stb_tile``, which runs Magic's full rules, passes. ``tests/test_stb_tile.py`` measures every n diffusion of the tub within 15 um of its p+ tap.
    * - R13
      - The 60 mV balance of a classic stage lies near 27 um or 190 um of N unit, outside the 55 to 60 um start window.
      - high

@@ -1,6 +1,6 @@
 # MANTLE
 
-MANTLE is a Python library of matched layout primitives for SKY130, built on `klayout.db`. It draws its own low-Vt MOSFET rows with tied dummies and its own guard rings, and it is proved on `ulvro`, a 13-stage ring of classic 6T Schmitt-trigger stages for thermoelectric cold start that must start at 150 mV. At a few thermal voltages every device is in weak inversion and the stage gain depends on how well the N and P networks balance, so the layout keeps both networks interleaved about one centre.
+MANTLE is a Python library of matched layout primitives for SKY130, built on `klayout.db`. It draws its own low-Vt MOSFET rows with tied dummies, its own guard rings and deep n-well tubs, and it is proved on `ulvro`, a 13-stage ring of 6T Schmitt-trigger stages for thermoelectric cold start that must start at 150 mV. The ring comes in two variants: classic (`st`), with every nfet body on `vss` and every pfet body on `vdd`, and bulk-driven (`stb`), with every body tied to its own gate. At a few thermal voltages every device is in weak inversion and the stage gain depends on how well the N and P networks balance, so the layout keeps both networks interleaved about one centre.
 
 ## The classic stage
 
@@ -27,6 +27,31 @@ These sizes are provisional. Every pfet is at least 3.36 um wide, so that one ei
 | `vss` | met1, p+ ring | N row sources, P2 |
 
 The stage measures 12.820 um by 35.675 um (457.35 um², from `signoff run signoff/ulvro.toml -D variant=st`).
+
+## The bulk-driven tile
+
+The bulk-driven ring is tiled by ring net, not by stage. Tile k holds every device whose gate is on `ok`: N0, N1, P0 and P1 of stage k+1, and N2 and P2 of stage k. Because every gate in the tile is on `ok`, the tile's nfets share one tub and its pfets one n-well, both tied to `ok`. `stb_tile` draws tile k with its ring net as `o`.
+
+The N row sits in a tub of its own, with a p+ ring on `o` as its body contact, and the P row sits below it in an n+ ring and n-well on `o`. The n-well is 4.5 um (`nwell.7`) from the dnwell, and a p+ tap on `vss` in that gap ties the substrate. Each row ends on the supply of its stage-k device, so the N row ends on `vdd` beside N2 and the P row on `vss` beside P2, and the dummies are tied to that supply. Between the N2 fingers at the two ends, N1 and N0 repeat as B A A A A B, which chains without a diffusion break and keeps both on the row's centre. The P row has the same pattern.
+
+| port | layer | net |
+|---|---|---|
+| `o` | met1 column, left | ring net ok: every gate, the tub and the n-well |
+| `onext` | met1 column, right | ok+1, the N1 and P1 drains |
+| `x`, `y` | met2, left edge | stage k's inner nodes, at N2 and P2 |
+| `xnext`, `ynext` | met2, right edge | stage k+1's inner nodes |
+| `vdd` | met1 column, left | N2, P0 and the tub's n+ tap |
+| `vss` | met1 column, right | N0, P2 and the substrate tap |
+
+The committed `stb` sizes give a Wn unit of 134 um as eight fingers of 16.75 um and a Wp unit of 3.36 um as two fingers of 1.68 um. With these fingers every n diffusion of the tub lies within the 15 um that Magic's latch-up rule (LU.2.1) allows to the tub's p+ ring, which fingers of half a unit (67 um) would not. The tile measures 33.280 um by 33.865 um (1127.03 um², from `signoff run signoff/ulvro.toml -D variant=stb`). Thirteen of them take about 14,650 um² before ring wiring, against the specification's 10,000 um² for the whole ring. The tile does not yet draw stages with sizes of their own, and refuses a sizes file that has them.
+
+## Deep n-well tubs
+
+`mantle.wells.DeepNwellTub` isolates p-wells for nfets whose body is not `vss`. The caller draws a p+ guard ring on each body net around what the tub holds, and the tub draws around those rings one dnwell, an nwell that encloses the dnwell edge by 0.4 um (`nwell.5`) and reaches 1.03 um inside it (`nwell.6`), one hole in the nwell for each ring at 0.13 um from its tap (`difftap.11`), and an n+ tap ring on the nwell for the supply. Several tubs share one dnwell, parted by nwell strips, which avoids the 6.3 um spacing of separate dnwells.
+
+The strip must be at least 0.845 um wide, one grid step over `nwell.1`. Magic reads each p-well as the taps and diffusions outside the nwell grown by 0.13 um and then closes gaps of up to 0.84 um with square grows. With a strip of exactly 0.84 um, signoff LVS of `tub_pair_test` found its two bodies shorted (ports `g1` and `g2`). Two tubs that are diagonal neighbours must be at least a strip apart along one axis for the same reason.
+
+`tub_pair_test` holds two tubs one strip apart in one dnwell, each with an nfet_01v8_lvt of two 1 um fingers whose body is tied to its own gate (`g1`, `g2`) and a dummy at each row end on `vss`. It passes signoff DRC, LVS with the two bodies as separate nets, and PEX (100.71 um², from `signoff run signoff/ulvro.toml -D variant=stb`).
 
 ## Devices
 
@@ -60,11 +85,11 @@ That stage is then drawn as its own cell (`st_stage_7`) with its own schematic, 
 | folder | contents |
 |---|---|
 | `mantle/` | the library: technology and rules, devices, guard rings, wiring, the layout build |
-| `ulvro/` | the ring's own code: stage networks and finger order, the sizes reader, the netlist writers |
+| `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers |
 | `cells/` | one layout generator per cell |
-| `netlists/` | the sizes files, hand-written test-cell schematics, and the stage and ring schematics that `ulvro/netlists.py` types out |
+| `netlists/` | the sizes files, hand-written schematics of the test cells and of `stb_tile`, and the stage and ring schematics that `ulvro/netlists.py` types out |
 | `benches/` | ngspice decks |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configuration, the cells of each variant (`ulvro-<variant>.cells.toml`), the locked limits and the pending list |
 | `doc/` | the design review table |
 | `tests/` | pytest tests, and the fixed configurations of the test cells in `tests/cases/` |
 
@@ -85,7 +110,7 @@ Then:
 
 | command | writes |
 |---|---|
-| `make` | `.venv/`; the stage and ring schematics in `netlists/<variant>/` (tracked, so a changed sizes file shows in `git diff`); the layouts in `build/gds/<variant>/<cell>.gds` |
-| `make check` | runs the tests, prints `signoff/pending` and runs `signoff run signoff/ulvro.toml -D variant=st` whole, into `build/signoff/ulvro-st/` |
+| `make` | `.venv/`; for both variants, the stage and ring schematics in `netlists/<variant>/` (tracked, so a changed sizes file shows in `git diff`) and the layouts in `build/gds/<variant>/<cell>.gds` |
+| `make check` | runs the tests, prints `signoff/pending`, and runs `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then prints both outputs |
 
-`VARIANT=st` is the default and the only variant built so far. Every output is written under a temporary name and moved into place when it is complete. A cell that fails to build leaves none of its outputs behind, and a whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell.
+`make VARIANTS=st` builds and checks one variant. Every output is written under a temporary name and moved into place when it is complete. A cell that fails to build leaves none of its outputs behind, and a whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell.
