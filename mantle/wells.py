@@ -122,7 +122,9 @@ class DeepNwellTub:
                 raise RuleError(f"the ring on {ring.net!r} is n+: a tub's body contact is a p+ ring")
         nets = [ring.net for ring in rings]
         for net in nets:
-            if nets.count(net) > 1 or net == self.supply:
+            if net == self.supply:
+                raise ValueError(f"tub body {net!r} is the supply of the nwell: a tub's body needs a net of its own")
+            if nets.count(net) > 1:
                 raise ValueError(f"tub body {net!r} is named twice: each tub needs a body net of its own")
         holes = {ring.net: ring.outer.grown(rule("difftap.11")) for ring in rings}
         for a, first in holes.items():

@@ -165,13 +165,13 @@ def test_n_ring_is_refused():
 def test_shared_body_net_is_refused():
     cell = Cell("probe")
     rings = [ring(cell, "a", HOLE), ring(cell, "a", HOLE.moved(HOLE.width + STRIP, 0))]
-    with pytest.raises(ValueError, match="'a'"):
+    with pytest.raises(ValueError, match="'a' is named twice"):
         DeepNwellTub().draw(cell, rings)
 
 
 def test_body_on_the_supply_is_refused():
     cell = Cell("probe")
-    with pytest.raises(ValueError, match="'vdd'"):
+    with pytest.raises(ValueError, match="'vdd' is the supply"):
         DeepNwellTub("vdd").draw(cell, [ring(cell, "vdd", HOLE)])
 
 

@@ -11,7 +11,6 @@ DEVICES = {
 }
 ENDS = {"n": "vdd", "p": "vss"}  # each row ends on the supply of its stage-k device
 SIDES = {"o": "top"}
-PORTS = ("o", "onext", "x", "xnext", "y", "ynext", "vdd", "vss")
 
 
 def order(devices, kind):
