@@ -1,8 +1,7 @@
 from mantle.devices import Mosfet
 from mantle.layout import Box, Cell
 from mantle.single import place_device
-from mantle.tech import rule
-from mantle.wells import DeepNwellTub
+from mantle.wells import HOLE_MARGIN, DeepNwellTub
 
 NAME = "tub_pair_test"
 VARIANTS = ("stb",)
@@ -28,7 +27,7 @@ def draw():
         pad, top = found.gate, found.ring.segments["top"]
         cell.box("met1", Box(pad.x1, pad.y1, pad.x2, top.y2))
         placed.append(found)
-        x = found.ring.outer.x2 + 2 * rule("difftap.11") + tub.strip
+        x = found.ring.outer.x2 + 2 * HOLE_MARGIN + tub.strip
     geometry = tub.draw(cell, [found.ring for found in placed])
 
     # PORTS

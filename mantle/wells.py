@@ -10,6 +10,7 @@ CLEARANCE = 400  # ring to the nearest shape it guards
 # to 0.84 um in it with square grows, so the p-wells on both sides of a strip exactly nwell.1 wide read as one
 # body net, and so do two wells that are diagonal neighbours closer than that along both axes.
 STRIP = rule("nwell.1") + GRID
+HOLE_MARGIN = rule("difftap.11")  # a tub's p+ ring to the edge of its hole in the nwell
 
 
 @dataclass
@@ -126,7 +127,7 @@ class DeepNwellTub:
                 raise ValueError(f"tub body {net!r} is the supply of the nwell: a tub's body needs a net of its own")
             if nets.count(net) > 1:
                 raise ValueError(f"tub body {net!r} is named twice: each tub needs a body net of its own")
-        holes = {ring.net: ring.outer.grown(rule("difftap.11")) for ring in rings}
+        holes = {ring.net: ring.outer.grown(HOLE_MARGIN) for ring in rings}
         for a, first in holes.items():
             for b, second in holes.items():
                 gap = _distance(first, second)

@@ -35,13 +35,10 @@ def ring(sizes):
     count = sizes.stages
     outputs = [f"o{k}" for k in range(1, count + 1)]
     bulk_driven = sizes.variant == "stb"
-    if bulk_driven:
-        title = (f"{RING}: {count}-stage bulk-driven Schmitt-trigger ring, flat, every body on its own gate, "
-                 "one line per finger in the stage's order")
-    else:
-        title = (f"{RING}: {count}-stage classic Schmitt-trigger ring, flat, one line per finger in the "
-                 "layout's order")
-    lines = header(sizes.variant, title)
+    bodies = ", every body on its own gate" if bulk_driven else ""
+    order = "the stage's order" if bulk_driven else "the layout's order"
+    lines = header(sizes.variant, f"{RING}: {count}-stage {KINDS[sizes.variant]} Schmitt-trigger ring, flat"
+                                  f"{bodies}, one line per finger in {order}")
     lines.append(f".subckt {RING} vdd vss {' '.join(outputs)}")
     for k in range(1, count + 1):
         nets = {"in": outputs[k - 2], "out": outputs[k - 1], "vdd": "vdd", "vss": "vss",
