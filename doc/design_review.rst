@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), and of the findings that the project added to them (S1 to S5). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
+We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), of its third (R17 and R18), and of the findings that the project added to them (S1 to S5). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
 
 Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D variant=stb`` (signoff 1.6c) and from ``make check``. Runs named "on a scratch copy" were made outside CI, on a copy of the project whose sizes file and signoff configuration were changed as the row says.
 
@@ -119,3 +119,13 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - medium
      - The XOR covers only the layers that Magic keeps as drawn, and signoff judges the ``.mag`` views.
      - Not built yet (Magic export).
+   * - R17
+     - The drawn ``stb_tile`` at a Wn unit of 134 um is 1127.03 um², of which the band below the tub, set by the 4.5 um of ``nwell.7``, is about a third, so thirteen tiles take about 14,650 um² against the 10,000 um² of the area row.
+     - high
+     - One dnwell for every tub, parted by 0.845 um strips, the thirteen P n-wells in one band beside it, and the N unit from the low end of the start window.
+     - Not built yet (the bulk-driven ring layout). The area stands in the ``ulvro-stb:spec:area`` row.
+   * - R18
+     - A valid bulk-driven sizes file (L 0.48 um, eight 5.07 um N fingers and two 1.33 um P fingers per unit) draws a tile that passes DRC and fails LVS, because ``stb_tile.spice`` was hand-written for the committed sizes.
+     - high
+     - ``ulvro/netlists.py`` types ``netlists/stb/stb_tile.spice`` from the sizes file, one line per finger in the tile's layout order, and removes it with the ring's schematic when the file is refused. A sizes file that fails to load is reported once, with its path and the reason.
+     - ``tests/test_stb_tile.py::test_typed_schematic_holds_the_devices_drawn`` extracts the tile's transistors from its GDS with KLayout (``tests/geometry.py``) and compares each device's finger count, W and L, the device named by its nets, with the typed schematic, for the committed file and the three fixed files ``tests/cases/stb_tile_*.sizes.json`` (the probe case, L = 0.35 um, and 0.42 um N fingers). ``tests/test_build.py`` changes the sizes in a copy and finds no device line of the old schematic, removes the schematic with a refused file, and gives one message naming the file for a file that is missing, unreadable, not UTF-8, not JSON, of the wrong schema, of the other variant or with an override of stage 14. Signoff DRC and LVS of ``stb_tile`` pass for all three fixed files in runs on scratch copies, not in CI.

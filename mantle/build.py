@@ -60,7 +60,9 @@ def main(argv):
         jobs += [(module, name) for name in names]
     known = {name for _, name in jobs}
     unknown = [name for name in wanted if name not in known]
-    if unknown:
+
+    # a generator that cannot list its cells has said why, and a wanted name may be one of them
+    if unknown and not failed:
         listed = ", ".join(sorted(known)) or "none"
         print(f"no cell {', '.join(unknown)} in variant {variant!r} (cells: {listed})", file=sys.stderr)
         return 2
@@ -90,7 +92,6 @@ def main(argv):
                 discard(stale)
                 print(f"removed {stale.relative_to(ROOT)}: not built by this run")
     if failed:
-        print(f"build failed for {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
 

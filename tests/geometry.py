@@ -90,3 +90,54 @@ def dummy_ends(cell):
     if any(marks[first:last + 1]):
         raise AssertionError("a tied channel sits between active fingers")
     return first, len(marks) - 1 - last
+
+
+def transistors(cell):
+    """Every channel as (kind, gate, (one diffusion, the other), W, L), with nets named by the cell's labels.
+
+    The netlist is extracted by KLayout from the drawn layers alone: diffusion, tap, poly, licon, li1, mcon,
+    met1, via and met2, with a channel in the n-well taken as a pfet. An unlabelled net is named "".
+    """
+    layout = cell.layout
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell.top, []))
+    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
+              for name in ("diff", "tap", "poly", "nwell", "licon", "li1", "mcon", "met1", "via", "met2")}
+    gate = layers["poly"] & layers["diff"]
+    diffusion = layers["diff"] - gate
+
+    # DEVICES
+    well = layers["nwell"]
+    terminals = []
+    for kind in ("p", "n"):
+        channel = gate & well if kind == "p" else gate - well
+        sides = diffusion & well if kind == "p" else diffusion - well
+        l2n.register(sides, f"{kind}sd")
+        l2n.register(channel, f"{kind}gate")
+        terminals.append(sides)
+        extractor = kdb.DeviceExtractorMOS3Transistor(kind)
+        l2n.extract_devices(extractor, {"SD": sides, "G": channel, "P": layers["poly"]})
+
+    # CONNECTIONS AND LABELS
+    stack = ["licon", "li1", "mcon", "met1", "via", "met2"]
+    for region in terminals + [layers[name] for name in ["tap", "poly"] + stack]:
+        l2n.connect(region)
+    for region in terminals + [layers["tap"], layers["poly"]]:
+        l2n.connect(region, layers["licon"])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    for metal in ("li1", "met1", "met2"):
+        l2n.connect(layers[metal], l2n.make_text_layer(layout.layer(*LAYERS[f"{metal}.label"]), f"{metal}.label"))
+    l2n.extract_netlist()
+
+    found = []
+    for device in l2n.netlist().circuit_by_name(cell.top.name).each_device():
+        source, gate_net, drain = (device.net_for_terminal(index) for index in range(3))
+        names = [(net.name or "") if net else "" for net in (source, gate_net, drain)]
+        found.append((device.device_class().name, names[1], tuple(sorted((names[0], names[2]))),
+                      round(device.parameter("W") * 1000), round(device.parameter("L") * 1000)))
+    return found
+
+
+def active(found):
+    """The channels of transistors() less the dummies, whose gate and both diffusions are on one net."""
+    return [channel for channel in found if {channel[1], *channel[2]} != {channel[1]}]

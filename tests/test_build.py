@@ -111,6 +111,38 @@ def test_bulk_driven_build_writes_its_own_cells(tree):
     assert not list((tree / "netlists" / "stb").glob("st_stage*"))
 
 
+def stb_sizes_file(root):
+    return root / "netlists" / "stb" / "ulvro.sizes.json"
+
+
+def tile_devices(root):
+    return [line for line in (root / "netlists" / "stb" / "stb_tile.spice").read_text().splitlines()
+            if line.startswith("X")]
+
+
+def test_changed_sizes_change_every_device_line_of_the_tile(tree):
+    assert run(tree, "ulvro.netlists", variant="stb").returncode == 0
+    before = tile_devices(tree)
+    case = (tree / "tests" / "cases" / "stb_tile_probe.sizes.json").read_text()
+    stb_sizes_file(tree).write_text(case)
+    assert run(tree, "ulvro.netlists", variant="stb").returncode == 0
+    after = tile_devices(tree)
+    assert before and after
+    assert not set(before) & set(after)
+    assert {line.split()[-2:] == ["W=5.07", "L=0.48"] for line in after if "nfet" in line} == {True}
+    assert {line.split()[-2:] == ["W=1.33", "L=0.48"] for line in after if "pfet" in line} == {True}
+
+
+def test_refused_sizes_remove_the_tile_schematic(tree):
+    assert run(tree, "ulvro.netlists", variant="stb").returncode == 0
+    data = json.loads(stb_sizes_file(tree).read_text())
+    data["n"]["n1"]["fingers_per_unit"] = 7
+    stb_sizes_file(tree).write_text(json.dumps(data))
+    result = run(tree, "ulvro.netlists", variant="stb")
+    assert result.returncode == 1 and "4j:2j:2i" in result.stderr
+    assert sorted(path.name for path in (tree / "netlists" / "stb").glob("*.spice")) == ["tub_pair_test.spice"]
+
+
 def test_bulk_driven_override_leaves_no_tile(tree):
     assert run(tree, "mantle.build", variant="stb").returncode == 0
     path = tree / "netlists" / "stb" / "ulvro.sizes.json"
@@ -175,8 +207,77 @@ def test_layout_that_fails_while_written_leaves_no_layout(tree):
 def test_named_cell_of_a_broken_sizes_file_is_removed(tree):
     sizes_file(tree).write_text("{")
     result = run(tree, "mantle.build", "st_stage")
-    assert result.returncode == 2 and "ulvro.sizes.json" in result.stderr
+    assert result.returncode == 1 and "ulvro.sizes.json" in result.stderr
     assert "build/gds/st/st_stage.gds" not in outputs(tree)
+
+
+# A SIZES FILE THAT FAILS TO LOAD
+OTHER = {"st": "stb", "stb": "st"}
+
+
+def changed_key(key, value):
+    def change(text):
+        data = json.loads(text)
+        data[key] = value(data) if callable(value) else value
+        return json.dumps(data)
+    return change
+
+
+# a folder stands in the file's place as the unreadable file, because root reads a file of any mode
+BROKEN = {
+    "missing": None,
+    "unreadable": "folder",
+    "not UTF-8": b'\xff{"variant": "st"}',
+    "not JSON": "{",
+    "wrong schema": lambda text: text.replace('"l_um"', '"length_um"'),
+    "another variant": changed_key("variant", lambda data: OTHER[data["variant"]]),
+    "stage 14": changed_key("overrides", {"14": EIGHTH}),
+}
+COMMANDS = {
+    "st": [("mantle.build", "st_stage"), ("mantle.build",), ("ulvro.netlists",)],
+    "stb": [("mantle.build", "stb_tile"), ("mantle.build",), ("ulvro.netlists",)],
+}
+
+
+@pytest.fixture
+def sources(tmp_path):
+    """A copy of the sources, not built."""
+    for name in SOURCES:
+        shutil.copytree(ROOT / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
+    return tmp_path
+
+
+def break_sizes(path, how):
+    broken = BROKEN[how]
+    text = path.read_text()
+    path.unlink()
+    if broken == "folder":
+        path.mkdir()
+    elif isinstance(broken, bytes):
+        path.write_bytes(broken)
+    elif isinstance(broken, str):
+        path.write_text(broken)
+    elif broken is not None:
+        path.write_text(broken(text))
+
+
+@pytest.mark.parametrize("variant", ["st", "stb"])
+@pytest.mark.parametrize("how", list(BROKEN))
+def test_failed_load_is_reported_once_with_the_file(sources, variant, how):
+    path = sources / "netlists" / variant / "ulvro.sizes.json"
+    break_sizes(path, how)
+    for command in COMMANDS[variant]:
+        result = run(sources, command[0], *command[1:], variant=variant)
+        lines = result.stderr.splitlines()
+        assert result.returncode == 1, (command, result.stderr)
+        assert len(lines) == 1, (command, result.stderr)
+        assert str(path) in lines[0], (command, result.stderr)
+        assert "Traceback" not in result.stderr and "no cell" not in result.stderr, command
+
+
+def test_unknown_cell_beside_a_good_sizes_file_is_still_named(sources):
+    result = run(sources, "mantle.build", "st_stag")
+    assert result.returncode == 2 and "no cell st_stag" in result.stderr
 
 
 def test_netlist_set_that_fails_while_written_is_removed_whole(tmp_path, monkeypatch):

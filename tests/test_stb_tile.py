@@ -1,17 +1,19 @@
 import copy
 import json
 import re
+from collections import Counter
 from fractions import Fraction
 
 import pytest
 
 from mantle.build import ROOT, load
-from mantle.tech import rule
+from mantle.tech import LAYERS, rule
+from ulvro.netlists import tile as typed_tile
 from ulvro.sizes import Sizes, load as load_sizes, path_of
 from ulvro.stage import MODEL, PlanError
 from ulvro.tile import DEVICES, fingers, order
 
-from geometry import Read, channels, region
+from geometry import Read, active, channels, region, transistors
 from test_sizes import EIGHTH
 
 tile = load(ROOT / "cells" / "stb_tile.py")
@@ -20,6 +22,7 @@ PORTS = ("o", "onext", "x", "xnext", "y", "ynext", "vdd", "vss")
 SCHEMATIC = ROOT / "netlists" / "stb" / "stb_tile.spice"
 LATCH_UP = 15000  # LU.2.1 in Magic's deck, n diffusion to the p+ tap of its well
 LINE = re.compile(r"XM([NP]\d)_(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) W=(\S+) L=(\S+)$")
+CASES = ["committed"] + [f"stb_tile_{name}" for name in ("probe", "short", "narrow")]
 
 
 def committed():
@@ -173,9 +176,9 @@ def schematic():
     return SCHEMATIC.read_text().splitlines()
 
 
-def schematic_fingers():
+def schematic_fingers(lines=None):
     found = []
-    for line in schematic():
+    for line in schematic() if lines is None else lines:
         if line.startswith("XM"):
             match = LINE.match(line)
             assert match, line
@@ -232,3 +235,55 @@ def test_written_ports_carry_their_labels(written):
             if shape.is_text():
                 labels.add(shape.text_string)
     assert labels == set(PORTS)
+
+
+# TYPED SCHEMATIC AGAINST THE GDS
+def case_sizes(case):
+    return committed() if case == "committed" else load_sizes("stb", ROOT / "tests" / "cases" / f"{case}.sizes.json")
+
+
+def written_tile(sizes, folder):
+    path = folder / "stb_tile.gds"
+    tile.draw(sizes).write(str(path))
+    return Read(path, "stb_tile")
+
+
+def schematic_channels(text):
+    """The typed schematic's fingers in the form of geometry.transistors()."""
+    kinds = {model: kind for kind, model in MODEL.items()}
+    return Counter((kinds[line["model"]], line["gate"], tuple(sorted((line["left"], line["right"]))), line["w"],
+                    line["l"]) for line in schematic_fingers(text.splitlines()))
+
+
+def devices_of(found):
+    """Finger count, W and L of each device, the device named by its gate and diffusion nets."""
+    per_device = {}
+    for (kind, gate, diffusions, w, l), count in found.items():
+        per_device.setdefault((kind, gate, diffusions), Counter())[(w, l)] += count
+    return per_device
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_typed_schematic_holds_the_devices_drawn(case, tmp_path):
+    sizes = case_sizes(case)
+    drawn = Counter(active(transistors(written_tile(sizes, tmp_path))))
+    typed = schematic_channels(typed_tile(sizes))
+    assert len(devices_of(typed)) == 6
+    assert devices_of(drawn) == devices_of(typed)
+
+
+def test_drawn_devices_tell_another_file_apart(tmp_path):
+    drawn = devices_of(Counter(active(transistors(written_tile(committed(), tmp_path)))))
+    for case in CASES[1:]:
+        assert devices_of(schematic_channels(typed_tile(case_sizes(case)))) != drawn, case
+
+
+def test_a_lost_label_leaves_a_device_unnamed(tmp_path):
+    written = written_tile(committed(), tmp_path)
+    label = written.layout.find_layer(*LAYERS["met2.label"])
+    for shape in list(written.top.shapes(label).each()):
+        if shape.is_text() and shape.text_string == "xnext":
+            written.top.shapes(label).erase(shape)
+    drawn = devices_of(Counter(active(transistors(written))))
+    assert drawn != devices_of(schematic_channels(typed_tile(committed())))
+    assert ("n", "o", ("", "vss")) in drawn

@@ -158,9 +158,12 @@ def path_of(variant):
 def load(variant, path=None):
     path = pathlib.Path(path) if path else path_of(variant)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise SizesError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise SizesError(f"{path}: is not UTF-8 text (byte 0x{error.object[error.start]:02x} at offset "
+                         f"{error.start})") from None
     if not text.strip():
         raise SizesError(f"{path}: is empty")
     try:

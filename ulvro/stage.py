@@ -73,14 +73,21 @@ def spice_lines(devices, l, prefix, nets, bulk_driven=False):
     """
     lines = []
     for kind in ("n", "p"):
-        count = {}
-        for finger in fingers(devices, kind):
-            if finger.dummy:
-                continue
-            count[finger.group] = count.get(finger.group, 0) + 1
-            width = devices[finger.group].finger / 1000
-            name = f"XM{prefix}{finger.group.upper()}_{count[finger.group]}"
-            body = nets[finger.gate if bulk_driven else SUPPLY[kind]]
-            lines.append(f"{name} {nets[finger.right]} {nets[finger.gate]} {nets[finger.left]} {body} "
-                         f"{MODEL[kind]} W={width:g} L={l / 1000:g}")
+        body = None if bulk_driven else SUPPLY[kind]
+        lines += finger_lines(fingers(devices, kind), devices, l, MODEL[kind], prefix, nets, body)
+    return lines
+
+
+def finger_lines(row, devices, l, model, prefix, nets, body=None):
+    """One X line per active finger of a row, numbered per device; a body of None is the finger's gate."""
+    lines = []
+    count = {}
+    for finger in row:
+        if finger.dummy:
+            continue
+        count[finger.group] = count.get(finger.group, 0) + 1
+        width = devices[finger.group].finger / 1000
+        name = f"XM{prefix}{finger.group.upper()}_{count[finger.group]}"
+        lines.append(f"{name} {nets[finger.right]} {nets[finger.gate]} {nets[finger.left]} "
+                     f"{nets[body or finger.gate]} {model} W={width:g} L={l / 1000:g}")
     return lines

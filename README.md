@@ -45,6 +45,8 @@ The N row sits in a tub of its own, with a p+ ring on `o` as its body contact, a
 
 The committed `stb` sizes give a Wn unit of 134 um as eight fingers of 16.75 um and a Wp unit of 3.36 um as two fingers of 1.68 um. With these fingers every n diffusion of the tub lies within the 15 um that Magic's latch-up rule (LU.2.1) allows to the tub's p+ ring, which fingers of half a unit (67 um) would not. The tile measures 33.280 um by 33.865 um (1127.03 um², from `signoff run signoff/ulvro.toml -D variant=stb`). Thirteen of them take about 14,650 um² before ring wiring, against the specification's 10,000 um² for the whole ring. The tile does not yet draw stages with sizes of their own, and refuses a sizes file that has them.
 
+The tile's schematic, `netlists/stb/stb_tile.spice`, is typed from the sizes file as the stage's is, one line per finger in the tile's layout order, so every plan that the tile draws has a schematic with the same fingers. The probe's sizes of finding R18 (L = 0.48 um, eight 5.07 um N fingers and two 1.33 um P fingers per unit) give a tile of 711.82 um² that passes signoff DRC and LVS, in a run on a scratch copy outside CI. A sizes file with a stage of its own sizes still gets the schematic of the tile that the other stages share, while its layout is refused.
+
 ## Deep n-well tubs
 
 `mantle.wells.DeepNwellTub` isolates p-wells for nfets whose body is not `vss`. The caller draws a p+ guard ring on each body net around what the tub holds, and the tub draws around those rings one dnwell, an nwell that encloses the dnwell edge by 0.4 um (`nwell.5`) and reaches 1.03 um inside it (`nwell.6`), one hole in the nwell for each ring at 0.13 um from its tap (`difftap.11`), and an n+ tap ring on the nwell for the supply. Several tubs share one dnwell, parted by nwell strips, which avoids the 6.3 um spacing of separate dnwells.
@@ -72,7 +74,7 @@ Finger width is a sizing variable, because the kit's width bins change the curre
 |---|---|---|---|---|
 | current per um | 2.38 nA | 1.47 nA | 0.62 nA | 0.60 nA |
 
-A file is refused, with its path, the key and the rule, when a key is missing or unknown, a number is a string or a fraction where a count belongs, the stage count is even or under 3, a finger is under 0.42 um (`difftap.2`) or off the 5 nm grid, or L is under 0.35 um (`poly.1b`). The stage refuses, with the counts, any plan whose N or P finger counts are not of the form 2m:m:m, and any row whose fingers differ in width. Both wait for the common-centroid placer. With m odd, N0 and P0 stay on the centre and the other two devices sit 1/(2m) of a finger pitch to either side, the least offset that an odd count allows.
+A file that is missing, unreadable, not UTF-8 or not JSON is reported once, with its path and the reason, by the netlist writer and by each cell that reads it. A file is refused, with its path, the key and the rule, when a key is missing or unknown, a number is a string or a fraction where a count belongs, the stage count is even or under 3, a finger is under 0.42 um (`difftap.2`) or off the 5 nm grid, or L is under 0.35 um (`poly.1b`). The stage refuses, with the counts, any plan whose N or P finger counts are not of the form 2m:m:m, and any row whose fingers differ in width. Both wait for the common-centroid placer. With m odd, N0 and P0 stay on the centre and the other two devices sit 1/(2m) of a finger pitch to either side, the least offset that an odd count allows.
 
 An optional `overrides` entry gives one stage's devices of its own, under the same rules:
 
@@ -87,11 +89,11 @@ That stage is then drawn as its own cell (`st_stage_7`) with its own schematic, 
 | `mantle/` | the library: technology and rules, devices, guard rings, wiring, the layout build |
 | `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers |
 | `cells/` | one layout generator per cell |
-| `netlists/` | the sizes files, hand-written schematics of the test cells and of `stb_tile`, and the stage and ring schematics that `ulvro/netlists.py` types out |
+| `netlists/` | the sizes files, hand-written schematics of the test cells, and the stage, tile and ring schematics that `ulvro/netlists.py` types out |
 | `benches/` | ngspice decks |
 | `signoff/` | the configuration, the cells of each variant (`ulvro-<variant>.cells.toml`), the locked limits and the pending list |
 | `doc/` | the design review table |
-| `tests/` | pytest tests, and the fixed configurations of the test cells in `tests/cases/` |
+| `tests/` | pytest tests, and in `tests/cases/` the fixed configurations of the test cells and the fixed sizes files of the tile tests |
 
 ## Building and checking
 
@@ -110,7 +112,7 @@ Then:
 
 | command | writes |
 |---|---|
-| `make` | `.venv/`; for both variants, the stage and ring schematics in `netlists/<variant>/` (tracked, so a changed sizes file shows in `git diff`) and the layouts in `build/gds/<variant>/<cell>.gds` |
+| `make` | `.venv/`; for both variants, the stage, tile and ring schematics in `netlists/<variant>/` (tracked, so a changed sizes file shows in `git diff`) and the layouts in `build/gds/<variant>/<cell>.gds` |
 | `make check` | runs the tests, prints `signoff/pending`, and runs `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then prints both outputs |
 
 `make VARIANTS=st` builds and checks one variant. Every output is written under a temporary name and moved into place when it is complete. A cell that fails to build leaves none of its outputs behind, and a whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell.
