@@ -15,13 +15,19 @@ SOURCES = ("cells", "mantle", "ulvro", "netlists", "tests/cases")
 
 
 @pytest.fixture
-def tree(tmp_path):
-    """A copy of the sources, built once, so that a test may break its sizes file."""
+def sources(tmp_path):
+    """A copy of the sources, not built."""
     for name in SOURCES:
         shutil.copytree(ROOT / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
-    assert run(tmp_path, "ulvro.netlists").returncode == 0
-    assert run(tmp_path, "mantle.build").returncode == 0
     return tmp_path
+
+
+@pytest.fixture
+def tree(sources):
+    """A copy of the sources, built once, so that a test may break its sizes file."""
+    assert run(sources, "ulvro.netlists").returncode == 0
+    assert run(sources, "mantle.build").returncode == 0
+    return sources
 
 
 def run(root, module, *argv, variant="st"):
@@ -33,8 +39,8 @@ def outputs(root):
             for folder in ("build/gds/st", "netlists/st") for path in (root / folder).iterdir()}
 
 
-def sizes_file(root):
-    return root / "netlists" / "st" / "ulvro.sizes.json"
+def sizes_file(root, variant="st"):
+    return root / "netlists" / variant / "ulvro.sizes.json"
 
 
 # FAILED BUILDS
@@ -111,10 +117,6 @@ def test_bulk_driven_build_writes_its_own_cells(tree):
     assert not list((tree / "netlists" / "stb").glob("st_stage*"))
 
 
-def stb_sizes_file(root):
-    return root / "netlists" / "stb" / "ulvro.sizes.json"
-
-
 def tile_devices(root):
     return [line for line in (root / "netlists" / "stb" / "stb_tile.spice").read_text().splitlines()
             if line.startswith("X")]
@@ -124,20 +126,20 @@ def test_changed_sizes_change_every_device_line_of_the_tile(tree):
     assert run(tree, "ulvro.netlists", variant="stb").returncode == 0
     before = tile_devices(tree)
     case = (tree / "tests" / "cases" / "stb_tile_probe.sizes.json").read_text()
-    stb_sizes_file(tree).write_text(case)
+    sizes_file(tree, "stb").write_text(case)
     assert run(tree, "ulvro.netlists", variant="stb").returncode == 0
     after = tile_devices(tree)
     assert before and after
     assert not set(before) & set(after)
-    assert {line.split()[-2:] == ["W=5.07", "L=0.48"] for line in after if "nfet" in line} == {True}
-    assert {line.split()[-2:] == ["W=1.33", "L=0.48"] for line in after if "pfet" in line} == {True}
+    for line in after:
+        assert line.split()[-2:] == (["W=5.07", "L=0.48"] if "nfet" in line else ["W=1.33", "L=0.48"]), line
 
 
 def test_refused_sizes_remove_the_tile_schematic(tree):
     assert run(tree, "ulvro.netlists", variant="stb").returncode == 0
-    data = json.loads(stb_sizes_file(tree).read_text())
+    data = json.loads(sizes_file(tree, "stb").read_text())
     data["n"]["n1"]["fingers_per_unit"] = 7
-    stb_sizes_file(tree).write_text(json.dumps(data))
+    sizes_file(tree, "stb").write_text(json.dumps(data))
     result = run(tree, "ulvro.netlists", variant="stb")
     assert result.returncode == 1 and "4j:2j:2i" in result.stderr
     assert sorted(path.name for path in (tree / "netlists" / "stb").glob("*.spice")) == ["tub_pair_test.spice"]
@@ -145,7 +147,7 @@ def test_refused_sizes_remove_the_tile_schematic(tree):
 
 def test_bulk_driven_override_leaves_no_tile(tree):
     assert run(tree, "mantle.build", variant="stb").returncode == 0
-    path = tree / "netlists" / "stb" / "ulvro.sizes.json"
+    path = sizes_file(tree, "stb")
     data = json.loads(path.read_text())
     data["overrides"] = {"7": EIGHTH}
     path.write_text(json.dumps(data))
@@ -239,14 +241,6 @@ COMMANDS = {
 }
 
 
-@pytest.fixture
-def sources(tmp_path):
-    """A copy of the sources, not built."""
-    for name in SOURCES:
-        shutil.copytree(ROOT / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
-    return tmp_path
-
-
 def break_sizes(path, how):
     broken = BROKEN[how]
     text = path.read_text()
@@ -264,7 +258,7 @@ def break_sizes(path, how):
 @pytest.mark.parametrize("variant", ["st", "stb"])
 @pytest.mark.parametrize("how", list(BROKEN))
 def test_failed_load_is_reported_once_with_the_file(sources, variant, how):
-    path = sources / "netlists" / variant / "ulvro.sizes.json"
+    path = sizes_file(sources, variant)
     break_sizes(path, how)
     for command in COMMANDS[variant]:
         result = run(sources, command[0], *command[1:], variant=variant)

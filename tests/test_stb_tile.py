@@ -263,19 +263,26 @@ def devices_of(found):
     return per_device
 
 
+def drawn_devices(written):
+    return devices_of(Counter(active(transistors(written))))
+
+
+def typed_devices(sizes):
+    return devices_of(schematic_channels(typed_tile(sizes)))
+
+
 @pytest.mark.parametrize("case", CASES)
 def test_typed_schematic_holds_the_devices_drawn(case, tmp_path):
     sizes = case_sizes(case)
-    drawn = Counter(active(transistors(written_tile(sizes, tmp_path))))
-    typed = schematic_channels(typed_tile(sizes))
-    assert len(devices_of(typed)) == 6
-    assert devices_of(drawn) == devices_of(typed)
+    typed = typed_devices(sizes)
+    assert len(typed) == 6
+    assert drawn_devices(written_tile(sizes, tmp_path)) == typed
 
 
 def test_drawn_devices_tell_another_file_apart(tmp_path):
-    drawn = devices_of(Counter(active(transistors(written_tile(committed(), tmp_path)))))
+    drawn = drawn_devices(written_tile(committed(), tmp_path))
     for case in CASES[1:]:
-        assert devices_of(schematic_channels(typed_tile(case_sizes(case)))) != drawn, case
+        assert typed_devices(case_sizes(case)) != drawn, case
 
 
 def test_a_lost_label_leaves_a_device_unnamed(tmp_path):
@@ -284,6 +291,6 @@ def test_a_lost_label_leaves_a_device_unnamed(tmp_path):
     for shape in list(written.top.shapes(label).each()):
         if shape.is_text() and shape.text_string == "xnext":
             written.top.shapes(label).erase(shape)
-    drawn = devices_of(Counter(active(transistors(written))))
-    assert drawn != devices_of(schematic_channels(typed_tile(committed())))
+    drawn = drawn_devices(written)
+    assert drawn != typed_devices(committed())
     assert ("n", "o", ("", "vss")) in drawn
