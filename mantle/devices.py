@@ -65,6 +65,7 @@ class Finger:
     right: str
     side: str = "top"  # side where the gate is contacted
     split: bool = False  # a diffusion break before this finger even where the nets meet
+    width: int = None  # channel width in nm, None for the row's W
 
     @property
     def dummy(self):
@@ -78,6 +79,7 @@ class Diffusion:
     contact_x: int  # left edge of the contact column
     outer: bool = False  # a dummy's outer diffusion, tied on li1 alone
     metal: Box = None  # met1 stripe
+    island: int = 0  # index into the row's islands
 
 
 @dataclass
@@ -93,7 +95,8 @@ class RowGeometry:
     beside: list = field(default_factory=list)  # (left, right) diffusion index of each finger
     islands: list = field(default_factory=list)
     diff: Box = None  # every island
-    column: tuple = None  # (y1, y2) of the li1 over every contact column
+    column: tuple = None  # (y1, y2) of the li1 over a contact column of a W wide island
+    columns: list = field(default_factory=list)  # (y1, y2) of the li1 over each island's contact columns
     spans: dict = field(default_factory=dict)  # (net, side) -> x1, x2 of the gate strap
     contact_x: dict = field(default_factory=dict)  # (net, side) -> left edge of the strap's licon
     dummy_side: dict = field(default_factory=dict)  # finger index -> side where a dummy is tied
@@ -116,9 +119,11 @@ class RowGeometry:
 
 
 class FingerRow:
-    """One row of gates of one width and length, with diffusions shared where nets meet.
+    """One row of gates of one length, with diffusions shared where nets meet.
 
-    W and L are in um. Positions and the geometry that a row returns are in database units (nm).
+    W and L are in um. W is the widest finger, and a finger may be narrower (Finger.width, in nm). Every
+    island is centred on the row's centre line, and fingers of different widths never share a diffusion.
+    Positions and the geometry that a row returns are in database units (nm).
     """
 
     def __init__(self, model: str, w: float, l: float, fingers: list, supply: str, contacts: dict = None):
@@ -146,6 +151,28 @@ class FingerRow:
                 raise ValueError(f"gate contact of {net!r} is placed, but no finger has that gate")
         self.fingers = fingers
         self.supply = supply
+        self.widths = [self._width(finger) for finger in fingers]
+        if max(self.widths) != self.w:
+            raise ValueError(f"no finger is W ({self.w / 1000:g} um) wide: give the widest finger as W")
+
+    def _width(self, finger):
+        """A finger's width in nm, refused where its island could not be centred on the row's centre line."""
+        width = finger.width
+        if width is None:
+            return self.w
+        name = f"finger {finger.group!r} of width {width!r} nm"
+        if isinstance(width, bool) or not isinstance(width, int):
+            raise TypeError(f"{name}: a finger width must be a whole number of nm")
+        if width % GRID:
+            raise RuleError(f"{name} is off the {GRID} nm grid")
+        if width < rule("difftap.2"):
+            raise RuleError(f"{name} is under difftap.2, the least channel width ({rule('difftap.2')} nm)")
+        if width > self.w:
+            raise RuleError(f"{name} is wider than the row's W ({self.w} nm), which must be the widest finger")
+        if (self.w - width) % (2 * GRID):
+            raise RuleError(f"{name} cannot be centred on the row's W ({self.w} nm) on the {GRID} nm grid: "
+                            f"W less the width must be an even number of grid steps")
+        return width
 
     def plan(self, x0: int = 0, y0: int = 0) -> RowGeometry:
         """Every shape of the row with its lower left diffusion corner at (x0, y0), drawn nowhere."""
@@ -170,31 +197,40 @@ class FingerRow:
             cell.box(layer, box)
         return geometry
 
-    # ISLANDS AND GATES
+    # ISLANDS AND GATES, EACH ISLAND CENTRED ON THE ROW'S CENTRE LINE
     def _islands(self, geometry, x0, y0):
-        y1, y2 = y0, y0 + self.w
+        def span(width):
+            return y0 + (self.w - width) // 2, y0 + (self.w + width) // 2
 
-        def diffusion(x, net, contact_x):
-            geometry.diffusions.append(Diffusion(net, Box(x, y1, x + SIDE, y2), contact_x))
+        def diffusion(x, net, contact_x, width):
+            y1, y2 = span(width)
+            geometry.diffusions.append(Diffusion(net, Box(x, y1, x + SIDE, y2), contact_x,
+                                                 island=len(geometry.islands)))
             return x + SIDE
 
+        def island(x1, x2, width):
+            y1, y2 = span(width)
+            return Box(x1, y1, x2, y2)
+
         start = x0
-        x = diffusion(x0, self.fingers[0].left, x0 + EDGE)
+        x = diffusion(x0, self.fingers[0].left, x0 + EDGE, self.widths[0])
         for index, finger in enumerate(self.fingers):
+            width = self.widths[index]
             if index > 0:
-                previous = self.fingers[index - 1]
-                if previous.right == finger.left and not finger.split:
-                    x = diffusion(x, finger.left, x + rule("licon.11"))
+                previous, before = self.fingers[index - 1], self.widths[index - 1]
+                if previous.right == finger.left and not finger.split and before == width:
+                    x = diffusion(x, finger.left, x + rule("licon.11"), width)
                 else:
-                    x = diffusion(x, previous.right, x + rule("licon.11"))
-                    geometry.islands.append(Box(start, y1, x, y2))
+                    x = diffusion(x, previous.right, x + rule("licon.11"), before)
+                    geometry.islands.append(island(start, x, before))
                     start = x + BREAK
-                    x = diffusion(start, finger.left, start + EDGE)
+                    x = diffusion(start, finger.left, start + EDGE, width)
+            y1, y2 = span(width)
             geometry.gates.append(Box(x, y1, x + self.l, y2))
             geometry.beside.append((len(geometry.diffusions) - 1, len(geometry.diffusions)))  # the next one is right
             x += self.l
-        x = diffusion(x, self.fingers[-1].right, x + rule("licon.11"))
-        geometry.islands.append(Box(start, y1, x, y2))
+        x = diffusion(x, self.fingers[-1].right, x + rule("licon.11"), self.widths[-1])
+        geometry.islands.append(island(start, x, self.widths[-1]))
 
         geometry.diff = geometry.islands[0]
         for island in geometry.islands:
@@ -206,8 +242,9 @@ class FingerRow:
             geometry.diffusions[-1].outer = True
 
     # CONTACT COLUMNS, WITH A MET1 STRIPE ON EVERY DIFFUSION BUT A DUMMY'S OUTER ONE
-    def _contact_columns(self, geometry):
-        w, y0 = self.w, geometry.diff.y1
+    @staticmethod
+    def _column(y0, w):
+        """Licons, li1, mcons and met1 of a contact column over diffusion from y0 to y0 + w."""
         licon_n = max(1, (w - 2 * rule("licon.5c") - rule("licon.1")) // (2 * rule("licon.1")) + 1)
         licon_span = (2 * licon_n - 1) * rule("licon.1")
         licon_y = y0 + snap_down((w - licon_span) // 2)
@@ -221,9 +258,16 @@ class FingerRow:
         while (metal_y2 - metal_y1) * SD_METAL < rule("m1.6"):
             metal_y1 -= GRID
             metal_y2 += GRID
-        geometry.column = (li_y1, li_y2)
+        return licon_n, licon_y, (li_y1, li_y2), mcon_n, mcon_y, (metal_y1, metal_y2)
+
+    def _contact_columns(self, geometry):
+        columns = [self._column(island.y1, island.height) for island in geometry.islands]
+        geometry.columns = [column[2] for column in columns]
+        geometry.column = next(column[2] for column, island in zip(columns, geometry.islands)
+                               if island.height == self.w)
 
         for diffusion in geometry.diffusions:
+            licon_n, licon_y, (li_y1, li_y2), mcon_n, mcon_y, (metal_y1, metal_y2) = columns[diffusion.island]
             cx = diffusion.contact_x
             for k in range(licon_n):
                 ly = licon_y + 2 * k * rule("licon.1")
@@ -288,7 +332,6 @@ class FingerRow:
 
     # DUMMY TIES: gate poly and both diffusions joined on li1
     def _dummy_ties(self, geometry):
-        li_y1, li_y2 = geometry.column
         for end in ("left", "right"):
             members = self._dummies(end)
             if not members:
@@ -306,6 +349,7 @@ class FingerRow:
             geometry.add("li1", Box(ends[0].contact_x, ly, ends[1].contact_x + rule("licon.1"), ly + rule("licon.1")))
             for diffusion in ends:
                 cx = diffusion.contact_x
+                li_y1, li_y2 = geometry.columns[diffusion.island]
                 if side == "top":
                     geometry.add("li1", Box(cx, li_y2 - rule("li.1"), cx + rule("licon.1"), ly + rule("licon.1")))
                 else:

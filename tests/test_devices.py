@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import klayout.db as kdb
 import pytest
 
@@ -5,7 +7,7 @@ from mantle.devices import Finger, FingerRow, Mosfet, chain
 from mantle.layout import Cell
 from mantle.tech import RuleError
 
-from geometry import diffusion_lengths, dummy_ends, gate_boxes, gates, island_lengths, region
+from geometry import diffusion_lengths, dummy_ends, gate_boxes, gates, island_lengths, region, transistors
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -225,3 +227,59 @@ def test_dummy_inside_the_row_is_refused():
 def test_row_off_the_grid_is_refused():
     with pytest.raises(RuleError, match="grid"):
         Mosfet(NFET, w=1.0, l=0.5).plan(2, 0)
+
+
+# FINGERS OF UNEQUAL WIDTH
+def mixed_row(p1=3360, p0=6720, p2=3360):
+    fingers = [Finger("dummy", "vdd", "vdd", "vdd"),
+               Finger("p1", "in", "y", "out", "bottom", width=p1),
+               Finger("p0", "in", "vdd", "y", "bottom", width=p0),
+               Finger("p2", "out", "y", "vss", "top", width=p2),
+               Finger("dummy", "vdd", "vdd", "vdd")]
+    return FingerRow(PFET, 6.72, 0.5, fingers, "vdd", contacts={"in": "left", "out": "right"})
+
+
+def test_unequal_fingers_get_islands_of_their_own_on_one_centre_line():
+    cell = Cell("probe")
+    geometry = mixed_row().draw(cell)
+    islands = sorted((island.bbox() for island in region(cell, "diff").each()), key=lambda box: box.left)
+    assert [island.height() for island in islands] == [6720, 3360, 6720, 3360, 6720]
+    assert [b.left - a.right for a, b in zip(islands, islands[1:])] == [270] * 4  # p0 and p2 meet on y
+    channels = gate_boxes(cell)
+    assert [gate.height() for gate in channels] == [6720, 3360, 6720, 3360, 6720]
+    assert len({gate.bottom + gate.top for gate in channels + islands}) == 1
+    assert (geometry.diff.y1, geometry.diff.y2) == (0, 6720)
+
+    # contacts of every island inside that island
+    licon = region(cell, "licon")
+    assert (licon.interacting(region(cell, "diff")) - region(cell, "diff")).is_empty()
+    assert sorted(w for _, _, _, w, _ in transistors(cell)) == [3360, 3360, 6720, 6720, 6720]
+
+
+def test_dummy_at_its_neighbours_width_shares_its_diffusion():
+    fingers = [Finger("dummy", "vdd", "vdd", "vdd", width=3360), Finger("a", "g", "vdd", "d", width=3360),
+               Finger("b", "g", "d", "vdd"), Finger("dummy", "vdd", "vdd", "vdd")]
+    geometry = FingerRow(PFET, 6.72, 0.5, fingers, "vdd").plan()
+    assert [island.height for island in geometry.islands] == [3360, 6720]
+
+
+@pytest.mark.parametrize("widths, words", [({"p0": 6725}, "wider than the row's W"),
+                                           ({"p1": 3355}, "cannot be centred"),
+                                           ({"p1": 415}, "difftap.2"),
+                                           ({"p2": 3362}, "grid")])
+def test_finger_width_that_cannot_be_drawn_is_refused(widths, words):
+    with pytest.raises(RuleError, match=words):
+        mixed_row(**widths)
+
+
+def test_row_without_a_finger_of_width_w_is_refused():
+    with pytest.raises(ValueError, match="widest finger"):
+        FingerRow(PFET, 6.72, 0.5, [Finger("m", "g", "vdd", "d", width=3360)], "vdd")
+
+
+def test_equal_widths_given_explicitly_draw_the_row_of_width_w():
+    plain = stage_like({"in": "left", "out": "right"})
+    given = FingerRow(NFET, 1.0, 0.5, [replace(finger, width=1000) for finger in plain.fingers], "vss",
+                      contacts={"in": "left", "out": "right"})
+    shapes = [[(layer, box.as_list()) for layer, box in row.plan(0, 0).shapes] for row in (plain, given)]
+    assert shapes[0] == shapes[1]
