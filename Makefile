@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 VARIANTS ?= st stb
 
-.PHONY: all check clean
+.PHONY: all check clean placement
 
 # Both steps run even when one fails, so that each removes the outputs it could not make again.
 all: $(VENV)/installed
@@ -22,8 +22,19 @@ $(VENV)/installed: requirements.txt
 	$(PY) -m pip check
 	touch $@
 
+# Every placement record against its GDS; a folder with no record is an error of the checker, not a pass.
+placement:
+	@status=0; \
+	for variant in $(VARIANTS); do \
+		for record in build/records/$$variant/*.json; do \
+			$(PY) -m mantle.check build/gds/$$variant/$$(basename $$record .json).gds $$record || status=1; \
+		done; \
+	done; \
+	exit $$status
+
 check: all
 	$(PY) -m pytest -q
+	$(MAKE) --no-print-directory placement
 	@echo "signoff/pending:"
 	@sed '/^#/d;/^$$/d' signoff/pending
 	@mkdir -p build; \

@@ -1,10 +1,9 @@
-from mantle.devices import FingerRow
 from mantle.layout import Box, Cell
 from mantle.tech import rule
 from mantle.wells import CLEARANCE, GuardRing
 from mantle.wiring import COLUMN, COLUMN_PITCH, OVERHANG, StrappedRow, column, strap
 from ulvro.sizes import load
-from ulvro.stage import CONTACTS, MODEL, SIDES, STAGE, SUPPLY, finger_width, fingers, stage_cells
+from ulvro.stage import SIDES, STAGE, array, stage_cells
 
 NAME = STAGE
 VARIANTS = ("st",)
@@ -18,9 +17,8 @@ class Row(StrappedRow):
 
     def __init__(self, devices, l, kind, y0):
         self.kind = kind
-        row = FingerRow(MODEL[kind], finger_width(devices, kind) / 1000, l / 1000, fingers(devices, kind),
-                        SUPPLY[kind], contacts=CONTACTS)
-        super().__init__(row, ROW_NETS[kind], BELOW, 0, y0)
+        self.array = array(devices, l, kind)
+        super().__init__(self.array, ROW_NETS[kind], BELOW, 0, y0)
 
     def pad(self, net):
         return self.geometry.pads[(net, SIDES[self.kind][net])]
@@ -84,6 +82,9 @@ def draw(sizes, name=NAME):
                 x1, x2 = min(x1, cols[net].x1), max(x2, cols[net].x2)
                 drops.append(cols[net])
             strap(cell, y, x1, x2, drops)
+
+    for row in (n, p):
+        cell.arrays.append(row.array.entry([row.geometry], rings[row.kind]))
 
     # PORTS
     cell.port("in", "met1", cols["in"])

@@ -1,11 +1,9 @@
-from mantle.devices import FingerRow
 from mantle.layout import Box, Cell
 from mantle.tech import rule, snap_down
 from mantle.wells import CLEARANCE, RING, DeepNwellTub, GuardRing, tap_strip
 from mantle.wiring import COLUMN, COLUMN_PITCH, OVERHANG, StrappedRow, column, strap
 from ulvro.sizes import load
-from ulvro.stage import MODEL
-from ulvro.tile import ENDS, TILE, finger_width, fingers
+from ulvro.tile import TILE, array
 
 NAME = TILE
 VARIANTS = ("stb",)
@@ -16,9 +14,10 @@ LEFT, RIGHT = ("x", "y"), ("xnext", "ynext")  # nets that leave the tile on one 
 
 
 def row(devices, l, kind, x0, y0):
-    found = FingerRow(MODEL[kind], finger_width(devices, kind) / 1000, l / 1000, fingers(devices, kind),
-                      ENDS[kind], contacts={"o": "left"})
-    return StrappedRow(found, ROW_NETS[kind], BELOW[kind], x0, y0)
+    placed = array(devices, l, kind, contacts={"o": "left"})
+    strapped = StrappedRow(placed, ROW_NETS[kind], BELOW[kind], x0, y0)
+    strapped.array = placed
+    return strapped
 
 
 def build(variant="stb", name=NAME):
@@ -88,6 +87,9 @@ def draw(sizes, name=NAME):
             if net in RIGHT:
                 x2 = edge[1]
             ends[net] = strap(cell, y, x1, x2, drops)
+
+    for kind, strapped in (("n", n), ("p", p)):
+        cell.arrays.append(strapped.array.entry([strapped.geometry], rings[kind]))
 
     # PORTS
     for net, col in cols.items():

@@ -23,7 +23,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - A row-end dummy tied to its well's net joins a bulk-driven ring net to a supply.
      - high
      - Rows end on a supply diffusion, and a dummy's gate and both diffusions are on that supply with its body on the well.
-     - ``tests/test_devices.py`` (dummy on a signal net refused, dummies on the supply at both ends, a dummy missing at either end found by counting tied gates on the layout) and ``tests/test_stb_tile.py`` (the tile's N row ends on ``vdd`` and its P row on ``vss``, with the dummies on that supply). Signoff LVS of ``tub_pair_test`` passes with its dummies on ``vss`` in tubs whose bodies are ``g1`` and ``g2``, kept apart as two nets, and signoff LVS of ``stb_tile`` passes with its dummies on ``vdd`` in the tub on ``o`` and on ``vss`` in the n-well on ``o``. A dummy tied to its well would join ``o`` to a supply there. The checker's test of a dummy on a signal net is not built yet.
+     - ``tests/test_devices.py`` (dummy on a signal net refused, dummies on the supply at both ends, a dummy missing at either end found by counting tied gates on the layout) and ``tests/test_stb_tile.py`` (the tile's N row ends on ``vdd`` and its P row on ``vss``, with the dummies on that supply). Signoff LVS of ``tub_pair_test`` passes with its dummies on ``vss`` in tubs whose bodies are ``g1`` and ``g2``, kept apart as two nets, and signoff LVS of ``stb_tile`` passes with its dummies on ``vdd`` in the tub on ``o`` and on ``vss`` in the n-well on ``o``. A dummy tied to its well would join ``o`` to a supply there. ``tests/test_check.py::test_dummy_presence_fails_with_its_reason`` fails a dummy tied to ``out``, and ``make placement`` finds every dummy of both variants on its array's supply, with the nets taken from the GDS.
    * - R3
      - Tracks at the least met1 pitch cannot hold a via pad beside a used track.
      - medium
@@ -53,7 +53,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - A centroid tolerance of one grid step lets a one-step error pass.
      - low
      - Centroids exact in integer database units, no tolerance.
-     - Not built yet (checker).
+     - ``tests/test_check.py::test_unit_moved_by_one_grid_step_fails`` moves one unit of an eight-unit row by 5 nm, which fails, and the symmetric row passes. The checker compares ``fractions.Fraction`` values of nm and nm² with no tolerance.
    * - R9
      - A start at one width gives no margin at sf and fs.
      - high
@@ -63,7 +63,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - Single-unit pfets cannot share a centre with the others.
      - medium
      - pfets of 3.36 um and more, placed 4:2:2 like the N devices.
-     - ``st_stage`` draws both rows as A B C A A C B A, and ``tests/test_stage.py::test_committed_stage_draws_the_sizes_file`` measures ten 1.68 um and ten 27.5 um channels on the written GDS. ``tests/test_stage.py`` also holds every device on the row's centre for finger counts 2m:m:m with m even. The checker is not built yet.
+     - ``st_stage`` draws both rows as A B C A A C B A, and ``tests/test_stage.py::test_committed_stage_draws_the_sizes_file`` measures ten 1.68 um and ten 27.5 um channels on the written GDS. ``make placement`` passes every clean array of both variants (the three test cells, ``st_stage`` and ``stb_tile``), and ``tests/test_faults.py`` shows the ``placer_rows`` and ``ring_gap`` patches failing centroid coincidence and guard-ring closure on every one of them. Signoff's faults check catches both in each variant.
    * - R11
      - A ring at its DC point stays there in simulation.
      - high
@@ -78,7 +78,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - A placer that lays a pair out as A A B B records offsets of one finger pitch, and a checker that trusts the record passes it.
      - high
      - The checker derives the least offset from the unit counts and rows, without placer code, and fails a larger one.
-     - Not built yet. The rule stands in the ``mantle:checker:placement`` row.
+     - ``tests/test_check.py::test_abba_passes_and_aabb_fails`` fails an A A B B pair whose record agrees with the layout and passes A B B A. ``test_least_offset_by_hand`` and ``test_double_width_finger_on_the_centre_is_one_pitch_from_the_least`` compare the checker's own search with hand calculations, and ``tests/test_placer.py::test_pattern_and_its_offset_equal_the_checkers_least`` shows the placer reaching that least for 4:2:2, 1:4, 2:1:1, 1:1 and 3:1.
    * - S2
      - With four units drawn as eight fingers, one eighth of a 1.68 um pfet finger is 0.21 um, so ``pfet_eighth`` stops at the build.
      - high

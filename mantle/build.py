@@ -2,7 +2,8 @@ import importlib.util
 import pathlib
 import sys
 
-from mantle.output import discard, replace
+from mantle.matched import PlacementRecord
+from mantle.output import discard, replace, write_text
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -34,6 +35,17 @@ def folder(variant):
 
 def output(variant, name):
     return folder(variant) / f"{name}.gds"
+
+
+def record(variant, name):
+    return ROOT / "build" / "records" / variant / f"{name}.json"
+
+
+def record_text(module, cell):
+    found = PlacementRecord(cell.name, pathlib.Path(module.__file__).resolve().relative_to(ROOT).as_posix())
+    for entry in cell.arrays:
+        found.add(entry)
+    return found.text()
 
 
 def main(argv):
@@ -72,12 +84,18 @@ def main(argv):
     for module, name in jobs:
         if wanted and name not in wanted:
             continue
-        out = output(variant, name)
+        out, placed = output(variant, name), record(variant, name)
         try:
             cell = module.build(variant, name)
             replace(out, cell.write)
+            if cell.arrays:
+                write_text(placed, record_text(module, cell))
+                written.add(placed)
+            else:
+                discard(placed)
         except Exception as error:
             discard(out)
+            discard(placed)
             print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
             failed.append(name)
             continue
@@ -87,7 +105,8 @@ def main(argv):
 
     # a whole build leaves only what it has just written, so no stale layout outlives its cell
     if not wanted:
-        for stale in sorted(folder(variant).glob("*.gds")):
+        records = record(variant, "").parent
+        for stale in sorted(folder(variant).glob("*.gds")) + sorted(records.glob("*.json")):
             if stale not in written:
                 discard(stale)
                 print(f"removed {stale.relative_to(ROOT)}: not built by this run")

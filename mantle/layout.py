@@ -53,6 +53,7 @@ class Cell:
         self.layout.dbu = DBU_UM
         self.top = self.layout.create_cell(name)
         self.ports = {}
+        self.arrays = []  # placement record entries of the matched arrays drawn here
         self._layers = {}
 
     def layer(self, name):

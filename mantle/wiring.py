@@ -1,5 +1,6 @@
 from mantle.layout import Box
 from mantle.tech import RuleError, rule, snap_down
+from mantle.wells import CLEARANCE, GuardRing
 
 STRAP = 2 * rule("m2.4") + rule("via.1a")  # met2 strap height over a via
 STRAP_PITCH = STRAP + rule("m2.2")
@@ -117,3 +118,58 @@ class StrappedRow:
         for stripes in self.drops.values():
             for stripe in stripes:
                 cell.box("met1", stripe)
+
+
+class RingedRow:
+    """A one-row array in a guard ring, each net on a met1 column outside the ring.
+
+    nets are the row's diffusion nets for its met2 straps, bottom up, and left and right the column nets
+    from the ring outward. Every gate pad is strapped on met2 to its net's column, so two gate nets must
+    take opposite strap sides. The ring's net is strapped to the ring and needs no column.
+    """
+
+    def __init__(self, cell, array, nets, below, ring, left=(), right=(), x0=0, y0=0):
+        self.row = StrappedRow(array, nets, below, x0, y0)
+        self.row.draw(cell)
+        geometry = self.row.geometry
+        self.ring = GuardRing(*ring).draw(cell, self.row.extent.grown(CLEARANCE))
+        edge = self.ring.outer.grown(rule("difftap.10") if ring[0] == "n" else 0)
+
+        # COLUMNS
+        x = {}
+        for k, net in enumerate(left):
+            x[net] = edge.x1 - rule("m1.2") - COLUMN // 2 - k * COLUMN_PITCH
+        for k, net in enumerate(right):
+            x[net] = edge.x2 + rule("m1.2") + COLUMN // 2 + k * COLUMN_PITCH
+        stops = {net: [] for net in x}
+        for (net, _), pad in geometry.pads.items():
+            if net not in stops:
+                raise ValueError(f"gate net {net!r} has no column")
+            stops[net].append(pad.cy)
+        for net, y in self.row.levels.items():
+            if net in stops:
+                stops[net].append(y)
+        self.columns = {net: column(cell, x[net], min(ys) - OVERHANG, max(ys) + OVERHANG)
+                        for net, ys in stops.items() if ys}
+
+        # GATES TO THEIR COLUMNS
+        for (net, _), pad in geometry.pads.items():
+            found = self.columns[net]
+            strap(cell, pad.cy, min(pad.x1, found.x1), max(pad.x2, found.x2), [pad, found])
+
+        # DIFFUSIONS TO THEIR COLUMNS, THE RING'S NET TO THE RING
+        for net, y in self.row.levels.items():
+            x1, x2, drops = geometry.diff.x1, geometry.diff.x2, list(self.row.drops[net])
+            if net == self.ring.net:
+                x1, x2 = self.ring.outer.x1, self.ring.outer.x2
+                drops += [self.ring.segments["left"], self.ring.segments["right"]]
+            if net in self.columns:
+                x1, x2 = min(x1, self.columns[net].x1), max(x2, self.columns[net].x2)
+                drops.append(self.columns[net])
+            strap(cell, y, x1, x2, drops)
+
+        cell.arrays.append(array.entry([geometry], self.ring))
+        for net, found in self.columns.items():
+            cell.port(net, "met1", found)
+        side = self.ring.segments["bottom"]
+        cell.port(self.ring.net, "met1", Box(side.x1, side.y1, side.x1 + side.height, side.y2))

@@ -36,7 +36,7 @@ def run(root, module, *argv, variant="st"):
 
 def outputs(root):
     return {path.relative_to(root).as_posix(): path.stat().st_mtime_ns
-            for folder in ("build/gds/st", "netlists/st") for path in (root / folder).iterdir()}
+            for folder in ("build/gds/st", "build/records/st", "netlists/st") for path in (root / folder).iterdir()}
 
 
 def sizes_file(root, variant="st"):
@@ -53,21 +53,24 @@ def test_failed_build_leaves_no_output_of_the_stage(tree, text):
     assert layouts.returncode == 1 and "st_stage" in layouts.stderr
     assert "Traceback" not in netlists.stderr + layouts.stderr
     left = set(outputs(tree))
-    for name in ("build/gds/st/st_stage.gds", "netlists/st/st_stage.spice", "netlists/st/ulvro.spice"):
+    for name in ("build/gds/st/st_stage.gds", "build/records/st/st_stage.json", "netlists/st/st_stage.spice",
+                 "netlists/st/ulvro.spice"):
         assert name not in left
     assert {"build/gds/st/nfet_lvt_test.gds", "build/gds/st/pfet_lvt_test.gds"} <= left
     assert not [name for name in left if pathlib.Path(name).name.startswith(".")]
 
 
-def test_plan_that_cannot_be_drawn_fails_both_views(tree):
+def test_plan_that_cannot_be_placed_fails_both_views(tree):
+    # three odd counts leave no mirror image, and the placer's search stops at its step count
     data = json.loads(sizes_file(tree).read_text())
-    data["n"]["n0"]["units"] = 3
+    for name, count in (("n0", 25), ("n1", 13), ("n2", 11)):
+        data["n"][name].update(units=count, fingers_per_unit=1)
     sizes_file(tree).write_text(json.dumps(data))
     for module in ("ulvro.netlists", "mantle.build"):
         result = run(tree, module)
-        assert result.returncode == 1 and "6:2:2" in result.stderr
+        assert result.returncode == 1 and "counts 25:13:11 cannot be mirrored" in result.stderr
     left = set(outputs(tree))
-    assert "build/gds/st/st_stage.gds" not in left and "netlists/st/ulvro.spice" not in left
+    assert not {"build/gds/st/st_stage.gds", "build/records/st/st_stage.json", "netlists/st/ulvro.spice"} & left
 
 
 def test_override_cells_come_and_go_with_the_file(tree):
@@ -76,7 +79,8 @@ def test_override_cells_come_and_go_with_the_file(tree):
     sizes_file(tree).write_text(json.dumps(data))
     assert run(tree, "ulvro.netlists").returncode == 0
     assert run(tree, "mantle.build").returncode == 0
-    assert {"build/gds/st/st_stage_7.gds", "netlists/st/st_stage_7.spice"} <= set(outputs(tree))
+    assert {"build/gds/st/st_stage_7.gds", "build/records/st/st_stage_7.json",
+            "netlists/st/st_stage_7.spice"} <= set(outputs(tree))
 
     del data["overrides"]
     sizes_file(tree).write_text(json.dumps(data))
@@ -138,10 +142,11 @@ def test_changed_sizes_change_every_device_line_of_the_tile(tree):
 def test_refused_sizes_remove_the_tile_schematic(tree):
     assert run(tree, "ulvro.netlists", variant="stb").returncode == 0
     data = json.loads(sizes_file(tree, "stb").read_text())
-    data["n"]["n1"]["fingers_per_unit"] = 7
+    for name, count in (("n0", 25), ("n1", 13), ("n2", 11)):
+        data["n"][name].update(units=count, fingers_per_unit=1)
     sizes_file(tree, "stb").write_text(json.dumps(data))
     result = run(tree, "ulvro.netlists", variant="stb")
-    assert result.returncode == 1 and "4j:2j:2i" in result.stderr
+    assert result.returncode == 1 and "counts 25:13:11 cannot be mirrored" in result.stderr
     assert sorted(path.name for path in (tree / "netlists" / "stb").glob("*.spice")) == ["tub_pair_test.spice"]
 
 

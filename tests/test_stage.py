@@ -8,8 +8,8 @@ import pytest
 
 from mantle.build import ROOT
 from ulvro.netlists import texts
-from ulvro.sizes import Sizes
-from ulvro.stage import PlanError, order
+from ulvro.sizes import Sizes, load
+from ulvro.stage import order
 
 from geometry import Read, active_widths, channels
 from test_sizes import BASE, EIGHTH
@@ -80,23 +80,13 @@ def test_odd_m_centres_device_0_and_keeps_1_and_2_at_the_least_offset(m):
     assert sorted(found[name] - centre for name in ("p1", "p2")) == [Fraction(-1, 2 * m), Fraction(1, 2 * m)]
 
 
-def test_n0_of_three_units_is_refused_with_its_counts():
+def test_n0_of_three_units_is_placed_on_the_centre_in_both_views(tmp_path):
     sizes = sizes_with(lambda d: d["n"]["n0"].update(units=3))
-    with pytest.raises(PlanError, match="6:2:2") as caught:
-        order(sizes.devices, "n")
-    assert "n0 3 units" in str(caught.value)
-    with pytest.raises(PlanError, match="6:2:2"):
-        texts(sizes)
-    with pytest.raises(PlanError, match="6:2:2"):
-        st_stage.draw(sizes)
-
-
-@pytest.mark.parametrize("first, second", [("p1", "p2"), ("p2", "p1")])
-def test_unequal_finger_widths_in_one_row_are_refused(first, second):
-    sizes = sizes_with(lambda d: d["p"][first].update(finger_um=3.36, fingers_per_unit=1))
-    with pytest.raises(PlanError, match="unequal width") as caught:
-        order(sizes.devices, "p")
-    assert f"{first} 3.36 um" in str(caught.value)
+    row = order(sizes.devices, "n")
+    assert [row.count(name) for name in ("n0", "n1", "n2")] == [6, 2, 2]
+    assert set(centroids(row).values()) == {Fraction(len(row) - 1, 2)}
+    assert [name for name, _ in device_lines(texts(sizes)["st_stage.spice"], "n")] == row
+    assert active_widths(drawn(tmp_path, sizes), False) == [27500] * 10
 
 
 # BOTH VIEWS FOLLOW THE FILE
@@ -195,3 +185,13 @@ def test_stage_cell_that_the_file_does_not_override_is_refused():
 
 def test_stage_cells_follow_the_overrides():
     assert st_stage.names("st") == ["st_stage"]
+
+
+# FIXED PLANS OF OTHER SHAPES
+@pytest.mark.parametrize("case", ["st_stage_unequal", "st_stage_odd"])
+def test_case_plans_draw_the_fingers_they_type(case, tmp_path):
+    sizes = load("st", ROOT / "tests" / "cases" / f"{case}.sizes.json")
+    cell = drawn(tmp_path, sizes)
+    text = texts(sizes)["st_stage.spice"]
+    for kind, well in (("n", False), ("p", True)):
+        assert sorted(active_widths(cell, well)) == sorted(width for _, width in device_lines(text, kind))

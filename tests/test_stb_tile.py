@@ -10,7 +10,7 @@ from mantle.build import ROOT, load
 from mantle.tech import LAYERS, rule
 from ulvro.netlists import tile as typed_tile
 from ulvro.sizes import Sizes, load as load_sizes, path_of
-from ulvro.stage import MODEL, PlanError
+from ulvro.stage import MODEL
 from ulvro.tile import DEVICES, fingers, order
 
 from geometry import Read, active, channels, region, transistors
@@ -22,7 +22,7 @@ PORTS = ("o", "onext", "x", "xnext", "y", "ynext", "vdd", "vss")
 SCHEMATIC = ROOT / "netlists" / "stb" / "stb_tile.spice"
 LATCH_UP = 15000  # LU.2.1 in Magic's deck, n diffusion to the p+ tap of its well
 LINE = re.compile(r"XM([NP]\d)_(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) W=(\S+) L=(\S+)$")
-CASES = ["committed"] + [f"stb_tile_{name}" for name in ("probe", "short", "narrow")]
+CASES = ["committed"] + [f"stb_tile_{name}" for name in ("probe", "short", "narrow", "unequal", "odd")]
 
 
 def committed():
@@ -68,13 +68,12 @@ def cell(request):
 
 
 # FINGER ORDER
-def test_committed_n_order():
-    block = ["n1", "n0", "n0", "n0", "n0", "n1"]
-    assert order(committed().devices, "n") == ["n2"] * 4 + block * 4 + ["n2"] * 4
-
-
-def test_committed_p_order():
-    assert order(committed().devices, "p") == ["p2", "p1", "p0", "p0", "p0", "p0", "p1", "p2"]
+@pytest.mark.parametrize("kind, end", [("n", "n2"), ("p", "p2")])
+def test_committed_row_keeps_its_stage_k_device_at_both_ends(kind, end):
+    row = order(committed().devices, kind)
+    count = committed().devices[end].fingers // 2
+    assert row[:count] == row[-count:] == [end] * count
+    assert end not in row[count:-count]
 
 
 @pytest.mark.parametrize("kind", ["n", "p"])
@@ -83,31 +82,19 @@ def test_every_device_is_on_the_row_centre(kind):
     assert set(centroids(row).values()) == {Fraction(len(row) - 1, 2)}
 
 
-@pytest.mark.parametrize("counts", [(4, 2, 2), (8, 4, 2), (4, 2, 6), (16, 8, 8)])
-def test_accepted_counts_are_centred(counts):
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_committed_row_breaks_only_beside_its_stage_k_device(kind):
+    row = fingers(committed().devices, kind)
+    breaks = [index for index in range(1, len(row)) if row[index - 1].right != row[index].left or row[index].split]
+    assert [row[index - 1].group for index in breaks] == [f"{kind}2", f"{kind}{'1' if kind == 'p' else '0'}"]
+
+
+@pytest.mark.parametrize("counts", [(4, 2, 2), (8, 4, 2), (4, 2, 6), (16, 8, 8), (15, 8, 8), (14, 7, 8),
+                                    (16, 8, 7), (18, 9, 8)])
+def test_counts_with_one_odd_device_at_most_are_centred(counts):
     row = order(with_counts("n", counts).devices, "n")
     assert [row.count(name) for name in DEVICES["n"]] == list(counts)
     assert set(centroids(row).values()) == {Fraction(len(row) - 1, 2)}
-
-
-@pytest.mark.parametrize("counts", [
-    (15, 8, 8), (17, 8, 8), (14, 8, 8),  # n0 not twice n1
-    (14, 7, 8), (18, 9, 8),  # n1 odd
-    (16, 8, 7), (16, 8, 9),  # n2 odd
-    (16, 7, 8),  # n0 not twice n1, and n1 odd
-])
-def test_counts_past_the_limits_are_refused(counts):
-    label = ":".join(str(number) for number in counts)
-    with pytest.raises(PlanError, match=f"counts {label} are not 4j:2j:2i"):
-        order(with_counts("n", counts).devices, "n")
-
-
-@pytest.mark.parametrize("kind, name", [("n", "n0"), ("n", "n2"), ("p", "p0"), ("p", "p2")])
-def test_unequal_widths_are_refused(kind, name):
-    sizes = sizes_with(lambda data: data[kind][name].update(finger_um=1.5))
-    with pytest.raises(PlanError, match="unequal width") as caught:
-        order(sizes.devices, kind)
-    assert f"{name} 1.5 um" in str(caught.value)
 
 
 # FINGERS AND DUMMIES

@@ -1,5 +1,5 @@
-from mantle.devices import chain
-from mantle.tech import RuleError
+from mantle.matched import CentroidArray, fingers as row_fingers
+from mantle.placer import Group, place
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -15,37 +15,21 @@ NETWORKS = {
     "p": {"p0": ("in", "vdd", "y"), "p1": ("in", "y", "out"), "p2": ("out", "y", "vss")},
 }
 
-# ROW ORDERS: A is device 0, B device 1, C device 2
-CENTRED = "ABCAACBA"  # every group on the row's centre
-HALF = "ABCA"  # A centred, B and C half a finger pitch either side
+
+def groups(devices, kind):
+    """One network's devices as placer groups, one unit per finger."""
+    return [Group(name, devices[name].fingers, devices[name].finger, *nets) for name, nets in NETWORKS[kind].items()]
 
 
-class PlanError(RuleError):
-    """A finger plan that the stage drawing cannot honour."""
+def array(devices, l, kind):
+    """One network's row as a common-centroid array; l in nm."""
+    return CentroidArray(kind, MODEL[kind], l / 1000, groups(devices, kind), SUPPLY[kind], sides=SIDES[kind],
+                         contacts=CONTACTS)
 
 
 def order(devices, kind):
-    """Device names of one network's row in layout order, from the finger counts of the sizes file.
-
-    The rows are interleaved for finger counts 2m:m:m of one finger width. Other plans wait for the
-    common-centroid placer and are refused.
-    """
-    names = list(NETWORKS[kind])
-    counts = [devices[name].fingers for name in names]
-    widths = {devices[name].finger for name in names}
-    plan = ", ".join(f"{name} {devices[name].units} units x {devices[name].fingers_per_unit} fingers"
-                     for name in names)
-    if len(widths) != 1:
-        listed = ", ".join(f"{name} {devices[name].finger / 1000:g} um" for name in names)
-        raise PlanError(f"{kind} fingers of unequal width ({listed}) cannot share the stage's row; "
-                        "rows of mixed width wait for the common-centroid placer")
-    m = counts[1]
-    if counts != [2 * m, m, m]:
-        raise PlanError(f"{kind} finger counts {counts[0]}:{counts[1]}:{counts[2]} ({plan}) are not of the form "
-                        "2m:m:m, the only counts that the stage interleaves until the common-centroid "
-                        "placer lands")
-    letters = CENTRED * (m // 2) + (HALF if m % 2 else "")
-    return [names["ABC".index(letter)] for letter in letters]
+    """Device names of one network's row in layout order."""
+    return [unit.group for unit in place(groups(devices, kind), 1, SUPPLY[kind]).rows[0]]
 
 
 def stage_cells(sizes):
@@ -58,12 +42,8 @@ def stage_cells(sizes):
 
 def fingers(devices, kind, dummies=1):
     """The row of one network in layout order, dummies included."""
-    return chain(order(devices, kind), NETWORKS[kind], SUPPLY[kind], SIDES[kind], dummies)
-
-
-def finger_width(devices, kind):
-    order(devices, kind)
-    return devices[f"{kind}0"].finger
+    found = groups(devices, kind)
+    return row_fingers(place(found, 1, SUPPLY[kind]), found, SUPPLY[kind], SIDES[kind], dummies)[0]
 
 
 def spice_lines(devices, l, prefix, nets, bulk_driven=False):

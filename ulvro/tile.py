@@ -1,5 +1,6 @@
-from mantle.devices import chain
-from ulvro.stage import PlanError
+from mantle.matched import CentroidArray, fingers as row_fingers
+from mantle.placer import Group, place
+from ulvro.stage import MODEL
 
 TILE = "stb_tile"
 
@@ -13,31 +14,26 @@ ENDS = {"n": "vdd", "p": "vss"}  # each row ends on the supply of its stage-k de
 SIDES = {"o": "top"}
 
 
-def order(devices, kind):
-    """Device names of one row in layout order.
+def groups(devices, kind):
+    return [Group(name, devices[name].fingers, devices[name].finger, *nets) for name, nets in DEVICES[kind].items()]
 
-    The stage-k device is split evenly between the two row ends, where it shares no net with the rest.
-    Between them the stage-(k+1) devices repeat as B A A A A B, which chains without a break and keeps
-    both on the row's centre.
+
+def array(devices, l, kind, contacts=None):
+    """One row of the tile as a common-centroid array ending on its stage-k supply; l in nm.
+
+    The placer keeps every device on the row's centre with the fewest diffusion breaks. The stage-k
+    device shares no net with the others but its supply, so it gathers at both row ends.
     """
-    first, second, third = DEVICES[kind]
-    counts = [devices[name].fingers for name in (first, second, third)]
-    widths = {devices[name].finger for name in (first, second, third)}
-    if len(widths) != 1:
-        listed = ", ".join(f"{name} {devices[name].finger / 1000:g} um" for name in (first, second, third))
-        raise PlanError(f"{kind} fingers of unequal width ({listed}) cannot share the tile's row")
-    if counts[0] != 2 * counts[1] or counts[1] % 2 or counts[2] % 2:
-        raise PlanError(f"{kind} finger counts {counts[0]}:{counts[1]}:{counts[2]} are not 4j:2j:2i, the counts "
-                        "that the tile's row keeps on its centre")
-    end = [third] * (counts[2] // 2)
-    return end + [second, first, first, first, first, second] * (counts[1] // 2) + end
+    return CentroidArray(kind, MODEL[kind], l / 1000, groups(devices, kind), ENDS[kind], sides=SIDES,
+                         contacts=contacts)
+
+
+def order(devices, kind):
+    """Device names of one row in layout order."""
+    return [unit.group for unit in place(groups(devices, kind), 1, ENDS[kind]).rows[0]]
 
 
 def fingers(devices, kind, dummies=1):
     """One row in layout order, with its dummies on the row's end supply."""
-    return chain(order(devices, kind), DEVICES[kind], ENDS[kind], SIDES, dummies)
-
-
-def finger_width(devices, kind):
-    order(devices, kind)
-    return devices[next(iter(DEVICES[kind]))].finger
+    found = groups(devices, kind)
+    return row_fingers(place(found, 1, ENDS[kind]), found, ENDS[kind], SIDES, dummies)[0]

@@ -6,7 +6,7 @@ MANTLE is a Python library of matched layout primitives for SKY130, built on `kl
 
 `st_stage` is the ring's stage. N0 and N1 are in series from `vss` to `out` with their gates on `in`, and N2 feeds the N0-N1 node from `vdd` with its gate on `out`. The P network mirrors it. Every device has L = 0.5 um.
 
-Each network is one row with a tied dummy at each end. With finger counts of 4:2:2 the row order is A B C A A C B A (A = N0 or P0, B = N1 or P1, C = N2 or P2), which puts every device on the row's centre. Both rows end on their supply diffusion, and a dummy has its gate and both diffusions on that supply. The N row sits in a p+ guard ring at `vss` and the P row in an n+ guard ring, in an n-well at `vdd`. The gate of `in` is contacted at the left end of each row and `out` at the right end, next to their columns.
+Each network is one row, a `CentroidArray` with a tied dummy at each end, placed by `mantle.placer` from the sizes file. With finger counts of 4:2:2 the row order is A B C A A C B A (A = N0 or P0, B = N1 or P1, C = N2 or P2), which puts every device on the row's centre. Both rows end on their supply diffusion, and a dummy has its gate and both diffusions on that supply. The N row sits in a p+ guard ring at `vss` and the P row in an n+ guard ring, in an n-well at `vdd`. The gate of `in` is contacted at the left end of each row and `out` at the right end, next to their columns.
 
 The committed sizes are:
 
@@ -32,7 +32,7 @@ The stage measures 12.820 um by 35.675 um (457.35 um², from `signoff run signof
 
 The bulk-driven ring is tiled by ring net, not by stage. Tile k holds every device whose gate is on `ok`: N0, N1, P0 and P1 of stage k+1, and N2 and P2 of stage k. Because every gate in the tile is on `ok`, the tile's nfets share one tub and its pfets one n-well, both tied to `ok`. `stb_tile` draws tile k with its ring net as `o`.
 
-The N row sits in a tub of its own, with a p+ ring on `o` as its body contact, and the P row sits below it in an n+ ring and n-well on `o`. The n-well is 4.5 um (`nwell.7`) from the dnwell, and a p+ tap on `vss` in that gap ties the substrate. Each row ends on the supply of its stage-k device, so the N row ends on `vdd` beside N2 and the P row on `vss` beside P2, and the dummies are tied to that supply. Between the N2 fingers at the two ends, N1 and N0 repeat as B A A A A B, which chains without a diffusion break and keeps both on the row's centre. The P row has the same pattern.
+The N row sits in a tub of its own, with a p+ ring on `o` as its body contact, and the P row sits below it in an n+ ring and n-well on `o`. The n-well is 4.5 um (`nwell.7`) from the dnwell, and a p+ tap on `vss` in that gap ties the substrate. Each row ends on the supply of its stage-k device, so the N row ends on `vdd` beside N2 and the P row on `vss` beside P2, and the dummies are tied to that supply. N2 shares only its supply with the other two devices, so the placer gathers it at both row ends and interleaves N0 and N1 between them as a mirror image, with one diffusion break on each side. The P row is placed the same way.
 
 | port | layer | net |
 |---|---|---|
@@ -57,7 +57,7 @@ The strip must be at least 0.845 um wide, one grid step over `nwell.1`. Magic re
 
 ## Devices
 
-`mantle.devices` draws the low-Vt MOSFET rows. `Mosfet` is one device of any finger count, shared or unshared, with tied dummies at both ends, and `FingerRow` takes an ordered list of fingers, as the stage rows do. W and L are given in um, from 0.42 um and 0.35 um, on the 5 nm grid. Every gate sees 0.28 um of diffusion on each side, to the next gate or to the end of its island, so the end fingers of a row match the inner ones. Fingers that share no diffusion (the fingers of an unshared device, or a dummy beside a drain) get islands of their own, 0.27 um apart. A row is planned before it is drawn, so that a cell can place rows by their extents. Where a row is too narrow for its met2 straps to cross the diffusion, the straps go beyond the gate strap band and the met1 stripes are lengthened to them.
+`mantle.devices` draws the low-Vt MOSFET rows. `Mosfet` is one device of any finger count, shared or unshared, with tied dummies at both ends, and `FingerRow` takes an ordered list of fingers, as the stage rows do. W and L are given in um, from 0.42 um and 0.35 um, on the 5 nm grid. Every gate sees 0.28 um of diffusion on each side, to the next gate or to the end of its island, so the end fingers of a row match the inner ones. Fingers that share no diffusion (the fingers of an unshared device, or a dummy beside a drain) get islands of their own, 0.27 um apart. A row may hold fingers of unequal width. Each island then keeps its own width, centred on the row's centre line so that every gate's centroid lies on one line, and the row breaks its diffusion wherever the width changes. A row is planned before it is drawn, so that a cell can place rows by their extents. Where a row is too narrow for its met2 straps to cross the diffusion, the straps go beyond the gate strap band and the met1 stripes are lengthened to them.
 
 `mosfet_range_test` holds the fixed configurations of `tests/cases/mosfet_range.json`, from one 0.42 um finger to four fingers of 27.5 um, odd and even counts, shared and unshared. Each device sits in its own guard ring with its own drain, gate and source ports (`d1`, `g1`, `s1` and so on), and its dummies are tied to its source. The nfet rings are joined to `vss` under the cell and the pfet rings to `vdd` over it. The cell passes signoff DRC, LVS and PEX (23 devices, 2408.39 um², from `signoff run signoff/ulvro.toml -D variant=st`).
 
@@ -74,7 +74,7 @@ Finger width is a sizing variable, because the kit's width bins change the curre
 |---|---|---|---|---|
 | current per um | 2.38 nA | 1.47 nA | 0.62 nA | 0.60 nA |
 
-A file that is missing, unreadable, not UTF-8 or not JSON is reported once, with its path and the reason, by the netlist writer and by each cell that reads it. A file is refused, with its path, the key and the rule, when a key is missing or unknown, a number is a string or a fraction where a count belongs, the stage count is even or under 3, a finger is under 0.42 um (`difftap.2`) or off the 5 nm grid, or L is under 0.35 um (`poly.1b`). The stage refuses, with the counts, any plan whose N or P finger counts are not of the form 2m:m:m, and any row whose fingers differ in width. Both wait for the common-centroid placer. With m odd, N0 and P0 stay on the centre and the other two devices sit 1/(2m) of a finger pitch to either side, the least offset that an odd count allows.
+A file that is missing, unreadable, not UTF-8 or not JSON is reported once, with its path and the reason, by the netlist writer and by each cell that reads it. A file is refused, with its path, the key and the rule, when a key is missing or unknown, a number is a string or a fraction where a count belongs, the stage count is even or under 3, a finger is under 0.42 um (`difftap.2`) or off the 5 nm grid, or L is under 0.35 um (`poly.1b`). Every plan that the sizes file can hold is placed (see Matched arrays below). A row with at most one device of odd finger count is a mirror image with every device on the centre. Other counts, such as 2:1:1 fingers, are placed by a search for the least offset, with every finger on its own island, and a row of fingers of unequal width breaks its diffusion wherever the width changes. Counts whose search exceeds the placer's step count (25:13:11 fingers is one) are refused with the counts.
 
 An optional `overrides` entry gives one stage's devices of its own, under the same rules:
 
@@ -82,18 +82,32 @@ An optional `overrides` entry gives one stage's devices of its own, under the sa
 
 That stage is then drawn as its own cell (`st_stage_7`) with its own schematic, and the ring's schematic types its fingers from the override.
 
+## Matched arrays
+
+`mantle.placer` arranges groups of units, one unit per finger, each with its finger width. For one row it builds half the row and mirrors it, so every group's gate-area centroid sits exactly on the row's centre, and at most one group may have an odd count (its odd unit goes in the middle). Two rows take half of every group in the upper row and the same row turned about the array centre in the lower one. Where the nets are given, the placer picks, among the orders that keep the centre, the one with the fewest diffusion breaks, starting from the supply. Counts that no mirror centres are placed by a branch-and-bound search for the arrangement whose farthest group is nearest the centre, and every unit of such a row gets its own island, so the slots keep one pitch.
+
+`mantle.matched` draws the arrays: `CentroidArray` for any groups, `MatchedPair` for two equal devices and `CurrentMirror` for a diode-connected reference with outputs of integer ratios. Each array ends every row in a tied dummy on its supply and writes its entry of the cell's placement record, `build/records/<variant>/<cell>.json`, described with the checker in `doc/placement.rst`. `python -m mantle.check GDS RECORD` proves centroid coincidence, dummy presence and guard-ring closure on the GDS, without the placer's code, and `make placement` runs it on every record.
+
+| cell | array | pattern | ports |
+|---|---|---|---|
+| `matched_pair_test` | nfet differential pair, four 2 um fingers each | a b b a a b b a | `d1 d2 g1 g2 s vss` |
+| `mirror_test` | 1:4 pfet mirror, two 2 um fingers in the reference | d d d d ref ref d d d d | `d g vdd` |
+| `centroid_test` | 4:2:2 nfet bank on one gate, 2 um fingers | a b c a a c b a | `d1 d2 d3 g vss` |
+
+All three have L = 0.5 um and sit in a guard ring on their supply. The pair's sources are on `s`, so its dummies have islands of their own on `vss`. They pass signoff DRC, LVS and PEX, at 66.74 um² for the pair, 66.14 um² for the mirror and 64.67 um² for the bank (from `signoff run signoff/ulvro.toml -D variant=st`).
+
 ## Repository
 
 | folder | contents |
 |---|---|
-| `mantle/` | the library: technology and rules, devices, guard rings, wiring, the layout build |
+| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the layout build |
 | `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers |
 | `cells/` | one layout generator per cell |
 | `netlists/` | the sizes files, hand-written schematics of the test cells, and the stage, tile and ring schematics that `ulvro/netlists.py` types out |
 | `benches/` | ngspice decks |
 | `signoff/` | the configuration, the cells of each variant (`ulvro-<variant>.cells.toml`), the locked limits and the pending list |
-| `doc/` | the design review table |
-| `tests/` | pytest tests, and in `tests/cases/` the fixed configurations of the test cells and the fixed sizes files of the tile tests |
+| `doc/` | the design review table, and the placement record and checker |
+| `tests/` | pytest tests, in `tests/cases/` the fixed configurations of the test cells and the fixed sizes files of the stage and tile tests, and in `tests/faults/` the planted faults |
 
 ## Building and checking
 
@@ -112,7 +126,8 @@ Then:
 
 | command | writes |
 |---|---|
-| `make` | `.venv/`; for both variants, the stage, tile and ring schematics in `netlists/<variant>/` (tracked, so a changed sizes file shows in `git diff`) and the layouts in `build/gds/<variant>/<cell>.gds` |
-| `make check` | runs the tests, prints `signoff/pending`, and runs `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then prints both outputs |
+| `make` | `.venv/`; for both variants, the stage, tile and ring schematics in `netlists/<variant>/` (tracked, so a changed sizes file shows in `git diff`), the layouts in `build/gds/<variant>/<cell>.gds` and the placement records in `build/records/<variant>/<cell>.json` |
+| `make placement` | runs `python -m mantle.check` on every placement record with its GDS, and fails if any property fails |
+| `make check` | runs the tests and `make placement`, prints `signoff/pending`, and runs `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then prints both outputs |
 
 `make VARIANTS=st` builds and checks one variant. Every output is written under a temporary name and moved into place when it is complete. A cell that fails to build leaves none of its outputs behind, and a whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell.
