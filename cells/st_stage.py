@@ -17,8 +17,7 @@ class Row(StrappedRow):
 
     def __init__(self, devices, l, kind, y0):
         self.kind = kind
-        self.array = array(devices, l, kind)
-        super().__init__(self.array, ROW_NETS[kind], BELOW, 0, y0)
+        super().__init__(array(devices, l, kind), ROW_NETS[kind], BELOW, 0, y0)
 
     def pad(self, net):
         return self.geometry.pads[(net, SIDES[self.kind][net])]
@@ -84,7 +83,7 @@ def draw(sizes, name=NAME):
             strap(cell, y, x1, x2, drops)
 
     for row in (n, p):
-        cell.arrays.append(row.array.entry([row.geometry], rings[row.kind]))
+        cell.arrays.append(row.row.entry([row.geometry], rings[row.kind]))
 
     # PORTS
     cell.port("in", "met1", cols["in"])

@@ -14,10 +14,7 @@ LEFT, RIGHT = ("x", "y"), ("xnext", "ynext")  # nets that leave the tile on one 
 
 
 def row(devices, l, kind, x0, y0):
-    placed = array(devices, l, kind, contacts={"o": "left"})
-    strapped = StrappedRow(placed, ROW_NETS[kind], BELOW[kind], x0, y0)
-    strapped.array = placed
-    return strapped
+    return StrappedRow(array(devices, l, kind, contacts={"o": "left"}), ROW_NETS[kind], BELOW[kind], x0, y0)
 
 
 def build(variant="stb", name=NAME):
@@ -89,7 +86,7 @@ def draw(sizes, name=NAME):
             ends[net] = strap(cell, y, x1, x2, drops)
 
     for kind, strapped in (("n", n), ("p", p)):
-        cell.arrays.append(strapped.array.entry([strapped.geometry], rings[kind]))
+        cell.arrays.append(strapped.row.entry([strapped.geometry], rings[kind]))
 
     # PORTS
     for net, col in cols.items():

@@ -47,7 +47,6 @@ class CentroidArray:
         self.name, self.model, self.supply = name, model, supply
         self.groups = list(groups)
         self.by_name = {group.name: group for group in self.groups}
-        self.l = length("L", l)
         self.placement = place(self.groups, rows, supply)
         widths = {group.width for group in self.groups}
         self.rows = [FingerRow(model, max(widths) / 1000, l, row, supply, contacts)

@@ -91,9 +91,7 @@ def place(groups, rows=1, supply=None):
         if odd:
             # the middle unit cannot share a diffusion with both halves, so it breaks on both sides
             centre = odd[0]
-            left = half[-1].right if half else supply
-            a, b = (centre.a, centre.b) if centre.b != left else (centre.b, centre.a)
-            middle = [Unit(centre.name, a, b, split=bool(half))]
+            middle = [Unit(centre.name, centre.a, centre.b, split=bool(half))]
         mirror = [_turned(unit) for unit in reversed(half)]
         if middle and mirror:
             mirror[0] = Unit(mirror[0].group, mirror[0].left, mirror[0].right, split=True)
@@ -142,11 +140,10 @@ def _order(counts, by_name, supply, closed):
                 cost, rest = best(left, b, group.width, name, position + 1)
                 cost = (cost[0] + (not shared), cost[1] + (name == last), cost[2] + (name != preferred[position]))
                 if found is None or cost < found[0]:
-                    found = (cost, ((name, a, b, not shared and position > 0),) + rest)
+                    found = (cost, (Unit(name, a, b),) + rest)
         return found
 
-    _, chosen = best(start, supply, None, None, 0)
-    return [Unit(name, a, b, split=False) for name, a, b, _ in chosen]
+    return list(best(start, supply, None, None, 0)[1])
 
 
 def _spread(counts, names):

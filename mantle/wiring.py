@@ -104,6 +104,7 @@ class StrappedRow:
     """
 
     def __init__(self, row, nets, below, x0=0, y0=0):
+        self.row = row
         self.geometry = row.plan(x0, y0)
         self.levels = levels(self.geometry, nets, below)
         self.drops = {net: reach(self.geometry, net, y) for net, y in self.levels.items()}
