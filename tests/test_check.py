@@ -1,4 +1,6 @@
+import itertools
 import json
+import random
 from fractions import Fraction
 
 import klayout.db as kdb
@@ -302,3 +304,45 @@ def test_least_offset_just_past_its_count_is_an_error():
     assert least_offset(slots, groups, limit=search.nodes) == least
     with pytest.raises(SearchLimit, match=f"passed {search.nodes - 1} nodes"):
         least_offset(slots, groups, limit=search.nodes - 1)
+
+
+# LEAST OFFSET AGAINST EVERY ASSIGNMENT
+def every_assignment(slots, groups):
+    """The least largest squared offset over every distinct assignment, by enumeration."""
+    pool = [name for name, (count, _) in groups.items() for _ in range(count)]
+    best = None
+    for order in set(itertools.permutations(pool)):
+        placed = [(name, slot, groups[name][1]) for name, slot in zip(order, slots)]
+        worst = max(check.offsets(placed)[1].values())
+        best = worst if best is None else min(best, worst)
+    return best
+
+
+def small_cases():
+    """Fixed small cases: uneven rows, breaks, one and two rows, equal and unequal weights."""
+    draw = random.Random(1)
+    cases = []
+    for _ in range(60):
+        size = draw.randint(2, 7)
+        rows = draw.choice((1, 1, 2)) if size % 2 == 0 else 1
+        per_row = size // rows
+        xs = [0]
+        for _ in range(per_row - 1):
+            xs.append(xs[-1] + draw.choice((PITCH, PITCH, PITCH + 550)))
+        slots = [(x, r * 4000) for r in range(rows) for x in xs]
+        counts, left = [], size
+        while left:
+            counts.append(draw.randint(1, left))
+            left -= counts[-1]
+        weights = [draw.choice((1000, 1000, 2000, 3360)) for _ in counts]
+        cases.append((slots, {"ABCDEFG"[g]: (c, w) for g, (c, w) in enumerate(zip(counts, weights))}))
+    return cases
+
+
+@pytest.mark.parametrize("slots, groups", small_cases())
+def test_least_offset_equals_enumeration(slots, groups):
+    # with and without the bound of one assignment, as the checker starts from the measured one
+    least = every_assignment(slots, groups)
+    pool = [name for name, (count, _) in groups.items() for _ in range(count)]
+    start = max(check.offsets([(name, slot, groups[name][1]) for name, slot in zip(pool, slots)])[1].values())
+    assert least_offset(slots, groups) == least_offset(slots, groups, bound=start) == least
