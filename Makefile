@@ -2,6 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 VARIANTS ?= st stb
+RING_NETS := o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
 
 .PHONY: all check clean placement
 
@@ -45,6 +46,11 @@ check: all
 	status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for variant in $(VARIANTS); do echo "signoff run -D variant=$$variant:"; cat build/signoff-$$variant.txt; done; \
+	if [ -n "$(filter st,$(VARIANTS))" ]; then \
+		echo "ring nets of ulvro-st, extracted against the hand estimate:"; \
+		$(PY) -m mantle.wirecap --estimate build/gds/st/ulvro.gds ulvro build/signoff/ulvro-st/netlists/ulvro.spice \
+			$(RING_NETS) || status=1; \
+	fi; \
 	exit $$status
 
 clean:

@@ -28,12 +28,12 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - Tracks at the least met1 pitch cannot hold a via pad beside a used track.
      - medium
      - Track pitch set by the via pad, and a via reserves its neighbouring tracks.
-     - Not built yet (router).
+     - ``mantle.tech.track_pitch`` gives 0.34 um on met1 (a pad beside a wire) and 0.46 um on met2 (pads side by side) from the rule names, tested in ``tests/test_route.py::test_pitches_come_from_the_via_pads``. The router checks every shape against every other net's shapes, so a met1 via refuses a neighbour's via over its pad (``test_a_met1_via_blocks_the_neighbour_track_over_its_pad``), two met2 vias side by side pass (``test_met2_vias_side_by_side_fit``), and a neighbour at the spacing rule passes while one 5 nm closer is refused, on met1 and met2 (``test_spacing_to_a_neighbour_at_the_rule_and_one_step_closer``). ``router_test`` holds one via on every track of an eight by eight patch whose tracks are all used from end to end, each net on the gate of its own nfet, and passes signoff DRC and LVS (8 devices and 9 ports match).
    * - R4
      - The router cannot reach the MIM top plate on met4.
      - medium
      - Via stacks to met4, a MIM primitive with met3 and met4 ports, capm keep-outs.
-     - Not built yet (MIM test cell).
+     - Via stacks from li1 to met4 with the area rules met on every pad (``tests/test_route.py::test_stack_from_li1_to_met4_meets_the_area_rules``), refused whole when one pad would short (``test_stack_is_refused_whole``). The router's keep-out list refuses a wire over a keep-out box on every layer or on the layers named (``test_keepout_refuses_every_track_over_it``, ``test_keepout_of_one_layer``). The MIM primitive and its one-capacitor test cell are not built yet, so the reach of the top plate on met4 stays open for the doubler (``mantle:cell:cpdbl``).
    * - R5
      - A signed gain slope fails a magnitude limit and disagrees with the .ac magnitude.
      - low
@@ -48,7 +48,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - Both variants share one name, one pending list and one set of faults.
      - medium
      - ``name = "ulvro-$variant"``, per-variant paths for GDS, netlists and sizes, and a cell list for each variant in ``signoff/ulvro-<variant>.cells.toml``.
-     - ``make check`` runs ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D variant=stb`` side by side into ``build/signoff/ulvro-st`` and ``build/signoff/ulvro-stb``. The area row is narrowed to ``ulvro-st`` and ``ulvro-stb``, and ``signoff lock`` passes with it. No fault is built yet for either variant.
+     - ``make check`` runs ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D variant=stb`` side by side into ``build/signoff/ulvro-st`` and ``build/signoff/ulvro-stb``. The area row is narrowed to ``ulvro-stb``, the only variant whose ring is not laid out yet, and ``signoff lock`` passes with it. The faults ``placer_rows`` and ``ring_gap`` are listed in ``signoff/ulvro.toml`` for both variants, and ``output_short`` in ``signoff/ulvro-st.cells.toml`` for the classic ring alone, because the bulk-driven ring has no layout to short yet.
    * - R8
      - A centroid tolerance of one grid step lets a one-step error pass.
      - low
@@ -88,7 +88,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - The area budget leaves out dummies and diffusion breaks. The drawn classic stage is 457.35 um², so thirteen stages take about 5,950 um² before ring wiring, against the plan's 4,000 um² for the whole classic ring. The drawn bulk-driven tile, at a Wn unit of 134 um, is 1127.03 um², so thirteen tiles take about 14,650 um² before ring wiring, against the specification's 10,000 um² for the whole ring.
      - high
      - The bulk-driven widths are fixed only from a drawn tile with its neighbour, with N rows ending on VDD beside N2, and 1:1:1 swept at every corner.
-     - ``stb_tile`` is drawn alone, with its N row ending on ``vdd`` beside N2 (``tests/test_stb_tile.py``). The tile with its neighbour and the sweep are not built yet, and the rule stands in the ``mantle:cell:ulvro_stb`` row. The area stands in the ``ulvro-stb:spec:area`` row.
+     - The classic ring is drawn whole at 6,845.1 um² (91.720 um by 74.630 um), which signoff's area row passes against 10,000 um² in the ``st`` run. ``stb_tile`` is drawn alone, with its N row ending on ``vdd`` beside N2 (``tests/test_stb_tile.py``). The tile with its neighbour and the sweep are not built yet, and the rule stands in the ``mantle:cell:ulvro_stb`` row. The area stands in the ``ulvro-stb:spec:area`` row.
    * - S4
      - Two tubs in one dnwell parted by an nwell strip exactly ``nwell.1`` (0.84 um) wide pass DRC, but Magic reads both p-wells as one. Signoff LVS of ``tub_pair_test`` drawn that way, in a run outside CI before the fix, found ports ``g1`` and ``g2`` shorted. Magic's GDS reader grows the taps outside the nwell by 0.13 um into a p-well and closes gaps of up to 0.84 um with square grows, so two diagonal neighbours closer than that along both axes merge too.
      - high
@@ -113,7 +113,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - One entry per device for all 13 stages leaves no way to draw one stage's pfets at one eighth, and a new finger count changes every stage.
      - high
      - The sizes file gives every device its units, fingers per unit and finger width, and an optional override of one stage's devices under the same validation. An overridden stage is drawn as its own cell (``st_stage_7``) with its own schematic, and the ring's schematic types its fingers from the override.
-     - ``tests/test_stage.py::test_stage_7_override_is_its_own_cell_at_one_eighth`` counts the P channel widths of ``st_stage_7`` on its GDS (four 0.42 um channels, one eighth of the stage's total) and the P lines of its schematic and of stage 7 in the ring. ``tests/test_sizes.py`` refuses overrides past each limit, and ``tests/test_build.py`` builds and removes the override cell with the file. Signoff DRC and LVS of ``st_stage_7`` passed on a scratch copy with the cell listed in the configuration, not in CI. The ``pfet_eighth`` fault is not built yet.
+     - ``tests/test_stage.py::test_stage_7_override_is_its_own_cell_at_one_eighth`` counts the P channel widths of ``st_stage_7`` on its GDS (four 0.42 um channels, one eighth of the stage's total) and the P lines of its schematic and of stage 7 in the ring. ``tests/test_sizes.py`` refuses overrides past each limit, and ``tests/test_build.py`` builds and removes the override cell with the file. Signoff DRC and LVS of ``st_stage_7`` passed on a scratch copy with the cell listed in the configuration, not in CI. With that override in the sizes file, the classic ring places ``st_stage_7`` at stage 7 and passes signoff DRC and LVS (6,855.4 um²), on a scratch copy outside CI. The ``pfet_eighth`` fault is not built yet.
    * - R16
      - An XOR on every layer of Magic's round trip fails on a correct export, because Magic regrows implants, lvtn and contacts.
      - medium

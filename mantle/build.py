@@ -61,15 +61,19 @@ def main(argv):
     # CELLS OF THIS VARIANT
     failed = []
     jobs = []
+    reasons = {}  # one line for each reason, naming every generator that it stopped
     for module in found:
         try:
             names = cell_names(module, variant)
         except Exception as error:
             discard(output(variant, module.NAME))
-            print(f"{module.NAME}: cannot list its cells: {error}", file=sys.stderr)
+            reasons.setdefault(str(error), []).append(module.NAME)
             failed.append(module.NAME)
             continue
         jobs += [(module, name) for name in names]
+    for reason, stopped in reasons.items():
+        print(f"{', '.join(stopped)}: cannot list {'its' if len(stopped) == 1 else 'their'} cells: {reason}",
+              file=sys.stderr)
     known = {name for _, name in jobs}
     unknown = [name for name in wanted if name not in known]
 

@@ -42,6 +42,12 @@ class Box:
     def as_list(self):
         return [self.x1, self.y1, self.x2, self.y2]
 
+    def __eq__(self, other):
+        return isinstance(other, Box) and self.as_list() == other.as_list()
+
+    def __hash__(self):
+        return hash(tuple(self.as_list()))
+
     def __repr__(self):
         return f"Box({self.x1}, {self.y1}, {self.x2}, {self.y2})"
 
@@ -54,6 +60,7 @@ class Cell:
         self.top = self.layout.create_cell(name)
         self.ports = {}
         self.arrays = []  # placement record entries of the matched arrays drawn here
+        self.children = {}  # cell index in this layout of each drawn cell placed here, by name
         self._layers = {}
 
     def layer(self, name):
@@ -97,6 +104,16 @@ class Cell:
         self.box(f"{metal}.pin", box)
         self.label(f"{metal}.label", name, box.cx - box.cx % GRID, box.cy - box.cy % GRID)
         self.ports[name] = (metal, box)
+
+    def place(self, child, trans):
+        """An instance of another drawn cell, whose layout is copied in once under its own name."""
+        if child.name == self.name:
+            raise ValueError(f"cell {self.name} cannot hold itself")
+        if child.name not in self.children:
+            found = self.layout.create_cell(child.name)
+            found.copy_tree(child.top)
+            self.children[child.name] = found.cell_index()
+        return self.top.insert(kdb.CellInstArray(self.children[child.name], trans))
 
     def shapes_on(self, layer):
         region = kdb.Region(self.top.begin_shapes_rec(self.layer(layer)))

@@ -24,6 +24,10 @@ LAYERS = {
     "met3": (70, 20),
     "met3.label": (70, 5),
     "met3.pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.label": (71, 5),
+    "met4.pin": (71, 16),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -78,6 +82,7 @@ RULES = {
     "li.6": 56100,  # li1 area in nm2
     "ct.1": 170,  # mcon size
     "ct.2": 190,  # mcon spacing
+    "ct.4": 0,  # li1 enclosure of mcon
     "m1.1": 140,  # met1 width
     "m1.2": 140,  # met1 spacing
     "m1.3b": 280,  # met1 spacing to huge met1
@@ -93,6 +98,22 @@ RULES = {
     "m2.4": 55,  # met2 enclosure of via
     "m2.5": 85,  # met2 enclosure of via, one of two adjacent sides
     "m2.6": 67600,  # met2 area in nm2
+    "via2.1a": 200,  # via2 size
+    "via2.2": 200,  # via2 spacing
+    "via2.4": 40,  # met2 enclosure of via2
+    "via2.5": 85,  # met2 enclosure of via2, one of two adjacent sides
+    "m3.1": 300,  # met3 width
+    "m3.2": 300,  # met3 spacing
+    "m3.4": 65,  # met3 enclosure of via2
+    "m3.6": 240000,  # met3 area in nm2
+    "via3.1a": 200,  # via3 size
+    "via3.2": 200,  # via3 spacing
+    "via3.4": 60,  # met3 enclosure of via3
+    "via3.5": 90,  # met3 enclosure of via3, one of two adjacent sides
+    "m4.1": 300,  # met4 width
+    "m4.2": 300,  # met4 spacing
+    "m4.3": 65,  # met4 enclosure of via3
+    "m4.4": 240000,  # met4 area in nm2
 }
 
 
@@ -118,3 +139,67 @@ def um(value):
 
 def snap_down(value):
     return value - value % GRID
+
+
+# METAL STACK, bottom up: width, spacing and area rules
+METALS = {
+    "li1": ("li.1", "li.3", "li.6"),
+    "met1": ("m1.1", "m1.2", "m1.6"),
+    "met2": ("m2.1", "m2.2", "m2.6"),
+    "met3": ("m3.1", "m3.2", "m3.6"),
+    "met4": ("m4.1", "m4.2", "m4.4"),
+}
+STACK = list(METALS)
+
+# CUTS between neighbouring metals: size, spacing, then the enclosures below and above, each as
+# (on every side, on one pair of opposite sides)
+CUTS = {
+    "mcon": ("li1", "met1", "ct.1", "ct.2", ("ct.4", "ct.4"), ("m1.4", "m1.5")),
+    "via": ("met1", "met2", "via.1a", "via.2", ("via.4a", "via.5a"), ("m2.4", "m2.5")),
+    "via2": ("met2", "met3", "via2.1a", "via2.2", ("via2.4", "via2.5"), ("m3.4", "m3.4")),
+    "via3": ("met3", "met4", "via3.1a", "via3.2", ("via3.4", "via3.5"), ("m4.3", "m4.3")),
+}
+HUGE = 3000  # metal wider than this both ways needs the wider spacing of m1.3ab and its kin
+
+
+def width(metal):
+    return rule(METALS[metal][0])
+
+
+def spacing(metal):
+    return rule(METALS[metal][1])
+
+
+def min_area(metal):
+    return rule(METALS[metal][2])
+
+
+def cut_between(lower, upper):
+    for name, (below, above, *_) in CUTS.items():
+        if (below, above) == (lower, upper):
+            return name
+    raise RuleError(f"no cut joins {lower} and {upper}")
+
+
+def pad(cut, metal):
+    """(across, along) of the metal over a cut, with the wider enclosure along; the area rule is not applied."""
+    below, above, size, _, enclosure_below, enclosure_above = CUTS[cut]
+    if metal not in (below, above):
+        raise RuleError(f"{cut} does not land on {metal}")
+    every, opposite = enclosure_below if metal == below else enclosure_above
+    return rule(size) + 2 * rule(every), rule(size) + 2 * rule(opposite)
+
+
+def track_pitch(metal):
+    """Routing pitch of a track layer, set by the via pads.
+
+    A met1 pad sits beside a wire on the next track, so a met1 via blocks its neighbour tracks over its pad (R3).
+    On met2 and met3 pads sit side by side: the pad of the cut from below may be turned either way at a pin,
+    and the pad of the cut above keeps its wider enclosure along the track.
+    """
+    if metal == "met1":
+        return pad("via", "met1")[0] // 2 + spacing("met1") + width("met1") // 2
+    index = STACK.index(metal)
+    below = pad(cut_between(STACK[index - 1], metal), metal)
+    above = pad(cut_between(metal, STACK[index + 1]), metal)
+    return max(max(below), above[0]) + spacing(metal)

@@ -28,6 +28,34 @@ These sizes are provisional. Every pfet is at least 3.36 um wide, so that one ei
 
 The stage measures 12.820 um by 35.675 um (457.35 um², from `signoff run signoff/ulvro.toml -D variant=st`).
 
+## The classic ring
+
+`ulvro` in the `st` variant holds thirteen `st_stage` instances in two rows, stages 1 to 7 left to right above and stages 13 to 8 left to right below, so that the ring folds at both ends. The upper row is mirrored about x and the lower row about y, so both rows of P rings face a channel between the rows, and every `in` and `out` column can be reached from that side. A stage whose sizes file entry overrides the others is placed as its own cell (`st_stage_7`, for example) at its number.
+
+The lower row is spread so that stage 8's `in` column lies under stage 7's `out` column and stage 13's `out` column under stage 1's `in` column. The two nets that turn (`o7` and `o13`) then cross the channel as straight met1 columns. The other ring nets run on one met1 track per row, set between the tops of the supply columns beside the rings and the VDD strap. Each net's top-level met1 is 3.7 um long in the upper row, 6.3 um in the lower row, and 6.3 um for `o7` and `o13`, so the nets that turn are no longer than the others.
+
+A met1 strap over both rows of P rings fills the channel and carries `vdd`. Met1 straps over the N rings, outside both rows, carry `vss` and are joined by a bar at the left. Every strap is 1 um wide, below the 3 um at which the wide-metal spacing rules start.
+
+| port | layer | place |
+|---|---|---|
+| `vdd` | met1 | left end of the VDD strap in the channel |
+| `vss` | met1 | foot of the VSS bar at the left |
+| `o1` to `o6` | met1 | link between stage k and k+1, upper row |
+| `o8` to `o12` | met1 | link between stage k and k+1, lower row |
+| `o7`, `o13` | met1 | the turn's column, in the channel |
+
+The ring measures 91.720 um by 74.630 um (6,845.1 um², against the specification's 10,000 um², from `signoff run signoff/ulvro.toml -D variant=st`). It passes signoff DRC, LVS (208 devices and 15 ports) and PEX. With the stage-7 override of the `pfet_eighth` fault it measures 6,855.4 um² and passes signoff DRC and LVS, in a run on a scratch copy outside CI.
+
+The wiring capacitance of each ring net, summed from the netlist that signoff extracts, lies between 55.18 fF (`o1`) and 55.62 fF (`o13`). The stage's own columns, straps and gate contacts hold almost all of it, so the nets differ by 0.44 fF at most, although their top-level met1 runs from 3.7 um to 6.3 um. `python -m mantle.wirecap --estimate` works the same figure out again from the drawn shapes and the area, fringe, overlap, sidewall and side-overlap values of the kit's Magic technology file (extract style `ngspice`), and fails when a net differs by more than 35%. `make check` runs it on the ring after signoff. The two agreed within 0.3% on every ring net and on the stage's `in` and `out`, in runs of `signoff run signoff/ulvro.toml -D variant=st --only pex` on a scratch copy of the same sources.
+
+## Router
+
+`mantle.route` wires a cell on fixed tracks. A `TrackGrid` has horizontal met1 tracks at 0.34 um, vertical met2 tracks at 0.46 um and horizontal met3 tracks at 0.63 um. `mantle.tech` derives each pitch from the via pads and the spacing rules. A met1 pad sits beside a wire on the next track, so a met1 via blocks its neighbour tracks over the pad's length. On met2 and met3 the pads fit side by side.
+
+Every shape that the `Router` draws belongs to a net, and so does every shape of a placed cell that touches one of its ports. Other shapes of a placed cell block every net. A wire, via, strap or port that would touch another net's shape, or come closer than its layer's spacing rule (Euclidean, as the kit's deck measures), is refused with both nets named, and nothing is drawn for it. The router never moves a wire to get round a refusal. It also refuses a shape in a keep-out box, a shape outside its grid, a point that is off the tracks of a via's layers, and a strap wider than 3 um both ways. `join` brings pins to a track. A pin across the track is lengthened onto it, and a pin on the metal below is reached by a via on the nearest track. Via stacks run from li1 to met4, with the pads grown along their track to the area rules.
+
+`router_test` holds a patch of eight met1 and eight met2 tracks, every track used from end to end, with one via on every track beside its neighbours' wires. Each of the eight nets drives the gate of its own nfet, so a short between two tracks shows in LVS. It passes signoff DRC and LVS (8 devices and 9 ports).
+
 ## The bulk-driven tile
 
 The bulk-driven ring is tiled by ring net, not by stage. Tile k holds every device whose gate is on `ok`: N0, N1, P0 and P1 of stage k+1, and N2 and P2 of stage k. Because every gate in the tile is on `ok`, the tile's nfets share one tub and its pfets one n-well, both tied to `ok`. `stb_tile` draws tile k with its ring net as `o`.
@@ -100,7 +128,7 @@ All three have L = 0.5 um and sit in a guard ring on their supply. The pair's so
 
 | folder | contents |
 |---|---|
-| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the layout build |
+| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the wiring capacitance reader and its estimate, the layout build |
 | `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers |
 | `cells/` | one layout generator per cell |
 | `netlists/` | the sizes files, hand-written schematics of the test cells, and the stage, tile and ring schematics that `ulvro/netlists.py` types out |
@@ -128,6 +156,6 @@ Then:
 |---|---|
 | `make` | `.venv/`; for both variants, the stage, tile and ring schematics in `netlists/<variant>/` (tracked, so a changed sizes file shows in `git diff`), the layouts in `build/gds/<variant>/<cell>.gds` and the placement records in `build/records/<variant>/<cell>.json` |
 | `make placement` | runs `python -m mantle.check` on every placement record with its GDS, and fails if any property fails |
-| `make check` | runs the tests and `make placement`, prints `signoff/pending`, and runs `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then prints both outputs |
+| `make check` | runs the tests and `make placement`, prints `signoff/pending`, and runs `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then prints both outputs and the extracted capacitance of each ring net against its hand estimate |
 
 `make VARIANTS=st` builds and checks one variant. Every output is written under a temporary name and moved into place when it is complete. A cell that fails to build leaves none of its outputs behind, and a whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell.
