@@ -1,7 +1,7 @@
 from mantle.devices import Finger, FingerRow
 from mantle.layout import Box, Cell
 from mantle.route import Router, TrackGrid
-from mantle.tech import rule, track_pitch, width
+from mantle.tech import track_pitch, width
 from mantle.wells import CLEARANCE, GuardRing
 from mantle.wiring import StrappedRow, strap
 

@@ -3,7 +3,7 @@ import klayout.db as kdb
 from cells import st_stage
 from mantle.layout import Box, Cell
 from mantle.route import Router, RouteError, TrackGrid
-from mantle.tech import GRID, rule, snap_down, spacing, track_pitch, width
+from mantle.tech import GRID, rule, spacing, track_pitch, width
 from ulvro.sizes import load
 from ulvro.stage import STAGE, stage_cells
 
@@ -127,14 +127,15 @@ def draw(sizes):
     for row, level in ((upper, y_upper - link), (lower, link)):
         track = grid.index("met1", level)
         for left, right in zip(row, row[1:]):
-            driver, load_ = (left, right) if row is upper else (right, left)
-            ports[f"o{driver}"] = router.join(f"o{driver}", "met1", track, [pins[driver]["out"], pins[load_]["in"]])
+            driver, receiver = (left, right) if row is upper else (right, left)
+            pair = [pins[driver]["out"], pins[receiver]["in"]]
+            ports[f"o{driver}"] = router.join(f"o{driver}", "met1", track, pair)
 
     # THE TWO TURNS, STRAIGHT ACROSS THE CHANNEL
     middle = grid.index("met1", link) + (y_upper - 2 * link) // pitch // 2
-    for driver, load_ in ((upper[-1], first), (last, upper[0])):
+    for driver, receiver in ((upper[-1], first), (last, upper[0])):
         net = f"o{driver}"
-        wire = router.join(net, "met1", middle, [pins[driver]["out"], pins[load_]["in"]])
+        wire = router.join(net, "met1", middle, [pins[driver]["out"], pins[receiver]["in"]])
         column = pins[driver]["out"][1]
         ports[net] = Box(column.x1, wire.y1 - half, column.x2, wire.y2 + half)
 

@@ -1,9 +1,8 @@
+import klayout.db as kdb
 import pytest
 
 from mantle.layout import Box, Cell
 from mantle.route import Router, RouteError, TrackGrid
-import klayout.db as kdb
-
 from mantle.tech import GRID, METALS, min_area, pad, rule, spacing, track_pitch, width
 
 AREA = Box(0, 0, 20000, 20000)

@@ -139,7 +139,8 @@ def test_tech_file_without_a_side_line_is_an_error(tmp_path, words, says):
         read_coefficients(tmp_path / "cut.tech")
 
 
-@pytest.mark.parametrize("line, says", [("units lambda", "not in 'units microns'"), ("sidehalo 0", "positive distance")])
+@pytest.mark.parametrize("line, says", [("units lambda", "not in 'units microns'"),
+                                        ("sidehalo 0", "positive distance")])
 def test_tech_file_with_an_unusable_style_line_is_an_error(tmp_path, line, says):
     lines = tech_path().read_text().splitlines()
     word = line.split()[0]
