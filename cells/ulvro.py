@@ -20,13 +20,10 @@ class Stage:
         self.cell = cell
         self.bbox = cell.bbox()
         metal = cell.shapes_on("met1")
-        self.ring = {}
-        for net, side in (("vdd", "p"), ("vss", "n")):
-            _, port = cell.ports[net]
-            found = metal.interacting(kdb.Region(kdb.Box(*port.as_list()))).bbox()
+        self.ring = {}  # the whole guard ring of each supply, found from the port on its outer segment
+        for net in ("vdd", "vss"):
+            found = metal.interacting(kdb.Region(kdb.Box(*cell.ports[net][1].as_list()))).bbox()
             self.ring[net] = Box(found.left, found.bottom, found.right, found.top)
-        self.segment = {"vdd": (cell.ports["vdd"][1].y1, cell.ports["vdd"][1].y2),
-                        "vss": (cell.ports["vss"][1].y1, cell.ports["vss"][1].y2)}
         columns = [cell.ports[net][1] for net in ("in", "out")]
         ring = self.ring["vdd"].union(self.ring["vss"])
         beside = [kdb.Box(self.bbox.x1, self.bbox.y1, ring.x1, self.bbox.y2),
@@ -92,7 +89,7 @@ def draw(sizes):
 
     # LINK LEVEL ABOVE THE COLUMNS BESIDE THE RINGS AND BELOW THE VDD STRAP, ROWS ONE N-WELL SPACING APART
     link = max(found.beside_top + top - found.ring["vdd"].y2 for found in drawn.values()) + spacing("met1") + half
-    inner = top - min(found.segment["vdd"][1] - found.segment["vdd"][0] for found in drawn.values())
+    inner = top - min(found.cell.ports["vdd"][1].height for found in drawn.values())
     strap_low = max(inner, link + half + spacing("met1"))  # never below a ring's inner edge, nor on a link
     if strap_low > top - width("met1"):
         raise RouteError(f"no room for the ring links between the stage columns and the P rings' outer edge "
@@ -105,8 +102,7 @@ def draw(sizes):
         return kdb.Trans(0, True, x[k], y_upper - shift) if k in upper else kdb.Trans(2, True, x[k], shift)
 
     def placed(k, box):
-        found = kdb.Box(*box.as_list()).transformed(trans(k))
-        return Box(found.left, found.bottom, found.right, found.top)
+        return box.transformed(trans(k))
 
     # ROUTING GRID
     extent = [placed(k, stage[k].bbox) for k in x]
@@ -145,19 +141,19 @@ def draw(sizes):
                                           max(r.x2 for r in rings), y_upper - strap_low))
 
     # VSS STRAPS OUTSIDE THE N RINGS, JOINED BY A BAR AT THE LEFT
-    left = min(b.x1 for b in extent) - spacing("met1")
-    right = max(placed(k, stage[k].ring["vss"]).x2 for k in x)
+    bar_x = min(b.x1 for b in extent) - spacing("met1")
+    strap_x = max(placed(k, stage[k].ring["vss"]).x2 for k in x)
     straps = {}
     for row, outward in ((upper, 1), (lower, -1)):
         segments = [placed(k, stage[k].cell.ports["vss"][1]) for k in row]
         edge = max(b.y2 for b in segments) if outward > 0 else min(b.y1 for b in segments)
-        straps[outward] = router.strap("vss", "met1", Box(left - STRAP, edge, right, edge + outward * STRAP))
+        straps[outward] = router.strap("vss", "met1", Box(bar_x - STRAP, edge, strap_x, edge + outward * STRAP))
         for k, segment in zip(row, segments):
-            inner = segment.y2 if outward > 0 else segment.y1
-            if inner != edge:
+            reach = segment.y2 if outward > 0 else segment.y1  # a shorter stage's ring edge, short of the strap
+            if reach != edge:
                 ring = placed(k, stage[k].ring["vss"])
-                router.strap("vss", "met1", Box(ring.x1, inner, ring.x1 + STRAP, edge))
-    bar = router.strap("vss", "met1", Box(left - STRAP, straps[-1].y1, left, straps[1].y2))
+                router.strap("vss", "met1", Box(ring.x1, reach, ring.x1 + STRAP, edge))
+    bar = router.strap("vss", "met1", Box(bar_x - STRAP, straps[-1].y1, bar_x, straps[1].y2))
 
     # PORTS, IN THE SCHEMATIC'S ORDER
     router.port("vdd", "met1", Box(vdd.x1, vdd.y1, vdd.x1 + vdd.height, vdd.y2))

@@ -91,6 +91,14 @@ def box_of(value, where):
     return kdb.Box(x1, y1, x2, y2)
 
 
+def in_row(entry, keys, where, rows):
+    """A unit or a dummy: its keys and types, its box made a kdb.Box, and its row one of the array's."""
+    fields(entry, keys, where)
+    entry["box"] = box_of(entry["box"], where)
+    if not 0 <= entry["row"] < rows:
+        raise CheckError(f"{where}: row {entry['row']} is not one of the array's {rows} rows")
+
+
 def read_record(path):
     """The record as a dict, with every key present and typed and every box a kdb.Box."""
     path = pathlib.Path(path)
@@ -133,25 +141,19 @@ def checked_record(record):
             raise CheckError(f"{where} has no unit")
         for u, unit in enumerate(array["units"]):
             at = f"{where} units[{u}]"
-            fields(unit, UNIT_KEYS, at)
-            unit["box"] = box_of(unit["box"], at)
+            in_row(unit, UNIT_KEYS, at, array["rows"])
             if not unit["group"]:
                 raise CheckError(f"{at}: the group name is empty")
             if unit["orientation"] not in ("R0", "MY"):
                 raise CheckError(f"{at}: orientation {unit['orientation']!r} is neither R0 nor MY")
-            if not 0 <= unit["row"] < array["rows"]:
-                raise CheckError(f"{at}: row {unit['row']} is not one of the array's {array['rows']} rows")
         empty = sorted(set(range(array["rows"])) - {unit["row"] for unit in array["units"]})
         if empty:
             raise CheckError(f"{where}: row {empty[0]} holds no unit")
         for d, dummy in enumerate(array["dummies"]):
             at = f"{where} dummies[{d}]"
-            fields(dummy, DUMMY_KEYS, at)
-            dummy["box"] = box_of(dummy["box"], at)
+            in_row(dummy, DUMMY_KEYS, at, array["rows"])
             if dummy["end"] not in ("left", "right"):
                 raise CheckError(f"{at}: end {dummy['end']!r} is neither left nor right")
-            if not 0 <= dummy["row"] < array["rows"]:
-                raise CheckError(f"{at}: row {dummy['row']} is not one of the array's {array['rows']} rows")
         for s, segment in enumerate(array["guard"]):
             at = f"{where} guard[{s}]"
             fields(segment, SEGMENT_KEYS, at)

@@ -35,6 +35,11 @@ class Box:
     def moved(self, dx, dy):
         return Box(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
 
+    def transformed(self, trans):
+        """The box moved by a klayout Trans, as placed in a parent cell."""
+        found = kdb.Box(*self.as_list()).transformed(trans)
+        return Box(found.left, found.bottom, found.right, found.top)
+
     def union(self, other):
         return Box(min(self.x1, other.x1), min(self.y1, other.y1),
                    max(self.x2, other.x2), max(self.y2, other.y2))

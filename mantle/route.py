@@ -103,12 +103,6 @@ class Router:
         found = self.owned[layer].setdefault(owner, kdb.Region())
         found.insert(shapes if isinstance(shapes, kdb.Region) else region(shapes))
 
-    def owner_at(self, layer, box):
-        """Owners of the shapes that touch a box on a layer."""
-        known(layer)
-        shape = region(box)
-        return sorted(owner for owner, found in self.owned[layer].items() if not found.interacting(shape).is_empty())
-
     def check(self, net, layer, box):
         known(layer)
         area = self.grid.area
@@ -150,10 +144,7 @@ class Router:
         if missing:
             raise RouteError(f"{name}: no net given for port {', '.join(missing)}")
         self.cell.place(child, trans)
-        pins = {}
-        for port, (metal, box) in child.ports.items():
-            found = kdb.Box(*box.as_list()).transformed(trans)
-            pins[port] = (metal, Box(found.left, found.bottom, found.right, found.top))
+        pins = {port: (metal, box.transformed(trans)) for port, (metal, box) in child.ports.items()}
         for layer in LAYERS_OWNED:
             index = child.layout.find_layer(*LAYERS[layer])
             if index is None:
