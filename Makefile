@@ -33,11 +33,8 @@ placement:
 	done; \
 	exit $$status
 
+# Signoff runs first, because one test compares a ring net of its extracted netlist with a hand calculation.
 check: all
-	$(PY) -m pytest -q
-	$(MAKE) --no-print-directory placement
-	@echo "signoff/pending:"
-	@sed '/^#/d;/^$$/d' signoff/pending
 	@mkdir -p build; \
 	pids=""; \
 	for variant in $(VARIANTS); do \
@@ -45,11 +42,14 @@ check: all
 	done; \
 	status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	$(PY) -m pytest -q || status=1; \
+	$(MAKE) --no-print-directory placement || status=1; \
+	echo "signoff/pending:"; \
+	sed '/^#/d;/^$$/d' signoff/pending; \
 	for variant in $(VARIANTS); do echo "signoff run -D variant=$$variant:"; cat build/signoff-$$variant.txt; done; \
 	if [ -n "$(filter st,$(VARIANTS))" ]; then \
-		echo "ring nets of ulvro-st, extracted against the hand estimate:"; \
-		$(PY) -m mantle.wirecap --estimate build/gds/st/ulvro.gds ulvro build/signoff/ulvro-st/netlists/ulvro.spice \
-			$(RING_NETS) || status=1; \
+		echo "wiring capacitance of the ring nets of ulvro-st, from the extracted netlist:"; \
+		$(PY) -m mantle.wirecap build/signoff/ulvro-st/netlists/ulvro.spice $(RING_NETS) || status=1; \
 	fi; \
 	exit $$status
 

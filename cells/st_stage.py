@@ -27,6 +27,10 @@ def names(variant):
     return list(stage_cells(load(variant)))
 
 
+def warnings(variant):
+    return load(variant).warnings()
+
+
 def build(variant="st", name=NAME):
     return draw(load(variant), name)
 

@@ -17,6 +17,10 @@ def row(devices, l, kind, x0, y0):
     return StrappedRow(array(devices, l, kind, contacts={"o": "left"}), ROW_NETS[kind], BELOW[kind], x0, y0)
 
 
+def warnings(variant):
+    return load(variant).warnings()
+
+
 def build(variant="stb", name=NAME):
     return draw(load(variant), name)
 

@@ -46,6 +46,10 @@ def names(variant):
     return [NAME]
 
 
+def warnings(variant):
+    return load(variant).warnings()
+
+
 def build(variant="st", name=NAME):
     if name != NAME:
         raise ValueError(f"{name} is not drawn by cells/ulvro.py")

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), of its third (R17 and R18), and of the findings that the project added to them (S1 to S5). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
+We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), of its third (R17 and R18), of its fourth (R19 and R20), and of the findings that the project added to them (S1 to S6). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
 
 Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D variant=stb`` (signoff 1.6c) and from ``make check``. Runs named "on a scratch copy" were made outside CI, on a copy of the project whose sizes file and signoff configuration were changed as the row says.
 
@@ -18,7 +18,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - A one-eighth fault on a 0.42 um pfet asks for 0.0525 um, which the generator refuses and the kit does not model.
      - high
      - Every pfet of the ring is at least 3.36 um wide, and the N widths scale with it.
-     - ``tests/test_sizes.py::test_no_pfet_below_3_36_um`` on the ``st`` and ``stb`` sizes files, and the one-step-under case. The ``pfet_eighth`` fault is not built yet (see R15).
+     - ``tests/test_sizes.py::test_no_pfet_below_3_36_um`` on the ``st`` and ``stb`` sizes files, and the one-step-under case. A sizes file with a narrower pfet is drawn with a warning that names it, tested by ``tests/test_build.py::test_narrow_pfet_is_drawn_with_a_warning``. The ``pfet_eighth`` fault is not built yet (see R15).
    * - R2
      - A row-end dummy tied to its well's net joins a bulk-driven ring net to a supply.
      - high
@@ -85,7 +85,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - The fault scales each device's total width and draws fewer fingers (one 0.42 um finger for P1 and P2, two for P0). The 3.36 um unit stays.
      - ``tests/test_sizes.py::test_eighth_of_a_finger_is_refused`` shows the refusal of 0.21 um fingers. The stage-7 override with fewer fingers is built (R15). The fault is not built yet, and the rule stands in the ``mantle:fault:pfet_eighth`` row.
    * - S3
-     - The area budget leaves out dummies and diffusion breaks. The drawn classic stage is 457.35 um², so thirteen stages take about 5,950 um² before ring wiring, against the plan's 4,000 um² for the whole classic ring. The drawn bulk-driven tile, at a Wn unit of 134 um, is 1127.03 um², so thirteen tiles take about 14,650 um² before ring wiring, against the specification's 10,000 um² for the whole ring.
+     - The area budget leaves out dummies and diffusion breaks. The drawn classic stage is 457.35 um², so thirteen stages take about 5,950 um² before ring wiring, against the plan's 4,000 um² for the whole classic ring. The drawn bulk-driven tile, at a Wn unit of 134 um, is 1127 um² (signoff's ``stb_tile.area_um2``), so thirteen tiles take about 14,650 um² before ring wiring, against the specification's 10,000 um² for the whole ring.
      - high
      - The bulk-driven widths are fixed only from a drawn tile with its neighbour, with N rows ending on VDD beside N2, and 1:1:1 swept at every corner.
      - The classic ring is drawn whole at 6,845.1 um² (91.720 um by 74.630 um), which signoff's area row passes against 10,000 um² in the ``st`` run. ``stb_tile`` is drawn alone, with its N row ending on ``vdd`` beside N2 (``tests/test_stb_tile.py``). The tile with its neighbour and the sweep are not built yet, and the rule stands in the ``mantle:cell:ulvro_stb`` row. The area stands in the ``ulvro-stb:spec:area`` row.
@@ -95,10 +95,10 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - The tub refuses a strip under 0.845 um, and measures the gap between two tubs along the axis where it is widest.
      - ``tests/test_tub.py`` (a strip of 0.84 um refused, tubs one grid step closer than the strip refused in both orders, diagonal neighbours 0.6 um apart on both axes refused, a strip of 0.845 um drawn and measured). Signoff LVS of ``tub_pair_test`` passes at 0.845 um with the bodies apart. The diagonal case was reasoned from the Magic technology file and was not run through LVS.
    * - S5
-     - With two fingers per N unit, the bulk-driven N fingers are 67 um long, and the middle of each n diffusion lies more than 15 um from the tub's p+ ring, which Magic's latch-up rule LU.2.1 refuses inside a dnwell.
-     - medium
-     - The ``stb`` sizes file gives eight 16.75 um fingers per N unit. The nfet_01v8_lvt model at L = 0.5 um has one bin from 7 um to 100 um, so 16.75 um and 67 um fingers use the same parameters.
-     - Signoff DRC of ``stb_tile``, which runs Magic's full rules, passes. ``tests/test_stb_tile.py`` measures every n diffusion of the tub within 15 um of its p+ tap.
+     - The ``stb`` sizes file gave Magic's latch-up rule LU.2.1 as the reason for eight 16.75 um fingers per N unit, saying that two fingers of 67 um would leave n diffusion more than 15 um from the tub's p+ ring. The drawn geometry says otherwise. A 67 um row is 9.18 um wide, and its farthest n diffusion lies 4.99 um from the ring's side segments, against 9.435 um for the committed row.
+     - low
+     - The sizes file now gives the reason that holds. Eight 16.75 um fingers make a tile of 1127 um² against 1224.7 um² for two of 67 um, with tied dummies of 16.75 um instead of 67 um. The committed sizes are kept. The nfet_01v8_lvt model at L = 0.5 um has one bin from 7 um to 100 um, so both finger widths use the same parameters.
+     - ``tests/test_stb_tile.py::test_farthest_n_diffusion_from_the_tap`` measures 9.435 um for the committed tile and 4.99 um for two 67 um fingers per unit, and ``test_tub_n_diffusion_is_near_its_p_tap`` holds every n diffusion of the committed tub within 15 um of its p+ tap. Signoff DRC of ``stb_tile``, which runs Magic's full rules, passes in CI. With two 67 um fingers per unit, signoff DRC and LVS of ``stb_tile`` passed (1224.7 um²) on a scratch copy outside CI.
    * - R13
      - The 60 mV balance of a classic stage lies near 27 um or 190 um of N unit, outside the 55 to 60 um start window.
      - high
@@ -120,7 +120,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - The XOR covers only the layers that Magic keeps as drawn, and signoff judges the ``.mag`` views.
      - Not built yet (Magic export).
    * - R17
-     - The drawn ``stb_tile`` at a Wn unit of 134 um is 1127.03 um², of which the band below the tub, set by the 4.5 um of ``nwell.7``, is about a third, so thirteen tiles take about 14,650 um² against the 10,000 um² of the area row.
+     - The drawn ``stb_tile`` at a Wn unit of 134 um is 1127 um² (signoff's ``stb_tile.area_um2``), of which the band below the tub, set by the 4.5 um of ``nwell.7``, is about a third, so thirteen tiles take about 14,650 um² against the 10,000 um² of the area row.
      - high
      - One dnwell for every tub, parted by 0.845 um strips, the thirteen P n-wells in one band beside it, and the N unit from the low end of the start window.
      - Not built yet (the bulk-driven ring layout). The area stands in the ``ulvro-stb:spec:area`` row.
@@ -128,4 +128,19 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - A valid bulk-driven sizes file (L 0.48 um, eight 5.07 um N fingers and two 1.33 um P fingers per unit) draws a tile that passes DRC and fails LVS, because ``stb_tile.spice`` was hand-written for the committed sizes.
      - high
      - ``ulvro/netlists.py`` types ``netlists/stb/stb_tile.spice`` from the sizes file, one line per finger in the tile's layout order, and removes it with the ring's schematic when the file is refused. A sizes file that fails to load is reported once, with its path and the reason.
-     - ``tests/test_stb_tile.py::test_typed_schematic_holds_the_devices_drawn`` extracts the tile's transistors from its GDS with KLayout (``tests/geometry.py``) and compares each device's finger count, W and L, the device named by its nets, with the typed schematic, for the committed file and the three fixed files ``tests/cases/stb_tile_*.sizes.json`` (the probe case, L = 0.35 um, and 0.42 um N fingers). ``tests/test_build.py`` changes the sizes in a copy and finds no device line of the old schematic, removes the schematic with a refused file, and gives one message naming the file for a file that is missing, unreadable, not UTF-8, not JSON, of the wrong schema, of the other variant or with an override of stage 14. Signoff DRC and LVS of ``stb_tile`` pass for all three fixed files in runs on scratch copies, not in CI.
+     - ``tests/test_stb_tile.py::test_typed_schematic_holds_the_devices_drawn`` extracts the tile's transistors from its GDS with KLayout (``tests/geometry.py``) and compares each device's finger count, W and L, the device named by its nets, with the typed schematic, for the committed file and the five fixed files ``tests/cases/stb_tile_*.sizes.json`` (``probe``, the probe case; ``short``, L = 0.35 um; ``narrow``, 0.42 um N fingers; ``unequal``, P fingers of 6.72 and 3.36 um; ``odd``, N fingers 6:3:3). ``tests/test_build.py`` changes the sizes in a copy and finds no device line of the old schematic, removes the schematic with a refused file, and gives one message naming the file for a file that is missing, unreadable, not UTF-8, not JSON, of the wrong schema, of the other variant or with an override of stage 14. Signoff DRC and LVS of ``stb_tile`` passed for the ``probe``, ``short`` and ``narrow`` files in runs on scratch copies, and for the ``unequal`` and ``odd`` files in the runs that ``doc/placement.rst`` names, none of them in CI.
+   * - R19
+     - A dnwell on each tile's own net needs thirteen dnwells 6.3 um apart, about 9,750 um² before wiring at a Wn unit of 70 um, and a one-tile test cell hides that cost.
+     - medium
+     - The option is dropped. The bulk-driven ring uses one shared dnwell and one P band, and its N unit is at most about 100 um.
+     - Not built yet (the bulk-driven ring layout). The area stands in the ``ulvro-stb:spec:area`` row.
+   * - R20
+     - Magic books a tub as a p-well over dnwell overlap at 120 aF/um² with no junction, about a quarter of the kit's pw2dn capacitance, so the frequency of the bulk-driven ring comes out optimistic.
+     - medium
+     - The bulk-driven start-up bench also runs with the kit's pw2dn diode on every ring net, sized from the drawn tub, and the frequency is quoted both ways.
+     - Not built yet (start-up bench and the bulk-driven ring layout).
+   * - S6
+     - ``mantle/wirecap.py`` held 699 lines, with 404 lines of tests, that read the kit's Magic technology file and evaluated Magic's own area, fringe, sidewall and side-overlap model on the drawn GDS, and ``make check`` failed when an extracted ring net left 35% of it. That is a second extractor auditing signoff's pex check.
+     - medium
+     - ``mantle/wirecap.py`` only sums the capacitors of each named net in the extracted netlist and prints the least and the greatest. One ring net is compared once with a hand calculation.
+     - ``tests/test_wirecap.py::test_ring_net_against_the_hand_calculation`` traces ``o1`` on ``build/gds/st/ulvro.gds`` with KLayout regions and takes each layer's area and perimeter times the kit's area and fringe values, with the kit's sidewall value on every edge that faces another net's wire within 2 um. It gives 48.61 fF against 55.18 fF in the netlist of the ``st`` signoff run, within the test's 30%, and the test fails the extracted value halved or doubled. ``test_hand_sum_of_one_met1_strip`` and ``test_hand_sum_couples_a_facing_strip_of_another_net`` compare the hand sum with numbers worked out for drawn strips. The reader's tests sum a fixture netlist, pick the least and greatest in either order, and refuse a missing file, a capacitor without a value, an unknown suffix and a netlist without a subcircuit.

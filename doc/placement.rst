@@ -53,7 +53,12 @@ The checker
 - Dummy presence. Beyond the first and the last unit of every row there must be a dummy gate over diff, with its gate and both diffusions on one net, and that net must be the array's supply. The nets come from the GDS, through its contacts, metals and labels.
 - Guard-ring closure. The tap shapes inside the recorded segments, and separately the met1 shapes inside them, must each merge into one polygon with exactly one hole, and the hole must contain every gate of the array.
 
-The checker prints one line per property and array, starting with ``PASS`` or ``FAIL``, and exits with 1 if any property fails. A record that is missing, is not JSON, lacks a key, names a cell that the GDS does not hold or a layer that the checker does not know, or a search that exceeds its node count, is an error: the checker says why and exits with 2.
+The checker prints one line per property and array, starting with ``PASS`` or ``FAIL``, and exits with 1 if any property fails. The following are errors, never a pass. The checker says why and exits with 2.
+
+- A record that is missing, is not JSON or lacks a key.
+- A record that names a cell that the GDS does not hold, or a layer that the checker does not know.
+- A group whose units have gates of more than one area, such as fingers of two widths in one group. The least-offset search takes one weight per group (``tests/test_check.py::test_group_with_two_finger_widths_is_an_error``).
+- A search that exceeds its node count.
 
 Plans of other shapes
 ---------------------
@@ -69,5 +74,5 @@ Limits
 ------
 
 - The checker takes the slots as drawn, with the diffusion breaks where the layout puts them. An array whose breaks make its slots uneven is judged against the best assignment of its groups to those same slots, not against a layout with other breaks.
-- The checker's search is fast where every group of an array has one weight or the counts can be mirrored. With odd counts and unequal weights together it slows down: 32 slots of 15:9:8 with weights 2:1:1 took 17 s in one row, and in two rows the search stopped at its node count (runs of ``least_offset`` outside the tests), which is an error and never a pass. No cell of the project has such an array.
+- The checker's search is fast where every group of an array has the same weight or the counts can be mirrored. With odd counts and unequal weights together it slows down. For 32 slots of 15:9:8 with weights 2:1:1, ``least_offset`` took 22.3 s of CPU time in one row of 430 nm pitch, and in two rows of 16 it stopped at its node count of 2,000,000 after 82.1 s, which is an error and never a pass. These runs called ``mantle.check.least_offset`` of commit f472ab6 directly, outside the tests. No cell of the project has such an array.
 - The placer refuses odd counts in two rows, and odd counts in one row whose search passes its step count (25:13:11 is one).

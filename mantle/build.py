@@ -6,6 +6,7 @@ from mantle.matched import PlacementRecord
 from mantle.output import discard, replace, write_text
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+USAGE = "usage: python -m mantle.build VARIANT [CELL ...]"
 
 
 def load(path):
@@ -41,6 +42,26 @@ def record(variant, name):
     return ROOT / "build" / "records" / variant / f"{name}.json"
 
 
+def remove(path, reason):
+    """Discard an output and say so, when there was one."""
+    if discard(path):
+        print(f"removed {path.relative_to(ROOT)}: {reason}")
+
+
+def warnings(modules, variant):
+    """Each warning that the generators give about their inputs, once, in order."""
+    found = {}
+    for module in modules:
+        if not hasattr(module, "warnings"):
+            continue
+        # inputs that cannot be read stop the generator's own build, which reports them once
+        try:
+            found.update(dict.fromkeys(module.warnings(variant)))
+        except Exception:
+            continue
+    return list(found)
+
+
 def record_text(module, cell):
     found = PlacementRecord(cell.name, pathlib.Path(module.__file__).resolve().relative_to(ROOT).as_posix())
     for entry in cell.arrays:
@@ -49,8 +70,11 @@ def record_text(module, cell):
 
 
 def main(argv):
-    if not argv:
-        print("usage: python -m mantle.build VARIANT [CELL ...]", file=sys.stderr)
+    if argv[:1] in (["-h"], ["--help"]):
+        print(USAGE)
+        return 0
+    if not argv or any(word.startswith("-") for word in argv):
+        print(USAGE, file=sys.stderr)
         return 2
     variant, wanted = argv[0], argv[1:]
     found = modules(variant)
@@ -66,7 +90,8 @@ def main(argv):
         try:
             names = cell_names(module, variant)
         except Exception as error:
-            discard(output(variant, module.NAME))
+            for path in (output(variant, module.NAME), record(variant, module.NAME)):
+                remove(path, f"{module.NAME} cannot list its cells")
             reasons.setdefault(str(error), []).append(module.NAME)
             failed.append(module.NAME)
             continue
@@ -84,6 +109,9 @@ def main(argv):
         return 2
 
     # DRAW AND WRITE
+    drawing = list(dict.fromkeys(module for module, name in jobs if not wanted or name in wanted))
+    for line in warnings(drawing, variant):
+        print(f"warning: {line}", file=sys.stderr)
     written = set()
     for module, name in jobs:
         if wanted and name not in wanted:
@@ -98,9 +126,9 @@ def main(argv):
             else:
                 discard(placed)
         except Exception as error:
-            discard(out)
-            discard(placed)
             print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
+            for path in (out, placed):
+                remove(path, f"{name} failed to build")
             failed.append(name)
             continue
         written.add(out)
@@ -112,8 +140,7 @@ def main(argv):
         records = record(variant, "").parent
         for stale in sorted(folder(variant).glob("*.gds")) + sorted(records.glob("*.json")):
             if stale not in written:
-                discard(stale)
-                print(f"removed {stale.relative_to(ROOT)}: not built by this run")
+                remove(stale, "not built by this run")
     if failed:
         return 1
     return 0

@@ -856,8 +856,12 @@ def check(gds, record_path, limit=NODE_LIMIT):
 
 
 def main(argv):
+    usage = "usage: python -m mantle.check GDS RECORD"
+    if argv[:1] in (["-h"], ["--help"]):
+        print(usage)
+        return 0
     if len(argv) != 2:
-        print("usage: python -m mantle.check GDS RECORD", file=sys.stderr)
+        print(usage, file=sys.stderr)
         return 2
     gds, record = argv
     try:

@@ -3,6 +3,12 @@ import pathlib
 import tempfile
 
 
+def umask():
+    current = os.umask(0o022)
+    os.umask(current)
+    return current
+
+
 def replace(path, write):
     """Have write(temporary path) make the file, and move it onto path only when write returns.
 
@@ -14,6 +20,8 @@ def replace(path, write):
     os.close(handle)
     try:
         write(temporary)
+        # mkstemp makes the file 0600, and the output must get the mode that any new file would
+        os.chmod(temporary, 0o666 & ~umask())
         os.replace(temporary, path)
     except BaseException:
         discard(temporary)
@@ -25,8 +33,12 @@ def write_text(path, text):
 
 
 def discard(path):
-    """Remove an output that could not be made again, so that no older copy stands in for it."""
+    """Remove an output that could not be made again, so that no older copy stands in for it.
+
+    Returns whether there was a file to remove.
+    """
     try:
         os.unlink(path)
     except FileNotFoundError:
-        pass
+        return False
+    return True

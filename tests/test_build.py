@@ -1,6 +1,8 @@
 import json
+import os
 import pathlib
 import shutil
+import stat
 import subprocess
 import sys
 
@@ -112,6 +114,70 @@ def test_one_named_cell_is_built_alone(tree):
     assert changed == {"build/gds/st/nfet_lvt_test.gds"}
 
 
+def test_one_cell_build_of_refused_sizes_removes_its_record(tree):
+    data = json.loads(sizes_file(tree).read_text())
+    data["l_um"] = 0.34
+    sizes_file(tree).write_text(json.dumps(data))
+    assert "build/records/st/st_stage.json" in outputs(tree)
+    result = run(tree, "mantle.build", "st_stage")
+    assert result.returncode == 1 and "poly.1b" in result.stderr
+    left = set(outputs(tree))
+    assert not {"build/gds/st/st_stage.gds", "build/records/st/st_stage.json", "build/gds/st/ulvro.gds"} & left
+    assert "build/gds/st/nfet_lvt_test.gds" in left
+
+
+def test_every_output_that_refused_sizes_remove_is_named(tree):
+    before = set(outputs(tree))
+    sizes_file(tree).write_text("{")
+    printed = run(tree, "ulvro.netlists").stdout + run(tree, "mantle.build").stdout
+    gone = before - set(outputs(tree))
+    named = [line.split()[1].rstrip(":") for line in printed.splitlines() if line.startswith("removed ")]
+    assert gone == {"netlists/st/st_stage.spice", "netlists/st/ulvro.spice", "build/gds/st/st_stage.gds",
+                    "build/records/st/st_stage.json", "build/gds/st/ulvro.gds"}
+    assert sorted(named) == sorted(gone)
+
+
+def test_narrow_pfet_is_drawn_with_a_warning(tree):
+    data = json.loads(sizes_file(tree).read_text())
+    data["p"]["p2"]["finger_um"] = 1.67
+    sizes_file(tree).write_text(json.dumps(data))
+    result = run(tree, "mantle.build")
+    assert result.returncode == 0, result.stderr
+    warnings = [line for line in result.stderr.splitlines() if line.startswith("warning: ")]
+    assert len(warnings) == 1, result.stderr
+    assert "p2 is 3.34 um wide in all, under 3.36 um" in warnings[0]
+    assert "one-eighth fault (pfet_eighth) cannot be drawn" in warnings[0]
+
+
+def test_committed_sizes_give_no_warning(tree):
+    for variant in ("st", "stb"):
+        assert "warning" not in run(tree, "mantle.build", variant=variant).stderr
+
+
+@pytest.mark.parametrize("word", ["-h", "--help"])
+def test_help_prints_the_usage_and_writes_nothing(tree, word):
+    before = outputs(tree)
+    for module in ("mantle.build", "ulvro.netlists", "mantle.check", "mantle.wirecap"):
+        result = subprocess.run([sys.executable, "-m", module, word], cwd=tree, capture_output=True, text=True)
+        assert result.returncode == 0 and result.stdout.startswith(f"usage: python -m {module}"), module
+    assert outputs(tree) == before
+    assert not (tree / "build" / "gds" / word).exists()
+
+
+def test_unknown_option_is_refused(tree):
+    result = subprocess.run([sys.executable, "-m", "mantle.build", "--variant"], cwd=tree, capture_output=True,
+                            text=True)
+    assert result.returncode == 2 and result.stderr.startswith("usage: python -m mantle.build")
+
+
+def test_netlist_arguments_are_checked_before_anything_is_written(tree):
+    before = outputs(tree)
+    result = subprocess.run([sys.executable, "-m", "ulvro.netlists", "st", "extra"], cwd=tree, capture_output=True,
+                            text=True)
+    assert result.returncode == 2 and "'extra'" in result.stderr
+    assert outputs(tree) == before
+
+
 # BULK-DRIVEN VARIANT
 def test_bulk_driven_build_writes_its_own_cells(tree):
     assert run(tree, "ulvro.netlists", variant="stb").returncode == 0
@@ -175,6 +241,18 @@ def test_write_that_fails_half_way_leaves_the_old_file_and_no_temporary(tmp_path
         replace(target, half)
     assert target.read_text() == "old"
     assert [path.name for path in tmp_path.iterdir()] == ["cell.gds"]
+
+
+@pytest.mark.parametrize("mask, mode", [(0o022, 0o644), (0o027, 0o640), (0o002, 0o664)])
+def test_written_file_takes_the_mode_of_the_umask(tmp_path, mask, mode):
+    old = os.umask(mask)
+    try:
+        write_text(tmp_path / "ulvro.spice", "* title\n.end\n")
+        replace(tmp_path / "cell.gds", lambda temporary: pathlib.Path(temporary).write_bytes(b"gds"))
+    finally:
+        os.umask(old)
+    for name in ("ulvro.spice", "cell.gds"):
+        assert stat.S_IMODE((tmp_path / name).stat().st_mode) == mode, name
 
 
 def test_write_moves_the_whole_file_into_place(tmp_path):

@@ -136,6 +136,13 @@ def test_unit_moved_by_one_grid_step_fails(tmp_path, capsys):
         "unit 3 (A) is 435 nm, unit 3 (A) to unit 4 (A) is 425 nm")
 
 
+def test_group_with_two_finger_widths_is_an_error(tmp_path, capsys):
+    code, lines, err = run(capsys, drawn(tmp_path, "ABBA", wide=0))
+    assert code == 2 and lines == []
+    assert "array 'n': the units of group 'A' have gates of 2 areas" in err
+    assert "the least-offset search takes one weight per group" in err
+
+
 def test_double_width_finger_on_the_centre_is_one_pitch_from_the_least(tmp_path, capsys):
     # Slots 0, p, 2p; P0 weighs 2 and P1, P2 weigh 1. Each group holds one slot, so its centroid is that slot.
     # P0 in the middle: C = (2p + 0 + 2p) / 4 = p, offsets P0 0, P1 p, P2 p, the largest p.

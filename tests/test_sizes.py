@@ -114,6 +114,13 @@ def test_negative_and_off_grid_lengths_are_refused(key, value):
     refused(changed(key, value), key)
 
 
+@pytest.mark.parametrize("key", ["n.n1.finger_um", "p.p0.finger_um", "l_um"])
+@pytest.mark.parametrize("value", [-27.5, -0.005, 0])
+def test_length_that_is_not_positive_is_named_as_such(key, value):
+    message = refused(changed(key, value), key, "must be positive")
+    assert "difftap.2" not in message and "poly.1b" not in message
+
+
 # KEYS AND TYPES
 @pytest.mark.parametrize("key", ["source", "variant", "stages", "l_um", "n", "p", "n.n2", "p.p1.finger_um",
                                  "n.n0.units", "p.p2.fingers_per_unit"])

@@ -7,7 +7,7 @@ from fractions import Fraction
 import pytest
 
 from mantle.build import ROOT, load
-from mantle.tech import LAYERS, rule
+from mantle.tech import GRID, LAYERS, rule
 from ulvro.netlists import tile as typed_tile
 from ulvro.sizes import Sizes, load as load_sizes, path_of
 from ulvro.stage import MODEL
@@ -156,6 +156,30 @@ def test_tub_n_diffusion_is_near_its_p_tap(cell):
     reach = tap.sized(LATCH_UP)
     assert not diffusion.is_empty()
     assert (diffusion - reach).is_empty()
+
+
+def farthest_from_the_tap(cell):
+    """The greatest square distance in nm from an n diffusion of the tub to its p+ tap, to a grid step."""
+    dnwell, nwell = region(cell, "dnwell"), region(cell, "nwell")
+    diffusion = (region(cell, "diff") & dnwell) - nwell
+    tap = (region(cell, "tap") & dnwell) - nwell
+    low, high = 0, LATCH_UP // GRID
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (low, middle) if (diffusion - tap.sized(middle * GRID)).is_empty() else (middle, high)
+    return high * GRID
+
+
+def two_long_fingers(data):
+    for name in DEVICES["n"]:
+        data["n"][name].update(fingers_per_unit=2, finger_um=67)
+
+
+@pytest.mark.parametrize("edit, farthest", [(None, 9435), (two_long_fingers, 4990)])
+def test_farthest_n_diffusion_from_the_tap(edit, farthest):
+    """Eight 16.75 um fingers per N unit and two of 67 um both keep LU.2.1, the long ones more easily."""
+    sizes = committed() if edit is None else sizes_with(edit)
+    assert farthest_from_the_tap(tile.draw(sizes)) == farthest
 
 
 # SCHEMATIC

@@ -38,20 +38,28 @@ def labels(cell, layer):
     return found
 
 
+def connected(layout, top, labelled=False):
+    """Metal and cuts of a cell joined into nets, named after the met1 labels where labelled."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    made = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in CONDUCTORS}
+    for name in CONDUCTORS:
+        l2n.connect(made[name])
+    for lower, cut, upper in zip(CONDUCTORS[0::2], CONDUCTORS[1::2], CONDUCTORS[2::2]):
+        l2n.connect(made[lower], made[cut])
+        l2n.connect(made[cut], made[upper])
+    if labelled:
+        l2n.connect(made["met1"], l2n.make_text_layer(layout.layer(*LAYERS["met1.label"]), "met1.label"))
+    l2n.extract_netlist()
+    return l2n, made
+
+
 def nets_by_point(layout):
     """A probe for the net under a point, over metal and cuts alone, on a flat copy of the ring."""
     flat = kdb.Layout()
     flat.assign(layout)
     top = flat.top_cell()
     flat.flatten(top.cell_index(), -1, True)
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(flat, top, []))
-    made = {name: l2n.make_layer(flat.layer(*LAYERS[name]), name) for name in CONDUCTORS}
-    for name in CONDUCTORS:
-        l2n.connect(made[name])
-    for lower, cut, upper in zip(CONDUCTORS[0::2], CONDUCTORS[1::2], CONDUCTORS[2::2]):
-        l2n.connect(made[lower], made[cut])
-        l2n.connect(made[cut], made[upper])
-    l2n.extract_netlist()
+    l2n, made = connected(flat, top)
 
     def probe(point):
         net = l2n.probe_net(made["met1"], point)
@@ -121,3 +129,27 @@ def test_router_refuses_the_output_short(tmp_path):
     assert result.returncode == 1
     assert re.search(r"ulvro: RouteError: o8: met1 at .* runs into a shape owned by o7", result.stderr), result.stderr
     assert not (tmp_path / "build" / "gds" / "st" / "ulvro.gds").exists()
+
+
+def top_level_met1(layout):
+    """{net: merged region} of the met1 that the ring's own top cell draws, the nets found through labels."""
+    top = layout.cell("ulvro")
+    l2n, made = connected(layout, top, labelled=True)
+    circuit = l2n.netlist().circuit_by_name("ulvro")
+    own = kdb.Region(top.shapes(layout.layer(*LAYERS["met1"])))
+    return {name: (own & l2n.shapes_of_net(circuit.net_by_name(name), made["met1"], True)).merged()
+            for name, _ in labels(top, layout.layer(*LAYERS["met1.label"]))}
+
+
+def test_top_level_met1_of_the_links_turns_and_straps(ring):
+    """The figures of the ring's wiring in the README, from the committed sizes."""
+    found = top_level_met1(ring)
+    size = {name: (region.bbox().width(), region.bbox().height()) for name, region in found.items()}
+    assert all(found[f"o{k}"].count() == 1 for k in range(1, 14))
+    assert {size[f"o{k}"] for k in range(1, 7)} == {(1460, 2270)}  # column to the track, then along it
+    assert {size[f"o{k}"] for k in range(8, 13)} == {(4050, 2270), (4055, 2270)}
+    assert size["o7"] == size["o13"] == (260, 6190)  # one straight column across the channel
+    assert found["vdd"].count() == 1 and size["vdd"] == (88560, 2710)
+    boxes = [shape.bbox() for shape in ring.cell("ulvro").shapes(ring.layer(*LAYERS["met1"])).each()]
+    on_vss = [box for box in boxes if (kdb.Region(box) - found["vss"]).is_empty()]
+    assert on_vss and {min(box.width(), box.height()) for box in on_vss} == {1000}

@@ -1,3 +1,4 @@
+import os
 import sys
 
 from mantle.build import ROOT
@@ -10,6 +11,7 @@ RING = "ulvro"
 STAGE_NETS = {name: name for name in ("in", "out", "vdd", "vss", "x", "y")}
 TILE_PORTS = ("o", "onext", "x", "xnext", "y", "ynext", "vdd", "vss")
 KINDS = {"st": "classic", "stb": "bulk-driven"}  # Schmitt-trigger ring of each variant
+USAGE = "usage: python -m ulvro.netlists [VARIANT ...] (variants: st, stb; st when none is given)"
 
 
 def folder(variant):
@@ -91,12 +93,18 @@ def texts(sizes):
 
 
 def main(argv):
-    variants = argv or ["st"]
+    if argv[:1] in (["-h"], ["--help"]):
+        print(USAGE)
+        return 0
+    unknown = [word for word in argv if word not in KINDS]
+    if unknown:
+        print(f"ulvro.netlists types the rings of {', '.join(KINDS)}, not {', '.join(map(repr, unknown))}",
+              file=sys.stderr)
+        print(USAGE, file=sys.stderr)
+        return 2
+
     status = 0
-    for variant in variants:
-        if variant not in KINDS:
-            print(f"ulvro.netlists types the rings of {', '.join(KINDS)}, not {variant!r}", file=sys.stderr)
-            return 2
+    for variant in argv or ["st"]:
         out = folder(variant)
         previous = present(out)
         try:
@@ -106,9 +114,10 @@ def main(argv):
                 print(f"{name[:-len('.spice')]}: {(out / name).relative_to(ROOT)}")
         except Exception as error:
             # no netlist may outlive the sizes that it was typed from, nor stand beside a half-written set
+            print(f"netlists of {variant}: {type(error).__name__}: {error}", file=sys.stderr)
             for path in present(out):
                 discard(path)
-            print(f"netlists of {variant}: {type(error).__name__}: {error}", file=sys.stderr)
+                print(f"removed {os.path.relpath(path, ROOT)}: the netlists of {variant} could not be typed")
             status = 1
             continue
         for path in previous:

@@ -113,6 +113,8 @@ class Sizes:
 
     def _length(self, value, key, rule_name):
         self._number(value, key)
+        if value <= 0:
+            self._fail(key, f"must be positive, not {value} um")
         nm = round(value * 1000)
         if abs(nm - value * 1000) > 1e-6 or nm % GRID:
             self._fail(key, f"{value} um is off the {GRID} nm grid")
@@ -149,6 +151,12 @@ class Sizes:
         """The pfets under 3.36 um in every stage but an overridden one, which leave no legal one-eighth fault."""
         least = round(PFET_LEAST_UM * 1000)
         return [name for name in NETWORKS["p"] if self.devices[name].width < least]
+
+    def warnings(self):
+        """One line for each narrow pfet, which the build draws all the same."""
+        return [f"{self.origin}: {name} is {self.devices[name].width / 1000:g} um wide in all, under "
+                f"{PFET_LEAST_UM:g} um, so the one-eighth fault (pfet_eighth) cannot be drawn from it"
+                for name in self.narrow_pfets()]
 
 
 def path_of(variant):

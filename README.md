@@ -17,7 +17,7 @@ The committed sizes are:
 | P0 | 2 | 2 | 1.68 um | 6.72 um |
 | P1, P2 | 1 | 2 | 1.68 um | 3.36 um |
 
-These sizes are provisional. Every pfet is at least 3.36 um wide, so that one eighth of it is still a legal 0.42 um device.
+These sizes are provisional. In both committed sizes files every pfet is at least 3.36 um wide in all (`tests/test_sizes.py::test_no_pfet_below_3_36_um`), so that one eighth of it is still a legal 0.42 um device for the `pfet_eighth` fault. The sizes reader does not refuse a narrower pfet. The build draws it and prints a warning that names it and says that the one-eighth fault cannot be drawn from it.
 
 | port | layer | net |
 |---|---|---|
@@ -26,15 +26,15 @@ These sizes are provisional. Every pfet is at least 3.36 um wide, so that one ei
 | `vdd` | met1, n+ ring | P row sources, N2 |
 | `vss` | met1, p+ ring | N row sources, P2 |
 
-The stage measures 12.820 um by 35.675 um (457.35 um², from `signoff run signoff/ulvro.toml -D variant=st`).
+The stage measures 12.820 um by 35.675 um, as `make` prints, and signoff's `st_stage.area_um2` is 457.35 um² (`signoff run signoff/ulvro.toml -D variant=st`).
 
 ## The classic ring
 
 `ulvro` in the `st` variant holds thirteen `st_stage` instances in two rows, stages 1 to 7 left to right above and stages 13 to 8 left to right below, so that the ring folds at both ends. The upper row is mirrored about x and the lower row about y, so both rows of P rings face a channel between the rows, and every `in` and `out` column can be reached from that side. A stage whose sizes file entry overrides the others is placed as its own cell (`st_stage_7`, for example) at its number.
 
-The lower row is spread so that stage 8's `in` column lies under stage 7's `out` column and stage 13's `out` column under stage 1's `in` column. The two nets that turn (`o7` and `o13`) then cross the channel as straight met1 columns. The other ring nets run on one met1 track per row, set between the tops of the supply columns beside the rings and the VDD strap. Each net's top-level met1 is 3.7 um long in the upper row, 6.3 um in the lower row, and 6.3 um for `o7` and `o13`, so the nets that turn are no longer than the others.
+The lower row is spread so that stage 8's `in` column lies under stage 7's `out` column and stage 13's `out` column under stage 1's `in` column. The two nets that turn (`o7` and `o13`) then cross the channel as straight met1 columns. The other ring nets run on one met1 track per row, set between the tops of the supply columns beside the rings and the VDD strap. A link's top-level met1 is the driver's `out` column lengthened by 2.27 um to the track and a wire along the track, 1.46 um long in the upper row and 4.05 or 4.055 um in the lower row. Each turn is one met1 column of 6.19 um.
 
-A met1 strap over both rows of P rings fills the channel and carries `vdd`. Met1 straps over the N rings, outside both rows, carry `vss` and are joined by a bar at the left. Every strap is 1 um wide, below the 3 um at which the wide-metal spacing rules start.
+A met1 strap over both rows of P rings fills the channel and carries `vdd`. It is 88.56 um long and 2.71 um wide, the height of the channel. Met1 straps over the N rings, outside both rows, carry `vss` and are joined by a bar at the left, all 1 um wide. Every strap is narrower than the 3 um at which the wide-metal spacing rules start. `tests/test_ulvro.py::test_top_level_met1_of_the_links_turns_and_straps` measures these figures on the ring of the committed sizes.
 
 | port | layer | place |
 |---|---|---|
@@ -46,7 +46,9 @@ A met1 strap over both rows of P rings fills the channel and carries `vdd`. Met1
 
 The ring measures 91.720 um by 74.630 um (6,845.1 um², against the specification's 10,000 um², from `signoff run signoff/ulvro.toml -D variant=st`). It passes signoff DRC, LVS (208 devices and 15 ports) and PEX. With the stage-7 override of the `pfet_eighth` fault it measures 6,855.4 um² and passes signoff DRC and LVS, in a run on a scratch copy outside CI.
 
-The wiring capacitance of each ring net, summed from the netlist that signoff extracts, lies between 55.18 fF (`o1`) and 55.62 fF (`o13`). The stage's own columns, straps and gate contacts hold almost all of it, so the nets differ by 0.44 fF at most, although their top-level met1 runs from 3.7 um to 6.3 um. `python -m mantle.wirecap --estimate` works the same figure out again from the drawn shapes and the area, fringe, overlap, sidewall and side-overlap values of the kit's Magic technology file (extract style `ngspice`), and fails when a net differs by more than 35%. `make check` runs it on the ring after signoff. The two agreed within 0.3% on every ring net and on the stage's `in` and `out`, in runs of `signoff run signoff/ulvro.toml -D variant=st --only pex` on a scratch copy of the same sources.
+The wiring capacitance of each ring net is the sum of every capacitor on that net in the netlist that signoff extracts (`build/signoff/ulvro-st/netlists/ulvro.spice`). `python -m mantle.wirecap NETLIST NET ...` prints it for each net, with the least and the greatest, and `make check` prints it for `o1` to `o13` after signoff. In the `st` run of `make check` the least is 55.18 fF (`o1`) and the greatest 55.62 fF (`o13`). The stage's own columns, straps and gate contacts hold almost all of it.
+
+`tests/test_wirecap.py::test_ring_net_against_the_hand_calculation` compares `o1` with a hand calculation on the drawn GDS. The net's wires are traced on poly (field only), li1, met1 and met2 with KLayout regions. Each layer's area and perimeter are multiplied by the kit's area and fringe capacitance, and every edge that faces a wire of another net within 2 um adds the kit's sidewall coupling. The values come from `sky130A.tech`, extract style `ngspice`. The hand calculation gives 48.61 fF against 55.18 fF extracted, 11.9% low. The test allows 30%, so an extracted value halved or doubled fails. Area and fringe alone give 22.8 fF, because most of the net's capacitance is coupling to the neighbouring stripes of the 27.5 um fingers.
 
 ## Router
 
@@ -71,7 +73,9 @@ The N row sits in a tub of its own, with a p+ ring on `o` as its body contact, a
 | `vdd` | met1 column, left | N2, P0 and the tub's n+ tap |
 | `vss` | met1 column, right | N0, P2 and the substrate tap |
 
-The committed `stb` sizes give a Wn unit of 134 um as eight fingers of 16.75 um and a Wp unit of 3.36 um as two fingers of 1.68 um. With these fingers every n diffusion of the tub lies within the 15 um that Magic's latch-up rule (LU.2.1) allows to the tub's p+ ring, which fingers of half a unit (67 um) would not. The tile measures 33.280 um by 33.865 um (1127.03 um², from `signoff run signoff/ulvro.toml -D variant=stb`). Thirteen of them take about 14,650 um² before ring wiring, against the specification's 10,000 um² for the whole ring. The tile does not yet draw stages with sizes of their own, and refuses a sizes file that has them.
+The committed `stb` sizes give a Wn unit of 134 um as eight fingers of 16.75 um and a Wp unit of 3.36 um as two fingers of 1.68 um. The tile measures 33.280 um by 33.865 um, as `make` prints, and signoff's `stb_tile.area_um2` is 1127 um² (`signoff run signoff/ulvro.toml -D variant=stb`). Thirteen of them take about 14,650 um² before ring wiring, against the specification's 10,000 um² for the whole ring.
+
+The eight fingers per N unit are kept for area, not for latch-up. Magic's rule LU.2.1 allows 15 um from any n diffusion of a tub to its p+ ring. The farthest n diffusion of the committed tile lies 9.435 um from it, and with two 67 um fingers per unit it would lie 4.99 um from the ring's side segments (`tests/test_stb_tile.py::test_farthest_n_diffusion_from_the_tap`). On a scratch copy with two 67 um fingers per unit, outside CI, `signoff run signoff/ulvro.toml -D variant=stb --only drc` and `--only lvs` passed `stb_tile` with Magic's full rules and no latch-up error. That tile measures 14.560 um by 84.115 um, and signoff's `stb_tile.area_um2` was 1224.7 um², 8.7% more than the committed tile. Its two tied dummies are 67 um fingers instead of 16.75 um. The tile does not yet draw stages with sizes of their own, and refuses a sizes file that has them.
 
 The tile's schematic, `netlists/stb/stb_tile.spice`, is typed from the sizes file as the stage's is, one line per finger in the tile's layout order, so every plan that the tile draws has a schematic with the same fingers. The probe's sizes of finding R18 (L = 0.48 um, eight 5.07 um N fingers and two 1.33 um P fingers per unit) give a tile of 711.82 um² that passes signoff DRC and LVS, in a run on a scratch copy outside CI. A sizes file with a stage of its own sizes still gets the schematic of the tile that the other stages share, while its layout is refused.
 
@@ -81,13 +85,13 @@ The tile's schematic, `netlists/stb/stb_tile.spice`, is typed from the sizes fil
 
 The strip must be at least 0.845 um wide, one grid step over `nwell.1`. Magic reads each p-well as the taps and diffusions outside the nwell grown by 0.13 um and then closes gaps of up to 0.84 um with square grows. With a strip of exactly 0.84 um, signoff LVS of `tub_pair_test` found its two bodies shorted (ports `g1` and `g2`). Two tubs that are diagonal neighbours must be at least a strip apart along one axis for the same reason.
 
-`tub_pair_test` holds two tubs one strip apart in one dnwell, each with an nfet_01v8_lvt of two 1 um fingers whose body is tied to its own gate (`g1`, `g2`) and a dummy at each row end on `vss`. It passes signoff DRC, LVS with the two bodies as separate nets, and PEX (100.71 um², from `signoff run signoff/ulvro.toml -D variant=stb`).
+`tub_pair_test` holds two tubs one strip apart in one dnwell, each with an nfet_01v8_lvt of two 1 um fingers whose body is tied to its own gate (`g1`, `g2`) and a dummy at each row end on `vss`. It passes signoff DRC, LVS with the two bodies as separate nets, and PEX. Signoff's `tub_pair_test.area_um2` is 100.71 um² (`signoff run signoff/ulvro.toml -D variant=stb`).
 
 ## Devices
 
 `mantle.devices` draws the low-Vt MOSFET rows. `Mosfet` is one device of any finger count, shared or unshared, with tied dummies at both ends, and `FingerRow` takes an ordered list of fingers, as the stage rows do. W and L are given in um, from 0.42 um and 0.35 um, on the 5 nm grid. Every gate sees 0.28 um of diffusion on each side, to the next gate or to the end of its island, so the end fingers of a row match the inner ones. Fingers that share no diffusion (the fingers of an unshared device, or a dummy beside a drain) get islands of their own, 0.27 um apart. A row may hold fingers of unequal width. Each island then keeps its own width, centred on the row's centre line so that every gate's centroid lies on one line, and the row breaks its diffusion wherever the width changes. A row is planned before it is drawn, so that a cell can place rows by their extents. Where a row is too narrow for its met2 straps to cross the diffusion, the straps go beyond the gate strap band and the met1 stripes are lengthened to them.
 
-`mosfet_range_test` holds the fixed configurations of `tests/cases/mosfet_range.json`, from one 0.42 um finger to four fingers of 27.5 um, odd and even counts, shared and unshared. Each device sits in its own guard ring with its own drain, gate and source ports (`d1`, `g1`, `s1` and so on), and its dummies are tied to its source. The nfet rings are joined to `vss` under the cell and the pfet rings to `vdd` over it. The cell passes signoff DRC, LVS and PEX (23 devices, 2408.39 um², from `signoff run signoff/ulvro.toml -D variant=st`).
+`mosfet_range_test` holds the fixed configurations of `tests/cases/mosfet_range.json`, from one 0.42 um finger to four fingers of 27.5 um, odd and even counts, shared and unshared. Each device sits in its own guard ring with its own drain, gate and source ports (`d1`, `g1`, `s1` and so on), and its dummies are tied to its source. The nfet rings are joined to `vss` under the cell and the pfet rings to `vdd` over it. The cell passes signoff DRC, LVS and PEX with 23 devices, and signoff's `mosfet_range_test.area_um2` is 2408.4 um² (`signoff run signoff/ulvro.toml -D variant=st`).
 
 ## The sizes file
 
@@ -102,7 +106,7 @@ Finger width is a sizing variable, because the kit's width bins change the curre
 |---|---|---|---|---|
 | current per um | 2.38 nA | 1.47 nA | 0.62 nA | 0.60 nA |
 
-A file that is missing, unreadable, not UTF-8 or not JSON is reported once, with its path and the reason, by the netlist writer and by each cell that reads it. A file is refused, with its path, the key and the rule, when a key is missing or unknown, a number is a string or a fraction where a count belongs, the stage count is even or under 3, a finger is under 0.42 um (`difftap.2`) or off the 5 nm grid, or L is under 0.35 um (`poly.1b`). Every plan that the sizes file can hold is placed (see Matched arrays below). A row with at most one device of odd finger count is a mirror image with every device on the centre. Other counts, such as 2:1:1 fingers, are placed by a search for the least offset, with every finger on its own island, and a row of fingers of unequal width breaks its diffusion wherever the width changes. Counts whose search exceeds the placer's step count (25:13:11 fingers is one) are refused with the counts.
+A file that is missing, unreadable, not UTF-8 or not JSON is reported once, with its path and the reason, by the netlist writer and by each cell that reads it. A file is refused, with its path, the key and the rule, when a key is missing or unknown, a number is a string or a fraction where a count belongs, the stage count is even or under 3, a finger width or L is not positive, a finger is under 0.42 um (`difftap.2`) or off the 5 nm grid, or L is under 0.35 um (`poly.1b`). A pfet under 3.36 um in all is drawn, with the warning described under The classic stage. Every plan that the sizes file can hold is placed (see Matched arrays below). A row with at most one device of odd finger count is a mirror image with every device on the centre. Other counts, such as 2:1:1 fingers, are placed by a search for the least offset, with every finger on its own island, and a row of fingers of unequal width breaks its diffusion wherever the width changes. Counts whose search exceeds the placer's step count (25:13:11 fingers is one) are refused with the counts.
 
 An optional `overrides` entry gives one stage's devices of its own, under the same rules:
 
@@ -120,15 +124,15 @@ That stage is then drawn as its own cell (`st_stage_7`) with its own schematic, 
 |---|---|---|---|
 | `matched_pair_test` | nfet differential pair, four 2 um fingers each | a b b a a b b a | `d1 d2 g1 g2 s vss` |
 | `mirror_test` | 1:4 pfet mirror, two 2 um fingers in the reference | d d d d ref ref d d d d | `d g vdd` |
-| `centroid_test` | 4:2:2 nfet bank on one gate, 2 um fingers | a b c a a c b a | `d1 d2 d3 g vss` |
+| `centroid_test` | 4:2:2 nfet bank on one gate, 2 um fingers | a a c b b c a a | `d1 d2 d3 g vss` |
 
-All three have L = 0.5 um and sit in a guard ring on their supply. The pair's sources are on `s`, so its dummies have islands of their own on `vss`. They pass signoff DRC, LVS and PEX, at 66.74 um² for the pair, 66.14 um² for the mirror and 64.67 um² for the bank (from `signoff run signoff/ulvro.toml -D variant=st`).
+All three have L = 0.5 um and sit in a guard ring on their supply. The pair's sources are on `s`, so its dummies have islands of their own on `vss`. They pass signoff DRC, LVS and PEX. Signoff's area figures are 66.743 um² for the pair, 66.144 um² for the mirror and 64.667 um² for the bank (`signoff run signoff/ulvro.toml -D variant=st`).
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the wiring capacitance reader and its estimate, the layout build |
+| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the reader of extracted wiring capacitance, the layout build |
 | `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers |
 | `cells/` | one layout generator per cell |
 | `netlists/` | the sizes files, hand-written schematics of the test cells, and the stage, tile and ring schematics that `ulvro/netlists.py` types out |
@@ -156,6 +160,6 @@ Then:
 |---|---|
 | `make` | `.venv/`; for both variants, the stage, tile and ring schematics in `netlists/<variant>/` (tracked, so a changed sizes file shows in `git diff`), the layouts in `build/gds/<variant>/<cell>.gds` and the placement records in `build/records/<variant>/<cell>.json` |
 | `make placement` | runs `python -m mantle.check` on every placement record with its GDS, and fails if any property fails |
-| `make check` | runs the tests and `make placement`, prints `signoff/pending`, and runs `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then prints both outputs and the extracted capacitance of each ring net against its hand estimate |
+| `make check` | runs `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then the tests (one of which reads the `st` run's extracted ring) and `make placement`, prints `signoff/pending` and both signoff outputs, and prints the extracted capacitance of each ring net of `ulvro-st` with the least and the greatest |
 
-`make VARIANTS=st` builds and checks one variant. Every output is written under a temporary name and moved into place when it is complete. A cell that fails to build leaves none of its outputs behind, and a whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell.
+`make VARIANTS=st` builds and checks one variant. The ring-net comparison of the tests needs the `st` run, so `make VARIANTS=stb check` fails it. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check` and `python -m mantle.wirecap` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything.
