@@ -143,4 +143,4 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - ``mantle/wirecap.py`` held 699 lines, with 404 lines of tests, that read the kit's Magic technology file and evaluated Magic's own area, fringe, sidewall and side-overlap model on the drawn GDS, and ``make check`` failed when an extracted ring net left 35% of it. That is a second extractor auditing signoff's pex check.
      - medium
      - ``mantle/wirecap.py`` only sums the capacitors of each named net in the extracted netlist and prints the least and the greatest. One ring net is compared once with a hand calculation.
-     - ``tests/test_wirecap.py::test_ring_net_against_the_hand_calculation`` traces ``o1`` on ``build/gds/st/ulvro.gds`` with KLayout regions and takes each layer's area and perimeter times the kit's area and fringe values, with the kit's sidewall value on every edge that faces another net's wire within 2 um. It gives 48.61 fF against 55.18 fF in the netlist of the ``st`` signoff run, within the test's 30%, and the test fails the extracted value halved or doubled. ``test_hand_sum_of_one_met1_strip`` and ``test_hand_sum_couples_a_facing_strip_of_another_net`` compare the hand sum with numbers worked out for drawn strips. The reader's tests sum a fixture netlist, pick the least and greatest in either order, and refuse a missing file, a capacitor without a value, an unknown suffix and a netlist without a subcircuit.
+     - ``tests/test_wirecap.py::test_ring_net_against_the_hand_calculation`` traces ``o1`` on ``build/gds/st/ulvro.gds`` with KLayout regions and takes each layer's area and perimeter times the kit's area and fringe values, with the kit's sidewall value on every edge that faces another net's wire within 2 um. It gives 48.61 fF against 55.18 fF in the netlist of the ``st`` signoff run, within the test's 30%, and the test fails the extracted value halved or doubled. Area and fringe alone gave 22.8 fF in a run outside the tests, too far below the extracted value to catch a halved one, so the sidewall term stays in. ``test_hand_sum_of_one_met1_strip`` and ``test_hand_sum_couples_a_facing_strip_of_another_net`` compare the hand sum with numbers worked out for drawn strips. The reader's tests sum a fixture netlist, pick the least and greatest in either order, and refuse a missing file, a capacitor without a value, an unknown suffix and a netlist without a subcircuit.

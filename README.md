@@ -48,7 +48,7 @@ The ring measures 91.720 um by 74.630 um (6,845.1 um², against the specificatio
 
 The wiring capacitance of each ring net is the sum of every capacitor on that net in the netlist that signoff extracts (`build/signoff/ulvro-st/netlists/ulvro.spice`). `python -m mantle.wirecap NETLIST NET ...` prints it for each net, with the least and the greatest, and `make check` prints it for `o1` to `o13` after signoff. In the `st` run of `make check` the least is 55.18 fF (`o1`) and the greatest 55.62 fF (`o13`). The stage's own columns, straps and gate contacts hold almost all of it.
 
-`tests/test_wirecap.py::test_ring_net_against_the_hand_calculation` compares `o1` with a hand calculation on the drawn GDS. The net's wires are traced on poly (field only), li1, met1 and met2 with KLayout regions. Each layer's area and perimeter are multiplied by the kit's area and fringe capacitance, and every edge that faces a wire of another net within 2 um adds the kit's sidewall coupling. The values come from `sky130A.tech`, extract style `ngspice`. The hand calculation gives 48.61 fF against 55.18 fF extracted, 11.9% low. The test allows 30%, so an extracted value halved or doubled fails. Area and fringe alone give 22.8 fF, because most of the net's capacitance is coupling to the neighbouring stripes of the 27.5 um fingers.
+`tests/test_wirecap.py::test_ring_net_against_the_hand_calculation` compares `o1` with a hand calculation on the drawn GDS. The net's wires are traced on poly (field only), li1, met1 and met2 with KLayout regions. Each layer's area and perimeter are multiplied by the kit's area and fringe capacitance, and every edge that faces a wire of another net within 2 um adds the kit's sidewall coupling. The values come from `sky130A.tech`, extract style `ngspice`. The hand calculation gives 48.61 fF against 55.18 fF extracted, 11.9% low. The test allows 30%, so an extracted value halved or doubled fails. Without the sidewall term the same calculation gave 22.8 fF, in a run outside the tests, because most of the net's capacitance is coupling to the neighbouring stripes of the 27.5 um fingers.
 
 ## Router
 
