@@ -46,8 +46,7 @@ def names(variant):
     return [NAME]
 
 
-def warnings(variant):
-    return load(variant).warnings()
+warnings = st_stage.warnings  # the ring reads the stage's sizes file
 
 
 def build(variant="st", name=NAME):

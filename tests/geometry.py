@@ -92,6 +92,20 @@ def dummy_ends(cell):
     return first, len(marks) - 1 - last
 
 
+def stack_nets(layout, top, stack, labelled=()):
+    """Nets of a layer stack, each layer joined to the next, named after the labels of the layers given."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    made = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in stack}
+    for name in stack:
+        l2n.connect(made[name])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(made[lower], made[upper])
+    for name in labelled:
+        l2n.connect(made[name], l2n.make_text_layer(layout.layer(*LAYERS[f"{name}.label"]), f"{name}.label"))
+    l2n.extract_netlist()
+    return l2n, made
+
+
 def transistors(cell):
     """Every channel as (kind, gate, (one diffusion, the other), W, L), with nets named by the cell's labels.
 

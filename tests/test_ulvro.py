@@ -9,6 +9,8 @@ import pytest
 from mantle.build import ROOT, load
 from mantle.tech import LAYERS
 
+from geometry import stack_nets
+
 CONDUCTORS = ["li1", "mcon", "met1", "via", "met2", "via2", "met3"]
 
 
@@ -38,28 +40,13 @@ def labels(cell, layer):
     return found
 
 
-def connected(layout, top, labelled=False):
-    """Metal and cuts of a cell joined into nets, named after the met1 labels where labelled."""
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    made = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in CONDUCTORS}
-    for name in CONDUCTORS:
-        l2n.connect(made[name])
-    for lower, cut, upper in zip(CONDUCTORS[0::2], CONDUCTORS[1::2], CONDUCTORS[2::2]):
-        l2n.connect(made[lower], made[cut])
-        l2n.connect(made[cut], made[upper])
-    if labelled:
-        l2n.connect(made["met1"], l2n.make_text_layer(layout.layer(*LAYERS["met1.label"]), "met1.label"))
-    l2n.extract_netlist()
-    return l2n, made
-
-
 def nets_by_point(layout):
     """A probe for the net under a point, over metal and cuts alone, on a flat copy of the ring."""
     flat = kdb.Layout()
     flat.assign(layout)
     top = flat.top_cell()
     flat.flatten(top.cell_index(), -1, True)
-    l2n, made = connected(flat, top)
+    l2n, made = stack_nets(flat, top, CONDUCTORS)
 
     def probe(point):
         net = l2n.probe_net(made["met1"], point)
@@ -134,7 +121,7 @@ def test_router_refuses_the_output_short(tmp_path):
 def top_level_met1(layout):
     """{net: merged region} of the met1 that the ring's own top cell draws, the nets found through labels."""
     top = layout.cell("ulvro")
-    l2n, made = connected(layout, top, labelled=True)
+    l2n, made = stack_nets(layout, top, CONDUCTORS, ("met1",))
     circuit = l2n.netlist().circuit_by_name("ulvro")
     own = kdb.Region(top.shapes(layout.layer(*LAYERS["met1"])))
     return {name: (own & l2n.shapes_of_net(circuit.net_by_name(name), made["met1"], True)).merged()

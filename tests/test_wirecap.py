@@ -5,6 +5,8 @@ from mantle.build import ROOT
 from mantle.tech import LAYERS
 from mantle.wirecap import WireCapError, extremes, main, net_totals
 
+from geometry import stack_nets
+
 CASES = ROOT / "tests" / "cases" / "wirecap"
 RING_GDS = ROOT / "build" / "gds" / "st" / "ulvro.gds"
 RING_PEX = ROOT / "build" / "signoff" / "ulvro-st" / "netlists" / "ulvro.spice"
@@ -32,15 +34,7 @@ def wiring(path, cell_name, net_name):
     layout.read(str(path))
     top = layout.cell(cell_name)
     assert top is not None, f"{path} holds no cell {cell_name}"
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    made = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in CONNECTED}
-    for name in CONNECTED:
-        l2n.connect(made[name])
-    for lower, upper in zip(CONNECTED, CONNECTED[1:]):
-        l2n.connect(made[lower], made[upper])
-    for name in ("li1", "met1", "met2"):
-        l2n.connect(made[name], l2n.make_text_layer(layout.layer(*LAYERS[f"{name}.label"]), f"{name}.label"))
-    l2n.extract_netlist()
+    l2n, made = stack_nets(layout, top, CONNECTED, ("li1", "met1", "met2"))
     net = l2n.netlist().circuit_by_name(cell_name).net_by_name(net_name)
     assert net is not None, f"{path}: no label {net_name} in {cell_name}"
 
