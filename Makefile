@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 VARIANTS ?= st stb
 RING_NETS := o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
 
-.PHONY: all check clean placement
+.PHONY: all check clean mag placement
 
 # Both steps run even when one fails, so that each removes the outputs it could not make again.
 all: $(VENV)/installed
@@ -33,20 +33,37 @@ placement:
 	done; \
 	exit $$status
 
-# Signoff runs first, because one test compares a ring net of its extracted netlist with a hand calculation.
+# Every cell of every variant as Magic cells in build/mag/<variant>/, each exported in its own run folder.
+EXPORT = status=0; for variant in $(VARIANTS); do $(PY) -m mantle.magic $$variant || status=1; done; exit $$status
+
+mag: all
+	@$(EXPORT)
+
+# Signoff judges the Magic export first and the GDS after it, because each run empties build/signoff/NAME and
+# one test compares a ring net of the GDS run's extracted netlist with a hand calculation.
 check: all
 	@mkdir -p build; \
+	status=0; \
+	( $(EXPORT) ) || status=1; \
+	pids=""; \
+	for variant in $(VARIANTS); do \
+		signoff run signoff/ulvro.toml -D variant=$$variant -D view=mag --only drc,lvs \
+			>build/signoff-mag-$$variant.txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	pids=""; \
 	for variant in $(VARIANTS); do \
 		signoff run signoff/ulvro.toml -D variant=$$variant >build/signoff-$$variant.txt 2>&1 & pids="$$pids $$!"; \
 	done; \
-	status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	$(PY) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory placement || status=1; \
 	echo "signoff/pending:"; \
 	sed '/^#/d;/^$$/d' signoff/pending; \
-	for variant in $(VARIANTS); do echo "signoff run -D variant=$$variant:"; cat build/signoff-$$variant.txt; done; \
+	for variant in $(VARIANTS); do \
+		echo "signoff run -D variant=$$variant -D view=mag --only drc,lvs:"; cat build/signoff-mag-$$variant.txt; \
+		echo "signoff run -D variant=$$variant:"; cat build/signoff-$$variant.txt; \
+	done; \
 	if [ -n "$(filter st,$(VARIANTS))" ]; then \
 		echo "wiring capacitance of the ring nets of ulvro-st, from the extracted netlist:"; \
 		$(PY) -m mantle.wirecap build/signoff/ulvro-st/netlists/ulvro.spice $(RING_NETS) || status=1; \

@@ -117,8 +117,8 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
    * - R16
      - An XOR on every layer of Magic's round trip fails on a correct export, because Magic regrows implants, lvtn and contacts.
      - medium
-     - The XOR covers only the layers that Magic keeps as drawn, and signoff judges the ``.mag`` views.
-     - Not built yet (Magic export).
+     - The XOR covers only the layers that Magic keeps as drawn (diff, tap, poly, li1, met1 to met4, nwell, dnwell), and signoff judges the ``.mag`` views in DRC and LVS, where the regrown layers count.
+     - ``tests/test_magic.py::test_round_trip_keeps_every_drawn_layer`` has Magic write every exported cell of both variants back to GDS and finds an empty XOR on each kept layer. ``test_one_grid_step_on_a_kept_layer_is_found`` moves one edge of each kept layer out by one grid step in a copy of the GDS (a one-step square on met3 and met4, which no cell draws) and finds the change on that layer alone. ``test_ports_read_back_in_the_schematic_order`` and ``test_swapped_ports_fail_the_comparison`` hold the port order. ``make check`` runs ``signoff run signoff/ulvro.toml -D variant=st -D view=mag --only drc,lvs`` and the same for ``stb``, and both pass in CI.
    * - R17
      - The drawn ``stb_tile`` at a Wn unit of 134 um is 1127 um² (signoff's ``stb_tile.area_um2``), of which the band below the tub, set by the 4.5 um of ``nwell.7``, is about a third, so thirteen tiles take about 14,650 um² against the 10,000 um² of the area row.
      - high

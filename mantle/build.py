@@ -2,6 +2,7 @@ import importlib.util
 import pathlib
 import sys
 
+from mantle.command import answered
 from mantle.matched import PlacementRecord
 from mantle.output import discard, replace, write_text
 
@@ -70,12 +71,9 @@ def record_text(module, cell):
 
 
 def main(argv):
-    if argv[:1] in (["-h"], ["--help"]):
-        print(USAGE)
-        return 0
-    if not argv or any(word.startswith("-") for word in argv):
-        print(USAGE, file=sys.stderr)
-        return 2
+    status = answered(argv, USAGE)
+    if status is not None:
+        return status
     variant, wanted = argv[0], argv[1:]
     found = modules(variant)
     if not found:

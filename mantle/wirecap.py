@@ -2,6 +2,8 @@ import pathlib
 import re
 import sys
 
+from mantle.command import answered
+
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
          "t": 1e12}
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[afpnumkgt])?(f)?", re.IGNORECASE)
@@ -88,12 +90,9 @@ def extremes(totals, nets):
 
 
 def main(argv):
-    if argv[:1] in (["-h"], ["--help"]):
-        print(USAGE)
-        return 0
-    if len(argv) < 2 or any(word.startswith("-") for word in argv):
-        print(USAGE, file=sys.stderr)
-        return 2
+    status = answered(argv, USAGE, least=2)
+    if status is not None:
+        return status
     netlist, nets = argv[0], argv[1:]
     try:
         totals = net_totals(netlist)

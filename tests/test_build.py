@@ -1,7 +1,6 @@
 import json
 import os
 import pathlib
-import shutil
 import stat
 import subprocess
 import sys
@@ -12,17 +11,6 @@ from mantle.build import ROOT
 from mantle.output import replace, write_text
 
 from test_sizes import EIGHTH
-
-SOURCES = ("cells", "mantle", "ulvro", "netlists", "tests/cases")
-
-
-@pytest.fixture
-def sources(tmp_path):
-    """A copy of the sources, not built."""
-    for name in SOURCES:
-        shutil.copytree(ROOT / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
-    return tmp_path
-
 
 @pytest.fixture
 def tree(sources):

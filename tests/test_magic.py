@@ -1,0 +1,396 @@
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+import klayout.db as kdb
+import pytest
+
+from mantle import magic
+from mantle.build import ROOT
+from mantle.magic import KEPT, ExportError
+from mantle.tech import GRID, LAYERS
+
+CASES = ROOT / "tests" / "cases" / "magic"
+
+
+def signed_cells(variant):
+    """The cells with a layout that signoff judges in a variant, so that a missing export cannot go unasked."""
+    data = tomllib.loads((ROOT / "signoff" / f"ulvro-{variant}.cells.toml").read_text())
+    empty = {entry["name"] for entry in data.get("cell", []) if entry.get("layout") == ""}
+    return [(variant, cell) for cell in data["library"]["cells"] if cell not in empty]
+
+
+CELLS = signed_cells("st") + signed_cells("stb")
+
+
+def exported(variant, cell):
+    mag = magic.mag_folder(variant) / f"{cell}.mag"
+    gds = magic.gds_folder(variant) / f"{cell}.gds"
+    assert gds.is_file(), f"no layout {gds}: run make"
+    assert mag.is_file(), f"no export {mag}: run make mag"
+    assert mag.stat().st_mtime_ns >= gds.stat().st_mtime_ns, f"{mag} is older than {gds}: run make mag"
+    return mag, gds
+
+
+# EXPORT OF EVERY CELL
+@pytest.mark.parametrize("variant,cell", CELLS)
+def test_ports_read_back_in_the_schematic_order(variant, cell):
+    mag, _ = exported(variant, cell)
+    schematic = magic.schematic_path(variant, cell)
+    ports = magic.schematic_ports(schematic, cell)
+    found = magic.mag_ports(mag)
+    assert [name for _, name, _, _ in found] == ports
+    assert [index for index, _, _, _ in found] == list(range(1, len(ports) + 1))
+    assert magic.port_problems(found, ports, magic.port_roles(schematic, cell)) == []
+
+
+@pytest.mark.parametrize("variant,cell", CELLS)
+def test_round_trip_keeps_every_drawn_layer(variant, cell, tmp_path):
+    exported(variant, cell)
+    written = magic.write_gds(magic.mag_folder(variant), cell, tmp_path / f"{cell}.gds", tmp_path / "run",
+                              magic.magicrc())
+    assert magic.xor(magic.gds_folder(variant) / f"{cell}.gds", written, cell) == dict.fromkeys(KEPT, 0)
+
+
+@pytest.mark.parametrize("variant,cell", CELLS)
+def test_each_cell_ran_alone_without_a_display(variant, cell):
+    exported(variant, cell)
+    log = (magic.run_folder(variant, cell) / "export.log").read_text()
+    assert "Using NULL graphics device" in log and "Using the terminal as the console" in log
+    assert f"save {cell}" in (magic.run_folder(variant, cell) / "export.tcl").read_text()
+
+
+def test_ring_uses_the_exported_stage():
+    mag, _ = exported("st", "ulvro")
+    uses = [line.split() for line in mag.read_text().splitlines() if line.startswith("use ")]
+    assert len(uses) == 13
+    assert {tuple(words[:2]) for words in uses} == {("use", "st_stage")}
+    assert all(len(words) == 3 for words in uses), "a use with a path ties the export to this folder"
+
+
+def test_directions_implied_by_the_stage_schematic():
+    roles = magic.port_roles(magic.schematic_path("st", "st_stage"), "st_stage")
+    assert roles == {"in": ("input", "signal"), "out": ("output", "signal"), "vdd": ("inout", "power"),
+                     "vss": ("inout", "ground")}
+    found = {name: (port_class, use) for _, name, port_class, use in magic.mag_ports(exported("st", "st_stage")[0])}
+    assert found == {"in": ("input", "signal"), "out": ("output", "signal"), "vdd": ("bidirectional", "power"),
+                     "vss": ("bidirectional", "ground")}
+
+
+# PLANTED ONE-STEP CHANGES
+@pytest.fixture(scope="module")
+def round_trips(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("round_trips")
+    rcfile = magic.magicrc()
+    found = {}
+    for variant, cell in (("st", "st_stage"), ("stb", "tub_pair_test")):
+        exported(variant, cell)
+        found[cell] = (variant, magic.write_gds(magic.mag_folder(variant), cell, folder / f"{cell}.gds",
+                                                folder / f"run_{cell}", rcfile))
+    return found
+
+
+def plant(source, target, cell, layer):
+    """Move the layer's rightmost edge out by one grid step, or draw a one-step square where the cell has none."""
+    layout = kdb.Layout()
+    layout.read(str(source))
+    top = layout.cell(cell)
+    index = layout.layer(*LAYERS[layer])
+    drawn = kdb.Region(top.shapes(index)).merged()
+    if drawn.is_empty():
+        top.shapes(index).insert(kdb.Box(0, 0, GRID, GRID))
+    else:
+        right = drawn.bbox().right
+        edge = next(edge for edge in drawn.edges().each() if edge.x1 == edge.x2 == right)
+        top.shapes(index).insert(kdb.Box(right, min(edge.y1, edge.y2), right + GRID, max(edge.y1, edge.y2)))
+    layout.write(str(target))
+
+
+@pytest.mark.parametrize("layer", KEPT)
+def test_one_grid_step_on_a_kept_layer_is_found(round_trips, layer, tmp_path):
+    cell = "tub_pair_test" if layer == "dnwell" else "st_stage"
+    variant, written = round_trips[cell]
+    planted = tmp_path / f"{cell}.gds"
+    plant(magic.gds_folder(variant) / f"{cell}.gds", planted, cell, layer)
+    differences = magic.xor(planted, written, cell)
+    assert differences[layer] >= 1
+    assert {name: count for name, count in differences.items() if name != layer} == dict.fromkeys(
+        [name for name in KEPT if name != layer], 0)
+
+
+def test_xor_refuses_a_missing_file_a_missing_cell_and_garbage(round_trips, tmp_path):
+    _, written = round_trips["st_stage"]
+    with pytest.raises(ExportError, match="no GDS at"):
+        magic.xor(tmp_path / "missing.gds", written, "st_stage")
+    with pytest.raises(ExportError, match="holds no cell nosuch"):
+        magic.xor(written, written, "nosuch")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file\n")
+    with pytest.raises(ExportError, match="cannot read GDS"):
+        magic.xor(garbled, written, "st_stage")
+
+
+# SWAPPED PORTS IN A COPY OF THE SCRIPT
+def swapped(text, first, second, lines=("port ", "if {[port ")):
+    """The script with two port names exchanged on the lines that start as given."""
+    names = {first: second, second: first}
+    out = []
+    for line in text.splitlines():
+        if line.startswith(lines):
+            line = re.sub(rf"\b({first}|{second})\b", lambda match: names[match.group(1)], line)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def test_swapped_ports_fail_the_comparison(tmp_path):
+    exported("st", "st_stage")
+    text = (magic.run_folder("st", "st_stage") / "export.tcl").read_text()
+    copy = swapped(text, "in", "out")
+    assert copy != text and "port out index 1" in copy and "if {[port out index] != 1}" in copy
+    assert magic.run_magic(tmp_path, copy, magic.magicrc(), "export") == 0
+    found = magic.mag_ports(tmp_path / "st_stage.mag")
+    schematic = magic.schematic_path("st", "st_stage")
+    problems = magic.port_problems(found, magic.schematic_ports(schematic, "st_stage"),
+                                   magic.port_roles(schematic, "st_stage"))
+    assert "ports out in vdd vss, schematic in out vdd vss" in problems
+
+
+def test_script_refuses_a_port_left_off_its_index(tmp_path):
+    exported("st", "st_stage")
+    text = (magic.run_folder("st", "st_stage") / "export.tcl").read_text()
+    copy = swapped(text, "in", "out", lines=("port in index", "port out index"))
+    assert magic.run_magic(tmp_path, copy, magic.magicrc(), "export") == 1
+    assert "export: no port in at index 1" in (tmp_path / "export.log").read_text()
+    assert not (tmp_path / "st_stage.mag").exists()
+
+
+def test_script_refuses_a_layout_without_the_cell(tmp_path):
+    schematic = magic.schematic_path("st", "st_stage")
+    ports = magic.schematic_ports(schematic, "st_stage")
+    text = magic.script("ulvro", magic.gds_folder("st") / "st_stage.gds", ports, {}, ports, [])
+    assert magic.run_magic(tmp_path, text, magic.magicrc(), "export") == 1
+    assert "export: the GDS holds no cell ulvro" in (tmp_path / "export.log").read_text()
+    assert not list(tmp_path.glob("*.mag"))
+
+
+# INPUTS THAT STOP AN EXPORT
+@pytest.fixture
+def stale(tmp_path):
+    """An output folder holding an older export of the stage, which a failed export must remove."""
+    out = tmp_path / "mag"
+    out.mkdir()
+    (out / "st_stage.mag").write_text("magic\ntech sky130A\n")
+    return out
+
+
+def export_stage(out, tmp_path, gds=None, cell="st_stage"):
+    return magic.export(cell, gds or magic.gds_folder("st") / "st_stage.gds", magic.schematic_path("st", "st_stage"),
+                        out, tmp_path / "run", magic.magicrc())
+
+
+def test_missing_layout_stops_the_export(stale, tmp_path):
+    with pytest.raises(ExportError, match="no GDS at"):
+        export_stage(stale, tmp_path, gds=tmp_path / "missing.gds")
+    assert not list(stale.iterdir())
+
+
+def test_layout_without_the_cell_stops_the_export(stale, tmp_path):
+    with pytest.raises(ExportError, match="holds no cell st_stage .cells: nfet_lvt_test"):
+        export_stage(stale, tmp_path, gds=magic.gds_folder("st") / "nfet_lvt_test.gds")
+    assert not list(stale.iterdir())
+
+
+def test_schematic_port_without_a_label_stops_the_export(stale, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(magic.gds_folder("st") / "st_stage.gds"))
+    top = layout.cell("st_stage")
+    for index in layout.layer_indexes():
+        for shape in list(top.shapes(index).each()):
+            if shape.is_text() and shape.text.string == "out":
+                top.shapes(index).erase(shape)
+    unlabelled = tmp_path / "st_stage.gds"
+    layout.write(str(unlabelled))
+    with pytest.raises(ExportError, match="no label for port out"):
+        export_stage(stale, tmp_path, gds=unlabelled)
+    assert not list(stale.iterdir())
+
+
+def test_label_that_is_no_port_of_the_schematic_stays_a_label(stale, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(magic.gds_folder("st") / "st_stage.gds"))
+    top = layout.cell("st_stage")
+    top.shapes(layout.layer(*LAYERS["met1.label"])).insert(kdb.Text("probe", kdb.Trans(-605, 30000)))
+    top.shapes(layout.layer(*LAYERS["met1.pin"])).insert(kdb.Box(-645, 29960, -565, 30040))
+    labelled = tmp_path / "st_stage.gds"
+    layout.write(str(labelled))
+    target = export_stage(stale, tmp_path, gds=labelled)
+    assert [name for _, name, _, _ in magic.mag_ports(target)] == ["in", "out", "vdd", "vss"]
+    assert any(line.split()[-1] == "probe" for line in target.read_text().splitlines() if "label" in line)
+
+
+def test_export_replaces_the_older_file(stale, tmp_path):
+    target = export_stage(stale, tmp_path)
+    assert [name for _, name, _, _ in magic.mag_ports(target)] == ["in", "out", "vdd", "vss"]
+
+
+def test_unset_kit_root_and_missing_startup_file(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ExportError, match="PDK_ROOT is not set"):
+        magic.magicrc()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(ExportError, match="no Magic startup file at .*nokit"):
+        magic.magicrc()
+
+
+def test_magic_missing_from_the_path(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ExportError, match="magic is not on PATH"):
+        magic.run_magic(tmp_path, "quit -noprompt\n", tmp_path / "sky130A.magicrc", "export")
+
+
+# READING SCHEMATICS AND MAGIC CELLS
+def test_roles_through_subcircuits_and_unknown_ones():
+    path = CASES / "roles.spice"
+    assert magic.schematic_ports(path, "buffer") == ["in", "out", "vdd", "vss", "tap", "pass", "elsewhere"]
+    assert magic.port_roles(path, "buffer") == {
+        "in": ("input", "signal"), "out": ("output", "signal"), "vdd": ("inout", "power"),
+        "vss": ("inout", "ground"), "tap": (None, None), "pass": (None, None), "elsewhere": (None, None)}
+
+
+@pytest.mark.parametrize("text,message", [
+    (".subckt other a b\n.ends\n", "holds no subcircuit cell"),
+    (".subckt cell a b a\n.ends\n", "names a port twice"),
+    (".subckt cell\n.ends\n", "has no ports"),
+    (".subckt cell a b\nXM1 a b a\n", "has no .ends"),
+    ("+ a b\n", "continuation line with nothing to continue"),
+])
+def test_schematic_that_cannot_give_the_ports(tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(ExportError, match=message):
+        magic.schematic_ports(path, "cell")
+
+
+def test_missing_schematic(tmp_path):
+    with pytest.raises(ExportError, match="cannot read schematic"):
+        magic.schematic_ports(tmp_path / "missing.spice", "cell")
+
+
+HEAD = "magic\ntech sky130A\nmagscale 1 2\n<< labels >>\n"
+
+
+@pytest.mark.parametrize("body,message", [
+    ("rlabel metal1 s 0 0 1 1 4 a\nport x nsew\n", "cannot read port line"),
+    ("port 1 nsew\n", "cannot read port line"),
+    ("rlabel metal1 s 0 0 1 1 4 a\nport 1 nsew signal\n", "cannot read port line"),
+    ("rlabel metal1 s 0 0 1 1 4 a\nport 1 nsew\nrlabel metal1 s 0 0 1 1 4 b\nport 1 nsew\n", "share an index"),
+    ("rlabel metal1 s 0 0 1 1 4 a\nport 1 nsew\nrlabel metal1 s 2 2 3 3 4 a\nport 2 nsew\n", "declared twice"),
+])
+def test_magic_cell_with_garbled_ports(tmp_path, body, message):
+    path = tmp_path / "cell.mag"
+    path.write_text(HEAD + body + "<< end >>\n")
+    with pytest.raises(ExportError, match=message):
+        magic.mag_ports(path)
+
+
+def test_file_that_is_not_a_magic_cell(tmp_path):
+    with pytest.raises(ExportError, match="cannot read"):
+        magic.mag_ports(tmp_path / "missing.mag")
+    path = tmp_path / "cell.mag"
+    path.write_text("magic\ntech sky130B\n")
+    with pytest.raises(ExportError, match="not a sky130A Magic cell"):
+        magic.mag_ports(path)
+
+
+def test_ports_read_back_in_index_order_whatever_the_label_order(tmp_path):
+    path = tmp_path / "cell.mag"
+    path.write_text(HEAD + "flabel metal1 s 0 0 1 1 0 FreeSans 80 0 0 0 b\nport 2 nsew ground bidirectional\n"
+                    "rlabel metal1 s 0 0 1 1 4 a\nport 1 nsew signal input\n"
+                    "rlabel metal1 s 5 5 6 6 4 a\nport 1 nsew signal input\n<< end >>\n")
+    found = magic.mag_ports(path)
+    assert found == [(1, "a", "input", "signal"), (2, "b", "bidirectional", "ground")]
+    assert magic.port_problems(found, ["a", "b"], {"a": ("input", "signal"), "b": ("inout", "ground")}) == []
+    assert magic.port_problems(found, ["b", "a"], {"a": ("input", "signal"), "b": ("inout", "ground")}) == [
+        "ports a b, schematic b a"]
+    assert magic.port_problems(found, ["a", "b"], {"a": ("output", "signal"), "b": ("inout", "ground")}) == [
+        "port a is input signal, schematic implies output signal"]
+
+
+# COMMAND LINE, on a copy of the sources
+def command(root, *argv, env=None):
+    return subprocess.run([sys.executable, "-m", "mantle.magic", *argv], cwd=root, capture_output=True, text=True,
+                          env=env)
+
+
+@pytest.fixture
+def ring(sources):
+    """A copy of the sources with the stage, the ring and one test cell built and exported."""
+    built = subprocess.run([sys.executable, "-m", "mantle.build", "st", "nfet_lvt_test", "st_stage", "ulvro"],
+                           cwd=sources, capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    result = command(sources, "st")
+    assert result.returncode == 0, result.stderr
+    return sources
+
+
+def mags(root):
+    return sorted(path.name for path in (root / "build" / "mag" / "st").glob("*.mag"))
+
+
+@pytest.mark.parametrize("word", ["-h", "--help"])
+def test_help_prints_the_usage(sources, word):
+    result = command(sources, word)
+    assert result.returncode == 0 and result.stdout.startswith("usage: python -m mantle.magic")
+
+
+@pytest.mark.parametrize("argv", [[], ["--jobs"], ["st", "-x"]])
+def test_bad_arguments_are_refused(sources, argv):
+    result = command(sources, *argv)
+    assert result.returncode == 2 and "usage:" in result.stderr
+    assert not (sources / "build" / "mag").exists()
+
+
+def test_variant_without_layouts_and_unknown_cell(ring):
+    result = command(ring, "stb")
+    assert result.returncode == 2 and "run make first" in result.stderr
+    result = command(ring, "st", "nosuch")
+    assert result.returncode == 2 and "no layout of nosuch" in result.stderr
+
+
+def test_exporting_the_stage_exports_the_ring_again(ring):
+    result = command(ring, "st", "st_stage")
+    assert result.returncode == 0, result.stderr
+    assert [line.split(":")[0] for line in result.stdout.splitlines()] == ["st_stage", "ulvro"]
+
+
+def test_failed_stage_stops_the_ring(ring):
+    (ring / "netlists" / "st" / "st_stage.spice").unlink()
+    result = command(ring, "st")
+    assert result.returncode == 1
+    assert "cannot read schematic" in result.stderr and "ulvro: not exported, because st_stage failed" in result.stderr
+    assert mags(ring) == ["nfet_lvt_test.mag"]
+
+
+def test_stale_export_is_removed_by_a_whole_export(ring):
+    (ring / "build" / "mag" / "st" / "gone.mag").write_text("magic\ntech sky130A\n")
+    result = command(ring, "st")
+    assert result.returncode == 0 and "removed build/mag/st/gone.mag: not built by this run" in result.stdout
+    assert mags(ring) == ["nfet_lvt_test.mag", "st_stage.mag", "ulvro.mag"]
+
+
+@pytest.mark.parametrize("kit", [None, "nokit"])
+def test_kit_that_cannot_be_found_removes_the_export(ring, kit):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    if kit:
+        env["PDK_ROOT"] = str(ring / kit)
+    result = command(ring, "st", env=env)
+    assert result.returncode == 1
+    assert ("PDK_ROOT is not set" if kit is None else "no Magic startup file") in result.stderr
+    assert mags(ring) == []
+
+
+def test_run_folders_are_one_for_each_cell(ring):
+    runs = ring / "build" / "mag-run" / "st"
+    assert sorted(path.name for path in runs.iterdir()) == ["nfet_lvt_test", "st_stage", "ulvro"]

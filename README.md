@@ -128,11 +128,43 @@ That stage is then drawn as its own cell (`st_stage_7`) with its own schematic, 
 
 All three have L = 0.5 um and sit in a guard ring on their supply. The pair's sources are on `s`, so its dummies have islands of their own on `vss`. They pass signoff DRC, LVS and PEX. Signoff's area figures are 66.743 um² for the pair, 66.144 um² for the mirror and 64.667 um² for the bank (`signoff run signoff/ulvro.toml -D variant=st`).
 
+## Magic export
+
+`make mag` exports every cell of both variants to Magic, into `build/mag/<variant>/<cell>.mag`, after building the layouts. `python -m mantle.magic VARIANT [CELL ...]` does the same for one variant or some of its cells. For each cell, `mantle.magic` writes a Tcl script that Magic runs with the kit's `sky130A.magicrc` from `PDK_ROOT`, in batch mode (`-dnull -noconsole`) and in a run folder of its own, `build/mag-run/<variant>/<cell>/`, which keeps the script and Magic's log. Cells that do not hold one another are exported side by side.
+
+The script reads the cell's GDS, numbers its ports in the order of the schematic's subcircuit line and saves the cell. A cell that holds others, such as the ring, is exported after them and loads their exports before it reads its GDS, so its `.mag` uses them by name with matching timestamps, and exporting the stage alone exports the ring again. Each port gets the direction that the schematic implies:
+
+| port | class | use |
+|---|---|---|
+| `vdd` and other names starting with `vdd`, `vpwr` or `vcc` | bidirectional | power |
+| `vss` and other names starting with `vss`, `vgnd` or `gnd` | bidirectional | ground |
+| reaches only gates and bodies, directly or through an input of a subcircuit in the same file | input | signal |
+| reaches the channel of an nfet and of a pfet, or an output of a subcircuit in the same file | output | signal |
+| anything else | none | none |
+
+So `st_stage` has `in` as an input and `out` as an output, and every ring net of `ulvro` is an output. The `.mag` is moved into `build/mag/<variant>/` only after Magic has exited cleanly and its ports, read back from the file, match the schematic. A missing GDS, a GDS without the cell, a schematic port without a label, an unset `PDK_ROOT` or a missing `sky130A.magicrc` ends the export with an error and exit 1, and removes the cell's older `.mag`. A whole export also removes the `.mag` of a cell that is no longer built.
+
+To open the ring in Magic and extract it:
+
+    make mag
+    cd build/mag/st
+    magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ulvro.mag
+
+and at Magic's prompt:
+
+    extract all
+    ext2spice lvs
+    ext2spice
+
+which writes `ulvro.spice` beside the cells. Magic finds the stage in the same folder. It reports four warnings for each stage, one for each tied dummy, whose diffusions are both on one supply. Signoff's LVS drops those dummies as shorted devices.
+
+`tests/test_magic.py` checks the export of every cell that signoff judges. Magic writes each `.mag` back to GDS, and the XOR with MANTLE's GDS is empty on diff, tap, poly, li1, met1 to met4, nwell and dnwell. Magic regrows the implants, lvtn and the contact cuts when it writes GDS, so those layers are judged by signoff instead: `signoff run signoff/ulvro.toml -D variant=st -D view=mag --only drc,lvs` reads every cell as its `.mag`, with the subcells from `build/mag/<variant>/`, and `make check` runs it for both variants. The test moves one edge of each kept layer out by one grid step in a copy of the GDS, and the XOR finds it on that layer alone. It also swaps `in` and `out` in a copy of the stage's script and finds the swap in the ports read back.
+
 ## Repository
 
 | folder | contents |
 |---|---|
-| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the reader of extracted wiring capacitance, the layout build |
+| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the reader of extracted wiring capacitance, the layout build, the Magic export |
 | `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers |
 | `cells/` | one layout generator per cell |
 | `netlists/` | the sizes files, hand-written schematics of the test cells, and the stage, tile and ring schematics that `ulvro/netlists.py` types out |
@@ -159,7 +191,8 @@ Then:
 | command | writes |
 |---|---|
 | `make` | `.venv/`; for both variants, the stage, tile and ring schematics in `netlists/<variant>/` (tracked, so a changed sizes file shows in `git diff`), the layouts in `build/gds/<variant>/<cell>.gds` and the placement records in `build/records/<variant>/<cell>.json` |
+| `make mag` | the layouts as `make` does, then the Magic export of every cell in `build/mag/<variant>/`, with one run folder per cell in `build/mag-run/<variant>/` |
 | `make placement` | runs `python -m mantle.check` on every placement record with its GDS, and fails if any property fails |
-| `make check` | runs `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then the tests (one of which reads the `st` run's extracted ring) and `make placement`, prints `signoff/pending` and both signoff outputs, and prints the extracted capacitance of each ring net of `ulvro-st` with the least and the greatest |
+| `make check` | exports to Magic as `make mag` does and runs `signoff run signoff/ulvro.toml -D variant=<variant> -D view=mag --only drc,lvs` for both variants side by side, then `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then the tests (one of which reads the `st` run's extracted ring) and `make placement`, prints `signoff/pending` and all four signoff outputs, and prints the extracted capacitance of each ring net of `ulvro-st` with the least and the greatest |
 
-`make VARIANTS=st` builds and checks one variant. The ring-net comparison of the tests needs the `st` run, so `make VARIANTS=stb check` fails it. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check` and `python -m mantle.wirecap` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything.
+`make VARIANTS=st` builds and checks one variant. The ring-net comparison of the tests needs the `st` run, so `make VARIANTS=stb check` fails it. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap` and `python -m mantle.magic` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything.
