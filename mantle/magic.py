@@ -10,10 +10,12 @@ import time
 import klayout.db as kdb
 
 from mantle.command import answered
+from mantle.build import ROOT
+from mantle.build import folder as gds_folder
 from mantle.output import discard, replace, write_text
+from mantle.spice import SpiceError, logical_lines
 from mantle.tech import LAYERS
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 USAGE = "usage: python -m mantle.magic VARIANT [CELL ...]"
 MAGICRC = pathlib.Path("sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
 
@@ -26,10 +28,6 @@ GROUND = re.compile(r"^(vss|vgnd|gnd)", re.IGNORECASE)
 
 class ExportError(Exception):
     pass
-
-
-def gds_folder(variant):
-    return ROOT / "build" / "gds" / variant
 
 
 def mag_folder(variant):
@@ -56,32 +54,15 @@ def magicrc():
 
 
 # SCHEMATIC
-def spice_lines(path):
-    """Logical lines of a SPICE file, continuations joined and comments dropped."""
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ExportError(f"cannot read schematic {path}: {error}") from None
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ExportError(f"{path}: continuation line with nothing to continue")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def subcircuits(path):
     """{name: (ports, instance lines)} of every subcircuit in a SPICE file."""
+    try:
+        statements = logical_lines(path)
+    except SpiceError as error:
+        raise ExportError(f"schematic {error}") from None
     found = {}
     current = None
-    for line in spice_lines(path):
+    for _, line in statements:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
@@ -154,9 +135,9 @@ def _roles(found, cell, path, above):
     for port in ports:
         touched = touches[port]
         if POWER.match(port):
-            roles[port] = ("inout", "power")
+            roles[port] = ("bidirectional", "power")
         elif GROUND.match(port):
-            roles[port] = ("inout", "ground")
+            roles[port] = ("bidirectional", "ground")
         elif "unknown" in touched or not touched:
             roles[port] = (None, None)
         elif touched <= {"gate", "body"} and "gate" in touched:
@@ -281,9 +262,6 @@ def mag_ports(path):
     return ordered
 
 
-MAGIC_CLASS = {"inout": "bidirectional"}
-
-
 def port_problems(found, ports, roles):
     """What differs between the ports read back from a .mag and the schematic's order and roles."""
     problems = []
@@ -293,9 +271,7 @@ def port_problems(found, ports, roles):
     for index, name, port_class, use in found:
         if index != names.index(name) + 1:
             problems.append(f"port {name} has index {index}")
-        wanted_class, wanted_use = roles.get(name, (None, None))
-        wanted_class = MAGIC_CLASS.get(wanted_class, wanted_class) or "default"
-        wanted_use = wanted_use or "default"
+        wanted_class, wanted_use = (value or "default" for value in roles.get(name, (None, None)))
         if (port_class, use) != (wanted_class, wanted_use):
             problems.append(f"port {name} is {port_class} {use}, schematic implies {wanted_class} {wanted_use}")
     return problems

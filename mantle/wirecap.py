@@ -1,17 +1,16 @@
-import pathlib
 import re
 import sys
 
 from mantle.command import answered
+from mantle.spice import SpiceError, logical_lines
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
          "t": 1e12}
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[afpnumkgt])?(f)?", re.IGNORECASE)
-INLINE_COMMENT = re.compile(r"\s\$.*|;.*")
 USAGE = "usage: python -m mantle.wirecap NETLIST NET [NET ...]"
 
 
-class WireCapError(Exception):
+class WireCapError(SpiceError):
     """A netlist that cannot be read as asked. Never a zero."""
 
 
@@ -22,29 +21,6 @@ def value_fF(text):
         return None
     number, suffix, _ = match.groups()
     return float(number) * (SCALE[suffix.lower()] if suffix else 1.0) * 1e15
-
-
-def logical_lines(path):
-    """(first line number, text) of every statement, with + continuations joined and comments dropped."""
-    try:
-        text = pathlib.Path(path).read_text()
-    except FileNotFoundError:
-        raise WireCapError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise WireCapError(f"{path}: cannot be read ({error})") from None
-
-    statements = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = INLINE_COMMENT.sub("", raw).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise WireCapError(f"{path}:{number}: continuation line with no statement before it")
-            statements[-1][1] += " " + line[1:].strip()
-            continue
-        statements.append([number, line])
-    return statements
 
 
 def net_totals(path):
@@ -97,7 +73,7 @@ def main(argv):
     try:
         totals = net_totals(netlist)
         (least, least_fF), (greatest, greatest_fF) = extremes(totals, nets)
-    except WireCapError as error:
+    except SpiceError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     for name in nets:

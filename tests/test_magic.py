@@ -72,8 +72,8 @@ def test_ring_uses_the_exported_stage():
 
 def test_directions_implied_by_the_stage_schematic():
     roles = magic.port_roles(magic.schematic_path("st", "st_stage"), "st_stage")
-    assert roles == {"in": ("input", "signal"), "out": ("output", "signal"), "vdd": ("inout", "power"),
-                     "vss": ("inout", "ground")}
+    assert roles == {"in": ("input", "signal"), "out": ("output", "signal"), "vdd": ("bidirectional", "power"),
+                     "vss": ("bidirectional", "ground")}
     found = {name: (port_class, use) for _, name, port_class, use in magic.mag_ports(exported("st", "st_stage")[0])}
     assert found == {"in": ("input", "signal"), "out": ("output", "signal"), "vdd": ("bidirectional", "power"),
                      "vss": ("bidirectional", "ground")}
@@ -255,8 +255,8 @@ def test_roles_through_subcircuits_and_unknown_ones():
     path = CASES / "roles.spice"
     assert magic.schematic_ports(path, "buffer") == ["in", "out", "vdd", "vss", "tap", "pass", "elsewhere"]
     assert magic.port_roles(path, "buffer") == {
-        "in": ("input", "signal"), "out": ("output", "signal"), "vdd": ("inout", "power"),
-        "vss": ("inout", "ground"), "tap": (None, None), "pass": (None, None), "elsewhere": (None, None)}
+        "in": ("input", "signal"), "out": ("output", "signal"), "vdd": ("bidirectional", "power"),
+        "vss": ("bidirectional", "ground"), "tap": (None, None), "pass": (None, None), "elsewhere": (None, None)}
 
 
 @pytest.mark.parametrize("text,message", [
@@ -264,7 +264,7 @@ def test_roles_through_subcircuits_and_unknown_ones():
     (".subckt cell a b a\n.ends\n", "names a port twice"),
     (".subckt cell\n.ends\n", "has no ports"),
     (".subckt cell a b\nXM1 a b a\n", "has no .ends"),
-    ("+ a b\n", "continuation line with nothing to continue"),
+    ("+ a b\n", "continuation line with no statement before it"),
 ])
 def test_schematic_that_cannot_give_the_ports(tmp_path, text, message):
     path = tmp_path / "cell.spice"
@@ -274,7 +274,7 @@ def test_schematic_that_cannot_give_the_ports(tmp_path, text, message):
 
 
 def test_missing_schematic(tmp_path):
-    with pytest.raises(ExportError, match="cannot read schematic"):
+    with pytest.raises(ExportError, match="schematic .*missing.spice: no such file"):
         magic.schematic_ports(tmp_path / "missing.spice", "cell")
 
 
@@ -311,10 +311,10 @@ def test_ports_read_back_in_index_order_whatever_the_label_order(tmp_path):
                     "rlabel metal1 s 5 5 6 6 4 a\nport 1 nsew signal input\n<< end >>\n")
     found = magic.mag_ports(path)
     assert found == [(1, "a", "input", "signal"), (2, "b", "bidirectional", "ground")]
-    assert magic.port_problems(found, ["a", "b"], {"a": ("input", "signal"), "b": ("inout", "ground")}) == []
-    assert magic.port_problems(found, ["b", "a"], {"a": ("input", "signal"), "b": ("inout", "ground")}) == [
+    assert magic.port_problems(found, ["a", "b"], {"a": ("input", "signal"), "b": ("bidirectional", "ground")}) == []
+    assert magic.port_problems(found, ["b", "a"], {"a": ("input", "signal"), "b": ("bidirectional", "ground")}) == [
         "ports a b, schematic b a"]
-    assert magic.port_problems(found, ["a", "b"], {"a": ("output", "signal"), "b": ("inout", "ground")}) == [
+    assert magic.port_problems(found, ["a", "b"], {"a": ("output", "signal"), "b": ("bidirectional", "ground")}) == [
         "port a is input signal, schematic implies output signal"]
 
 
@@ -369,7 +369,7 @@ def test_failed_stage_stops_the_ring(ring):
     (ring / "netlists" / "st" / "st_stage.spice").unlink()
     result = command(ring, "st")
     assert result.returncode == 1
-    assert "cannot read schematic" in result.stderr and "ulvro: not exported, because st_stage failed" in result.stderr
+    assert "st_stage.spice: no such file" in result.stderr and "ulvro: not exported, because st_stage failed" in result.stderr
     assert mags(ring) == ["nfet_lvt_test.mag"]
 
 

@@ -2,6 +2,7 @@ import klayout.db as kdb
 import pytest
 
 from mantle.build import ROOT
+from mantle.spice import SpiceError
 from mantle.tech import LAYERS
 from mantle.wirecap import WireCapError, extremes, main, net_totals
 
@@ -148,7 +149,7 @@ def test_extremes_of_an_absent_net_is_an_error():
     ],
 )
 def test_unreadable_netlist_is_an_error(name, says):
-    with pytest.raises(WireCapError, match=says):
+    with pytest.raises(SpiceError, match=says):
         net_totals(CASES / name)
 
 

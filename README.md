@@ -164,7 +164,7 @@ which writes `ulvro.spice` beside the cells. Magic finds the stage in the same f
 
 | folder | contents |
 |---|---|
-| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the reader of extracted wiring capacitance, the layout build, the Magic export |
+| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the SPICE statement reader, the reader of extracted wiring capacitance, the layout build, the Magic export |
 | `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers |
 | `cells/` | one layout generator per cell |
 | `netlists/` | the sizes files, hand-written schematics of the test cells, and the stage, tile and ring schematics that `ulvro/netlists.py` types out |
