@@ -103,7 +103,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - The 60 mV balance of a classic stage lies near 27 um or 190 um of N unit, outside the 55 to 60 um start window.
      - high
      - The window is swept over a fixed range with bisected edges, and the sizes file changes only in the window study.
-     - Not built yet (sizing and the window study).
+     - The balance is computed for both P finger plans of both variants by the fitted ACM model and by the drawn stage's trip point (``python -m ulvro.size``, ``doc/sizing.md``). The classic stage balances at 189.4 um and 26.5 um of N unit, as the finding says. ``tests/test_balance.py`` holds the two methods within 10% of each other and to the figures of ``doc/sizing.md``, and ``tests/test_size.py`` checks that ``--write`` writes only to the file that it is given. The window sweep is not built yet (the window study).
    * - R14
      - Start-up runs as long as four sf periods take 54 to 68 CPU-minutes a variant.
      - high

@@ -1,0 +1,91 @@
+import math
+
+import pytest
+
+from mantle.transfer import TransferError, trip_point
+
+INPUTS = [0.0, 0.01, 0.02, 0.03, 0.04, 0.05, 0.06]
+
+
+# ONE CROSSING
+def test_trip_point_of_an_inverting_transfer_by_hand():
+    # gaps 40, 25, 5, -25, -40 mV: the crossing is 5/30 of the way from 20 to 30 mV
+    inputs = [0.0, 0.01, 0.02, 0.03, 0.04]
+    outputs = [0.04, 0.035, 0.025, 0.005, 0.0]
+    assert trip_point(inputs, outputs) == pytest.approx(0.02 + 0.01 * 5 / 30, rel=1e-12)
+
+
+def test_trip_point_on_a_sample_point():
+    inputs = [0.0, 0.25, 0.5, 0.75, 1.0]
+    outputs = [1.0, 0.75, 0.5, 0.0, 0.0]
+    assert trip_point(inputs, outputs) == 0.5
+
+
+def test_steep_transfer_of_two_points():
+    assert trip_point([0.0, 0.06], [0.06, 0.0]) == pytest.approx(0.03, rel=1e-12)
+
+
+# TRIP POINT NEAR EITHER END OF THE SWEEP
+def test_trip_point_just_inside_the_start_passes():
+    value = trip_point([0.0, 0.01, 0.02], [1e-9, 0.0, 0.0])
+    assert 0.0 < value < 1e-9
+
+
+def test_trip_point_just_inside_the_end_passes():
+    value = trip_point([0.0, 0.01, 0.02], [0.06, 0.06, 0.02 - 1e-9])
+    assert 0.02 - 1e-9 < value < 0.02
+
+
+@pytest.mark.parametrize("first", [0.0, -1e-9], ids=["on the input", "just under"])
+def test_trip_point_at_or_before_the_start_fails(first):
+    with pytest.raises(TransferError, match="at or under the input at the start of the sweep"):
+        trip_point([0.0, 0.01, 0.02], [first, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("last", [0.02, 0.02 + 1e-9], ids=["on the input", "just over"])
+def test_trip_point_at_or_past_the_end_fails(last):
+    with pytest.raises(TransferError, match="at or over the input at the end of the sweep"):
+        trip_point([0.0, 0.01, 0.02], [0.06, 0.06, last])
+
+
+# MORE THAN ONE CROSSING
+@pytest.mark.parametrize("outputs", [
+    [0.06, 0.0, 0.05, 0.05, 0.0, 0.0, 0.0],  # a dip under the input early, then the real edge
+    [0.06, 0.06, 0.06, 0.0, 0.05, 0.0, 0.0],  # the real edge, then a bump back over the input
+], ids=["dip first", "bump last"])
+def test_transfer_crossing_three_times_fails(outputs):
+    with pytest.raises(TransferError, match="crosses the input 3 times"):
+        trip_point(INPUTS, outputs)
+
+
+# NO FALLING CROSSING
+def test_output_over_the_input_everywhere_fails():
+    with pytest.raises(TransferError, match="at or over the input at the end"):
+        trip_point(INPUTS, [0.07] * len(INPUTS))
+
+
+def test_output_under_the_input_everywhere_fails():
+    with pytest.raises(TransferError, match="at or under the input at the start"):
+        trip_point(INPUTS, [-0.01] * len(INPUTS))
+
+
+def test_rising_crossing_only_fails():
+    with pytest.raises(TransferError, match="at or under the input at the start"):
+        trip_point(INPUTS, [0.0, 0.0, 0.0, 0.06, 0.06, 0.06, 0.06])
+
+
+# GARBLED SWEEPS
+@pytest.mark.parametrize("inputs, outputs, message", [
+    (INPUTS, [0.06] * 6, "7 inputs and 6 outputs"),
+    ([0.0], [0.06], "sweep of 1 points has no trip point"),
+    ([], [], "sweep of 0 points has no trip point"),
+    ([0.0, math.nan, 0.02], [0.06, 0.03, 0.0], "sweep point 1 is not a pair of finite numbers"),
+    ([0.0, 0.01, 0.02], [0.06, math.inf, 0.0], "sweep point 1 is not a pair of finite numbers"),
+    ([0.0, 0.01, 0.02], [True, 0.03, 0.0], "sweep point 0 is not a pair of finite numbers"),
+    ([0.0, 0.01, 0.02], [0.06, "0.03", 0.0], "sweep point 1 is not a pair of finite numbers"),
+    ([0.0, 0.01, 0.01, 0.02], [0.06, 0.04, 0.03, 0.0], "does not rise at every step"),
+    ([0.02, 0.01, 0.0], [0.06, 0.03, 0.0], "does not rise at every step"),
+])
+def test_garbled_sweep_fails(inputs, outputs, message):
+    with pytest.raises(TransferError, match=message):
+        trip_point(inputs, outputs)

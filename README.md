@@ -114,6 +114,10 @@ An optional `overrides` entry gives one stage's devices of its own, under the sa
 
 That stage is then drawn as its own cell (`st_stage_7`) with its own schematic, and the ring's schematic types its fingers from the override.
 
+## Sizing
+
+`mantle.sizing` holds the reference's limits of a ring in weak inversion as sympy expressions, the ACM weak-inversion current, and its fit to simulated currents. `ulvro/acm_lvt_tt.json` is the fitted table of the kit's lvt devices at each finger width that the stage draws, written by `python -m ulvro.fit` from `benches/acm_fit_nfet.sp` and `benches/acm_fit_pfet.sp`. `python -m ulvro.size VARIANT` prints the N unit at which the stage's networks balance at 60 mV for each P finger plan, from the fitted model and from the drawn stage's trip point in ngspice, and `--write PLAN` writes a sizes file at one of them. `doc/sizing.md` gives the figures and the method. The balance points lie outside the classic ring's start window, so the committed sizes files do not take them.
+
 ## Matched arrays
 
 `mantle.placer` arranges groups of units, one unit per finger, each with its finger width. For one row it builds half the row and mirrors it, so every group's gate-area centroid sits exactly on the row's centre, and at most one group may have an odd count (its odd unit goes in the middle). Two rows take half of every group in the upper row and the same row turned about the array centre in the lower one. Where the nets are given, the placer picks, among the orders that keep the centre, the one with the fewest diffusion breaks, starting from the supply. Counts that no mirror centres are placed by a branch-and-bound search for the arrangement whose farthest group is nearest the centre, and every unit of such a row gets its own island, so the slots keep one pitch.
@@ -164,13 +168,13 @@ which writes `ulvro.spice` beside the cells. Magic finds the stage in the same f
 
 | folder | contents |
 |---|---|
-| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the SPICE statement reader, the reader of extracted wiring capacitance, the layout build, the Magic export |
-| `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers |
+| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the SPICE statement reader, the reader of extracted wiring capacitance, the layout build, the Magic export, the sizing formulas and weak-inversion fit, the ngspice runner and the trip-point reader |
+| `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers, the fitted device table and its generator, the 60 mV balance and the sizes generator |
 | `cells/` | one layout generator per cell |
 | `netlists/` | the sizes files, hand-written schematics of the test cells, and the stage, tile and ring schematics that `ulvro/netlists.py` types out |
 | `benches/` | ngspice decks |
 | `signoff/` | the configuration, the cells of each variant (`ulvro-<variant>.cells.toml`), the locked limits and the pending list |
-| `doc/` | the design review table, and the placement record and checker |
+| `doc/` | the design review table, the placement record and checker, and the sizing note |
 | `tests/` | pytest tests, in `tests/cases/` the fixed configurations of the test cells and the fixed sizes files of the stage and tile tests, and in `tests/faults/` the planted faults |
 
 ## Building and checking
@@ -195,4 +199,4 @@ Then:
 | `make placement` | runs `python -m mantle.check` on every placement record with its GDS, and fails if any property fails |
 | `make check` | exports to Magic as `make mag` does and runs `signoff run signoff/ulvro.toml -D variant=<variant> -D view=mag --only drc,lvs` for both variants side by side, then `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then the tests (one of which reads the `st` run's extracted ring) and `make placement`, prints `signoff/pending` and all four signoff outputs, and prints the extracted capacitance of each ring net of `ulvro-st` with the least and the greatest |
 
-`make VARIANTS=st` builds and checks one variant. The ring-net comparison of the tests needs the `st` run, so `make VARIANTS=stb check` fails it. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap` and `python -m mantle.magic` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything.
+`make VARIANTS=st` builds and checks one variant. The ring-net comparison of the tests needs the `st` run, so `make VARIANTS=stb check` fails it. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap`, `python -m mantle.magic`, `python -m ulvro.fit` and `python -m ulvro.size` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything.
