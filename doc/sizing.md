@@ -47,7 +47,7 @@ The table holds every P finger of the plans below, the N fingers of both committ
 
 Every error is the model's current over the simulated one, minus 1. The largest fit errors lie at a drain 5 mV above a source of 40 to 50 mV with the gate at 0 to 15 mV, the smallest currents of the grid, where the model falls under the simulation. They grow as the nfet narrows: the 3.325 um nfet is fitted worst, with m at 2.40 near the top of its range of 0.5 to 2.5, and meets its three check points within 2.1%. The model is held to the check points only, so a weak fit away from the stage's biases passes; this is a known weakness of the narrow nfet's fit, which the balance of `stb` with the second plan takes.
 
-These are the figures of `ulvro/acm_lvt_tt.json` as `python -m ulvro.fit` wrote it (ngspice 45, the kit's `combined` models). `tests/test_fit_table.py` runs the generator again, requires the same table, and holds every check point within 10% of a fresh simulation. The 3.325 um nfet lies in the kit's 3 to 5 um width bin, and the wider N fingers in the 7 um and wider bin.
+These are the figures of `ulvro/acm_lvt_tt.json` as `python -m ulvro.fit` wrote it at c51cb43 (ngspice 45, the kit's `combined` models). `tests/test_fit_table.py` runs the generator again, requires the same table, and holds every check point within 10% of a fresh simulation. The 3.325 um nfet lies in the kit's 3 to 5 um width bin, and the wider N fingers in the 7 um and wider bin.
 
 ## The 60 mV balance
 
@@ -70,7 +70,7 @@ N0:N1:N2 is 2:1:1 in both variants, with two N fingers per unit in `st` and eigh
 | `stb` | `eight_1p68` | 191.00 | 190.44 | +0.30% |
 | `stb` | `one_6p72_3p36` | 26.48 | 26.44 | +0.15% |
 
-The figures were printed by `python -m ulvro.size st` and `python -m ulvro.size stb` on main at a69f163 with this work added. The two methods must agree within 10% of the dc width, and the command exits 1 when they do not. `tests/test_balance.py` computes both again and holds them to this table and to each other, and a table with the N and P fits swapped must fail that agreement.
+The figures were printed by `python -m ulvro.size st` and `python -m ulvro.size stb` on main at c51cb43. The two methods must agree within 10% of the dc width, and the command exits 1 when they do not. `tests/test_balance.py` computes both again and holds them to this table and to each other, and a table with the N and P fits swapped must fail that agreement.
 
 At the balance the inner nodes sit at about x = 13.7 mV and y = 44.5 mV with the first plan, and x = 13.7 to 14.0 mV and y = 34 mV with the second. The eight 1.68 um fingers carry over twice the current per um of the 6.72 um finger (see the width bins in the README), so the first plan needs about seven times the N width of the second.
 
