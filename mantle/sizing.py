@@ -102,10 +102,12 @@ def ring_stage_gain(stages, number=False):
 
 # WEAK-INVERSION CURRENT
 
+def _symbol_or(value, check):
+    """A symbolic expression as it is, or a number through its check."""
+    return value if isinstance(value, sympy.Expr) and not value.is_number else check(value)
+
+
 def _positive(value, name):
-    """A symbol as it is, or a number checked to be above 0."""
-    if isinstance(value, sympy.Expr) and not value.is_number:
-        return value
     checked = _number(value, name)
     if checked <= 0:
         raise SizingError(f"{name} must be positive, not {value}")
@@ -123,13 +125,12 @@ def weak_inversion_current(vg=VG, vs=VS, vd=VD, vb=VB, specific=SPECIFIC, slope=
     """
     values = {}
     for name, value in (("vg", vg), ("vs", vs), ("vd", vd), ("vb", vb), ("vt0", vt0), ("dibl", dibl)):
-        values[name] = value if isinstance(value, sympy.Expr) and not value.is_number else _number(value, name)
-    values["specific"] = _positive(specific, "the specific current")
-    values["slope"] = slope if isinstance(slope, sympy.Expr) and not slope.is_number else _slope(slope)
-    values["factor"] = _positive(factor, "the factor m")
-    kelvin = kelvin if isinstance(kelvin, sympy.Expr) and not kelvin.is_number else _temperature(kelvin)
+        values[name] = _symbol_or(value, lambda number, name=name: _number(number, name))
+    values["specific"] = _symbol_or(specific, lambda number: _positive(number, "the specific current"))
+    values["slope"] = _symbol_or(slope, _slope)
+    values["factor"] = _symbol_or(factor, lambda number: _positive(number, "the factor m"))
 
-    phi = BOLTZMANN * kelvin / CHARGE
+    phi = BOLTZMANN * _symbol_or(kelvin, _temperature) / CHARGE
     source = values["vs"] - values["vb"]
     drain = values["vd"] - values["vb"]
     pinch = (values["vg"] - values["vb"] - values["vt0"] + values["dibl"] * (source + drain)) / values["slope"]

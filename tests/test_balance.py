@@ -2,19 +2,18 @@ import concurrent.futures
 import copy
 import json
 import math
-import re
 
 import pytest
 
-from mantle.build import ROOT
 from mantle.sizing import ParameterTable, TableError, read_table
 from ulvro import balance
 from ulvro.balance import (AGREEMENT, PLANS, BalanceError, acm_balance, acm_solution, agree, bracket, dc_balance,
                            difference, interpolated)
 from ulvro.sizes import load
 
+from sizing_note import balance_figures
+
 VARIANTS = ("st", "stb")
-NOTE = ROOT / "doc" / "sizing.md"
 REVIEW = {"eight_1p68": 190, "one_6p72_3p36": 27}  # um of N unit, trip-point sweeps of the classic stage
 
 
@@ -54,16 +53,6 @@ class SwappedTable:
         found = copy.copy(self.table.lookup("p" if kind == "n" else "n", finger_um, tolerance=math.inf))
         found.kind = kind
         return found
-
-
-def note_figures():
-    """Balance points of doc/sizing.md: (variant, plan) to (acm, dc) in um."""
-    figures = {}
-    for line in NOTE.read_text().splitlines():
-        match = re.match(r"\|\s*`?(st|stb)`?\s*\|\s*`?(\w+)`?\s*\|\s*([\d.]+)\s*\|\s*([\d.]+)\s*\|", line)
-        if match:
-            figures[(match.group(1), match.group(2))] = (float(match.group(3)), float(match.group(4)))
-    return figures
 
 
 # FIRST METHOD
@@ -126,7 +115,7 @@ def test_swapped_n_and_p_fits_fail_the_agreement(table, dc, variant, plan):
 @pytest.mark.parametrize("variant", VARIANTS)
 @pytest.mark.parametrize("plan", PLANS)
 def test_sizing_note_gives_both_balance_points(acm, dc, variant, plan):
-    figures = note_figures()
+    figures = balance_figures()
     assert (variant, plan) in figures, f"doc/sizing.md gives no balance of {variant} {plan}"
     written_acm, written_dc = figures[(variant, plan)]
     assert written_acm == pytest.approx(acm[(variant, plan)]["unit_um"], abs=0.051)

@@ -1,15 +1,15 @@
 import json
-import re
 
 import pytest
 
-from mantle.build import ROOT
 from mantle.fit import entry_of_run
 from mantle.sizing import ParameterTable, read_table
 from ulvro import fit
 from ulvro.balance import PLANS, TABLE, acm_solution, agree
 from ulvro.sizes import load
 from ulvro.stage import MODEL
+
+from sizing_note import balance_figures
 
 LIMIT_PCT = 10  # the fit must reproduce the simulated current within this at each check point
 
@@ -93,9 +93,21 @@ def test_reference_form_misses_the_kit(fresh):
     assert worst > LIMIT_PCT
     reference = ParameterTable({key: value for key, value in fresh.items() if key != "runs"} | {"devices": entries},
                                "reference form")
-    note = (ROOT / "doc" / "sizing.md").read_text()
+    figures = balance_figures()
     for variant in ("st", "stb"):
         for plan in PLANS:
-            match = re.search(rf"\|\s*`{variant}`\s*\|\s*`{plan}`\s*\|\s*[\d.]+\s*\|\s*([\d.]+)\s*\|", note)
-            assert match, f"doc/sizing.md gives no trip-point balance of {variant} {plan}"
-            assert not agree(acm_solution(load(variant), plan, reference)["unit_um"], float(match.group(1)))
+            assert (variant, plan) in figures, f"doc/sizing.md gives no trip-point balance of {variant} {plan}"
+            assert not agree(acm_solution(load(variant), plan, reference)["unit_um"], figures[(variant, plan)][1])
+
+
+# ARGUMENTS OF THE GENERATOR
+
+def test_generator_help_exits_0(capsys):
+    assert fit.main(["--help"]) == 0
+    assert "usage: python -m ulvro.fit" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("argv", [["--bogus"], ["a.json", "b.json"], ["a.json", "-x"]])
+def test_generator_refuses_other_arguments(argv, capsys):
+    assert fit.main(argv) == 2
+    assert "usage: python -m ulvro.fit" in capsys.readouterr().err

@@ -1,12 +1,10 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
 from mantle.build import ROOT
+from mantle.ngspice import run
 
 DECK = ROOT / "benches" / "pfet_width_bins.sp"
 
@@ -65,21 +63,9 @@ def deck_at(corner):
 
 @pytest.fixture(scope="module")
 def tt_figures(tmp_path_factory):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     folder = tmp_path_factory.mktemp("width_bins")
     (folder / DECK.name).write_text(deck_at("tt"))
-
-    # HOME and the working folder both point at the run folder so that no
-    # .spiceinit from the user or the repository changes the run.
-    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
-    result = subprocess.run(
-        ["ngspice", "-b", DECK.name],
-        cwd=folder, env=environment, capture_output=True, text=True,
-    )
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    return parse_figures(output, list(TT_PER_UM))
+    return parse_figures(run(folder / DECK.name, folder), list(TT_PER_UM))
 
 
 # TT CORNER

@@ -4,6 +4,7 @@ import pathlib
 import sys
 
 from mantle.build import ROOT
+from mantle.command import answered
 from mantle.fit import fit_finger
 from mantle.output import write_text
 from mantle.sizing import ParameterTable
@@ -34,31 +35,31 @@ def table_data(entries):
     }
 
 
-def fingers_wanted(table, sizes_by_variant, fitted):
+def drawn_fingers(sizes_by_variant):
+    """Every P finger of the plans and the N finger of each committed sizes file, as (kind, um)."""
+    found = {("p", width / 1000) for plan in PLANS.values() for _, _, width in plan.values()}
+    return found | {("n", sizes.devices["n0"].finger / 1000) for sizes in sizes_by_variant.values()}
+
+
+def balances(table, sizes_by_variant):
+    return [acm_solution(sizes, plan, table) for sizes in sizes_by_variant.values() for plan in PLANS]
+
+
+def fingers_wanted(solutions, fitted):
     """N fingers on which a balance lands with no fit within 1%, as the table stands."""
-    wanted = set()
-    for sizes in sizes_by_variant.values():
-        for plan in PLANS:
-            wanted.add(acm_solution(sizes, plan, table)["finger_um"])
-    return {finger for finger in wanted if not any(abs(f / finger - 1) <= 0.01 for k, f in fitted if k == "n")}
+    return {found["finger_um"] for found in solutions
+            if not any(abs(f / found["finger_um"] - 1) <= 0.01 for k, f in fitted if k == "n")}
 
 
-def used(table, sizes_by_variant):
+def used(solutions, sizes_by_variant):
     """The fits that the table must keep: every drawn finger and every finger that a balance takes."""
-    keep = {("p", width / 1000) for plan in PLANS.values() for _, _, width in plan.values()}
-    keep |= {("n", sizes.devices["n0"].finger / 1000) for sizes in sizes_by_variant.values()}
-    for sizes in sizes_by_variant.values():
-        for plan in PLANS:
-            keep.add(("n", acm_solution(sizes, plan, table)["fit_finger_um"]))
-    return keep
+    return drawn_fingers(sizes_by_variant) | {("n", found["fit_finger_um"]) for found in solutions}
 
 
 def generate(path, runs=RUNS, start=()):
     """Fit every finger that the table needs and write it; start names N fingers to fit in the first round."""
     sizes_by_variant = {variant: load(variant) for variant in VARIANTS}
-    todo = {("p", width / 1000) for plan in PLANS.values() for _, _, width in plan.values()}
-    todo |= {("n", sizes.devices["n0"].finger / 1000) for sizes in sizes_by_variant.values()}
-    todo |= {("n", finger) for finger in start}
+    todo = drawn_fingers(sizes_by_variant) | {("n", finger) for finger in start}
     entries = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
         for _ in range(ROUNDS):
@@ -67,10 +68,11 @@ def generate(path, runs=RUNS, start=()):
                 entries[key] = job.result()
                 errors = ", ".join(f"{check['error_pct']:+.2f}%" for check in entries[key]["checks"])
                 print(f"fitted {key[0]} {key[1]:g} um: n {entries[key]['slope']:.4f}, check errors {errors}")
-            table = ParameterTable(table_data(entries), path)
-            todo = {("n", finger) for finger in fingers_wanted(table, sizes_by_variant, set(entries))}
+            solutions = balances(ParameterTable(table_data(entries), path), sizes_by_variant)
+            todo = {("n", finger) for finger in fingers_wanted(solutions, set(entries))}
             if not todo:
-                kept = {key: entry for key, entry in entries.items() if key in used(table, sizes_by_variant)}
+                keep = used(solutions, sizes_by_variant)
+                kept = {key: entry for key, entry in entries.items() if key in keep}
                 write_text(path, json.dumps(table_data(kept), indent=1) + "\n")
                 return ParameterTable(table_data(kept), path)
     raise RuntimeError(f"the balances still land on unfitted N fingers after {ROUNDS} rounds: "
@@ -78,10 +80,10 @@ def generate(path, runs=RUNS, start=()):
 
 
 def main(argv):
-    if argv[:1] in (["-h"], ["--help"]):
-        print(USAGE)
-        return 0
-    if len(argv) > 1 or any(word.startswith("-") for word in argv):
+    status = answered(argv, USAGE, least=0)
+    if status is not None:
+        return status
+    if len(argv) > 1:
         print(USAGE, file=sys.stderr)
         return 2
     path = pathlib.Path(argv[0]) if argv else TABLE
