@@ -100,3 +100,43 @@ def test_written_sizes_name_the_second_method(fake_dc, tmp_path):
     target = tmp_path / "ulvro.sizes.json"
     assert size.main(["st", "--method", "dc", "--write", "eight_1p68", "--to", str(target)]) == 0
     assert "trip point of the drawn stage" in load("st", target).source
+
+
+def test_written_sizes_at_a_unit_given_name_the_window_study(tmp_path):
+    committed = digest(path_of("st"))
+    target = tmp_path / "ulvro.sizes.json"
+    assert size.main(["st", "--write", "one_6p72_3p36", "--unit", "59.24", "--to", str(target)]) == 0
+    written = load("st", target)
+    per_unit = written.devices["n0"].fingers_per_unit
+    assert written.devices["n0"].finger * per_unit == 59240
+    assert (written.devices["p0"].finger, written.devices["p1"].finger) == (6720, 3360)
+    assert "start window" in written.source and "--unit 59.24" in written.source
+    assert digest(path_of("st")) == committed
+
+
+@pytest.mark.parametrize("argv", [["st", "--unit", "50"], ["st", "--write", "four_3p36", "--method", "dc", "--unit", "50"],
+                                  ["st", "--write", "four_3p36", "--unit", "0"]])
+def test_unit_given_needs_write_and_no_method(argv, capsys):
+    with pytest.raises(SystemExit) as stop:
+        size.main(argv)
+    assert stop.value.code == 2
+
+
+def test_written_sizes_take_the_ratio_and_the_fingers_given(tmp_path):
+    target = tmp_path / "ulvro.sizes.json"
+    argv = ["st", "--write", "one_6p72_3p36", "--unit", "108.9", "--ratio", "1:1:1", "--fingers", "4", "--to", str(target)]
+    assert size.main(argv) == 0
+    written = load("st", target)
+    assert [written.devices[n].units for n in ("n0", "n1", "n2")] == [1, 1, 1]
+    assert {written.devices[n].fingers_per_unit for n in ("n0", "n1", "n2")} == {4}
+    assert written.devices["n0"].finger == 27225
+    assert "--ratio 1:1:1 --fingers 4" in written.source
+
+
+@pytest.mark.parametrize("argv", [["st", "--write", "four_3p36", "--ratio", "1:1:1"],
+                                  ["st", "--write", "four_3p36", "--unit", "50", "--fingers", "0"],
+                                  ["st", "--write", "four_3p36", "--unit", "50", "--ratio", "1:1"]])
+def test_ratio_and_fingers_need_a_unit_and_sense(argv, capsys):
+    with pytest.raises(SystemExit) as stop:
+        size.main(argv)
+    assert stop.value.code == 2

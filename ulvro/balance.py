@@ -23,10 +23,14 @@ FINE = 9  # widths across the coarse step that holds the balance
 PLANS = {
     "eight_1p68": {"p0": (2, 2, 1680), "p1": (1, 2, 1680), "p2": (1, 2, 1680)},
     "one_6p72_3p36": {"p0": (1, 1, 6720), "p1": (1, 1, 3360), "p2": (1, 1, 3360)},
+    "four_3p36": {"p0": (2, 1, 3360), "p1": (1, 1, 3360), "p2": (1, 1, 3360)},
+    "one_13p44_6p72": {"p0": (1, 1, 13440), "p1": (1, 1, 6720), "p2": (1, 1, 6720)},
 }
 PLAN_TEXT = {
     "eight_1p68": "P0 four fingers of 1.68 um, P1 and P2 two each",
     "one_6p72_3p36": "P0 one finger of 6.72 um, P1 and P2 one of 3.36 um each",
+    "four_3p36": "P0 two fingers of 3.36 um, P1 and P2 one each",
+    "one_13p44_6p72": "P0 one finger of 13.44 um, P1 and P2 one of 6.72 um each",
 }
 
 

@@ -1,0 +1,100 @@
+Start-up of the ulvro ring from a ramped supply, with a fixed kick into o1
+
+* VDD ramps from 0 in 10 us with every net at 0 (the operating point at t = 0 has no supply), and a
+* 100 pA, 10 us current pulse into o1 stands for noise, the same at every corner and sample. The run
+* goes on in segments of 1/200 of the cap until every ring net has crossed VDD/2 twelve times after
+* the kick, or until the cap of 400 ms, which holds those crossings at the slowest corner of the window
+* study. A first pass takes time steps of at most 20 us: a ring that does not make its crossings by the
+* cap ends there, and is measured on that waveform. A ring that makes them runs again from the start
+* with steps of at most 2 us, and that waveform gives the figures (at 20 us, about 12 steps to a period,
+* a 4 kHz ring came out up to 5% slow, and its two frequency estimates 1.2% apart). The stop counts each
+* step across VDD/2 whose later sample lies after the kick; the .meas counts a crossing after the kick by
+* its interpolated time. The deck writes every ring net, the supply and its current to startup.dat, and
+* the counts and the .meas frequency to startup.meas; ulvro/startup.py reads both and prints the figures.
+Vdd vdd 0 PWL(0 0 10u {vdd})
+Vss vss 0 0
+Ikick 0 o1 PULSE(0 100p 10u 1n 1n 10u 1)
+Xdut vdd vss o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 ulvro
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+let t0 = 20u
+let count = 12
+let window = 6
+let cap = 400m
+let segment = cap / 200
+let tstep = cap / 20000
+let pass = 0
+
+* PASSES OF SEGMENTS: COUNT THE CROSSINGS OF VDD/2 AFTER THE KICK ON EVERY NET, GO ON UNTIL EACH HAS ENOUGH
+while pass < 2
+  let pass = pass + 1
+  let tnext = segment
+  delete all
+  stop when time > $&tnext
+  tran $&tstep $&cap
+  let least = 0
+  let vh = 0
+  let done = 0
+  while done < 1
+    let vh = vecmax(v(vdd)) / 2
+    let n = length(time)
+    let late = time[1,n-1] gt t0
+    let least = count
+    foreach net o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
+      let high = v($net) gt vh
+      let crossed = mean(abs(high[1,n-1] - high[0,n-2]) * late) * (n - 1)
+      if crossed < least
+        let least = crossed
+      end
+    end
+    if least >= count
+      let done = 1
+    end
+    if time[n-1] > cap - segment / 2
+      let done = 1
+    end
+    if done < 1
+      let tnext = tnext + segment
+      delete all
+      stop when time > $&tnext
+      resume
+    end
+  end
+  if least < count
+    break
+  end
+  let tstep = cap / 200000
+end
+let tend = time[length(time)-1]
+
+echo "t0 $&t0" > startup.meas
+echo "count $&count" >> startup.meas
+echo "window $&window" >> startup.meas
+echo "cap $&cap" >> startup.meas
+echo "tend $&tend" >> startup.meas
+echo "vh $&vh" >> startup.meas
+echo "least $&least" >> startup.meas
+
+* THE .MEAS FREQUENCY, ONLY WHEN EVERY NET HAS ITS CROSSINGS: TWO PERIODS OF O1 FROM THE WINDOW'S START,
+* THE TIME AT WHICH THE LAST NET MAKES ITS SIXTH CROSSING
+if least >= count
+  let tw = 0
+  foreach net o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
+    meas tran tcross when v($net)=$&vh cross=$&window td=$&t0 > /dev/null
+    if tcross > tw
+      let tw = tcross
+    end
+  end
+  meas tran tperiods trig v(o1) val=$&vh td=$&tw rise=1 targ v(o1) val=$&vh td=$&tw rise=3 > /dev/null
+  let freq = 2 / tperiods
+  echo "tw $&tw" >> startup.meas
+  echo "freq_meas $&freq" >> startup.meas
+end
+wrdata startup.dat v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(o8) v(o9) v(o10) v(o11) v(o12) v(o13) v(vdd) i(Vdd)
+.endc
+
+.end

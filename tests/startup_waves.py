@@ -1,0 +1,70 @@
+"""Synthetic start-up runs for the tests of ulvro/startup.py: a waveform file and the deck's counts file.
+
+Each net is a clipped sine about VDD/2, so its crossings and swing are known by hand. The counts are
+worked out here with plain loops, as the deck's control block works them out, not with the code under test.
+"""
+import math
+
+NETS = [f"o{k}" for k in range(1, 14)]
+VDD = 0.15
+T0 = 20e-6
+COUNT = 12
+WINDOW = 6
+CAP = 0.4
+
+
+def net_wave(time, period, phase, swing):
+    """A clipped sine about VDD/2 of peak-to-peak swing (V), or flat at 0 V when period is None."""
+    if period is None:
+        return 0.0
+    value = VDD / 2 + 0.6 * swing * math.sin(2 * math.pi * (time / period - phase))
+    return min(VDD / 2 + swing / 2, max(VDD / 2 - swing / 2, value))
+
+
+def crossing_times(times, values, level, after):
+    found = []
+    for k in range(1, len(times)):
+        if times[k] > after and (values[k - 1] > level) != (values[k] > level):
+            t1, t2, v1, v2 = times[k - 1], times[k], values[k - 1], values[k]
+            found.append((t1 + (t2 - t1) * (level - v1) / (v2 - v1), v2 > level))
+    return found
+
+
+def write_run(folder, period=1e-3, end=8e-3, step=5e-6, swings=None, order=None, current=-6e-9, flat=False,
+              counts_change=None, phases=None, t0=T0):
+    """Write startup.dat and startup.meas for a ring of 13 nets, each with its own swing, into folder.
+
+    The stop count takes every step whose later sample lies after t0, and the window's start takes each
+    net's crossings whose interpolated time lies after t0, as the deck's stop and its .meas count them.
+    """
+    swings = swings or {}
+    phases = phases or {}
+    times = [k * step for k in range(int(round(end / step)) + 1)]
+    waves = {}
+    for index, net in enumerate(NETS):
+        wave_period = None if flat else period
+        phase = phases.get(net, index * 6 / 13)
+        waves[net] = [net_wave(t, wave_period, phase, swings.get(net, VDD)) for t in times]
+    vdd = [min(VDD, VDD * t / 10e-6) for t in times]
+    names = ["time"] + [f"v({net})" for net in (order or NETS)] + ["v(vdd)", "i(Vdd)"]
+    rows = []
+    for k, t in enumerate(times):
+        values = {"time": t, "v(vdd)": vdd[k], "i(Vdd)": current}
+        values.update({f"v({net})": waves[net][k] for net in NETS})
+        rows.append(" ".join(f"{values[name]:.12e}" for name in names))
+    (folder / "startup.dat").write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+    level = VDD / 2
+    found = {net: crossing_times(times, waves[net], level, t0) for net in NETS}
+    least = min(COUNT, min(len(found[net]) for net in NETS))
+    counts = {"t0": t0, "count": COUNT, "window": WINDOW, "cap": CAP, "tend": times[-1], "vh": level, "least": least}
+    if least >= COUNT:
+        tw = max([t for t, _ in found[net] if t > t0][WINDOW - 1] for net in NETS)
+        rises = [t for t, rising in found["o1"] if rising and t >= tw]
+        counts["tw"] = tw
+        counts["freq_meas"] = 2 / (rises[2] - rises[0])
+    counts.update(counts_change or {})
+    text = "".join(f"{name} {value}\n" if isinstance(value, str) else f"{name} {value:.9g}\n"
+                   for name, value in counts.items() if value is not None)
+    (folder / "startup.meas").write_text(text)
+    return counts

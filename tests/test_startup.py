@@ -1,0 +1,173 @@
+import pytest
+
+from mantle.waveform import crossings
+from startup_waves import NETS, VDD, write_run
+from ulvro import startup
+from ulvro.startup import StartupError, measure
+
+FULL = VDD  # peak-to-peak of a net that swings rail to rail
+
+
+# FLAT AND WEAK RINGS
+def test_flat_waveform_is_a_stuck_ring_with_no_swing(tmp_path):
+    write_run(tmp_path, flat=True)
+    found = measure(tmp_path)
+    assert found["started"] == 0
+    assert found["swing_ratio"] == 0
+    assert "freq_hz" not in found and "freq_agree_pct" not in found
+
+
+def test_one_net_at_a_quarter_swing_among_twelve_full_ones(tmp_path):
+    write_run(tmp_path, swings={"o7": FULL / 4})
+    found = measure(tmp_path)
+    assert found["swing_ratio"] == pytest.approx(0.25, abs=1e-3)
+    assert found["started"] == 0
+
+
+def test_full_ring_starts(tmp_path):
+    write_run(tmp_path)
+    found = measure(tmp_path)
+    assert found["started"] == 1
+    assert found["swing_ratio"] == pytest.approx(1.0, abs=1e-3)
+    assert found["freq_hz"] == pytest.approx(1000, rel=1e-3)
+
+
+@pytest.mark.parametrize("ratio, started", [(0.599, 0), (0.601, 1)], ids=["just under 0.6", "just over 0.6"])
+def test_start_swing_limit(tmp_path, ratio, started):
+    write_run(tmp_path, swings={"o3": ratio * FULL})
+    found = measure(tmp_path)
+    assert found["swing_ratio"] == pytest.approx(ratio, abs=2e-4)
+    assert found["started"] == started
+
+
+# ORDER OF THE NETS
+def test_columns_in_another_order_give_the_same_figures(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    swings = {"o5": FULL / 2}
+    write_run(tmp_path / "a", swings=swings)
+    write_run(tmp_path / "b", swings=swings, order=list(reversed(NETS)))
+    assert measure(tmp_path / "a") == measure(tmp_path / "b")
+
+
+@pytest.mark.parametrize("weak, other", [("o2", "o11"), ("o11", "o2")])
+def test_the_weakest_net_sets_the_swing_wherever_it_lies(tmp_path, weak, other):
+    write_run(tmp_path, swings={weak: 0.3 * FULL, other: 0.7 * FULL})
+    assert measure(tmp_path)["swing_ratio"] == pytest.approx(0.3, abs=1e-3)
+
+
+# SUPPLY CURRENT
+def test_supply_current_is_the_average_in_microamps(tmp_path):
+    write_run(tmp_path, current=-6.5e-9)
+    assert measure(tmp_path)["supply_ua"] == pytest.approx(0.0065, rel=1e-9)
+
+
+# FREQUENCY AGREEMENT
+def test_agreement_of_two_readings_of_one_waveform(tmp_path):
+    write_run(tmp_path)
+    assert measure(tmp_path)["freq_agree_pct"] < 0.01
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_meas_frequency_off_by_a_factor_of_two_breaks_the_one_percent_row(tmp_path, factor):
+    counts = write_run(tmp_path)
+    write_run(tmp_path, counts_change={"freq_meas": counts["freq_meas"] * factor})
+    assert measure(tmp_path)["freq_agree_pct"] > 1
+
+
+# DECK AND WAVEFORM THAT DISAGREE
+@pytest.mark.parametrize("change, message", [
+    ({"vh": VDD / 2 + 2e-4}, "counted crossings of"),
+    ({"least": 11}, "counted 11 crossings"),
+    ({"tw": None, "freq_meas": None}, "frequency is missing"),
+    ({"tend": 0.004}, "the deck ended at"),
+    ({"window": 12}, "0 < window < count"),
+])
+def test_deck_and_waveform_that_disagree_fail(tmp_path, change, message):
+    write_run(tmp_path, counts_change=change)
+    with pytest.raises(StartupError, match=message):
+        measure(tmp_path)
+
+
+def test_window_start_just_past_its_agreement_fails(tmp_path):
+    counts = write_run(tmp_path)
+    write_run(tmp_path, counts_change={"tw": counts["tw"] + 1.01 * startup.TW_AGREEMENT * counts["tend"]})
+    with pytest.raises(StartupError, match="window starts at"):
+        measure(tmp_path)
+
+
+def test_stuck_ring_with_a_meas_frequency_fails(tmp_path):
+    write_run(tmp_path, flat=True, counts_change={"tw": 0.001, "freq_meas": 1000})
+    with pytest.raises(StartupError, match="frequency is given"):
+        measure(tmp_path)
+
+
+# MISSING AND GARBLED FILES
+@pytest.mark.parametrize("name", ["startup.dat", "startup.meas"])
+def test_missing_file_fails(tmp_path, name, capsys):
+    write_run(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(StartupError, match="no such file"):
+        measure(tmp_path)
+    assert startup.main([str(tmp_path)]) == 1
+    out = capsys.readouterr()
+    assert "no such file" in out.err and "started" not in out.out
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("startup.meas", "t0 2e-05\ncount twelve\n", "not a number"),
+    ("startup.meas", "t0 2e-05 7\n", "not one known name"),
+    ("startup.meas", "t0 2e-05\nt0 2e-05\n", "a second time"),
+    ("startup.meas", "t0 2e-05\n", "has no count"),
+    ("startup.meas", "", "has no t0"),
+    ("startup.dat", "time v(o1)\n0 0\n", "has no column"),
+])
+def test_garbled_file_fails(tmp_path, name, text, message):
+    write_run(tmp_path)
+    (tmp_path / name).write_text(text)
+    with pytest.raises(StartupError, match=message):
+        measure(tmp_path)
+
+
+def test_garbled_waveform_row_fails(tmp_path):
+    write_run(tmp_path)
+    path = tmp_path / "startup.dat"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(StartupError, match="not a number"):
+        measure(tmp_path)
+
+
+def test_run_folder_must_be_given(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert startup.main([]) == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_printed_figures(tmp_path, capsys):
+    write_run(tmp_path)
+    assert startup.main([str(tmp_path)]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == ["swing_ratio", "started", "freq_hz", "supply_ua", "freq_agree_pct"]
+
+
+# A CROSSING ON THE STEP ACROSS T0
+def test_crossing_on_the_step_across_t0_counts_for_the_stop_and_not_for_the_window(tmp_path):
+    # samples at 20 and 25 us, t0 at 22 us, o13 rising through VDD/2 at 21 us
+    write_run(tmp_path, t0=22e-6, phases={"o13": 0.021})
+    waves = startup.read_waves(tmp_path / "startup.dat")
+    first = crossings(waves["time"], waves["o13"], VDD / 2, 22e-6)[0][0]
+    assert 20e-6 < first < 22e-6
+    found = measure(tmp_path)  # its window start agrees with the deck's, read by interpolated time
+    assert found["started"] == 1
+    assert found["freq_hz"] == pytest.approx(1000, rel=1e-3)
+
+
+def test_window_start_read_with_the_stop_rule_fails(tmp_path):
+    # the same run with the window taken from the step rule: o13's sixth crossing comes half a period early
+    counts = write_run(tmp_path, t0=22e-6, phases={"o13": 0.021})
+    early = counts["tw"] - 0.5e-3
+    write_run(tmp_path, t0=22e-6, phases={"o13": 0.021}, counts_change={"tw": early})
+    with pytest.raises(StartupError, match="window starts at"):
+        measure(tmp_path)

@@ -1,0 +1,221 @@
+import shutil
+
+import pytest
+
+from mantle.ngspice import read_columns
+from startup_waves import NETS
+from ulvro import window
+from ulvro.sizes import load
+from ulvro.window import Point, Window, WindowError, margins, study_sizes, sweep, widest, windows
+
+STARTS = {20: False, 30: True, 40: True, 50: False, 60: True, 70: True, 80: True, 90: False}
+
+
+# THE SWEEP
+def test_sweep_ends_on_both_limits_in_steps_of_at_most_ten_percent():
+    widths = sweep()
+    assert widths[0] == 20 and widths[-1] == pytest.approx(200, rel=1e-12)
+    steps = [b / a for a, b in zip(widths, widths[1:])]
+    assert max(steps) <= 1.1 and min(steps) > 1.09
+
+
+@pytest.mark.parametrize("low, high, step", [(20, 20, 1.1), (0, 200, 1.1), (20, 200, 1.0)])
+def test_sweep_that_cannot_be_made_fails(low, high, step):
+    with pytest.raises(WindowError):
+        sweep(low, high, step)
+
+
+# THE WINDOW FINDER
+def test_two_windows_with_the_stuck_widths_beside_them():
+    assert windows(STARTS.items()) == [Window(30, 40, 20, 50), Window(60, 80, 50, 90)]
+
+
+def test_widths_in_descending_order_give_the_same_windows():
+    assert windows(sorted(STARTS.items(), reverse=True)) == windows(STARTS.items())
+
+
+def test_window_at_either_end_of_the_sweep_has_no_stuck_width_there():
+    assert windows([(20, True), (30, True), (40, False)]) == [Window(20, 30, None, 40)]
+    assert windows([(20, False), (30, True), (40, True)]) == [Window(30, 40, 20, None)]
+    assert windows([(20, True), (30, True)]) == [Window(20, 30, None, None)]
+
+
+def test_a_single_width_is_a_window_of_no_width():
+    (found,) = windows([(20, False), (30, True), (40, False)])
+    assert found.width == 0 and found.centre == 30
+
+
+def test_sweep_with_no_window():
+    assert windows([(20, False), (30, False)]) == []
+    assert widest([]) is None
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["narrow first", "wide first"])
+def test_widest_of_two_unequal_windows_in_either_order(order):
+    narrow, wide = Window(30, 40, 20, 50), Window(60, 80, 50, 90)
+    assert widest([narrow, wide][::order]) is wide
+
+
+def test_equally_wide_windows_give_the_lower_one_in_either_order():
+    low, high = Window(30, 40, 20, 50), Window(60, 70, 50, 90)
+    assert widest([low, high]) is low and widest([high, low]) is low
+
+
+def test_one_width_twice_fails():
+    with pytest.raises(WindowError, match="twice"):
+        windows([(20, True), (20, False)])
+
+
+# MARGINS OF A BALANCE
+def test_margins_inside_and_outside_a_window():
+    inside = margins(Window(50, 60, 45, 65), 55)
+    assert inside["low_pct"] == pytest.approx(100 * 5 / 55) and inside["high_pct"] == pytest.approx(100 * 5 / 55)
+    under = margins(Window(50, 60, 45, 65), 25)
+    assert under["low_pct"] == pytest.approx(-100) and under["high_pct"] > 0
+
+
+# THE STUDY'S RING AND DECK
+def test_study_sizes_take_the_plan_the_unit_and_the_ratio():
+    found = study_sizes(load("st"), "one_6p72_3p36", 57.5, (1, 1, 1))
+    assert [found.devices[n].units for n in ("n0", "n1", "n2")] == [1, 1, 1]
+    assert found.devices["n0"].finger * found.devices["n0"].fingers_per_unit == 57500
+    assert (found.devices["p0"].finger, found.devices["p1"].finger) == (6720, 3360)
+
+
+@pytest.mark.parametrize("ratio", [(2, 1), (0, 1, 1), (2.0, 1, 1)])
+def test_study_sizes_refuse_a_bad_ratio(ratio):
+    with pytest.raises(WindowError, match="N0:N1:N2"):
+        study_sizes(load("st"), "one_6p72_3p36", 57.5, ratio)
+
+
+def test_deck_takes_the_corner_the_supply_and_a_longer_cap(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    text = window.deck_text(Point("st", "four_3p36", (2, 1, 1), 50.0, "sf", 0.09, 4.0))
+    lines = text.splitlines()
+    assert lines[1] == ".lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice sf"
+    assert ".param vdd=0.09" in lines and "let cap = 4" in lines and window.CAP_LINE not in lines
+
+
+def test_deck_without_its_cap_line_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    with pytest.raises(WindowError, match="let cap"):
+        window.deck_text(Point("st", "four_3p36", (2, 1, 1), 50.0, "sf"), "title\nlet cap = 1\n" + window.KICK_LINE)
+
+
+# ONE RUN OF THE BENCH AGAINST A HAND READING OF ITS WAVEFORM
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    root = tmp_path_factory.mktemp("window-run")
+    sizes = load("st")
+    unit = window.drawn_unit(sizes, 55)
+    point = Point("st", "one_6p72_3p36", (2, 1, 1), unit, "tt")
+    figures = window.run_point(point, sizes, root)
+    return point.folder(root), figures
+
+
+def test_run_of_the_classic_ring_at_tt_starts(tt_run):
+    _, figures = tt_run
+    assert figures["started"] == 1
+
+
+def test_frequency_and_swing_against_a_hand_reading(tt_run):
+    folder, figures = tt_run
+    counts = dict(line.split() for line in (folder / "startup.meas").read_text().splitlines())
+    tw, vh = float(counts["tw"]), float(counts["vh"])
+    columns = read_columns(folder / "startup.dat", ["time", "v(o7)", "v(vdd)"] + [f"v({n})" for n in NETS])
+    time, o7 = columns["time"], columns["v(o7)"]
+    # the period from two rising crossings of VDD/2 on o7, each by interpolation between its two samples
+    rises = rises_after(time, o7, vh, tw)
+    hand_hz = 1 / (rises[1] - rises[0])
+    assert figures["freq_hz"] == pytest.approx(hand_hz, rel=0.02)
+    # the least peak-to-peak over the nets, from the samples at and after the window's start
+    vdd = max(columns["v(vdd)"])
+    least = min(max(v for t, v in zip(time, columns[f"v({n})"]) if t >= tw) -
+                min(v for t, v in zip(time, columns[f"v({n})"]) if t >= tw) for n in NETS)
+    assert figures["swing_ratio"] == pytest.approx(least / vdd, rel=1e-6)
+
+
+def rises_after(time, values, level, start):
+    found = []
+    for k in range(1, len(time)):
+        if time[k] > start and values[k - 1] <= level < values[k]:
+            found.append(time[k - 1] + (time[k] - time[k - 1]) * (level - values[k - 1]) / (values[k] - values[k - 1]))
+    return found
+
+
+def test_frequency_agreement_against_a_hand_reading(tt_run):
+    folder, figures = tt_run
+    counts = dict(line.split() for line in (folder / "startup.meas").read_text().splitlines())
+    columns = read_columns(folder / "startup.dat", ["time", "v(o1)"])
+    rises = [t for t in rises_after(columns["time"], columns["v(o1)"], float(counts["vh"]), float(counts["tw"]))]
+    hand_hz = (len(rises) - 1) / (rises[-1] - rises[0])
+    meas_hz = float(counts["freq_meas"])
+    assert figures["freq_agree_pct"] == pytest.approx(100 * abs(meas_hz - hand_hz) / hand_hz, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_nearest_window_holds_the_balance_or_has_the_closest_edge(order):
+    low, high = Window(30, 40, 20, 50), Window(60, 80, 50, 90)
+    assert window.nearest([low, high][::order], 65) is high
+    assert window.nearest([low, high][::order], 45) is low  # 11.1% over 40 against 33.3% under 60
+    assert window.nearest([low, high][::order], 55) is high  # 9.1% under 60 against 27% over 40
+    assert window.nearest([], 55) is None
+
+
+# THE MERGED FORM OF THE RING THAT THE STUDY RUNS
+def test_merged_ring_holds_each_device_once_with_its_finger_count():
+    sizes = study_sizes(load("stb"), "eight_1p68", 20, (2, 1, 1))
+    text = window.merged(window.ring(sizes))
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(lines) == 13 * 6
+    stage = {line.split()[0]: line for line in lines if line.startswith("XM7_")}
+    assert stage["XM7_N0"].endswith("W=2.5 L=0.5 m=16") and stage["XM7_P1"].endswith("W=1.68 L=0.5 m=2")
+    assert stage["XM7_N0"].split()[1:5] == ["vss", "o6", "x7", "o6"]
+
+
+def test_merged_ring_refuses_fingers_of_one_device_on_other_nets():
+    text = "X1_N0_1 a g b vss nfet W=1 L=0.5\nX1_N0_2 a g c vss nfet W=1 L=0.5\n"
+    with pytest.raises(WindowError, match="do not share"):
+        window.merged(text)
+
+
+def test_merged_ring_refuses_a_line_that_is_no_finger():
+    with pytest.raises(WindowError, match="numbered finger"):
+        window.merged("X1_N0 a g b vss nfet W=1 L=0.5\n")
+
+
+def test_merged_and_typed_rings_give_the_same_figures(tmp_path, monkeypatch):
+    """The classic ring at tt, run once as typed and once merged: the same circuit, so the same figures."""
+    sizes = load("st")
+    point = Point("st", "one_6p72_3p36", (2, 1, 1), window.drawn_unit(sizes, 55), "tt")
+    merged = window.run_point(point, sizes, tmp_path / "merged")
+    monkeypatch.setattr(window, "merged", lambda text: text)
+    typed = window.run_point(point, sizes, tmp_path / "typed")
+    assert typed["started"] == merged["started"] == 1
+    for name in ("freq_hz", "swing_ratio", "supply_ua"):
+        assert typed[name] == pytest.approx(merged[name], rel=1e-3)
+
+
+@pytest.mark.parametrize("kick, line", [(("o7", 1), "Ikick 0 o7 PULSE(0 100p 10u 1n 1n 10u 1)"),
+                                        (("o1", -1), "Ikick 0 o1 PULSE(0 -100p 10u 1n 1n 10u 1)")])
+def test_deck_takes_another_kick(monkeypatch, kick, line):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    lines = window.deck_text(Point("st", "four_3p36", (2, 1, 1), 50.0, "sf", kick=kick)).splitlines()
+    assert line in lines and window.KICK_LINE not in lines
+    assert Point("st", "four_3p36", (2, 1, 1), 50.0, "sf", kick=kick).folder().name != \
+        Point("st", "four_3p36", (2, 1, 1), 50.0, "sf").folder().name
+
+
+def test_deck_without_its_kick_line_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    with pytest.raises(WindowError, match="Ikick"):
+        window.deck_text(Point("st", "four_3p36", (2, 1, 1), 50.0, "sf"), "title\n" + window.CAP_LINE + "\n")
+
+
+def test_run_key_ignores_comments_and_nothing_else():
+    deck = "title\n* a comment\nVdd vdd 0 1\n"
+    assert window.run_key(deck, "X1 a b\n") == window.run_key(deck.replace("a comment", "another"), "X1 a b\n")
+    assert window.run_key(deck, "X1 a b\n") != window.run_key(deck.replace("0 1", "0 2"), "X1 a b\n")
+    assert window.run_key(deck, "X1 a b\n") != window.run_key(deck, "X1 a c\n")

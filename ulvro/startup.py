@@ -1,0 +1,154 @@
+"""Figures of one run of benches/startup.sp, from the waveform and the counts that the deck writes.
+
+    python -m ulvro.startup [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR, where signoff runs the deck)
+
+Prints swing_ratio, started and supply_ua for every run, and freq_hz and freq_agree_pct for a ring that
+started. A file that is missing or cannot be read, or a deck and waveform that disagree, exits 1.
+"""
+import math
+import os
+import pathlib
+import sys
+
+from mantle.ngspice import NgspiceError, read_columns
+from mantle.waveform import WaveformError, average, crossings, frequency, swing
+
+NETS = [f"o{k}" for k in range(1, 14)]
+MEASURED = "o1"  # the net whose period the deck's .meas takes, from every rising crossing in the window
+WAVES = "startup.dat"
+COUNTS = "startup.meas"
+START_SWING = 0.6  # least swing over VDD of a ring that started, the start row's own limit
+STUCK_WINDOW = 0.4  # a ring that never made its crossings is measured over this last part of its run
+REQUIRED = ("t0", "count", "window", "cap", "tend", "vh", "least")
+STARTED_ONLY = ("tw", "freq_meas")
+VH_AGREEMENT = 1e-4  # V between the deck's VDD/2 and the waveform's
+TW_AGREEMENT = 1e-3  # of the run's length, between the deck's window start and the waveform's
+USAGE = "usage: python -m ulvro.startup [FOLDER] (FOLDER defaults to $SIGNOFF_DIR)"
+
+
+class StartupError(ValueError):
+    """A run whose figures cannot be taken."""
+
+
+def read_counts(path):
+    """The deck's 'name value' lines, with every required name once and numbers only."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise StartupError(f"{path}: the deck wrote no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise StartupError(f"{path}: cannot be read ({error})") from None
+    found = {}
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in REQUIRED + STARTED_ONLY:
+            raise StartupError(f"{path}: line {number} is not one known name and its value: {line.strip()!r}")
+        if fields[0] in found:
+            raise StartupError(f"{path}: line {number} gives {fields[0]} a second time")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise StartupError(f"{path}: line {number} holds a value that is not a number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise StartupError(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
+        found[fields[0]] = value
+    missing = [name for name in REQUIRED if name not in found]
+    if missing:
+        raise StartupError(f"{path}: has no {missing[0]}")
+    given = [name for name in STARTED_ONLY if name in found]
+    if given and len(given) != len(STARTED_ONLY):
+        raise StartupError(f"{path}: gives {given[0]} without {[n for n in STARTED_ONLY if n not in found][0]}")
+    return found
+
+
+def read_waves(path):
+    names = ["time"] + [f"v({net})" for net in NETS] + ["v(vdd)", "i(Vdd)"]
+    try:
+        columns = read_columns(path, names)
+    except NgspiceError as error:
+        raise StartupError(str(error)) from None
+    return {"time": columns["time"], "vdd": columns["v(vdd)"], "idd": columns["i(Vdd)"],
+            **{net: columns[f"v({net})"] for net in NETS}}
+
+
+def figures(counts, waves):
+    """The bench's figures from the deck's counts and the waveform, by name."""
+    time = waves["time"]
+    vdd = max(waves["vdd"])
+    if not vdd > 0:
+        raise StartupError(f"the supply never rises above 0 V (largest {vdd:g} V)")
+    level = vdd / 2
+    if abs(counts["vh"] - level) > VH_AGREEMENT:
+        raise StartupError(f"the deck counted crossings of {counts['vh']:g} V, but VDD/2 is {level:g} V")
+    if abs(counts["tend"] - time[-1]) > TW_AGREEMENT * time[-1]:
+        raise StartupError(f"the deck ended at {counts['tend']:g} s, but the waveform at {time[-1]:g} s")
+    count, window = int(counts["count"]), int(counts["window"])
+    if count != counts["count"] or window != counts["window"] or not 0 < window < count:
+        raise StartupError(f"the deck counts {counts['count']:g} crossings with a window from crossing "
+                           f"{counts['window']:g}: give whole numbers with 0 < window < count")
+
+    try:
+        found = {net: crossings(time, waves[net], level, counts["t0"]) for net in NETS}
+        least = min(count, min(len(found[net]) for net in NETS))
+        if least != counts["least"]:
+            raise StartupError(f"the deck counted {counts['least']:g} crossings on its quietest net, "
+                               f"the waveform holds {least}")
+        counted = least >= count
+        if counted != ("tw" in counts):
+            raise StartupError("the deck's .meas frequency is " + ("missing" if counted else "given") +
+                               f" for a run whose every net crossed VDD/2 {least} times of {count}")
+        if counted:
+            # the deck's .meas counts a crossing by its interpolated time, after t0 (td), while its stop
+            # counts every step whose later sample lies after t0; the two differ only on a step across t0
+            start = max([t for t, _ in found[net] if t > counts["t0"]][window - 1] for net in NETS)
+            if abs(start - counts["tw"]) > TW_AGREEMENT * time[-1]:
+                raise StartupError(f"the deck's window starts at {counts['tw']:g} s, the waveform's at {start:g} s")
+        else:
+            start = time[-1] * (1 - STUCK_WINDOW)
+        ratio = min(swing(time, waves[net], start) for net in NETS) / vdd
+        supply = -average(time, waves["idd"], start)
+        result = {"swing_ratio": ratio, "started": int(counted and ratio >= START_SWING), "supply_ua": 1e6 * supply}
+        if counted:
+            estimate = frequency([t for t, sense in found[MEASURED] if sense > 0 and t >= start])
+            result["freq_hz"] = counts["freq_meas"]
+            result["freq_agree_pct"] = 100 * abs(counts["freq_meas"] - estimate) / estimate
+    except WaveformError as error:
+        raise StartupError(str(error)) from None
+    return result
+
+
+def measure(folder):
+    folder = pathlib.Path(folder)
+    return figures(read_counts(folder / COUNTS), read_waves(folder / WAVES))
+
+
+def lines(result):
+    order = ("swing_ratio", "started", "freq_hz", "supply_ua", "freq_agree_pct")
+    return [f"{name} = {result[name]:.6g}" for name in order if name in result]
+
+
+def main(argv):
+    if argv[:1] in (["-h"], ["--help"]):
+        print(USAGE)
+        return 0
+    if len(argv) > 1 or any(word.startswith("-") for word in argv):
+        print(USAGE, file=sys.stderr)
+        return 2
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("ulvro.startup: give the run folder, or run it from signoff, which sets SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        result = measure(folder)
+    except StartupError as error:
+        print(f"ulvro.startup: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines(result)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
