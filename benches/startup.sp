@@ -4,10 +4,11 @@ Start-up of the ulvro ring from a ramped supply, with a fixed kick into o1
 * 100 pA, 10 us current pulse into o1 stands for noise, the same at every corner and sample. The run
 * goes on in segments of 1/200 of the cap until every ring net has crossed VDD/2 twelve times after
 * the kick, or until the cap of 400 ms, which holds those crossings at the slowest corner of the window
-* study. A first pass takes time steps of at most 20 us: a ring that does not make its crossings by the
+* study. A first pass takes time steps of at most 4 us: a ring that does not make its crossings by the
 * cap ends there, and is measured on that waveform. A ring that makes them runs again from the start
 * with steps of at most 2 us, and that waveform gives the figures (at 20 us, about 12 steps to a period,
-* a 4 kHz ring came out up to 5% slow, and its two frequency estimates 1.2% apart). The stop counts each
+* a 4 kHz ring came out up to 5% slow, and its two frequency estimates 1.2% apart; a first pass at 20 us
+* took five times the Newton iterations of one at 4 us on the bulk-driven ring). The stop counts each
 * step across VDD/2 whose later sample lies after the kick; the .meas counts a crossing after the kick by
 * its interpolated time. The deck writes every ring net, the supply and its current to startup.dat, and
 * the counts and the .meas frequency to startup.meas; ulvro/startup.py reads both and prints the figures.
@@ -26,7 +27,7 @@ let count = 12
 let window = 6
 let cap = 400m
 let segment = cap / 200
-let tstep = cap / 20000
+let tstep = cap / 100000
 let pass = 0
 
 * PASSES OF SEGMENTS: COUNT THE CROSSINGS OF VDD/2 AFTER THE KICK ON EVERY NET, GO ON UNTIL EACH HAS ENOUGH

@@ -18,7 +18,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - A one-eighth fault on a 0.42 um pfet asks for 0.0525 um, which the generator refuses and the kit does not model.
      - high
      - Every pfet of the ring is at least 3.36 um wide, and the N widths scale with it.
-     - ``tests/test_sizes.py::test_no_pfet_below_3_36_um`` on the ``st`` and ``stb`` sizes files, and the one-step-under case. A sizes file with a narrower pfet is drawn with a warning that names it, tested by ``tests/test_build.py::test_narrow_pfet_is_drawn_with_a_warning``. The ``pfet_eighth`` fault is not built yet (see R15).
+     - ``tests/test_sizes.py::test_no_pfet_below_3_36_um`` on the ``st`` and ``stb`` sizes files, and the one-step-under case. A sizes file with a narrower pfet is drawn with a warning that names it, tested by ``tests/test_build.py::test_narrow_pfet_is_drawn_with_a_warning``. The ``pfet_eighth`` fault of each variant (``tests/faults/pfet_eighth_st.patch``, ``pfet_eighth_stb.patch``) writes one 0.84 um finger for P0 and one 0.42 um finger each for P1 and P2 into stage 7, and signoff's faults check catches it on the start row at sf in both variants: swing ratio 0.306 on the extracted classic ring, and 0.527 on the bulk-driven schematic, against 0.6 (see R15).
    * - R2
      - A row-end dummy tied to its well's net joins a bulk-driven ring net to a supply.
      - high
@@ -43,7 +43,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - A ring that does not start voids its run instead of counting a miss.
      - high
      - ``started`` and ``swing_ratio`` come from the waveform in the post script.
-     - Not built yet (startup bench and its post script).
+     - ``ulvro/startup.py`` takes ``started`` and ``swing_ratio`` from the waveform, and ``freq_hz`` and ``freq_agree_pct`` are the bench's ``may_fail``. ``tests/test_startup.py`` holds a flat waveform to ``started = 0`` and a swing ratio of 0, one net at a quarter swing among twelve full ones to 0.25 and ``started = 0``, the start limit just under and just over 0.6, nets in another column order and the weak net at either place to the same figures, and a missing or garbled file, a deck and waveform that disagree, and a stuck ring given a frequency, to an error, never a 0. ``signoff sim signoff/ulvro.toml startup --corner tt --schematic --at vdd=0.03 --samples 0`` (classic ring, 30 mV, under the Schmitt-trigger limit) printed ``swing_ratio = 0``, ``started = 0`` and ``supply_ua = 0.000782919``, a measured miss, on this change's tree. Signoff's runs of both variants in CI measure the stuck pfet_eighth rings as misses, not voided runs.
    * - R7
      - Both variants share one name, one pending list and one set of faults.
      - medium
@@ -58,22 +58,22 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - A start at one width gives no margin at sf and fs.
      - high
      - Width chosen by the lowest supply at which the ring still starts at sf and fs. The schematic is split into fingers as the layout is.
-     - Finger split: the stage and ring schematics are typed from the sizes file in the layout's finger order (``tests/test_netlists.py``, ``tests/test_stage.py``), and signoff LVS of ``st_stage`` compares the widths. The margin study is not built yet.
+     - Finger split: the stage and ring schematics are typed from the sizes file in the layout's finger order (``tests/test_netlists.py``, ``tests/test_stage.py``), and signoff LVS of ``st_stage`` compares the widths. The margin study is ``python -m ulvro.window VARIANT --supplies`` at the chosen point of each ring (``doc/window/st_supplies.md``, ``doc/window/stb_supplies.md``, ``doc/sizing.md``): the bulk-driven ring starts at sf down to 110 mV and at fs down to 130 mV, and the classic ring starts at both at 150 mV and at neither at 130 mV. The classic ring therefore has no measured supply margin at the steps run, and its width margin is 28.8% to either edge of its window.
    * - R10
      - Single-unit pfets cannot share a centre with the others.
      - medium
      - pfets of 3.36 um and more, placed 4:2:2 like the N devices.
-     - ``st_stage`` draws both rows as A B C A A C B A, and ``tests/test_stage.py::test_committed_stage_draws_the_sizes_file`` measures ten 1.68 um and ten 27.5 um channels on the written GDS. ``make placement`` passes every clean array of both variants (the three test cells, ``st_stage`` and ``stb_tile``), and ``tests/test_faults.py`` shows the ``placer_rows`` and ``ring_gap`` patches failing centroid coincidence and guard-ring closure on every one of them. Signoff's faults check catches both in each variant.
+     - With 4:2:2 fingers ``st_stage`` draws both rows as A B C A A C B A, and ``tests/test_stage.py::test_stage_of_four_two_two_fingers_draws_them`` measures ten 1.68 um and ten 27.5 um channels on the written GDS. The committed classic stage has 4:4:4 N fingers, drawn A C C B B A A B B C C A, and one P finger of each device (``test_committed_stage_draws_the_sizes_file``): those three cannot share a centre, so each carries the least offset that the checker derives from the finger widths. ``make placement`` passes every clean array of both variants (the three test cells, ``st_stage`` and ``stb_tile``), and ``tests/test_faults.py`` shows the ``placer_rows`` and ``ring_gap`` patches failing centroid coincidence and guard-ring closure on every one of them. Signoff's faults check catches both in each variant.
    * - R11
      - A ring at its DC point stays there in simulation.
      - high
      - A fixed 100 pA, 10 us kick into one net at every corner and sample.
-     - Not built yet (startup bench).
+     - The start-up bench injects 100 pA for 10 us into ``o1`` after the supply ramp at every corner and sample (``benches/startup.sp``). Outside CI, ``python -m ulvro.window VARIANT --kicks`` ran the chosen point of each ring at sf and fs with that kick, with it on ``o7`` and with -100 pA into ``o1``. Every run started, with the same swing ratio to two places (``doc/window/st_kicks.md``, ``doc/window/stb_kicks.md``).
    * - R12
      - A swing measured on one net passes a weak stage.
      - high
      - ``swing_ratio`` is the least swing over all 13 ring nets.
-     - Not built yet (post script and ``pfet_eighth``).
+     - ``swing_ratio`` is the least peak-to-peak swing over all 13 ring nets in the window (``ulvro/startup.py``). ``tests/test_startup.py::test_one_net_at_a_quarter_swing_among_twelve_full_ones`` prints 0.25 and ``started = 0``, and ``test_the_weakest_net_sets_the_swing_wherever_it_lies`` holds the weak net at ``o2`` and at ``o11``. The ``pfet_eighth`` fault of each variant fails the start row at sf through this figure in signoff's faults check.
    * - S1
      - A placer that lays a pair out as A A B B records offsets of one finger pitch, and a checker that trusts the record passes it.
      - high
@@ -97,23 +97,23 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
    * - S5
      - The ``stb`` sizes file gave Magic's latch-up rule LU.2.1 as the reason for eight 16.75 um fingers per N unit, saying that two fingers of 67 um would leave n diffusion more than 15 um from the tub's p+ ring. The drawn geometry says otherwise. A 67 um row is 9.18 um wide, and its farthest n diffusion lies 4.99 um from the ring's side segments, against 9.435 um for the committed row.
      - low
-     - The sizes file now gives the reason that holds. Eight 16.75 um fingers make a tile of 1127 um² against 1224.7 um² for two of 67 um, with tied dummies of 16.75 um instead of 67 um. The committed sizes are kept. The nfet_01v8_lvt model at L = 0.5 um has one bin from 7 um to 100 um, so both finger widths use the same parameters.
-     - ``tests/test_stb_tile.py::test_farthest_n_diffusion_from_the_tap`` measures 9.435 um for the committed tile and 4.99 um for two 67 um fingers per unit, and ``test_tub_n_diffusion_is_near_its_p_tap`` holds every n diffusion of the committed tub within 15 um of its p+ tap. Signoff DRC of ``stb_tile``, which runs Magic's full rules, passes in CI. With two 67 um fingers per unit, signoff DRC and LVS of ``stb_tile`` passed (1224.7 um²) on a scratch copy outside CI.
+     - The sizes file now gives the reason that holds. Eight 16.75 um fingers make a tile of 1127 um² against 1224.7 um² for two of 67 um, with tied dummies of 16.75 um instead of 67 um. Those sizes were kept until the window study chose the N unit (``doc/sizing.md``). The nfet_01v8_lvt model at L = 0.5 um has one bin from 7 um to 100 um, so both finger widths use the same parameters.
+     - ``tests/test_stb_tile.py::test_farthest_n_diffusion_from_the_tap`` measures 9.435 um for the tile of eight 16.75 um fingers (the sizes committed then, now ``tests/cases/stb_tile_eight_1p68.sizes.json``), 4.99 um for two 67 um fingers per unit, and 2.715 um for the committed tile of eight 3.305 um fingers that the window study chose, and ``test_tub_n_diffusion_is_near_its_p_tap`` holds every n diffusion of the committed tub within 15 um of its p+ tap. Signoff DRC of ``stb_tile``, which runs Magic's full rules, passes in CI. With two 67 um fingers per unit, signoff DRC and LVS of ``stb_tile`` passed (1224.7 um²) on a scratch copy outside CI.
    * - R13
      - The 60 mV balance of a classic stage lies near 27 um or 190 um of N unit, outside the 55 to 60 um start window.
      - high
      - The window is swept over a fixed range with bisected edges, and the sizes file changes only in the window study.
-     - The balance is computed for both P finger plans of both variants by the fitted ACM model and by the drawn stage's trip point (``python -m ulvro.size``, ``doc/sizing.md``). The classic stage balances at 189.4 um and 26.5 um of N unit, as the finding says. ``tests/test_balance.py`` holds the two methods within 10% of each other and to the figures of ``doc/sizing.md``, and ``tests/test_size.py`` checks that ``--write`` writes only to the file that it is given. The window sweep is not built yet (the window study).
+     - ``python -m ulvro.window`` sweeps the N unit from 20 to 200 um in steps of 10% at the five corners, bisects each window edge to 1 um (``tests/test_window.py`` holds the window finder to a window at either end, no window, two unequal windows in both orders and widths in descending order), and reports each plan's 60 mV balance against its window. ``doc/sizing.md`` records six attempts for the classic ring: no plan puts its balance in its window, the nearest being ``four_3p36`` at 6.1% under it, a ring of 13,943 um² in a scratch build. The classic ring takes the centre of its widest window, 108.1 um with ``one_6p72_3p36`` at 1:1:1 (window 77.0 to 139.2 um), and ``mantle:sizing:balance_60mv`` stays pending for it. The bulk-driven ring's balance lies inside its window in all five plans run, and its sizes file takes the balance of ``one_6p72_3p36``, 26.44 um. Both sizes files were written after a drawn stage and tile gave the area: the classic ring is 8,761.3 um² in signoff, and the tile 781.58 um².
    * - R14
      - Start-up runs as long as four sf periods take 54 to 68 CPU-minutes a variant.
      - high
      - A run ends once every net has crossed VDD/2 the counted number of times, and the sf length is only a cap.
-     - Not built yet (startup bench).
+     - The bench's run ends once every net has made twelve crossings, with 400 ms only a cap (``benches/startup.sp``). The CPU time of one start-up run of the extracted classic ring and of the bulk-driven schematic at each corner, and the step times of CI, are in ``doc/sizing.md``.
    * - R15
      - One entry per device for all 13 stages leaves no way to draw one stage's pfets at one eighth, and a new finger count changes every stage.
      - high
      - The sizes file gives every device its units, fingers per unit and finger width, and an optional override of one stage's devices under the same validation. An overridden stage is drawn as its own cell (``st_stage_7``) with its own schematic, and the ring's schematic types its fingers from the override.
-     - ``tests/test_stage.py::test_stage_7_override_is_its_own_cell_at_one_eighth`` counts the P channel widths of ``st_stage_7`` on its GDS (four 0.42 um channels, one eighth of the stage's total) and the P lines of its schematic and of stage 7 in the ring. ``tests/test_sizes.py`` refuses overrides past each limit, and ``tests/test_build.py`` builds and removes the override cell with the file. Signoff DRC and LVS of ``st_stage_7`` passed on a scratch copy with the cell listed in the configuration, not in CI. With that override in the sizes file, the classic ring places ``st_stage_7`` at stage 7 and passes signoff DRC and LVS (6,855.4 um²), on a scratch copy outside CI. The ``pfet_eighth`` fault is not built yet.
+     - ``tests/test_stage.py::test_stage_7_override_is_its_own_cell_at_one_eighth`` counts the P channel widths of ``st_stage_7`` on its GDS and the P lines of its schematic and of stage 7 in the ring. ``tests/test_sizes.py`` refuses overrides past each limit, and ``tests/test_build.py`` builds and removes the override cell with the file. The ``pfet_eighth`` fault of each variant writes the override into a copy's sizes file. Signoff rebuilds the classic ring with ``st_stage_7`` in place, or types the bulk-driven ring's schematic, and its faults check finds the start row failing at sf in both. Signoff DRC and LVS of the ring with the override were run only for the earlier sizes, on a scratch copy outside CI.
    * - R16
      - An XOR on every layer of Magic's round trip fails on a correct export, because Magic regrows implants, lvtn and contacts.
      - medium

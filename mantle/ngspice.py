@@ -42,6 +42,17 @@ def tail(text, lines=5):
     return " | ".join(line.strip() for line in text.strip().splitlines()[-lines:])
 
 
+def output_lines(path):
+    """The lines of a file that an ngspice run wrote; a missing or unreadable file is an error."""
+    path = pathlib.Path(path)
+    try:
+        return path.read_text().splitlines()
+    except FileNotFoundError:
+        raise NgspiceError(f"{path}: ngspice wrote no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise NgspiceError(f"{path}: cannot be read ({error})") from None
+
+
 def read_columns(path, names):
     """The named columns of a file written by wrdata with wr_vecnames, as lists of floats.
 
@@ -49,13 +60,7 @@ def read_columns(path, names):
     the header.
     """
     path = pathlib.Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise NgspiceError(f"{path}: ngspice wrote no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise NgspiceError(f"{path}: cannot be read ({error})") from None
-    lines = [line for line in lines if line.strip()]
+    lines = [line for line in output_lines(path) if line.strip()]
     if not lines:
         raise NgspiceError(f"{path}: is empty")
     header = lines[0].split()

@@ -10,11 +10,12 @@ from ulvro import balance
 from ulvro.balance import (AGREEMENT, PLANS, BalanceError, acm_balance, acm_solution, agree, bracket, dc_balance,
                            difference, interpolated)
 from ulvro.sizes import load
+from ulvro.window import study_sizes
 
 from sizing_note import balance_figures
 
 VARIANTS = ("st", "stb")
-REVIEW = {"eight_1p68": 190, "one_6p72_3p36": 27}  # um of N unit, trip-point sweeps of the classic stage
+REVIEW = {"eight_1p68": 190, "one_6p72_3p36": 27}  # um of N unit, the review's trip-point sweeps of the classic stage
 
 
 @pytest.fixture(scope="module")
@@ -76,7 +77,7 @@ def test_balance_without_the_fit_of_its_finger_is_refused(tmp_path):
     kept = [entry for entry in source["devices"] if not (entry["kind"] == "n" and entry["finger_um"] > 90)]
     assert len(kept) == len(source["devices"]) - 1
     source["devices"] = kept
-    with pytest.raises(TableError, match="no n fit within 1% of a 9"):
+    with pytest.raises(TableError, match="no n fit within 1% of a 89.8"):
         acm_balance(load("st"), "eight_1p68", ParameterTable(source, tmp_path / "cut.json"))
 
 
@@ -100,9 +101,16 @@ def test_both_methods_agree_within_ten_percent(acm, dc, variant, plan):
     assert agree(acm[(variant, plan)]["unit_um"], dc[(variant, plan)]["unit_um"])
 
 
-@pytest.mark.parametrize("plan", PLANS)
-def test_classic_balance_is_where_the_review_found_it(dc, plan):
-    assert dc[("st", plan)]["unit_um"] == pytest.approx(REVIEW[plan], rel=0.05)
+@pytest.fixture(scope="module")
+def review_dc(tmp_path_factory):
+    """The trip-point balance of the classic stage as the review swept it: N0:N1:N2 2:1:1, two N fingers per unit."""
+    base = study_sizes(load("st"), "eight_1p68", 55, (2, 1, 1), 2)
+    return dc_balance(base, list(REVIEW), tmp_path_factory.mktemp("review"))
+
+
+@pytest.mark.parametrize("plan", REVIEW)
+def test_classic_balance_is_where_the_review_found_it(review_dc, plan):
+    assert review_dc[plan]["unit_um"] == pytest.approx(REVIEW[plan], rel=0.05)
 
 
 @pytest.mark.parametrize("variant", VARIANTS)

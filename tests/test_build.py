@@ -127,7 +127,7 @@ def test_every_output_that_refused_sizes_remove_is_named(tree):
 
 def test_narrow_pfet_is_drawn_with_a_warning(tree):
     data = json.loads(sizes_file(tree).read_text())
-    data["p"]["p2"]["finger_um"] = 1.67
+    data["p"]["p2"] = {"units": 1, "fingers_per_unit": 2, "finger_um": 1.67}
     sizes_file(tree).write_text(json.dumps(data))
     result = run(tree, "mantle.build")
     assert result.returncode == 0, result.stderr

@@ -84,7 +84,7 @@ def test_ring_holds_every_finger_of_the_stage(variant):
     per_stage = sum(device.fingers for device in sizes.devices.values())
     assert len(lines) == 13 * per_stage
     widths = {re.search(r"W=(\S+)", line).group(1) for line in lines}
-    assert widths == {f"{sizes.devices[name].finger / 1000:g}" for name in ("n0", "p0")}
+    assert widths == {f"{device.finger / 1000:g}" for device in sizes.devices.values()}
 
     found = Counter(re.match(r"XM(\d+)_([NP]\d)_", line).groups() for line in lines)
     for stage in range(1, 14):

@@ -519,13 +519,13 @@ def table():
 
 # The limit is 1% of the finger asked for. The cases stay 0.01% clear of it, so they also hold if it were
 # taken of the fitted finger.
-@pytest.mark.parametrize("asked", [27.5, 27.5 * 1.0099, 27.5 / 1.0099])
+@pytest.mark.parametrize("asked", [27.025, 27.025 * 1.0099, 27.025 / 1.0099])
 def test_finger_within_one_percent_is_found(table, asked):
     found = table.lookup("n", asked)
-    assert found.kind == "n" and found.finger_um == 27.5
+    assert found.kind == "n" and found.finger_um == 27.025
 
 
-@pytest.mark.parametrize("asked", [27.5 * 1.0102, 27.5 / 1.0102])
+@pytest.mark.parametrize("asked", [27.025 * 1.0102, 27.025 / 1.0102])
 def test_finger_just_past_one_percent_is_refused(table, asked):
     with pytest.raises(TableError, match=re.escape(str(TABLE)) + r".*no n fit within 1%.*run python -m ulvro\.fit"):
         table.lookup("n", asked)
@@ -562,7 +562,7 @@ def test_kind_with_no_device_is_refused():
 
 # CURRENT OF A FITTED DEVICE
 def test_n_device_current_is_the_model_current(table):
-    device = table.lookup("n", 27.5)
+    device = table.lookup("n", 27.025)
     value = device.current(0.03, 0.0, 0.03, 0.0, 55.0, table.kelvin, number=True)
     expected = weak_inversion_current(0.03, 0.0, 0.03, 0.0, specific=device.specific_per_um * 55.0,
                                       slope=device.slope, vt0=device.vt0, kelvin=table.kelvin, dibl=device.dibl,

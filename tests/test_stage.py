@@ -128,12 +128,22 @@ def test_wider_p_fingers_reach_both_views(tmp_path):
         assert {w for _, w in device_lines(texts(wide)[name], "p")} == {3360}
 
 
-def test_committed_stage_draws_the_sizes_file(tmp_path):
+def test_stage_of_four_two_two_fingers_draws_them(tmp_path):
+    """The sizes committed before the window study: 4:2:2 fingers of 27.5 um and of 1.68 um."""
     cell = drawn(tmp_path, sizes_with())
     for well, width in ((False, 27500), (True, 1680)):
         row = channels(cell, well)
         assert [w for _, w, _ in row] == [width] * 10  # eight fingers and a dummy at each end
         assert {length for _, _, length in row} == {500}
+
+
+def test_committed_stage_draws_the_sizes_file(tmp_path):
+    """Twelve N fingers of 27.025 um, and P1, P0 and P2 of 3.36, 6.72 and 3.36 um, each row between two dummies."""
+    cell = drawn(tmp_path, load("st"))
+    n_row, p_row = channels(cell, False), channels(cell, True)
+    assert [w for _, w, _ in n_row] == [27025] * 14
+    assert [w for _, w, _ in p_row] == [3360, 3360, 6720, 3360, 3360]
+    assert {length for _, _, length in n_row + p_row} == {500}
 
 
 @pytest.mark.parametrize("finger_um", [0.42, 1.0, 1.515, 1.52])

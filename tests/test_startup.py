@@ -171,3 +171,10 @@ def test_window_start_read_with_the_stop_rule_fails(tmp_path):
     write_run(tmp_path, t0=22e-6, phases={"o13": 0.021}, counts_change={"tw": early})
     with pytest.raises(StartupError, match="window starts at"):
         measure(tmp_path)
+
+
+@pytest.mark.parametrize("argv, status", [(["--help"], 0), (["-x"], 2), (["a", "b"], 2)])
+def test_arguments(argv, status, capsys):
+    assert startup.main(argv) == status
+    out = capsys.readouterr()
+    assert "usage: python -m ulvro.startup" in (out.out if status == 0 else out.err)

@@ -68,25 +68,35 @@ def cell(request):
 
 
 # FINGER ORDER
-@pytest.mark.parametrize("kind, end", [("n", "n2"), ("p", "p2")])
-def test_committed_row_keeps_its_stage_k_device_at_both_ends(kind, end):
-    row = order(committed().devices, kind)
-    count = committed().devices[end].fingers // 2
+# Rows of equal fingers: the committed N row, and both rows of the sizes committed before the window study,
+# whose P row had two 1.68 um fingers to a unit. The committed P row is one finger of each device.
+EQUAL_ROWS = [("committed", "n", "n2"), ("stb_tile_eight_1p68", "n", "n2"), ("stb_tile_eight_1p68", "p", "p2")]
+
+
+@pytest.mark.parametrize("case, kind, end", EQUAL_ROWS)
+def test_row_of_equal_fingers_keeps_its_stage_k_device_at_both_ends(case, kind, end):
+    devices = case_sizes(case).devices
+    row = order(devices, kind)
+    count = devices[end].fingers // 2
     assert row[:count] == row[-count:] == [end] * count
     assert end not in row[count:-count]
 
 
-@pytest.mark.parametrize("kind", ["n", "p"])
-def test_every_device_is_on_the_row_centre(kind):
-    row = order(committed().devices, kind)
+@pytest.mark.parametrize("case, kind, end", EQUAL_ROWS)
+def test_every_device_of_a_row_of_equal_fingers_is_on_the_row_centre(case, kind, end):
+    row = order(case_sizes(case).devices, kind)
     assert set(centroids(row).values()) == {Fraction(len(row) - 1, 2)}
 
 
-@pytest.mark.parametrize("kind", ["n", "p"])
-def test_committed_row_breaks_only_beside_its_stage_k_device(kind):
-    row = fingers(committed().devices, kind)
+@pytest.mark.parametrize("case, kind, end", EQUAL_ROWS)
+def test_row_of_equal_fingers_breaks_only_beside_its_stage_k_device(case, kind, end):
+    row = fingers(case_sizes(case).devices, kind)
     breaks = [index for index in range(1, len(row)) if row[index - 1].right != row[index].left or row[index].split]
-    assert [row[index - 1].group for index in breaks] == [f"{kind}2", f"{kind}{'1' if kind == 'p' else '0'}"]
+    assert [row[index - 1].group for index in breaks] == [end, f"{kind}{'1' if kind == 'p' else '0'}"]
+
+
+def test_committed_p_row_holds_one_finger_of_each_device():
+    assert sorted(order(committed().devices, "p")) == ["p0", "p1", "p2"]
 
 
 @pytest.mark.parametrize("counts", [(4, 2, 2), (8, 4, 2), (4, 2, 6), (16, 8, 8), (15, 8, 8), (14, 7, 8),
@@ -175,10 +185,11 @@ def two_long_fingers(data):
         data["n"][name].update(fingers_per_unit=2, finger_um=67)
 
 
-@pytest.mark.parametrize("edit, farthest", [(None, 9435), (two_long_fingers, 4990)])
-def test_farthest_n_diffusion_from_the_tap(edit, farthest):
-    """Eight 16.75 um fingers per N unit and two of 67 um both keep LU.2.1, the long ones more easily."""
-    sizes = committed() if edit is None else sizes_with(edit)
+@pytest.mark.parametrize("case, farthest", [("committed", 2715), ("stb_tile_eight_1p68", 9435),
+                                            (two_long_fingers, 4990)])
+def test_farthest_n_diffusion_from_the_tap(case, farthest):
+    """Eight 3.305 um fingers per N unit (committed), eight of 16.75 um and two of 67 um all keep LU.2.1."""
+    sizes = sizes_with(case) if callable(case) else case_sizes(case)
     assert farthest_from_the_tap(tile.draw(sizes)) == farthest
 
 

@@ -133,10 +133,10 @@ def test_top_level_met1_of_the_links_turns_and_straps(ring):
     found = top_level_met1(ring)
     size = {name: (region.bbox().width(), region.bbox().height()) for name, region in found.items()}
     assert all(found[f"o{k}"].count() == 1 for k in range(1, 14))
-    assert {size[f"o{k}"] for k in range(1, 7)} == {(1460, 2270)}  # column to the track, then along it
-    assert {size[f"o{k}"] for k in range(8, 13)} == {(4050, 2270), (4055, 2270)}
-    assert size["o7"] == size["o13"] == (260, 6190)  # one straight column across the channel
-    assert found["vdd"].count() == 1 and size["vdd"] == (88560, 2710)
+    assert {size[f"o{k}"] for k in range(1, 7)} == {(1460, 7310)}  # column to the track, then along it
+    assert {size[f"o{k}"] for k in range(8, 13)} == {(4420, 7310)}
+    assert size["o7"] == size["o13"] == (260, 11230)  # one straight column across the channel
+    assert found["vdd"].count() == 1 and size["vdd"] == (101440, 2710)
     boxes = [shape.bbox() for shape in ring.cell("ulvro").shapes(ring.layer(*LAYERS["met1"])).each()]
     on_vss = [box for box in boxes if (kdb.Region(box) - found["vss"]).is_empty()]
     assert on_vss and {min(box.width(), box.height()) for box in on_vss} == {1000}

@@ -219,3 +219,27 @@ def test_run_key_ignores_comments_and_nothing_else():
     assert window.run_key(deck, "X1 a b\n") == window.run_key(deck.replace("a comment", "another"), "X1 a b\n")
     assert window.run_key(deck, "X1 a b\n") != window.run_key(deck.replace("0 1", "0 2"), "X1 a b\n")
     assert window.run_key(deck, "X1 a b\n") != window.run_key(deck, "X1 a c\n")
+
+
+# ARGUMENTS
+def test_help_exits_0(capsys):
+    with pytest.raises(SystemExit) as stop:
+        window.main(["--help"])
+    assert stop.value.code == 0
+    assert "usage: python -m ulvro.window" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("argv", [["nokit"], ["st", "--bogus"], ["st", "--jobs", "0"], ["st", "--fingers", "0"],
+                                  ["st", "--supplies"], ["st", "--kicks", "--plans", "a,b", "--unit", "50"],
+                                  ["st", "--supplies", "--kicks", "--plans", "four_3p36", "--unit", "50"],
+                                  ["st", "--ratio", "2:1"]])
+def test_refused_arguments_exit_2(argv, capsys):
+    with pytest.raises(SystemExit) as stop:
+        window.main(argv)
+    assert stop.value.code == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_unknown_plan_fails_before_any_run(capsys):
+    assert window.main(["st", "--plans", "nokit"]) == 1
+    assert "no finger plan 'nokit'" in capsys.readouterr().err

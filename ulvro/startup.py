@@ -10,7 +10,7 @@ import os
 import pathlib
 import sys
 
-from mantle.ngspice import NgspiceError, read_columns
+from mantle.ngspice import NgspiceError, output_lines, read_columns
 from mantle.waveform import WaveformError, average, crossings, frequency, swing
 
 NETS = [f"o{k}" for k in range(1, 14)]
@@ -34,11 +34,9 @@ def read_counts(path):
     """The deck's 'name value' lines, with every required name once and numbers only."""
     path = pathlib.Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise StartupError(f"{path}: the deck wrote no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise StartupError(f"{path}: cannot be read ({error})") from None
+        lines = output_lines(path)
+    except NgspiceError as error:
+        raise StartupError(str(error)) from None
     found = {}
     for number, line in enumerate(lines, start=1):
         fields = line.split()

@@ -6,18 +6,17 @@ MANTLE is a Python library of matched layout primitives for SKY130, built on `kl
 
 `st_stage` is the ring's stage. N0 and N1 are in series from `vss` to `out` with their gates on `in`, and N2 feeds the N0-N1 node from `vdd` with its gate on `out`. The P network mirrors it. Every device has L = 0.5 um.
 
-Each network is one row, a `CentroidArray` with a tied dummy at each end, placed by `mantle.placer` from the sizes file. With finger counts of 4:2:2 the row order is A B C A A C B A (A = N0 or P0, B = N1 or P1, C = N2 or P2), which puts every device on the row's centre. Both rows end on their supply diffusion, and a dummy has its gate and both diffusions on that supply. The N row sits in a p+ guard ring at `vss` and the P row in an n+ guard ring, in an n-well at `vdd`. The gate of `in` is contacted at the left end of each row and `out` at the right end, next to their columns.
+Each network is one row, a `CentroidArray` with a tied dummy at each end, placed by `mantle.placer` from the sizes file. With the committed finger counts of 4:4:4 the N row is A C C B B A A B B C C A (A = N0, B = N1, C = N2), which puts every device on the row's centre. The P row holds one finger of each device, of unequal width, and is placed B A C (P1, P0, P2) with each finger on an island of its own: three single fingers cannot share a centre, so each carries the least offset that the checker derives from the finger widths. Both rows end on their supply diffusion, and a dummy has its gate and both diffusions on that supply. The N row sits in a p+ guard ring at `vss` and the P row in an n+ guard ring, in an n-well at `vdd`. The gate of `in` is contacted at the left end of each row and `out` at the right end, next to their columns.
 
 The committed sizes are:
 
 | device | units | fingers per unit | finger | total width |
 |---|---|---|---|---|
-| N0 | 2 | 2 | 27.5 um | 110 um |
-| N1, N2 | 1 | 2 | 27.5 um | 55 um |
-| P0 | 2 | 2 | 1.68 um | 6.72 um |
-| P1, P2 | 1 | 2 | 1.68 um | 3.36 um |
+| N0, N1, N2 | 1 | 4 | 27.025 um | 108.1 um |
+| P0 | 1 | 1 | 6.72 um | 6.72 um |
+| P1, P2 | 1 | 1 | 3.36 um | 3.36 um |
 
-These sizes are provisional. In both committed sizes files every pfet is at least 3.36 um wide in all (`tests/test_sizes.py::test_no_pfet_below_3_36_um`), so that one eighth of it is still a legal 0.42 um device for the `pfet_eighth` fault. The sizes reader does not refuse a narrower pfet. The build draws it and prints a warning that names it and says that the one-eighth fault cannot be drawn from it.
+The start-window study chose them (`doc/sizing.md`): the P finger plan `one_6p72_3p36` with N0:N1:N2 = 1:1:1 and the N unit at the centre of the ring's start window at 150 mV, which runs from 77.0 to 139.2 um. In both committed sizes files every pfet is at least 3.36 um wide in all (`tests/test_sizes.py::test_no_pfet_below_3_36_um`), so that one eighth of it is still a legal 0.42 um device for the `pfet_eighth` fault. The sizes reader does not refuse a narrower pfet. The build draws it and prints a warning that names it and says that the one-eighth fault cannot be drawn from it.
 
 | port | layer | net |
 |---|---|---|
@@ -26,15 +25,15 @@ These sizes are provisional. In both committed sizes files every pfet is at leas
 | `vdd` | met1, n+ ring | P row sources, N2 |
 | `vss` | met1, p+ ring | N row sources, P2 |
 
-The stage measures 12.820 um by 35.675 um, as `make` prints, and signoff's `st_stage.area_um2` is 457.35 um² (`signoff run signoff/ulvro.toml -D variant=st`).
+The stage measures 14.660 um by 40.240 um, as `make` prints, and signoff's `st_stage.area_um2` is 589.92 um² (`signoff run signoff/ulvro.toml -D variant=st`).
 
 ## The classic ring
 
 `ulvro` in the `st` variant holds thirteen `st_stage` instances in two rows, stages 1 to 7 left to right above and stages 13 to 8 left to right below, so that the ring folds at both ends. The upper row is mirrored about x and the lower row about y, so both rows of P rings face a channel between the rows, and every `in` and `out` column can be reached from that side. A stage whose sizes file entry overrides the others is placed as its own cell (`st_stage_7`, for example) at its number.
 
-The lower row is spread so that stage 8's `in` column lies under stage 7's `out` column and stage 13's `out` column under stage 1's `in` column. The two nets that turn (`o7` and `o13`) then cross the channel as straight met1 columns. The other ring nets run on one met1 track per row, set between the tops of the supply columns beside the rings and the VDD strap. A link's top-level met1 is the driver's `out` column lengthened by 2.27 um to the track and a wire along the track, 1.46 um long in the upper row and 4.05 or 4.055 um in the lower row. Each turn is one met1 column of 6.19 um.
+The lower row is spread so that stage 8's `in` column lies under stage 7's `out` column and stage 13's `out` column under stage 1's `in` column. The two nets that turn (`o7` and `o13`) then cross the channel as straight met1 columns. The other ring nets run on one met1 track per row, set between the tops of the supply columns beside the rings and the VDD strap. A link's top-level met1 is the driver's `out` column lengthened by 7.31 um to the track and a wire along the track, 1.46 um long in the upper row and 4.42 um in the lower row. Each turn is one met1 column of 11.23 um.
 
-A met1 strap over both rows of P rings fills the channel and carries `vdd`. It is 88.56 um long and 2.71 um wide, the height of the channel. Met1 straps over the N rings, outside both rows, carry `vss` and are joined by a bar at the left, all 1 um wide. Every strap is narrower than the 3 um at which the wide-metal spacing rules start. `tests/test_ulvro.py::test_top_level_met1_of_the_links_turns_and_straps` measures these figures on the ring of the committed sizes.
+A met1 strap over both rows of P rings fills the channel and carries `vdd`. It is 101.44 um long and 2.71 um wide, the height of the channel. Met1 straps over the N rings, outside both rows, carry `vss` and are joined by a bar at the left, all 1 um wide. Every strap is narrower than the 3 um at which the wide-metal spacing rules start. `tests/test_ulvro.py::test_top_level_met1_of_the_links_turns_and_straps` measures these figures on the ring of the committed sizes.
 
 | port | layer | place |
 |---|---|---|
@@ -44,11 +43,11 @@ A met1 strap over both rows of P rings fills the channel and carries `vdd`. It i
 | `o8` to `o12` | met1 | link between stage k and k+1, lower row |
 | `o7`, `o13` | met1 | the turn's column, in the channel |
 
-The ring measures 91.720 um by 74.630 um (6,845.1 um², against the specification's 10,000 um², from `signoff run signoff/ulvro.toml -D variant=st`). It passes signoff DRC, LVS (208 devices and 15 ports) and PEX. With the stage-7 override of the `pfet_eighth` fault it measures 6,855.4 um² and passes signoff DRC and LVS, in a run on a scratch copy outside CI.
+The ring measures 104.600 um by 83.760 um (8,761.3 um², against the specification's 10,000 um², from `signoff run signoff/ulvro.toml -D variant=st`). It passes signoff DRC, LVS (195 devices and 15 ports) and PEX. The `pfet_eighth` fault draws stage 7 as `st_stage_7` with its pfets at one eighth, and signoff's faults check finds the start row failing with it (swing ratio 0.306 at sf). Signoff DRC and LVS of the ring with that override were run only for the earlier sizes (6,855.4 um², on a scratch copy outside CI), not for these.
 
-The wiring capacitance of each ring net is the sum of every capacitor on that net in the netlist that signoff extracts (`build/signoff/ulvro-st/netlists/ulvro.spice`). `python -m mantle.wirecap NETLIST NET ...` prints it for each net, with the least and the greatest, and `make check` prints it for `o1` to `o13` after signoff. In the `st` run of `make check` the least is 55.18 fF (`o1`) and the greatest 55.62 fF (`o13`). The stage's own columns, straps and gate contacts hold almost all of it.
+The wiring capacitance of each ring net is the sum of every capacitor on that net in the netlist that signoff extracts (`build/signoff/ulvro-st/netlists/ulvro.spice`). `python -m mantle.wirecap NETLIST NET ...` prints it for each net, with the least and the greatest, and `make check` prints it for `o1` to `o13` after signoff. In the `st` run of `signoff run signoff/ulvro.toml -D variant=st` on the committed sizes the least is 63.42 fF (`o4`, and `o1` the same) and the greatest 63.86 fF (`o13`). The stage's own columns, straps and gate contacts hold almost all of it.
 
-`tests/test_wirecap.py::test_ring_net_against_the_hand_calculation` compares `o1` with a hand calculation on the drawn GDS. The net's wires are traced on poly (field only), li1, met1 and met2 with KLayout regions. Each layer's area and perimeter are multiplied by the kit's area and fringe capacitance, and every edge that faces a wire of another net within 2 um adds the kit's sidewall coupling. The values come from `sky130A.tech`, extract style `ngspice`. The hand calculation gives 48.61 fF against 55.18 fF extracted, 11.9% low. The test allows 30%, so an extracted value halved or doubled fails. Without the sidewall term the same calculation gave 22.8 fF, in a run outside the tests, because most of the net's capacitance is coupling to the neighbouring stripes of the 27.5 um fingers.
+`tests/test_wirecap.py::test_ring_net_against_the_hand_calculation` compares `o1` with a hand calculation on the drawn GDS. The net's wires are traced on poly (field only), li1, met1 and met2 with KLayout regions. Each layer's area and perimeter are multiplied by the kit's area and fringe capacitance, and every edge that faces a wire of another net within 2 um adds the kit's sidewall coupling. The values come from `sky130A.tech`, extract style `ngspice`. The hand calculation gives 47.19 fF against 63.42 fF extracted, 25.6% low, close to the 30% that the test allows; with the earlier sizes (27.5 um fingers, b8c23fe) it was 48.61 against 55.18 fF, 11.9% low. What the hand calculation leaves out has not been traced. The test still fails an extracted value halved or doubled. Without the sidewall term the calculation gave 22.8 fF with the earlier sizes, in a run outside the tests, because most of the net's capacitance is coupling to the neighbouring stripes of the long fingers.
 
 ## Router
 
@@ -73,9 +72,9 @@ The N row sits in a tub of its own, with a p+ ring on `o` as its body contact, a
 | `vdd` | met1 column, left | N2, P0 and the tub's n+ tap |
 | `vss` | met1 column, right | N0, P2 and the substrate tap |
 
-The committed `stb` sizes give a Wn unit of 134 um as eight fingers of 16.75 um and a Wp unit of 3.36 um as two fingers of 1.68 um. The tile measures 33.280 um by 33.865 um, as `make` prints, and signoff's `stb_tile.area_um2` is 1127 um² (`signoff run signoff/ulvro.toml -D variant=stb`). Thirteen of them take about 14,650 um² before ring wiring, against the specification's 10,000 um² for the whole ring.
+The committed `stb` sizes give a Wn unit of 26.44 um, the stage's 60 mV balance, as eight fingers of 3.305 um, with N0:N1:N2 = 2:1:1, and the P plan `one_6p72_3p36`: P0 one finger of 6.72 um, P1 and P2 one of 3.36 um each (`doc/sizing.md`; the ring starts at all five corners over the whole sweep of 20 to 200 um with this plan). The tile measures 33.280 um by 23.485 um, as `make` prints, and signoff's `stb_tile.area_um2` is 781.58 um² (`signoff run signoff/ulvro.toml -D variant=stb`). Thirteen of them take about 10,160 um² before ring wiring, against the specification's 10,000 um² for the whole ring; the floorplan's one dnwell and one P band are not drawn yet. The P row holds one finger of each device and places them P1, P0, P2, so P2 sits at one end only.
 
-The eight fingers per N unit are kept for area, not for latch-up. Magic's rule LU.2.1 allows 15 um from any n diffusion of a tub to its p+ ring. The farthest n diffusion of the committed tile lies 9.435 um from it, and with two 67 um fingers per unit it would lie 4.99 um from the ring's side segments (`tests/test_stb_tile.py::test_farthest_n_diffusion_from_the_tap`). On a scratch copy with two 67 um fingers per unit, outside CI, `signoff run signoff/ulvro.toml -D variant=stb --only drc` and `--only lvs` passed `stb_tile` with Magic's full rules and no latch-up error. That tile measures 14.560 um by 84.115 um, and signoff's `stb_tile.area_um2` was 1224.7 um², 8.7% more than the committed tile. Its two tied dummies are 67 um fingers instead of 16.75 um. The tile does not yet draw stages with sizes of their own, and refuses a sizes file that has them.
+The eight fingers per N unit were kept for area, not for latch-up, when the tile was first drawn at 134 um. Magic's rule LU.2.1 allows 15 um from any n diffusion of a tub to its p+ ring. The farthest n diffusion of the committed tile lies 2.715 um from it, of the tile at 134 um with eight 16.75 um fingers (`tests/cases/stb_tile_eight_1p68.sizes.json`) 9.435 um, and with two 67 um fingers per unit it would lie 4.99 um from the ring's side segments (`tests/test_stb_tile.py::test_farthest_n_diffusion_from_the_tap`). On a scratch copy with two 67 um fingers per unit, outside CI, `signoff run signoff/ulvro.toml -D variant=stb --only drc` and `--only lvs` passed `stb_tile` with Magic's full rules and no latch-up error. That tile measures 14.560 um by 84.115 um, and signoff's `stb_tile.area_um2` was 1224.7 um², 8.7% more than the tile of eight 16.75 um fingers (1127 um²). Its two tied dummies are 67 um fingers instead of 16.75 um. The tile does not yet draw stages with sizes of their own, and refuses a sizes file that has them.
 
 The tile's schematic, `netlists/stb/stb_tile.spice`, is typed from the sizes file as the stage's is, one line per finger in the tile's layout order, so every plan that the tile draws has a schematic with the same fingers. The probe's sizes of finding R18 (L = 0.48 um, eight 5.07 um N fingers and two 1.33 um P fingers per unit) give a tile of 711.82 um² that passes signoff DRC and LVS, in a run on a scratch copy outside CI. A sizes file with a stage of its own sizes still gets the schematic of the tile that the other stages share, while its layout is refused.
 
@@ -116,7 +115,9 @@ That stage is then drawn as its own cell (`st_stage_7`) with its own schematic, 
 
 ## Sizing
 
-`mantle.sizing` holds the reference's limits of a ring in weak inversion as sympy expressions, the ACM weak-inversion current, and its fit to simulated currents. `ulvro/acm_lvt_tt.json` is the fitted table of the kit's lvt devices at each finger width that the stage draws, written by `python -m ulvro.fit` from `benches/acm_fit_nfet.sp` and `benches/acm_fit_pfet.sp`. `python -m ulvro.size VARIANT` prints the N unit at which the stage's networks balance at 60 mV for each P finger plan, from the fitted model and from the drawn stage's trip point in ngspice, and `--write PLAN` writes a sizes file at one of them. `doc/sizing.md` gives the figures and the method. The balance points lie outside the classic ring's start window, so the committed sizes files do not take them.
+`mantle.sizing` holds the reference's limits of a ring in weak inversion as sympy expressions, the ACM weak-inversion current, and its fit to simulated currents. `ulvro/acm_lvt_tt.json` is the fitted table of the kit's lvt devices at each finger width that the stage draws, written by `python -m ulvro.fit` from `benches/acm_fit_nfet.sp` and `benches/acm_fit_pfet.sp`. `python -m ulvro.size VARIANT` prints the N unit at which the stage's networks balance at 60 mV for each P finger plan, from the fitted model and from the drawn stage's trip point in ngspice, and `--write PLAN` writes a sizes file at one of them. `doc/sizing.md` gives the figures and the method.
+
+`benches/startup.sp` is the start-up bench that signoff runs (the `startup` bench of `signoff/ulvro.toml`): a ramped supply, a fixed 100 pA, 10 us kick into `o1`, and a transient run in segments that ends once every ring net has crossed VDD/2 twelve times, or at 400 ms. Its post script, `python -m ulvro.startup`, prints `swing_ratio`, `started`, `freq_hz`, `supply_ua` and `freq_agree_pct` from the waveform. `python -m ulvro.window` runs the same bench over the N unit of each P finger plan at 150 mV and the five corners, and bisects the edges of the start window. The classic ring's 60 mV balance lies under its start window in every plan tried, so it sits at the centre of its widest window (77.0 to 139.2 um, N0:N1:N2 = 1:1:1). The bulk-driven ring's balance lies inside its window, and it sits there.
 
 ## Matched arrays
 
@@ -168,13 +169,13 @@ which writes `ulvro.spice` beside the cells. Magic finds the stage in the same f
 
 | folder | contents |
 |---|---|
-| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the SPICE statement reader, the reader of extracted wiring capacitance, the layout build, the Magic export, the sizing formulas and weak-inversion fit, the ngspice runner and the trip-point reader |
-| `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers, the fitted device table and its generator, the 60 mV balance and the sizes generator |
+| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the SPICE statement reader, the reader of extracted wiring capacitance, the layout build, the Magic export, the sizing formulas and weak-inversion fit, the ngspice runner, the trip-point reader and the waveform measures (crossings, swing, average, frequency) |
+| `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers, the fitted device table and its generator, the 60 mV balance and the sizes generator, the start-up bench's post script and the start-window study |
 | `cells/` | one layout generator per cell |
 | `netlists/` | the sizes files, hand-written schematics of the test cells, and the stage, tile and ring schematics that `ulvro/netlists.py` types out |
 | `benches/` | ngspice decks |
 | `signoff/` | the configuration, the cells of each variant (`ulvro-<variant>.cells.toml`), the locked limits and the pending list |
-| `doc/` | the design review table, the placement record and checker, and the sizing note |
+| `doc/` | the design review table, the placement record and checker, the sizing note, and in `doc/window/` the window study's reports, each typed by the command in its first lines |
 | `tests/` | pytest tests, in `tests/cases/` the fixed configurations of the test cells and the fixed sizes files of the stage and tile tests, and in `tests/faults/` the planted faults |
 
 ## Building and checking
@@ -199,4 +200,4 @@ Then:
 | `make placement` | runs `python -m mantle.check` on every placement record with its GDS, and fails if any property fails |
 | `make check` | exports to Magic as `make mag` does and runs `signoff run signoff/ulvro.toml -D variant=<variant> -D view=mag --only drc,lvs` for both variants side by side, then `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then the tests (one of which reads the `st` run's extracted ring) and `make placement`, prints `signoff/pending` and all four signoff outputs, and prints the extracted capacitance of each ring net of `ulvro-st` with the least and the greatest |
 
-`make VARIANTS=st` builds and checks one variant. The ring-net comparison of the tests needs the `st` run, so `make VARIANTS=stb check` fails it. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap`, `python -m mantle.magic`, `python -m ulvro.fit` and `python -m ulvro.size` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything.
+`make VARIANTS=st` builds and checks one variant. The ring-net comparison of the tests needs the `st` run, so `make VARIANTS=stb check` fails it. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap`, `python -m mantle.magic`, `python -m ulvro.fit`, `python -m ulvro.size`, `python -m ulvro.window` and `python -m ulvro.startup` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything.

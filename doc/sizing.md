@@ -2,7 +2,7 @@
 
 The stage is balanced the way the reference balances its rings (Analysis, Design and Test of Ultra-Low-Voltage CMOS Ring Oscillators, section 3.1): the N unit is the width at which the N and P networks carry equal current at a supply of 60 mV. We find that width twice, once from a fitted weak-inversion model solved with sympy, and once from the trip point of the drawn stage in ngspice. Both use the kit's lvt devices at tt and 27 °C, at the finger widths that the stage draws.
 
-The balance sets where the stage has its gain. It is not where the ring starts at every corner, which the start-window study decides. The committed sizes files are unchanged by this work.
+The balance sets where the stage has its gain. It is not where the ring starts at every corner, which the start-window study below decides: it sweeps the N unit of each P finger plan at 150 mV and the five corners, with the start-up bench that signoff runs, and the committed sizes files take its choice.
 
 ## Limits of a ring in weak inversion
 
@@ -35,19 +35,23 @@ The table holds every P finger of the plans below, the N fingers of both committ
 
 | kind | finger (um) | n | σ | m | V_T0 (V) | I_S (nA per um) | fit rms (%) | largest fit error (%) | largest check error (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| n | 3.325 | 1.473 | −0.302 | 2.401 | 0.554 | 520 | 5.6 | 42 | 2.1 |
-| n | 13.395 | 1.375 | −0.038 | 1.187 | 0.541 | 443 | 2.0 | 18 | 1.2 |
-| n | 16.75 | 1.369 | −0.027 | 1.158 | 0.540 | 455 | 1.7 | 14 | 1.4 |
-| n | 23.845 | 1.361 | −0.013 | 1.123 | 0.540 | 472 | 1.4 | 10 | 1.6 |
-| n | 27.5 | 1.359 | −0.009 | 1.112 | 0.539 | 477 | 1.4 | 9 | 1.6 |
-| n | 95.115 | 1.347 | 0.017 | 1.055 | 0.538 | 504 | 1.4 | 3 | 1.5 |
+| n | 3.305 | 1.474 | −0.306 | 2.428 | 0.554 | 525 | 5.6 | 42 | 2.1 |
+| n | 9.92 | 1.384 | −0.054 | 1.231 | 0.541 | 425 | 2.5 | 23 | 1.0 |
+| n | 12.7 | 1.376 | −0.041 | 1.193 | 0.541 | 440 | 2.1 | 18 | 1.2 |
+| n | 15 | 1.372 | −0.032 | 1.171 | 0.541 | 450 | 1.8 | 16 | 1.3 |
+| n | 23.85 | 1.361 | −0.013 | 1.123 | 0.540 | 472 | 1.4 | 10 | 1.6 |
+| n | 27.025 | 1.359 | −0.009 | 1.113 | 0.540 | 477 | 1.4 | 9 | 1.6 |
+| n | 36.1 | 1.355 | −0.001 | 1.094 | 0.539 | 487 | 1.3 | 7 | 1.7 |
+| n | 56.81 | 1.349 | 0.009 | 1.071 | 0.539 | 501 | 1.4 | 4 | 1.6 |
+| n | 90.31 | 1.347 | 0.017 | 1.055 | 0.538 | 503 | 1.4 | 3 | 1.5 |
 | p | 1.68 | 1.589 | 0.548 | 0.668 | 0.391 | 55.7 | 2.5 | 9 | 2.0 |
 | p | 3.36 | 1.604 | 0.525 | 0.687 | 0.420 | 67.0 | 2.4 | 8 | 1.8 |
 | p | 6.72 | 1.425 | 0.456 | 0.650 | 0.418 | 63.1 | 2.5 | 8 | 2.0 |
+| p | 13.44 | 1.423 | 0.445 | 0.654 | 0.418 | 64.5 | 2.6 | 8 | 1.7 |
 
-Every error is the model's current over the simulated one, minus 1. The largest fit errors lie at a drain 5 mV above a source of 40 to 50 mV with the gate at 0 to 15 mV, the smallest currents of the grid, where the model falls under the simulation. They grow as the nfet narrows: the 3.325 um nfet is fitted worst, with m at 2.40 near the top of its range of 0.5 to 2.5, and meets its three check points within 2.1%. The model is held to the check points only, so a weak fit away from the stage's biases passes; this is a known weakness of the narrow nfet's fit, which the balance of `stb` with the second plan takes.
+Every error is the model's current over the simulated one, minus 1. The largest fit errors lie at a drain 5 mV above a source of 40 to 50 mV with the gate at 0 to 15 mV, the smallest currents of the grid, where the model falls under the simulation. They grow as the nfet narrows: the 3.305 um nfet, the finger of the committed `stb` sizes, is fitted worst, with m at 2.43 near the top of its range of 0.5 to 2.5, and meets its three check points within 2.1%. The model is held to the check points only, so a weak fit away from the stage's biases passes; this is a known weakness of the narrow nfet's fit, which the balance of `stb` with `one_6p72_3p36` takes.
 
-These are the figures of `ulvro/acm_lvt_tt.json` as `python -m ulvro.fit` wrote it at c51cb43 (ngspice 45, the kit's `combined` models). `tests/test_fit_table.py` runs the generator again, requires the same table, and holds every check point within 10% of a fresh simulation. The 3.325 um nfet lies in the kit's 3 to 5 um width bin, and the wider N fingers in the 7 um and wider bin.
+These are the figures of `ulvro/acm_lvt_tt.json` as `python -m ulvro.fit` wrote it at 425fd02 (ngspice 45, the kit's `combined` models). `tests/test_fit_table.py` runs the generator again, requires the same table, and holds every check point within 10% of a fresh simulation. The 3.305 um nfet lies in the kit's 3 to 5 um width bin, and the wider N fingers in the 7 um and wider bin.
 
 ## The 60 mV balance
 
@@ -56,27 +60,112 @@ The stage is held with its input and output at VDD/2 = 30 mV. The balance is the
 - **acm**: each network's inner node is solved from its node equation with `sympy.nsolve`, and the unit from the current balance with `sympy.solve`, in `ulvro/balance.py`. Each device takes the fit of its own finger width.
 - **dc**: `benches/trip_60mv.sp` sweeps the input of many stages at once, each typed by `ulvro.stage.spice_lines` as the drawn stage's netlist is, at VDD = 60 mV and a step of 0.1 mV. The trip point of each is read where the output crosses the input. A coarse run of N units from 4 to 519 um finds the two widths around VDD/2, and a fine run of nine widths between them gives the balance by interpolation in the log of the width.
 
-N0:N1:N2 is 2:1:1 in both variants, with two N fingers per unit in `st` and eight in `stb`, as the committed sizes files have them, and L = 0.5 um. The P unit is 3.36 um in both plans.
+The balance is taken at the committed N0:N1:N2 and N fingers per unit: 1:1:1 with four fingers per unit in `st` and 2:1:1 with eight in `stb`, both as the window study chose them below, and L = 0.5 um. The P unit is 3.36 um in every plan but `one_13p44_6p72`, whose P1 and P2 are 6.72 um.
 
 | plan | P fingers |
 |---|---|
 | `eight_1p68` | P0 four fingers of 1.68 um, P1 and P2 two each |
 | `one_6p72_3p36` | P0 one finger of 6.72 um, P1 and P2 one of 3.36 um each |
+| `four_3p36` | P0 two fingers of 3.36 um, P1 and P2 one each |
+| `one_13p44_6p72` | P0 one finger of 13.44 um, P1 and P2 one of 6.72 um each |
 
 | variant | plan | acm (um) | dc (um) | acm − dc |
 |---|---|---|---|---|
-| `st` | `eight_1p68` | 189.38 | 189.43 | −0.03% |
-| `st` | `one_6p72_3p36` | 26.81 | 26.50 | +1.17% |
+| `st` | `eight_1p68` | 358.50 | 358.83 | −0.09% |
+| `st` | `one_6p72_3p36` | 51.16 | 49.62 | +3.11% |
+| `st` | `four_3p36` | 225.99 | 225.08 | +0.41% |
+| `st` | `one_13p44_6p72` | 144.08 | 143.13 | +0.66% |
 | `stb` | `eight_1p68` | 191.00 | 190.44 | +0.30% |
-| `stb` | `one_6p72_3p36` | 26.48 | 26.44 | +0.15% |
+| `stb` | `one_6p72_3p36` | 26.43 | 26.44 | −0.02% |
+| `stb` | `four_3p36` | 120.78 | 120.41 | +0.31% |
+| `stb` | `one_13p44_6p72` | 79.20 | 79.35 | −0.19% |
 
-The figures were printed by `python -m ulvro.size st` and `python -m ulvro.size stb` on main at c51cb43. The two methods must agree within 10% of the dc width, and the command exits 1 when they do not. `tests/test_balance.py` computes both again and holds them to this table and to each other, and a table with the N and P fits swapped must fail that agreement.
+The figures were printed by `python -m ulvro.size st` and `python -m ulvro.size stb` on the tree of 425fd02. The two methods must agree within 10% of the dc width, and the command exits 1 when they do not. `tests/test_balance.py` computes both again and holds them to this table and to each other, a table with the N and P fits swapped must fail that agreement, and the classic stage at 2:1:1 with two fingers per unit must balance where the review found it (190 and 27 um with the first two plans). At c51cb43, with both variants at 2:1:1, the inner nodes sat at about x = 13.7 mV and y = 44.5 mV with `eight_1p68`, and x = 13.7 to 14.0 mV and y = 34 mV with `one_6p72_3p36`. The eight 1.68 um fingers carry over twice the current per um of the 6.72 um finger (see the width bins in the README), so `eight_1p68` needs about seven times the N width of `one_6p72_3p36`.
 
-At the balance the inner nodes sit at about x = 13.7 mV and y = 44.5 mV with the first plan, and x = 13.7 to 14.0 mV and y = 34 mV with the second. The eight 1.68 um fingers carry over twice the current per um of the 6.72 um finger (see the width bins in the README), so the first plan needs about seven times the N width of the second.
+## The start-up bench
 
-## What the balance means for the ring
+`benches/startup.sp` is the `startup` bench of `signoff/ulvro.toml`, and the window study below runs the same deck. VDD ramps from 0 in 10 us with every ring net at 0, and a 100 pA, 10 us current pulse into `o1` after the ramp stands for noise, the same at every corner and sample. The transient runs in segments of 2 ms (1/200 of its cap). After each segment the control block counts, on every ring net, the steps across VDD/2 after the kick, and the run ends once every net has twelve, or at the cap of 400 ms. A first pass takes steps of at most 4 us. A ring that makes its crossings runs again from the start with steps of at most 2 us, and that waveform is measured. At 20 us a 4 kHz bulk-driven ring came out up to 5% slow and its two frequency estimates 1.2% apart, and a first pass at 20 us took five times the Newton iterations of one at 4 us on the bulk-driven ring. The deck writes every ring net, VDD and its current with `wrdata`, and its counts and `.meas` frequency to a file of its own.
 
-Both balances of the classic stage lie outside the window in which the ring started at all five corners at 150 mV (55 to 60 um of N unit, with the second plan). With the first plan the balance asks for 190 um of N unit, which would not fit the area limit. The window study therefore chooses the plan and the widths, and `mantle:sizing:balance_60mv` stays in `signoff/pending` until widths that balance at 60 mV are chosen inside a start window.
+`python -m ulvro.startup`, the bench's post script, reads both files and prints:
+
+- `swing_ratio`: the least peak-to-peak swing over the 13 ring nets in the window, over VDD. The window runs from the time at which the last net makes its sixth crossing after the kick to the end. For a ring that never made its crossings, it is the last 40% of the run.
+- `started`: 1 only when every net made its twelve crossings and `swing_ratio` is at least 0.6.
+- `supply_ua`: the time average of the supply current over the window.
+- `freq_hz`: the deck's `.meas` frequency, two periods of `o1` from the window's start. Printed only for a ring that started.
+- `freq_agree_pct`: that frequency against a numpy estimate from every rising crossing of `o1` in the window, in percent. Printed only for a ring that started.
+
+The post script recounts the crossings from the waveform and fails when its count, the window's start or VDD/2 differ from the deck's. A missing file, a garbled line or a value that is not a number fails it with an error, never a 0 (`tests/test_startup.py`). The deck's stop counts a step across VDD/2 whose later sample lies after the kick, while its `.meas` counts a crossing by its interpolated time. The two differ on a step that straddles the kick's end, and the post script reads each count as the deck does. `tests/test_window.py` runs the bench once on the classic ring at tt and holds `freq_hz`, `swing_ratio` and `freq_agree_pct` to a plain reading of the same waveform: the period from two rising crossings of VDD/2 on `o7`, and the least peak-to-peak over the nets. A `.meas` frequency off by a factor of 2 either way gives `freq_agree_pct` of 50 or 100, over the row's 1%.
+
+## The start window
+
+`python -m ulvro.window VARIANT --plans ... --ratio N0:N1:N2 --fingers F` runs the start-up bench on the schematic ring at 150 mV, 27 °C and the five corners. The ring is typed from the committed sizes file with the plan's P fingers, the N unit and ratio given, and F N fingers per unit, so every run is at drawn finger widths. The N unit is swept over 20 to 200 um in 25 steps of 10%, and each window edge is bisected until it is known within 1 um. Each run has its own folder under `build/window-run`, one ngspice thread and the machine's cores shared among the runs. The sf and fs corners run at every width, and tt, ss and ff where both of them started, since a width at which either is stuck lies outside the window. A run's netlist joins the parallel fingers of each device into one instance of the kit's device with `m` set to their count. This is the same circuit, so the study's runs are shorter. On the classic ring at tt the two forms give the same figures within 0.1% (`tests/test_window.py::test_merged_and_typed_rings_give_the_same_figures`), and on the bulk-driven ring at tt and 20 um they gave 4104.59 and 4104.58 Hz in a run outside the tests. Signoff runs the ring as typed.
+
+Cases of the issue's table were repeated first, before the study relied on the rest. The issue's table has the classic ring with `one_6p72_3p36` at 2:1:1 starting at all five corners at 55 um, and stuck at fs at 52.5 um and at sf at 65 um. A first version of the bench (one pass at 20 us, in a run outside the tests) gave the same verdicts at 55, 52.5 and 65 um, and stuck at fs at 45 um. In the study with the deck of 425fd02 (`doc/window/st_2-1-1_2f.md`), the ring starts at all five corners at 55.08 um, and is stuck at fs at 54.47 um and at sf at 64.78 um.
+
+The full tables, one row for each width and a verdict with the swing ratio for each corner, are in `doc/window/`. Each was typed by the command named in its first lines. The attempts were run with the deck of 425fd02, whose first pass took steps of at most 20 us. The chosen points were run again with the deck as committed now (first pass at 4 us), and gave the same windows: `doc/window/st_1-1-1_4f.md`, `doc/window/stb_2-1-1_8f_final.md`, `*_supplies.md` and `*_kicks.md`. The balance in each table is the trip-point balance at that ratio and finger count.
+
+### Classic ring (`st`)
+
+| attempt | plan | N0:N1:N2, N fingers per unit | window (um) | width (um) | balance (um) | balance to the window |
+|---|---|---|---|---|---|---|
+| 1 | `one_6p72_3p36` | 2:1:1, 2 | 55.08 to 64.05 | 8.97 | 26.50 | 107.8% of the balance under its low edge |
+| 2 | `four_3p36` | 2:1:1, 2 | 126.19 to 136.08 | 9.89 | 118.96 | 6.1% under its low edge |
+| 3 | `one_13p44_6p72` | 2:1:1, 2 | none from 20 to 200 (sf stuck from 79.62, fs from 87.30 down) | | 75.78 | |
+| 4 | `eight_1p68` | 2:1:1, 2 | none (fs stuck at every width) | | 189.43 | |
+| 5 | `one_6p72_3p36` | 1:1:1, 2 | 77.00 to 140.88 | 63.88 | 49.85 | 54.5% under its low edge |
+| 6 | `one_6p72_3p36` | 1:1:1, 4 | 77.00 to 139.20 | 62.20 | 49.62 | 55.2% under its low edge |
+
+Attempts 1 to 5 are `doc/window/st_2-1-1_2f.md` and `doc/window/st_1-1-1_2f.md` (deck of 425fd02). Attempt 6 is `doc/window/st_1-1-1_4f.md`, run again with the deck as committed. In every plan the 60 mV balance lies under the start window. The pfet's current grows faster from 60 to 150 mV than the nfet's, so at 150 mV the ring needs more N than the balance gives. No plan brings its balance into its window, so `mantle:sizing:balance_60mv` stays pending for the classic ring (`ulvro-st`). The best distance is attempt 2, 6.1% under its window. That plan cannot be drawn in the area row: a scratch build of the ring at the centre of its window (131.135 um, 2:1:1, two fingers per unit) measured 90.460 by 154.130 um, 13,943 um², against 10,000 um².
+
+N0:N1:N2 = 1:1:1 widens the classic window from 9 um to about 62 um. The classic ring therefore takes the centre of its widest window: `one_6p72_3p36`, 1:1:1, four N fingers per unit, N unit 108.1 um (fingers of 27.025 um), 28.8% of the unit from either edge of the window of attempt 6. It was written by `python -m ulvro.size st --write one_6p72_3p36 --unit 108.1 --ratio 1:1:1 --fingers 4`. Scratch builds of the ring at 108.94 um, 1:1:1, measured 79.540 by 138.650 um (11,028 um²) with two fingers per unit, 104.600 by 84.180 um (8,805 um²) with four and 145.060 by 66.020 um (9,577 um²) with six. Four fingers fit best, so the window was measured again at four (attempt 6). The committed ring at 108.1 um measures 104.600 by 83.760 um in `make` (8,761 um²). Signoff's `ulvro.area_um2` is 8,761.3 um² (`signoff run signoff/ulvro.toml -D variant=st` on this change's tree). At 2:1:1, a scratch build of the ring with `one_6p72_3p36` at 59.565 um, the centre of attempt 1, measured 90.460 by 89.270 um (8,075 um²).
+
+### Bulk-driven ring (`stb`)
+
+| plan | N0:N1:N2, N fingers per unit | window (um) | balance (um) | margins of the balance to the window |
+|---|---|---|---|---|
+| `eight_1p68` | 2:1:1, 8 | 58.36 to 200 (the sweep's end) | 190.44 | 69.4% to the low edge, 5.0% to the sweep's end |
+| `one_6p72_3p36` | 2:1:1, 8 | 20 to 200 (both ends of the sweep) | 26.44 | 24.4% to the sweep's low end, 656.5% to its high end |
+| `four_3p36` | 2:1:1, 8 | 32.44 to 200 | 120.41 | 73.1%, 66.1% |
+| `one_13p44_6p72` | 2:1:1, 8 | 22.44 to 200 | 79.35 | 71.7%, 152.1% |
+| `one_6p72_3p36` | 1:1:1, 8 | 20 to 200 | 54.96 | 63.6%, 263.9% |
+
+The tables are `doc/window/stb_2-1-1_8f.md` and `doc/window/stb_1-1-1_8f.md` (deck of 425fd02), and `doc/window/stb_2-1-1_8f_final.md` for the chosen plan with the deck as committed (the same window and balance). Every plan's balance lies inside its window, so the bulk-driven ring meets the specification's balance at 60 mV inside a start window. It takes `one_6p72_3p36` at 2:1:1 and its balance, 26.44 um (eight fingers of 3.305 um), written by `python -m ulvro.size stb --method dc --write one_6p72_3p36`. This point needs the least N width of the four: 106 um a stage against 165 um at 1:1:1. The drawn `stb_tile` at this point measures 33.280 by 23.485 um in `make` (781.6 um², against 1127 um² at 134 um). Thirteen tiles as drawn take 10,161 um², before the floorplan's shared dnwell and P band. Both ends of its window are the sweep's, so the margins are at least the ones given.
+
+### The one-eighth fault
+
+In both plans that the rings take, one eighth of every P device can be drawn with fewer fingers: one 0.84 um finger for P0 and one 0.42 um finger each for P1 and P2. `tests/faults/pfet_eighth_st.patch` and `pfet_eighth_stb.patch` write that override for stage 7 into the sizes files, and signoff's `pfet_eighth` fault of each variant must fail the start row with it.
+
+### Lowest supply at which sf and fs start
+
+The chosen point of each ring at 150, 130, 110 and 90 mV, with a cap of 4 s under 150 mV (`--supplies`, deck as committed):
+
+| ring | point | sf | fs |
+|---|---|---|---|
+| `st` | `one_6p72_3p36`, 1:1:1, 108.1 um | starts at 150 mV (0.96 of VDD), stuck at 130 mV | starts at 150 mV (0.93), stuck at 130 mV |
+| `stb` | `one_6p72_3p36`, 2:1:1, 26.44 um | starts down to 110 mV (0.71 of VDD), stuck at 90 mV | starts down to 130 mV (0.81), stuck at 110 mV |
+
+The bulk-driven ring keeps 20 mV of supply in hand at both corners. The classic ring has none at the steps run: it starts at 150 mV and stays stuck at 130 mV at both corners, with no swing at all after 1 s at 130 mV either. This is the margin figure of finding R9.
+
+### Signoff's start-up rows at the chosen points
+
+`signoff run signoff/ulvro.toml -D variant=st` on this change's tree, on the extracted classic ring: `start_150mv` 0.926 at its worst corner (fs; 0.926 to 1.035 over the five), `mismatch_start_150mv` 40 of 40 samples at tt, `current_150mv` 3.65 nA, `freq_agreement` 1.3e-7%, `area` 8,761.3 um². The frequency is 528 Hz at tt and 43 to 2,057 Hz over the corners. `-D variant=stb`, on the schematic (the ring has no layout): `start_150mv` 0.929 at its worst corner (sf; 0.929 to 1.145), 40 of 40 samples, 4.34 nA, 1.5e-4%, 2,923 Hz at tt and 369 to 8,990 Hz over the corners. The `pfet_eighth` fault brings the start row to 0.306 (classic) and 0.527 (bulk-driven) at sf, both caught.
+
+`signoff sim signoff/ulvro.toml startup --corner tt --schematic --at vdd=0.03 --samples 0`, the classic ring at 30 mV, under the Schmitt-trigger limit, printed `swing_ratio = 0`, `started = 0` and `supply_ua = 0.000782919`: a stuck ring is a measured miss (finding R6).
+
+### CPU time of the start-up bench
+
+One run of the bench at each corner at 150 mV, each the deck that signoff wrote, run again alone under `/usr/bin/time` on this machine (user and system CPU seconds; one ngspice thread):
+
+| ring | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| classic, extracted (195 devices) | 14.4 | 62.3 | 7.8 | 122.0 | 8.4 |
+| bulk-driven, schematic (455 fingers) | 9.6 | 24.5 | 71.2 | 32.8 | 10.5 |
+
+The slow corners run longest, because the run lasts twelve crossings: the classic ring runs at 43 Hz at sf and 82 Hz at ss. The bulk-driven ring at ff (9 kHz) takes many Newton iterations in its first pass. From these, a whole signoff run of the classic ring takes about 25 CPU-minutes: about 800 s for the five corners, the 40 samples at tt and the 80 mV run; about 470 s for the `pfet_eighth` fault, whose clean and faulted copies each run the start row at five corners; and a few minutes for the other faults, DRC, LVS and extraction. The bulk-driven ring takes about 19 CPU-minutes (600 s, about 400 s and the rest). These are projections from the table, not timed runs; `.ci/run` prints the time of each of its steps.
+
+### Kick on another net and of the other sign
+
+At sf and fs, the chosen point of each ring was run with the bench's kick, with the same kick into `o7`, and with -100 pA into `o1` (`--kicks`, deck as committed). Every run started, and the swing ratio did not change to two places: 0.96 at sf and 0.93 at fs for the classic ring, 0.93 and 0.97 for the bulk-driven ring (`doc/window/st_kicks.md`, `doc/window/stb_kicks.md`).
 
 ## Commands
 
@@ -86,5 +175,10 @@ Both balances of the classic stage lie outside the window in which the ring star
 | `python -m ulvro.size VARIANT` | prints both balance points of each plan and their difference |
 | `python -m ulvro.size VARIANT --method acm` | the fitted model only, in about a second |
 | `python -m ulvro.size VARIANT --method dc --write PLAN --to FILE` | writes a sizes file at that plan's balance, naming its generator and method |
+| `python -m ulvro.size VARIANT --write PLAN --unit UM [--ratio A:B:C] [--fingers F]` | writes a sizes file at the N unit given, the window study's choice |
+| `python -m ulvro.window VARIANT --plans A,B --ratio A:B:C --fingers F --report FILE` | sweeps the start window of each plan and bisects its edges |
+| `python -m ulvro.window VARIANT --supplies --plans PLAN --unit UM ...` | the chosen point at sf and fs at 150, 130, 110 and 90 mV |
+| `python -m ulvro.window VARIANT --kicks --plans PLAN --unit UM ...` | the chosen point at sf and fs with the kick on `o1`, on `o7` and of the other sign |
+| `python -m ulvro.startup FOLDER` | the start-up bench's figures from a run folder (signoff runs it with `$SIGNOFF_DIR`) |
 
-Without `--to`, `--write` replaces `netlists/<variant>/ulvro.sizes.json`. The written file keeps the committed N0:N1:N2 and fingers per unit, rounds the N finger to the 5 nm grid, and takes the plan's P fingers.
+Without `--to`, `--write` replaces `netlists/<variant>/ulvro.sizes.json`. The written file keeps the committed N0:N1:N2 and fingers per unit unless `--ratio` and `--fingers` are given, rounds the N finger to the 5 nm grid, and takes the plan's P fingers.

@@ -4,5 +4,5 @@ typed by ulvro/window.py (python -m ulvro.window stb --supplies --plans one_6p72
 
 | corner | 150 mV | 130 mV | 110 mV | 90 mV |
 |---|---|---|---|---|
-| sf | starts 0.93 | starts 0.84 | starts 0.71 | stuck 0.01 |
+| sf | starts 0.93 | starts 0.84 | starts 0.71 | stuck 0.00 |
 | fs | starts 0.97 | starts 0.81 | stuck 0.01 | stuck 0.00 |
