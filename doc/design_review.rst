@@ -43,7 +43,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - A ring that does not start voids its run instead of counting a miss.
      - high
      - ``started`` and ``swing_ratio`` come from the waveform in the post script.
-     - ``ulvro/startup.py`` takes ``started`` and ``swing_ratio`` from the waveform, and ``freq_hz`` and ``freq_agree_pct`` are the bench's ``may_fail``. ``tests/test_startup.py`` holds a flat waveform to ``started = 0`` and a swing ratio of 0, one net at a quarter swing among twelve full ones to 0.25 and ``started = 0``, the start limit just under and just over 0.6, nets in another column order and the weak net at either place to the same figures, and a missing or garbled file, a deck and waveform that disagree, and a stuck ring given a frequency, to an error, never a 0. ``signoff sim signoff/ulvro.toml startup --corner tt --schematic --at vdd=0.03 --samples 0`` (classic ring, 30 mV, under the Schmitt-trigger limit) printed ``swing_ratio = 0``, ``started = 0`` and ``supply_ua = 0.000782919``, a measured miss, on this change's tree. Signoff's runs of both variants in CI measure the stuck pfet_eighth rings as misses, not voided runs.
+     - ``ulvro/startup.py`` takes ``started`` and ``swing_ratio`` from the waveform, and ``freq_hz`` and ``freq_agree_pct`` are the bench's ``may_fail``. ``tests/test_startup.py`` holds a flat waveform to ``started = 0`` and a swing ratio of 0, one net at a quarter swing among twelve full ones to 0.25 and ``started = 0``, the start limit just under and just over 0.6, nets in another column order and the weak net at either place to the same figures, and a missing or garbled file, a deck and waveform that disagree, and a stuck ring given a frequency, to an error, never a 0. ``signoff sim signoff/ulvro.toml startup --corner tt --schematic --at vdd=0.03 --samples 0`` (classic ring, 30 mV, under the Schmitt-trigger limit) printed ``swing_ratio = 0``, ``started = 0`` and ``supply_ua = 0.000782919``, a measured miss, on the tree of 2c8a144 outside CI. Signoff's runs of both variants in CI at 2c8a144 measured the pfet_eighth rings at sf as misses (swing ratios 0.306 and 0.527), not voided runs.
    * - R7
      - Both variants share one name, one pending list and one set of faults.
      - medium
@@ -83,12 +83,12 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - With four units drawn as eight fingers, one eighth of a 1.68 um pfet finger is 0.21 um, so ``pfet_eighth`` stops at the build.
      - high
      - The fault scales each device's total width and draws fewer fingers (one 0.42 um finger for P1 and P2, two for P0). The 3.36 um unit stays.
-     - ``tests/test_sizes.py::test_eighth_of_a_finger_is_refused`` shows the refusal of 0.21 um fingers. The stage-7 override with fewer fingers is built (R15). The fault is not built yet, and the rule stands in the ``mantle:fault:pfet_eighth`` row.
+     - ``tests/test_sizes.py::test_eighth_of_a_finger_is_refused`` shows the refusal of 0.21 um fingers. The stage-7 override with fewer fingers is built (R15). The plan that both rings now take has one P finger a device, and its fault draws one 0.84 um finger for P0 and one 0.42 um finger each for P1 and P2. The ``pfet_eighth`` fault of each variant is caught by signoff's faults check (R1).
    * - S3
      - The area budget leaves out dummies and diffusion breaks. The drawn classic stage is 457.35 um², so thirteen stages take about 5,950 um² before ring wiring, against the plan's 4,000 um² for the whole classic ring. The drawn bulk-driven tile, at a Wn unit of 134 um, is 1127 um² (signoff's ``stb_tile.area_um2``), so thirteen tiles take about 14,650 um² before ring wiring, against the specification's 10,000 um² for the whole ring.
      - high
      - The bulk-driven widths are fixed only from a drawn tile with its neighbour, with N rows ending on VDD beside N2, and 1:1:1 swept at every corner.
-     - The classic ring is drawn whole at 6,845.1 um² (91.720 um by 74.630 um), which signoff's area row passes against 10,000 um² in the ``st`` run. ``stb_tile`` is drawn alone, with its N row ending on ``vdd`` beside N2 (``tests/test_stb_tile.py``). The tile with its neighbour and the sweep are not built yet, and the rule stands in the ``mantle:cell:ulvro_stb`` row. The area stands in the ``ulvro-stb:spec:area`` row.
+     - The classic ring is drawn whole at the window study's sizes, 8,761.3 um² (104.600 um by 83.760 um), which signoff's area row passes against 10,000 um² in the ``st`` run (it was 6,845.1 um² at the earlier sizes). ``stb_tile`` is drawn alone, with its N row ending on ``vdd`` beside N2 (``tests/test_stb_tile.py``), at 781.58 um² with the window study's sizes. N0:N1:N2 = 1:1:1 was swept at every corner in the window study for the chosen plan of each ring (``doc/sizing.md``): the bulk-driven ring starts over the whole sweep at both ratios and keeps 2:1:1, which needs the least N width. The window study's sizes were written from the tile drawn alone. The tile with its neighbour is not built yet, and the rule stands in the ``mantle:cell:ulvro_stb`` row. The area stands in the ``ulvro-stb:spec:area`` row.
    * - S4
      - Two tubs in one dnwell parted by an nwell strip exactly ``nwell.1`` (0.84 um) wide pass DRC, but Magic reads both p-wells as one. Signoff LVS of ``tub_pair_test`` drawn that way, in a run outside CI before the fix, found ports ``g1`` and ``g2`` shorted. Magic's GDS reader grows the taps outside the nwell by 0.13 um into a p-well and closes gaps of up to 0.84 um with square grows, so two diagonal neighbours closer than that along both axes merge too.
      - high

@@ -178,3 +178,24 @@ def test_arguments(argv, status, capsys):
     assert startup.main(argv) == status
     out = capsys.readouterr()
     assert "usage: python -m ulvro.startup" in (out.out if status == 0 else out.err)
+
+
+@pytest.mark.parametrize("offset, passes", [(0.98e-4, True), (1.02e-4, False)])
+def test_deck_half_supply_just_inside_and_just_past_its_agreement(tmp_path, offset, passes):
+    write_run(tmp_path, counts_change={"vh": VDD / 2 + offset})
+    if passes:
+        assert measure(tmp_path)["started"] == 1
+    else:
+        with pytest.raises(StartupError, match="counted crossings of"):
+            measure(tmp_path)
+
+
+@pytest.mark.parametrize("factor, passes", [(1 + 0.98e-3, True), (1 + 1.02e-3, False)])
+def test_deck_end_just_inside_and_just_past_its_agreement(tmp_path, factor, passes):
+    counts = write_run(tmp_path)
+    write_run(tmp_path, counts_change={"tend": counts["tend"] * factor})
+    if passes:
+        assert measure(tmp_path)["started"] == 1
+    else:
+        with pytest.raises(StartupError, match="the deck ended at"):
+            measure(tmp_path)

@@ -243,3 +243,24 @@ def test_refused_arguments_exit_2(argv, capsys):
 def test_unknown_plan_fails_before_any_run(capsys):
     assert window.main(["st", "--plans", "nokit"]) == 1
     assert "no finger plan 'nokit'" in capsys.readouterr().err
+
+
+# THE SWEEP AND ITS BISECTION, WITH A RING THAT STARTS FROM 50.3 TO 80.6 UM AT EVERY CORNER
+def test_study_bisects_each_edge_to_one_um(monkeypatch):
+    ran = []
+
+    def run_all(points, sizes, jobs):
+        ran.extend(points)
+        return {point: {"started": int(50.3 <= point.unit <= 80.6), "swing_ratio": 1.0} for point in points}
+
+    monkeypatch.setattr(window, "run_all", run_all)
+    monkeypatch.setattr(window, "dc_balance", lambda sizes, plans, folder: {p: {"unit_um": 60.0} for p in plans})
+    found = window.study("st", ["one_6p72_3p36"], (1, 1, 1), 1, fingers=4)["one_6p72_3p36"]
+    (only,) = found["windows"]
+    assert only.below < 50.3 <= only.low and only.low - only.below <= window.EDGE
+    assert only.high <= 80.6 < only.above and only.above - only.high <= window.EDGE
+    assert found["balance"] == 60.0
+    # tt, ss and ff only where both sf and fs started
+    for point in ran:
+        if point.corner not in window.FIRST:
+            assert 50.3 <= point.unit <= 80.6

@@ -45,9 +45,9 @@ A met1 strap over both rows of P rings fills the channel and carries `vdd`. It i
 
 The ring measures 104.600 um by 83.760 um (8,761.3 um², against the specification's 10,000 um², from `signoff run signoff/ulvro.toml -D variant=st`). It passes signoff DRC, LVS (195 devices and 15 ports) and PEX. The `pfet_eighth` fault draws stage 7 as `st_stage_7` with its pfets at one eighth, and signoff's faults check finds the start row failing with it (swing ratio 0.306 at sf). Signoff DRC and LVS of the ring with that override were run only for the earlier sizes (6,855.4 um², on a scratch copy outside CI), not for these.
 
-The wiring capacitance of each ring net is the sum of every capacitor on that net in the netlist that signoff extracts (`build/signoff/ulvro-st/netlists/ulvro.spice`). `python -m mantle.wirecap NETLIST NET ...` prints it for each net, with the least and the greatest, and `make check` prints it for `o1` to `o13` after signoff. In the `st` run of `signoff run signoff/ulvro.toml -D variant=st` on the committed sizes the least is 63.42 fF (`o4`, and `o1` the same) and the greatest 63.86 fF (`o13`). The stage's own columns, straps and gate contacts hold almost all of it.
+The wiring capacitance of each ring net is the sum of every capacitor on that net in the netlist that signoff extracts (`build/signoff/ulvro-st/netlists/ulvro.spice`). `python -m mantle.wirecap NETLIST NET ...` prints it for each net, with the least and the greatest, and `make check` prints it for `o1` to `o13` after signoff. In the `st` run of `make check` in CI at 2c8a144 the least is 63.42 fF (`o4`, and `o1` the same) and the greatest 63.86 fF (`o13`). The stage's own columns, straps and gate contacts hold almost all of it.
 
-`tests/test_wirecap.py::test_ring_net_against_the_hand_calculation` compares `o1` with a hand calculation on the drawn GDS. The net's wires are traced on poly (field only), li1, met1 and met2 with KLayout regions. Each layer's area and perimeter are multiplied by the kit's area and fringe capacitance, and every edge that faces a wire of another net within 2 um adds the kit's sidewall coupling. The values come from `sky130A.tech`, extract style `ngspice`. The hand calculation gives 47.19 fF against 63.42 fF extracted, 25.6% low, close to the 30% that the test allows; with the earlier sizes (27.5 um fingers, b8c23fe) it was 48.61 against 55.18 fF, 11.9% low. What the hand calculation leaves out has not been traced. The test still fails an extracted value halved or doubled. Without the sidewall term the calculation gave 22.8 fF with the earlier sizes, in a run outside the tests, because most of the net's capacitance is coupling to the neighbouring stripes of the long fingers.
+`tests/test_wirecap.py::test_ring_net_against_the_hand_calculation` compares `o1` with a hand calculation on the drawn GDS. The net's wires are traced on poly (field only), li1, met1 and met2 with KLayout regions. Each layer's area and perimeter are multiplied by the kit's area and fringe capacitance, and every edge that faces a wire of another net within 2 um adds the kit's sidewall coupling. The values come from `sky130A.tech`, extract style `ngspice`. The hand calculation gives 47.19 fF against 63.42 fF extracted, 25.6% low (the test run with `pytest -s` on the tree of 2c8a144), close to the 30% that the test allows; with the earlier sizes (27.5 um fingers, b8c23fe) it was 48.61 against 55.18 fF, 11.9% low. What the hand calculation leaves out has not been traced. The test still fails an extracted value halved or doubled. Without the sidewall term the calculation gave 22.8 fF with the earlier sizes, in a run outside the tests, because most of the net's capacitance is coupling to the neighbouring stripes of the long fingers.
 
 ## Router
 

@@ -117,7 +117,7 @@ The full tables, one row for each width and a verdict with the swing ratio for e
 
 Attempts 1 to 5 are `doc/window/st_2-1-1_2f.md` and `doc/window/st_1-1-1_2f.md` (deck of 425fd02). Attempt 6 is `doc/window/st_1-1-1_4f.md`, run again with the deck as committed. In every plan the 60 mV balance lies under the start window. The pfet's current grows faster from 60 to 150 mV than the nfet's, so at 150 mV the ring needs more N than the balance gives. No plan brings its balance into its window, so `mantle:sizing:balance_60mv` stays pending for the classic ring (`ulvro-st`). The best distance is attempt 2, 6.1% under its window. That plan cannot be drawn in the area row: a scratch build of the ring at the centre of its window (131.135 um, 2:1:1, two fingers per unit) measured 90.460 by 154.130 um, 13,943 um², against 10,000 um².
 
-N0:N1:N2 = 1:1:1 widens the classic window from 9 um to about 62 um. The classic ring therefore takes the centre of its widest window: `one_6p72_3p36`, 1:1:1, four N fingers per unit, N unit 108.1 um (fingers of 27.025 um), 28.8% of the unit from either edge of the window of attempt 6. It was written by `python -m ulvro.size st --write one_6p72_3p36 --unit 108.1 --ratio 1:1:1 --fingers 4`. Scratch builds of the ring at 108.94 um, 1:1:1, measured 79.540 by 138.650 um (11,028 um²) with two fingers per unit, 104.600 by 84.180 um (8,805 um²) with four and 145.060 by 66.020 um (9,577 um²) with six. Four fingers fit best, so the window was measured again at four (attempt 6). The committed ring at 108.1 um measures 104.600 by 83.760 um in `make` (8,761 um²). Signoff's `ulvro.area_um2` is 8,761.3 um² (`signoff run signoff/ulvro.toml -D variant=st` on this change's tree). At 2:1:1, a scratch build of the ring with `one_6p72_3p36` at 59.565 um, the centre of attempt 1, measured 90.460 by 89.270 um (8,075 um²).
+N0:N1:N2 = 1:1:1 widens the classic window from 9 um to about 62 um. The classic ring therefore takes the centre of its widest window: `one_6p72_3p36`, 1:1:1, four N fingers per unit, N unit 108.1 um (fingers of 27.025 um), 28.8% of the unit from either edge of the window of attempt 6. It was written by `python -m ulvro.size st --write one_6p72_3p36 --unit 108.1 --ratio 1:1:1 --fingers 4`. Scratch builds of the ring at 108.94 um, 1:1:1, measured 79.540 by 138.650 um (11,028 um²) with two fingers per unit, 104.600 by 84.180 um (8,805 um²) with four and 145.060 by 66.020 um (9,577 um²) with six. Four fingers fit best, so the window was measured again at four (attempt 6). The committed ring at 108.1 um measures 104.600 by 83.760 um in `make` (8,761 um²). Signoff's `ulvro.area_um2` is 8,761.3 um² (`signoff run signoff/ulvro.toml -D variant=st` in CI at 2c8a144). At 2:1:1, a scratch build of the ring with `one_6p72_3p36` at 59.565 um, the centre of attempt 1, measured 90.460 by 89.270 um (8,075 um²).
 
 ### Bulk-driven ring (`stb`)
 
@@ -148,13 +148,13 @@ The bulk-driven ring keeps 20 mV of supply in hand at both corners. The classic 
 
 ### Signoff's start-up rows at the chosen points
 
-`signoff run signoff/ulvro.toml -D variant=st` on this change's tree, on the extracted classic ring: `start_150mv` 0.926 at its worst corner (fs; 0.926 to 1.035 over the five), `mismatch_start_150mv` 40 of 40 samples at tt, `current_150mv` 3.65 nA, `freq_agreement` 1.3e-7%, `area` 8,761.3 um². The frequency is 528 Hz at tt and 43 to 2,057 Hz over the corners. `-D variant=stb`, on the schematic (the ring has no layout): `start_150mv` 0.929 at its worst corner (sf; 0.929 to 1.145), 40 of 40 samples, 4.34 nA, 1.5e-4%, 2,923 Hz at tt and 369 to 8,990 Hz over the corners. The `pfet_eighth` fault brings the start row to 0.306 (classic) and 0.527 (bulk-driven) at sf, both caught.
+`signoff run signoff/ulvro.toml -D variant=st` in CI at 2c8a144 (`.ci/run` on a clean clone, 2 cores), on the extracted classic ring: `start_150mv` 0.926 at its worst corner (fs; 0.926 to 1.035 over the five), `mismatch_start_150mv` 40 of 40 samples at tt, `current_150mv` 3.65 nA, `freq_agreement` 1.3e-7%, `area` 8,761.3 um². The frequency is 528 Hz at tt and 43 to 2,057 Hz over the corners. `-D variant=stb`, on the schematic (the ring has no layout): `start_150mv` 0.929 at its worst corner (sf; 0.929 to 1.145), 40 of 40 samples, 4.34 nA, 1.5e-4%, 2,923 Hz at tt and 369 to 8,990 Hz over the corners. The `pfet_eighth` fault brings the start row to 0.306 (classic) and 0.527 (bulk-driven) at sf, both caught.
 
 `signoff sim signoff/ulvro.toml startup --corner tt --schematic --at vdd=0.03 --samples 0`, the classic ring at 30 mV, under the Schmitt-trigger limit, printed `swing_ratio = 0`, `started = 0` and `supply_ua = 0.000782919`: a stuck ring is a measured miss (finding R6).
 
 ### CPU time of the start-up bench
 
-One run of the bench at each corner at 150 mV, each the deck that signoff wrote, run again alone under `/usr/bin/time` on this machine (user and system CPU seconds; one ngspice thread):
+One run of the bench at each corner at 150 mV, each the deck that `signoff run` wrote on the tree committed as 2c8a144, run again alone under `/usr/bin/time` on this machine (user and system CPU seconds; one ngspice thread):
 
 | ring | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
