@@ -1,7 +1,8 @@
 """Synthetic start-up runs for the tests of ulvro/startup.py: a waveform file and the deck's counts file.
 
-Each net is a clipped sine about VDD/2, so its crossings and swing are known by hand. The counts are
-worked out here with plain loops, as the deck's control block works them out, not with the code under test.
+Each net is a clipped sine about VDD/2, so its crossings follow from its period and phase, and its swing is
+the clip's span. The counts are worked out here with plain loops, as the deck's control block works them
+out, not with the code under test.
 """
 import math
 

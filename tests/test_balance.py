@@ -8,9 +8,8 @@ import pytest
 from mantle.sizing import ParameterTable, TableError, read_table
 from ulvro import balance
 from ulvro.balance import (AGREEMENT, PLANS, BalanceError, acm_balance, acm_solution, agree, bracket, dc_balance,
-                           difference, interpolated)
+                           difference, interpolated, plan_sizes)
 from ulvro.sizes import load
-from ulvro.window import study_sizes
 
 from sizing_note import balance_figures
 
@@ -104,7 +103,7 @@ def test_both_methods_agree_within_ten_percent(acm, dc, variant, plan):
 @pytest.fixture(scope="module")
 def review_dc(tmp_path_factory):
     """The trip-point balance of the classic stage as the review swept it: N0:N1:N2 2:1:1, two N fingers per unit."""
-    base = study_sizes(load("st"), "eight_1p68", 55, (2, 1, 1), 2)
+    base = plan_sizes(load("st"), "eight_1p68", 55, (2, 1, 1), 2)
     return dc_balance(base, list(REVIEW), tmp_path_factory.mktemp("review"))
 
 

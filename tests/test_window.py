@@ -6,7 +6,8 @@ from mantle.ngspice import read_columns
 from startup_waves import NETS
 from ulvro import window
 from ulvro.sizes import load
-from ulvro.window import Point, Window, WindowError, margins, study_sizes, sweep, widest, windows
+from ulvro.balance import BalanceError, plan_sizes
+from ulvro.window import Point, Window, WindowError, margins, sweep, widest, windows
 
 STARTS = {20: False, 30: True, 40: True, 50: False, 60: True, 70: True, 80: True, 90: False}
 
@@ -75,17 +76,17 @@ def test_margins_inside_and_outside_a_window():
 
 
 # THE STUDY'S RING AND DECK
-def test_study_sizes_take_the_plan_the_unit_and_the_ratio():
-    found = study_sizes(load("st"), "one_6p72_3p36", 57.5, (1, 1, 1))
+def test_plan_sizes_take_the_plan_the_unit_and_the_ratio():
+    found = plan_sizes(load("st"), "one_6p72_3p36", 57.5, (1, 1, 1))
     assert [found.devices[n].units for n in ("n0", "n1", "n2")] == [1, 1, 1]
     assert found.devices["n0"].finger * found.devices["n0"].fingers_per_unit == 57500
     assert (found.devices["p0"].finger, found.devices["p1"].finger) == (6720, 3360)
 
 
-@pytest.mark.parametrize("ratio", [(2, 1), (0, 1, 1), (2.0, 1, 1)])
-def test_study_sizes_refuse_a_bad_ratio(ratio):
-    with pytest.raises(WindowError, match="N0:N1:N2"):
-        study_sizes(load("st"), "one_6p72_3p36", 57.5, ratio)
+@pytest.mark.parametrize("ratio", [(2, 1), (0, 1, 1), (2.0, 1, 1), (True, 1, 1)])
+def test_plan_sizes_refuse_a_bad_ratio(ratio):
+    with pytest.raises(BalanceError, match="N0:N1:N2"):
+        plan_sizes(load("st"), "one_6p72_3p36", 57.5, ratio)
 
 
 def test_deck_takes_the_corner_the_supply_and_a_longer_cap(monkeypatch):
@@ -166,7 +167,7 @@ def test_nearest_window_holds_the_balance_or_has_the_closest_edge(order):
 
 # THE MERGED FORM OF THE RING THAT THE STUDY RUNS
 def test_merged_ring_holds_each_device_once_with_its_finger_count():
-    sizes = study_sizes(load("stb"), "eight_1p68", 20, (2, 1, 1))
+    sizes = plan_sizes(load("stb"), "eight_1p68", 20, (2, 1, 1))
     text = window.merged(window.ring(sizes))
     lines = [line for line in text.splitlines() if line.startswith("X")]
     assert len(lines) == 13 * 6
@@ -264,3 +265,17 @@ def test_study_bisects_each_edge_to_one_um(monkeypatch):
     for point in ran:
         if point.corner not in window.FIRST:
             assert 50.3 <= point.unit <= 80.6
+
+
+@pytest.mark.parametrize("fingers", [0, 2.0, True])
+def test_plan_sizes_refuse_a_bad_finger_count(fingers):
+    with pytest.raises(BalanceError, match="N fingers per unit"):
+        plan_sizes(load("st"), "one_6p72_3p36", 57.5, (1, 1, 1), fingers)
+
+
+def test_report_names_the_widest_of_two_windows():
+    found = {"four_3p36": {"points": {}, "balance": 65.0,
+                           "windows": [Window(30, 40, 20, 50), Window(60, 80, 50, 90)]}}
+    text = window.report("st", (2, 1, 1), 2, found)
+    assert "The widest is 60.000 to 80.000 um." in text
+    assert "It lies inside the window 60.000 to 80.000 um" in text

@@ -1,3 +1,4 @@
+import argparse
 import math
 import pathlib
 
@@ -8,7 +9,7 @@ from mantle.ngspice import NgspiceError, read_columns, run
 from mantle.sizing import read_table
 from mantle.tech import GRID
 from mantle.transfer import TransferError, trip_point
-from ulvro.sizes import Device
+from ulvro.sizes import Device, Sizes, data_of
 from ulvro.stage import NETWORKS, SUPPLY, spice_lines
 
 BALANCE_SUPPLY = 0.06  # V
@@ -56,6 +57,41 @@ def devices(sizes, plan, unit_nm):
              for name, device in sizes.devices.items() if name in NETWORKS["n"]}
     for name, (units, per_unit, width) in PLANS[plan].items():
         found[name] = Device(name, units, per_unit, width)
+    return found
+
+
+def with_fingers(sizes, fingers):
+    """The sizes with every N device at that many fingers per unit, the finger widths unchanged (None: as they are)."""
+    if fingers is None:
+        return sizes
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise BalanceError(f"N fingers per unit must be a whole number of at least 1, not {fingers!r}")
+    found = {name: Device(name, d.units, fingers if name in NETWORKS["n"] else d.fingers_per_unit, d.finger)
+             for name, d in sizes.devices.items()}
+    return Sizes(data_of(f"{sizes.source}, at {fingers} N fingers per unit", sizes.variant, sizes.stages, sizes.l,
+                         found), sizes.origin)
+
+
+def plan_sizes(sizes, plan, unit_um, ratio, fingers=None):
+    """The sizes with the plan's P fingers, the N unit given, N0:N1:N2 as the ratio and, if given, that many N
+    fingers per unit."""
+    if len(ratio) != 3 or any(isinstance(k, bool) or not isinstance(k, int) or k < 1 for k in ratio):
+        raise BalanceError(f"N0:N1:N2 must be three whole numbers of at least 1, not {ratio}")
+    found = devices(with_fingers(sizes, fingers), plan, round(unit_um * 1000))
+    for name, units in zip(("n0", "n1", "n2"), ratio):
+        found[name] = Device(name, units, found[name].fingers_per_unit, found[name].finger)
+    source = f"plan {plan}, N unit {unit_um:g} um, N0:N1:N2 {':'.join(map(str, ratio))}"
+    return Sizes(data_of(source, sizes.variant, sizes.stages, sizes.l, found), f"{plan} sizes of {sizes.origin}")
+
+
+def ratio_of(text):
+    """N0:N1:N2 from text such as 2:1:1, for a command's arguments."""
+    try:
+        found = tuple(int(part) for part in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"N0:N1:N2 must be three whole numbers, not {text!r}") from None
+    if len(found) != 3 or min(found) < 1:
+        raise argparse.ArgumentTypeError(f"N0:N1:N2 must be three whole numbers of at least 1, not {text!r}")
     return found
 
 

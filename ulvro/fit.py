@@ -80,12 +80,9 @@ def generate(path, runs=RUNS, start=()):
 
 
 def main(argv):
-    status = answered(argv, USAGE, least=0)
+    status = answered(argv, USAGE, least=0, most=1)
     if status is not None:
         return status
-    if len(argv) > 1:
-        print(USAGE, file=sys.stderr)
-        return 2
     path = pathlib.Path(argv[0]) if argv else TABLE
     try:
         generate(path)

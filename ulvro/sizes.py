@@ -159,6 +159,14 @@ class Sizes:
                 for name in self.narrow_pfets()]
 
 
+def data_of(source, variant, stages, l_nm, devices):
+    """The data of a sizes file that holds these devices, without overrides."""
+    entry = {name: {"units": d.units, "fingers_per_unit": d.fingers_per_unit, "finger_um": d.finger / 1000}
+             for name, d in devices.items()}
+    return {"source": source, "variant": variant, "stages": stages, "l_um": l_nm / 1000,
+            "n": {name: entry[name] for name in NETWORKS["n"]}, "p": {name: entry[name] for name in NETWORKS["p"]}}
+
+
 def path_of(variant):
     return ROOT / "netlists" / variant / "ulvro.sizes.json"
 

@@ -10,6 +10,7 @@ import os
 import pathlib
 import sys
 
+from mantle.command import answered
 from mantle.ngspice import NgspiceError, output_lines, read_columns
 from mantle.waveform import WaveformError, average, crossings, frequency, swing
 
@@ -129,12 +130,9 @@ def lines(result):
 
 
 def main(argv):
-    if argv[:1] in (["-h"], ["--help"]):
-        print(USAGE)
-        return 0
-    if len(argv) > 1 or any(word.startswith("-") for word in argv):
-        print(USAGE, file=sys.stderr)
-        return 2
+    status = answered(argv, USAGE, least=0, most=1)
+    if status is not None:
+        return status
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("ulvro.startup: give the run folder, or run it from signoff, which sets SIGNOFF_DIR", file=sys.stderr)

@@ -7,8 +7,9 @@ Each point is one run of benches/startup.sp on the schematic ring at drawn finge
 committed sizes file with the plan's P fingers, the N unit given and N0:N1:N2 as asked. The N unit is
 swept over one fixed range, and each edge of a window is then bisected until it is known to within
 1 um. The sf and fs corners, which bound the window, run at every width; tt, ss and ff run where both of
-them started, since a width at which either is stuck lies outside the window whatever the others do. Every run has a folder of its own under build/window-run and one ngspice thread, and the runs
-are spread over the machine's cores. A run whose deck and netlist are unchanged is read again, not
+them started, since a width at which either is stuck lies outside the window whatever the others do.
+Every run has a folder of its own under build/window-run and one ngspice thread, and the runs are spread
+over the machine's cores. A run whose deck and netlist are unchanged is read again, not
 simulated again.
 """
 import argparse
@@ -23,9 +24,10 @@ import sys
 from mantle.build import ROOT
 from mantle.ngspice import NgspiceError, run
 from mantle.output import write_text
-from ulvro.balance import BALANCE_SUPPLY, PLAN_TEXT, PLANS, BalanceError, dc_balance, devices, n_finger, unit_of
+from ulvro.balance import (BALANCE_SUPPLY, PLAN_TEXT, PLANS, BalanceError, dc_balance, n_finger, plan_sizes,
+                           ratio_of, unit_of, with_fingers)
 from ulvro.netlists import ring
-from ulvro.sizes import Sizes, load
+from ulvro.sizes import load
 from ulvro.startup import StartupError, measure
 
 DECK = ROOT / "benches" / "startup.sp"
@@ -145,27 +147,6 @@ class Point:
                 f"{self.corner}_{round(1000 * self.vdd)}mv_{self.unit:.3f}um{kick}")
 
 
-def study_sizes(sizes, plan, unit_um, ratio, fingers=None):
-    """The committed sizes with the plan's P fingers, the N unit given, N0:N1:N2 as the ratio and, if given,
-    that many N fingers per unit."""
-    if len(ratio) != 3 or any(not isinstance(k, int) or k < 1 for k in ratio):
-        raise WindowError(f"N0:N1:N2 must be three whole numbers of at least 1, not {ratio}")
-    if fingers is not None and (not isinstance(fingers, int) or fingers < 1):
-        raise WindowError(f"N fingers per unit must be a whole number of at least 1, not {fingers!r}")
-    sizes = with_fingers(sizes, fingers)
-    found = devices(sizes, plan, round(unit_um * 1000))
-    data = {"source": f"typed by ulvro/window.py: plan {plan}, N unit {unit_um:g} um, N0:N1:N2 "
-                      f"{':'.join(map(str, ratio))}", "variant": sizes.variant, "stages": sizes.stages,
-            "l_um": sizes.l / 1000, "n": {}, "p": {}}
-    for kind, names in (("n", ("n0", "n1", "n2")), ("p", ("p0", "p1", "p2"))):
-        for index, name in enumerate(names):
-            device = found[name]
-            units = ratio[index] if kind == "n" else device.units
-            data[kind][name] = {"units": units, "fingers_per_unit": device.fingers_per_unit,
-                                "finger_um": device.finger / 1000}
-    return Sizes(data, f"window study of {sizes.origin}")
-
-
 def merged(netlist):
     """The ring with the parallel fingers of each device in each stage as one kit instance with m = count.
 
@@ -193,19 +174,6 @@ def merged(netlist):
     for name, ((d, s, g, b, model, *sizes), count, index) in found.items():
         lines[index] = f"{name} {d} {g} {s} {b} {model} {' '.join(sizes)} m={count}"
     return "\n".join(lines) + "\n"
-
-
-def with_fingers(sizes, fingers):
-    """The sizes with every N device at that many fingers per unit, the finger widths unchanged (None: as they are)."""
-    if fingers is None:
-        return sizes
-    data = {"source": f"{sizes.source}, at {fingers} N fingers per unit", "variant": sizes.variant,
-            "stages": sizes.stages, "l_um": sizes.l / 1000,
-            "n": {name: {"units": d.units, "fingers_per_unit": fingers, "finger_um": d.finger / 1000}
-                  for name, d in sizes.devices.items() if name.startswith("n")},
-            "p": {name: {"units": d.units, "fingers_per_unit": d.fingers_per_unit, "finger_um": d.finger / 1000}
-                  for name, d in sizes.devices.items() if name.startswith("p")}}
-    return Sizes(data, sizes.origin)
 
 
 def drawn_unit(sizes, unit_um):
@@ -240,7 +208,7 @@ def run_key(deck, netlist):
 
 def run_point(point, sizes, root=RUNS):
     """The figures of one run, simulated once for each deck and netlist."""
-    netlist = merged(ring(study_sizes(sizes, point.plan, point.unit, point.ratio, point.fingers)))
+    netlist = merged(ring(plan_sizes(sizes, point.plan, point.unit, point.ratio, point.fingers)))
     deck = deck_text(point)
     key = run_key(deck, netlist)
     folder = point.folder(root)
@@ -317,7 +285,7 @@ def study(variant, plans, ratio, jobs, corners=CORNERS, fingers=None):
         if not wanted:
             break
         measure_units(sorted(set(wanted)))
-    base = study_sizes(sizes, plans[0], unit_of(sizes.devices) / 1000, ratio)
+    base = plan_sizes(sizes, plans[0], unit_of(sizes.devices) / 1000, ratio)
     balances = dc_balance(base, plans, RUNS / variant / f"balance_{'-'.join(map(str, ratio))}_{fingers}f")
     return {plan: {"points": results[plan], "balance": balances[plan]["unit_um"],
                    "windows": windows([(unit, started(plan, unit)) for unit in results[plan]])} for plan in plans}
@@ -370,6 +338,9 @@ def report(variant, ratio, fingers, found, corners=CORNERS):
             above = f"{window.above:.3f}" if window.above is not None else "none (end of the sweep)"
             lines.append(f"Window {window.low:.3f} to {window.high:.3f} um ({window.width:.3f} um wide); "
                          f"stuck below at {below}, above at {above}.")
+        if len(result["windows"]) > 1:
+            wide = widest(result["windows"])
+            lines.append(f"The widest is {wide.low:.3f} to {wide.high:.3f} um.")
         balance = result["balance"]
         lines.append(f"Balance at {1000 * BALANCE_SUPPLY:g} mV, tt (trip point of the drawn stage): {balance:.2f} um.")
         near = nearest(result["windows"], balance)
@@ -380,16 +351,6 @@ def report(variant, ratio, fingers, found, corners=CORNERS):
                          f"to its low edge and {edges['high_pct']:+.1f}% to its high edge, in percent of the balance.")
         lines.append("")
     return "\n".join(lines)
-
-
-def ratio_of(text):
-    try:
-        found = tuple(int(part) for part in text.split(":"))
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"N0:N1:N2 must be three whole numbers, not {text!r}") from None
-    if len(found) != 3 or min(found) < 1:
-        raise argparse.ArgumentTypeError(f"N0:N1:N2 must be three whole numbers of at least 1, not {text!r}")
-    return found
 
 
 def parser():
