@@ -9,6 +9,7 @@ RING_NETS := o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
 # Both steps run even when one fails, so that each removes the outputs it could not make again.
 all: $(VENV)/installed
 	@status=0; \
+	PYTHONPATH=. $(PY) cells/mosfet_range_test.py || status=1; \
 	for variant in $(VARIANTS); do \
 		$(PY) -m ulvro.netlists $$variant || status=1; \
 		$(PY) -m mantle.build $$variant || status=1; \

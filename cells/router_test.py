@@ -53,7 +53,7 @@ def build(variant="st", name=NAME):
         level = ys[0] - ROW_GAP * pitch["met1"] if side == "below" else ys[-1] + ROW_GAP * pitch["met1"]
         placed = StrappedRow(row.row, ("vss",), 0, column - plan.cx, level - plan.cy)
         placed.draw(cell)
-        ring = rings[side] = GuardRing("p", "vss").draw(cell, placed.extent.grown(CLEARANCE))
+        ring = rings[side] = GuardRing("p", "vss").draw(cell, placed.extent.grown(CLEARANCE), placed.geometry.taps)
         drops = placed.drops["vss"] + [ring.segments["left"], ring.segments["right"]]
         supply = strap(cell, placed.levels["vss"], ring.outer.x1, ring.outer.x2, drops)
         owners = {box: net for (net, _), box in placed.geometry.pads.items()}

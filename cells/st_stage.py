@@ -46,14 +46,14 @@ def draw(sizes, name=NAME):
     # N ROW IN A P+ RING
     n = Row(devices, sizes.l, "n", 0)
     n.draw(cell)
-    rings = {"n": guards["n"].draw(cell, n.extent.grown(CLEARANCE))}
+    rings = {"n": guards["n"].draw(cell, n.extent.grown(CLEARANCE), n.geometry.taps)}
 
     # P ROW IN AN N+ RING ABOVE, ITS WELL ONE DIFFTAP.11 FROM THE P+ RING
     well = rule("difftap.10")
     below_row = CLEARANCE + guards["p"].width + well - Row(devices, sizes.l, "p", 0).extent.y1
     p = Row(devices, sizes.l, "p", rings["n"].outer.y2 + rule("difftap.11") + below_row)
     p.draw(cell)
-    rings["p"] = guards["p"].draw(cell, p.extent.grown(CLEARANCE))
+    rings["p"] = guards["p"].draw(cell, p.extent.grown(CLEARANCE), p.geometry.taps)
 
     # COLUMNS OUTSIDE BOTH RINGS
     left = min(rings["n"].outer.x1, rings["p"].outer.x1 - well) - rule("m1.2") - COLUMN // 2

@@ -36,7 +36,7 @@ def draw(sizes, name=NAME):
     # N ROW IN A TUB ON O
     n = row(devices, sizes.l, "n", 0, 0)
     n.draw(cell)
-    body = GuardRing("p", "o").draw(cell, n.extent.grown(CLEARANCE))
+    body = GuardRing("p", "o").draw(cell, n.extent.grown(CLEARANCE), n.geometry.taps)
     tub = DeepNwellTub("vdd").draw(cell, [body])
 
     # P ROW BELOW IN AN N-WELL ON O, NWELL.7 FROM THE DNWELL
@@ -44,7 +44,7 @@ def draw(sizes, name=NAME):
     top = tub.dnwell.y1 - rule("nwell.7") - rule("difftap.10") - RING - CLEARANCE
     p = row(devices, sizes.l, "p", snap_down(n.extent.cx - probe.cx), top - probe.y2)
     p.draw(cell)
-    well = GuardRing("n", "o").draw(cell, p.extent.grown(CLEARANCE))
+    well = GuardRing("n", "o").draw(cell, p.extent.grown(CLEARANCE), p.geometry.taps)
     rings = {"n": body, "p": well}
 
     # COLUMNS BESIDE EVERY RING

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), of its third (R17 and R18), of its fourth (R19 and R20), and of the findings that the project added to them (S1 to S6). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
+We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), of its third (R17 and R18), of its fourth (R19 and R20), and of the findings that the project added to them (S1 to S10). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
 
 Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D variant=stb`` (signoff 1.6c) and from ``make check``. Runs named "on a scratch copy" were made outside CI, on a copy of the project whose sizes file and signoff configuration were changed as the row says.
 
@@ -144,3 +144,23 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - medium
      - ``mantle/wirecap.py`` only sums the capacitors of each named net in the extracted netlist and prints the least and the greatest. One ring net is compared once with a hand calculation.
      - ``tests/test_wirecap.py::test_ring_net_against_the_hand_calculation`` traces ``o1`` on ``build/gds/st/ulvro.gds`` with KLayout regions and takes each layer's area and perimeter times the kit's area and fringe values, with the kit's sidewall value on every edge that faces another net's wire within 2 um. It gives 48.61 fF against 55.18 fF in the netlist of the ``st`` signoff run, within the test's 30%, and the test fails the extracted value halved or doubled. Area and fringe alone gave 22.8 fF in a run outside the tests, too far below the extracted value to catch a halved one, so the sidewall term stays in. ``test_hand_sum_of_one_met1_strip`` and ``test_hand_sum_couples_a_facing_strip_of_another_net`` compare the hand sum with numbers worked out for drawn strips. The reader's tests sum a fixture netlist, pick the least and greatest in either order, and refuse a missing file, a capacitor without a value, an unknown suffix and a netlist without a subcircuit.
+   * - S7
+     - A pfet of 31.58 um, L = 3.38 um and ten shared fingers (a row about 46 um long) was drawn without a word and failed Magic's LU.3 at five places along the middle of its row, out of reach of its guard ring above, below and at the sides.
+     - high
+     - ``FingerRow`` finds the diffusion out of the 14.915 um reach of Magic's latch-up rules (LU.2, LU.2.1 and LU.3) from a ring drawn around the row, and draws tap columns at mirror-image finger boundaries, each joined to the guard ring on met1. A row that is not a mirror image, or whose gate pads leave no boundary, is refused with the rule and the widest finger at its count and length. The placement checker takes the pitch across a tap column as a kind of its own.
+     - ``tests/test_devices.py::test_vertical_reach_edge`` and ``test_horizontal_reach_edge`` hold the edges that Magic's ``drc(full)`` style gave on rings drawn without tap columns (27.47 um clean and 27.48 um failing for ten fingers of L = 3.38 um, nfet and pfet; L = 4.47 um clean and 4.475 um failing for four 34 um nfet fingers), in runs outside CI. ``test_wide_pfet_row_gets_tap_columns_in_mirror_pairs``, ``test_matched_row_keeps_its_centroids_across_tap_columns``, ``test_row_that_is_no_mirror_image_is_refused_with_the_widest_finger``, ``test_row_whose_gate_pad_takes_the_only_place_is_refused`` and ``test_guard_ring_joins_each_tap_column_and_refuses_one_outside`` cover the columns. ``tests/test_check.py::test_tap_columns_keep_their_own_pitch`` passes equal columns and fails one 5 nm wider, in both orders. ``tests/cases/mosfet_range.json`` holds the failing pfet and an nfet of fourteen unshared 30 um fingers of L = 2 um, which failed LU.2 at twelve places without tap columns, and signoff DRC and LVS judge both in ``mosfet_range_test`` in every CI run. Its schematic is typed from the same file (``tests/test_mosfet_range.py::test_committed_schematic_is_the_one_typed_from_the_cases_file``).
+   * - S8
+     - The Magic export kept a stale ``.mag`` when the asked cell's GDS was missing (exit 2), exported the ring against an older stage and then removed the stage's ``.mag`` (exit 0), kept the ring's ``.mag`` when the stage failed for an unset ``PDK_ROOT``, left the previous run's files in a failed cell's run folder, removed an asked cell's ``.mag`` because another cell's GDS was truncated, and started one worker per core of the machine whatever the affinity.
+     - medium
+     - The cells of a variant are the ones its generators draw. A failure removes the cell's ``.mag``, the ``.mag`` of every cell that holds it and their run folders, names every removed file, and exits 1. A failed Magic run keeps only its own script and log. A cell whose GDS cannot be read is taken to hold what its older ``.mag`` uses, so it does not stop the asked cells. The export starts one worker per core in the process's affinity.
+     - ``tests/test_magic.py::test_asked_cell_without_its_layout_fails_and_loses_its_export``, ``test_stage_without_its_layout_fails_the_whole_export_and_the_ring``, ``test_kit_that_cannot_be_found_removes_the_asked_stage_and_the_ring``, ``test_failed_export_empties_its_run_folder_and_names_what_went``, ``test_failed_magic_run_keeps_only_its_own_script_and_log``, ``test_unreadable_layout_of_another_cell_spares_the_asked_one``, ``test_unreadable_ring_layout_removes_the_ring_when_the_stage_is_asked``, ``test_usable_cores_follow_the_affinity_and_fall_back_to_the_count`` and ``test_export_starts_one_worker_for_each_usable_core``, each on a scratch copy of the exported ``st`` cells.
+   * - S9
+     - ``python -m mantle.wirecap`` exited 0 on a netlist with a junk line, a capacitor with a second value, a multiplier ``m=4`` that it ignored and a negative capacitance, and summed what it read.
+     - medium
+     - The reader takes only the statements of the netlist that signoff extracts: comments, ``.global`` cards, one ``.subckt`` with its ``.ends``, and within it ``X`` instances with ``name=value`` parameters and ``R`` and ``C`` lines of exactly two nodes and one positive value. Anything else is an error with its file and line, and nothing is summed.
+     - ``tests/test_wirecap.py::test_statement_that_magic_does_not_write_is_an_error`` refuses the four cases of the finding and a zero capacitor, an ``.option`` card, an element outside the subcircuit, a second subcircuit, a missing ``.ends``, a resistor with a second value and a garbled instance parameter, each with its line. ``test_every_statement_of_the_extracted_netlist_is_read`` sums a fixture with every statement that the extracted netlist holds, and ``test_command_refuses_a_statement_with_its_line_and_sums_nothing`` runs the command on the four cases.
+   * - S10
+     - ``python -m ulvro.size ... --to PATH`` printed a traceback when PATH was a folder, ran through a file or lay in a read-only folder. ``mantle.sizing.celsius(-300)`` returned a temperature under 0 K, and a fit table under absolute zero failed later with a message that named neither file nor key. ``python -m mantle.sizing`` and ``-h`` exited 0 with no output.
+     - low
+     - The sizes file is written under a temporary name and moved into place, and a target that cannot be written stops the command with exit 1 and its path, leaving no file. An empty target or one ending in ``/`` is refused with exit 2. ``celsius`` refuses 0 K and below, and the table reader names the file and ``temperature_c``. ``mantle.sizing`` refuses to run as a command and says that it is a library.
+     - ``tests/test_size.py::test_unwritable_target_is_named_and_nothing_is_written`` (a path through a file, a folder, a read-only folder and a folder to be made in one, for both write paths; as root the test drops the permission-override capabilities of its thread, and fails if the folder still takes a file), ``test_unwritable_target_stops_the_command_without_a_traceback``, ``test_target_that_names_no_file_is_refused`` and ``test_target_in_new_folders_or_over_an_older_file_is_written``. ``tests/test_sizing.py::test_celsius_at_or_under_absolute_zero_is_refused``, ``test_celsius_just_above_absolute_zero_passes``, ``test_garbled_celsius_is_refused``, ``test_table_just_above_absolute_zero_reads``, the new rows of ``test_garbled_table_is_refused_with_its_path``, ``test_command_is_refused_as_a_library``, ``test_help_says_that_it_is_a_library`` and ``test_module_run_as_a_command_exits_2``.

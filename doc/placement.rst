@@ -49,7 +49,7 @@ The checker
 
 ``python -m mantle.check GDS RECORD`` proves three properties of every array on the GDS. It uses the record only to know which gates belong to which group, which gates are dummies and where the ring's segments lie.
 
-- Centroid coincidence. The checker measures every gate (poly over diff) on the GDS, gives it to the unit whose box it overlaps, and takes each group's gate-area centroid and the common centre, the gate-area centroid of every unit, as exact rationals. The slots of the array are the positions of its units' gates. Within a row they must lie on one line, one pitch apart inside a diffusion island and one other pitch apart across a break. The checker then finds, by its own search over every assignment of the groups to those slots, the least value that the largest distance from a group's centroid to the common centre can take. Any group farther than that fails. A gate in the array that no unit or dummy claims fails too.
+- Centroid coincidence. The checker measures every gate (poly over diff) on the GDS, gives it to the unit whose box it overlaps, and takes each group's gate-area centroid and the common centre, the gate-area centroid of every unit, as exact rationals. The slots of the array are the positions of its units' gates. Within a row they must lie on one line, one pitch apart inside a diffusion island, one other pitch apart across a break, and a third pitch apart across a tap column (a break with tap drawn between the two gates). The checker then finds, by its own search over every assignment of the groups to those slots, the least value that the largest distance from a group's centroid to the common centre can take. Any group farther than that fails. A gate in the array that no unit or dummy claims fails too.
 - Dummy presence. Beyond the first and the last unit of every row there must be a dummy gate over diff, with its gate and both diffusions on one net, and that net must be the array's supply. The nets come from the GDS, through its contacts, metals and labels.
 - Guard-ring closure. The tap shapes inside the recorded segments, and separately the met1 shapes inside them, must each merge into one polygon with exactly one hole, and the hole must contain every gate of the array.
 

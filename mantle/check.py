@@ -725,12 +725,14 @@ class Array:
         return [f"unclaimed gate{'s' if len(found) > 1 else ''} at {listed(gate.at for gate in found)}"]
 
     def _grid(self):
-        """Within a row: one line, one pitch inside a diffusion island and one across a break.
+        """Within a row: one line, one pitch inside a diffusion island, one across a break and one across a
+        tap column (a break with tap drawn between the two gates).
 
         The pitch of each kind is its most frequent spacing (the first one met on a tie), and every other
         spacing is named with its two units.
         """
         reasons = []
+        taps = self.drawn.region("tap")
         for row, members in enumerate(self.rows):
             lines = sorted({unit.gate.y for unit in members})
             if len(lines) > 1:
@@ -740,7 +742,13 @@ class Array:
             spacings = {}
             order = sorted(members, key=lambda unit: unit.gate.x)
             for left, right in zip(order, order[1:]):
-                kind = "inside an island" if left.gate.island == right.gate.island else "across a break"
+                between = kdb.Box(left.gate.box.right, left.gate.box.bottom, right.gate.box.left, left.gate.box.top)
+                if left.gate.island == right.gate.island:
+                    kind = "inside an island"
+                elif (taps & kdb.Region(between)).is_empty():
+                    kind = "across a break"
+                else:
+                    kind = "across a tap column"
                 spacings.setdefault(kind, []).append((right.gate.x - left.gate.x, left, right))
             for kind, found in spacings.items():
                 values = [spacing for spacing, _, _ in found]

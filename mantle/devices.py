@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 from mantle.layout import Box
 from mantle.tech import GRID, RuleError, rule, snap_down, um
+from mantle.wells import CLEARANCE, RING, contacts
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8_lvt": "nfet",
@@ -18,6 +19,13 @@ STRAP = rule("licon.1") + 2 * rule("licon.8")  # gate strap height
 SD_METAL = rule("via.1a") + 2 * rule("via.4a")  # met1 stripe width, enough for a via
 PAD_M1 = (rule("via.1a") + 2 * rule("via.5a"), rule("ct.1") + 2 * rule("m1.5"))  # met1 over a gate mcon
 SURFACE = {"nsdm", "psdm", "lvtn", "nwell"}  # layers left out of a row's extent
+
+# LATCH-UP: Magic's full deck grows every tap contact by 14.915 um in square steps (LU.2 and LU.2.1 for
+# n-diffusion, LU.3 for p-diffusion), and a ring drawn CLEARANCE around the row has its contacts licon.7 inside
+TAP_REACH = 14915
+RING_CONTACT = CLEARANCE + (RING - rule("licon.1")) // 2  # row extent to the edge of the ring's contacts
+TAP = RING  # tap column width
+LATCHUP = {"nfet": "LU.2 (LU.2.1 in a deep n-well), n-diffusion to a p+ tap", "pfet": "LU.3, p-diffusion to an n+ tap"}
 
 
 def model_kind(model):
@@ -103,6 +111,7 @@ class RowGeometry:
     licons: dict = field(default_factory=lambda: {"top": [], "bottom": []})  # gate licons by side
     pads: dict = field(default_factory=dict)  # (net, side) -> met1 pad of the gate strap
     extent: Box = None  # every shape but implants, lvtn and well
+    taps: list = field(default_factory=list)  # met1 of each tap column, from the extent's bottom to its top
 
     def add(self, layer, box):
         self.shapes.append((layer, box))
@@ -126,7 +135,8 @@ class FingerRow:
     Positions and the geometry that a row returns are in database units (nm).
     """
 
-    def __init__(self, model: str, w: float, l: float, fingers: list, supply: str, contacts: dict = None):
+    def __init__(self, model: str, w: float, l: float, fingers: list, supply: str, contacts: dict = None,
+                 ring_sides=("bottom", "top")):
         self.kind = model_kind(model)
         self.model = model
         self.w, self.l = length("W", w), length("L", l)
@@ -154,6 +164,10 @@ class FingerRow:
         self.widths = [self._width(finger) for finger in fingers]
         if max(self.widths) != self.w:
             raise ValueError(f"no finger is W ({self.w / 1000:g} um) wide: give the widest finger as W")
+        if not set(ring_sides) <= {"bottom", "top"}:
+            raise ValueError(f"ring sides {ring_sides!r}: give bottom, top or both")
+        self.ring_sides = tuple(ring_sides)
+        self.taps = self._choose_taps()
 
     def _width(self, finger):
         """A finger's width in nm, refused where its island could not be centred on the row's centre line."""
@@ -178,18 +192,7 @@ class FingerRow:
         """Every shape of the row with its lower left diffusion corner at (x0, y0), drawn nowhere."""
         if x0 % GRID or y0 % GRID:
             raise RuleError(f"row corner ({x0}, {y0}) is off the {GRID} nm grid")
-        geometry = RowGeometry(self.model, self.w, self.l, self.supply, self.fingers)
-        self._islands(geometry, x0, y0)
-        self._contact_columns(geometry)
-        self._gate_straps(geometry)
-        self._dummy_ties(geometry)
-        self._npc(geometry)
-        self._implants(geometry)
-        boxes = [box for layer, box in geometry.shapes if layer not in SURFACE]
-        geometry.extent = boxes[0]
-        for box in boxes[1:]:
-            geometry.extent = geometry.extent.union(box)
-        return geometry
+        return self._plan(x0, y0, self.taps)
 
     def draw(self, cell, x0: int = 0, y0: int = 0) -> RowGeometry:
         geometry = self.plan(x0, y0)
@@ -197,8 +200,108 @@ class FingerRow:
             cell.box(layer, box)
         return geometry
 
+    def _plan(self, x0, y0, taps):
+        geometry = RowGeometry(self.model, self.w, self.l, self.supply, self.fingers)
+        self._islands(geometry, x0, y0, taps)
+        self._contact_columns(geometry)
+        self._gate_straps(geometry)
+        self._dummy_ties(geometry)
+        self._npc(geometry)
+        boxes = [box for layer, box in geometry.shapes if layer not in SURFACE]
+        geometry.extent = boxes[0]
+        for box in boxes[1:]:
+            geometry.extent = geometry.extent.union(box)
+        self._tap_metal(geometry)
+        self._implants(geometry)
+        return geometry
+
+    # TAP COLUMNS FOR LATCH-UP, IN PAIRS ABOUT THE ROW'S CENTRE
+    def _choose_taps(self):
+        """Finger boundaries that get a tap column, so that every diffusion lies within Magic's latch-up reach.
+
+        A boundary b lies between fingers b - 1 and b, and its mirror n - b is taken with it, so that a row
+        that is a mirror image stays one. Each step takes the boundary of the left half farthest to the right
+        that still reaches the leftmost diffusion left out, and whose met1 keeps m1.2 from every gate pad.
+        """
+        taps = frozenset()
+        count = len(self.fingers)
+        first = len(self._end_run(self.fingers))
+        last = count - len(self._end_run(self.fingers[::-1]))
+        candidates = [boundary for boundary in range(first + 1, last) if 2 * boundary <= count]
+        while True:
+            geometry = self._plan(0, 0, taps)
+            missed = self._missed(geometry)
+            if missed is None:
+                return taps
+            groups = [(finger.group, width) for finger, width in zip(self.fingers, self.widths)]
+            if groups != groups[::-1]:
+                raise RuleError(self._reach_error(geometry, missed, "its fingers are not a mirror image, so a tap "
+                                                                    "column would move a device's centroid"))
+            chosen = None
+            for boundary in sorted(set(candidates) - taps, reverse=True):
+                trial = taps | {boundary, count - boundary}
+                found = self._plan(0, 0, trial)
+                if self._pad_clash(found):
+                    continue
+                after = self._missed(found)
+                column = found.taps[sorted(trial).index(boundary)]
+                if after is None or after > column.x2:
+                    chosen = trial
+                    break
+            if chosen is None:
+                raise RuleError(self._reach_error(geometry, missed, "no tap column fits between its gate pads"))
+            taps = chosen
+
+    def _missed(self, geometry):
+        """The leftmost x of diffusion out of reach of every tap contact, or None."""
+        ring = geometry.extent.grown(RING_CONTACT)
+        reach = [(None, ring.x1 + TAP_REACH), (ring.x2 - TAP_REACH, None)]
+        for column in geometry.taps:
+            reach.append((column.cx - rule("licon.1") // 2 - TAP_REACH, column.cx + rule("licon.1") // 2 + TAP_REACH))
+        low = ring.y1 + TAP_REACH if "bottom" in self.ring_sides else None
+        high = ring.y2 - TAP_REACH if "top" in self.ring_sides else None
+        left = None
+        for island in geometry.islands:
+            if (low is not None and island.y2 <= low) or (high is not None and island.y1 >= high):
+                continue
+            if low is not None and high is not None and high <= low:
+                continue
+            x = island.x1
+            while x < island.x2:
+                step = [b for a, b in reach if (a is None or a <= x) and (b is None or b >= x)]
+                if not step:
+                    break
+                if None in step:
+                    x = island.x2
+                    break
+                x = max(step) + 1
+            if x < island.x2 and (left is None or x < left):
+                left = x
+        return left
+
+    @staticmethod
+    def _pad_clash(geometry):
+        for column in geometry.taps:
+            for pad in geometry.pads.values():
+                near = column.grown(rule("m1.2"))
+                if near.x1 < pad.x2 and pad.x1 < near.x2 and near.y1 < pad.y2 and pad.y1 < near.y2:
+                    return True
+        return False
+
+    def _reach_error(self, geometry, missed, why):
+        ring = geometry.extent.grown(RING_CONTACT)
+        below, above = geometry.diff.y1 - ring.y1, ring.y2 - geometry.diff.y2
+        widest = {("bottom", "top"): 2 * TAP_REACH - below - above, ("bottom",): TAP_REACH - below,
+                  ("top",): TAP_REACH - above}.get(self.ring_sides)
+        limit = "no finger is narrow enough" if widest is None or widest < rule("difftap.2") else \
+            f"the widest finger is {snap_down(widest) / 1000:g} um"
+        return (f"the {self.kind} row of {len(self.fingers)} fingers of W {self.w / 1000:g} um and L "
+                f"{self.l / 1000:g} um has diffusion {(missed - geometry.extent.x1) / 1000:g} um from its left "
+                f"end out of reach of every tap ({TAP_REACH / 1000:g} um, Magic's {LATCHUP[self.kind]}), and "
+                f"{why}: at this count and length {limit}")
+
     # ISLANDS AND GATES, EACH ISLAND CENTRED ON THE ROW'S CENTRE LINE
-    def _islands(self, geometry, x0, y0):
+    def _islands(self, geometry, x0, y0, taps=()):
         def span(width):
             return y0 + (self.w - width) // 2, y0 + (self.w + width) // 2
 
@@ -218,12 +321,16 @@ class FingerRow:
             width = self.widths[index]
             if index > 0:
                 previous, before = self.fingers[index - 1], self.widths[index - 1]
-                if previous.right == finger.left and not finger.split and before == width:
+                if previous.right == finger.left and not finger.split and before == width and index not in taps:
                     x = diffusion(x, finger.left, x + rule("licon.11"), width)
                 else:
                     x = diffusion(x, previous.right, x + rule("licon.11"), before)
                     geometry.islands.append(island(start, x, before))
                     start = x + BREAK
+                    if index in taps:
+                        column = Box(start, y0, start + TAP, y0 + self.w)
+                        geometry.taps.append(column)
+                        start = column.x2 + BREAK
                     x = diffusion(start, finger.left, start + EDGE, width)
             y1, y2 = span(width)
             geometry.gates.append(Box(x, y1, x + self.l, y2))
@@ -365,10 +472,28 @@ class FingerRow:
                 y1 = contacts[0].y1 - rule("licon.15")
                 geometry.add("npc", Box(x1, y1, x2, y1 + rule("licon.1") + 2 * rule("licon.15")))
 
-    # IMPLANT, THRESHOLD ADJUST AND WELL
+    # TAP COLUMNS: CONTACTED TO MET1, WHICH RUNS THROUGH BOTH STRAP BANDS FOR THE RING TO MEET
+    def _tap_metal(self, geometry):
+        columns = []
+        for column in geometry.taps:
+            geometry.add("tap", column)
+            geometry.add("li1", column)
+            contacts(geometry.add, column, False, rule("licon.1"), rule("licon.2"), "licon", rule("licon.1"))
+            contacts(geometry.add, column, False, rule("ct.1"), rule("ct.2"), "mcon", rule("ct.2"))
+            columns.append(geometry.add("met1", Box(column.x1, geometry.extent.y1, column.x2, geometry.extent.y2)))
+        geometry.taps = columns
+
+    # IMPLANT, THRESHOLD ADJUST AND WELL; A TAP COLUMN TAKES THE OTHER IMPLANT, ABUTTING IN THE MIDDLE OF EACH GAP
     def _implants(self, geometry):
-        implant = "nsdm" if self.kind == "nfet" else "psdm"
-        geometry.add(implant, geometry.diff.grown(rule("psd.5a")))
+        implant, other = ("nsdm", "psdm") if self.kind == "nfet" else ("psdm", "nsdm")
+        whole = geometry.diff.grown(rule("psd.5a"))
+        x1 = whole.x1
+        for column in geometry.taps:
+            half = BREAK // 2
+            geometry.add(implant, Box(x1, whole.y1, column.x1 - half, whole.y2))
+            geometry.add(other, Box(column.x1 - half, whole.y1, column.x2 + half, whole.y2))
+            x1 = column.x2 + half
+        geometry.add(implant, Box(x1, whole.y1, whole.x2, whole.y2))
         lvtn = geometry.add("lvtn", geometry.diff.grown(rule("lvtn.4b")))
         if self.kind == "pfet":
             geometry.add("nwell", lvtn.grown(rule("lvtn.10")))

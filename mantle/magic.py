@@ -9,6 +9,7 @@ import time
 
 import klayout.db as kdb
 
+from mantle import build
 from mantle.command import answered
 from mantle.build import ROOT
 from mantle.build import folder as gds_folder
@@ -27,15 +28,23 @@ GROUND = re.compile(r"^(vss|vgnd|gnd)", re.IGNORECASE)
 
 
 class ExportError(Exception):
-    pass
+    """An export that cannot be made; removed names the files that the failed export took away."""
+
+    def __init__(self, message, removed=()):
+        super().__init__(message)
+        self.removed = list(removed)
 
 
 def mag_folder(variant):
     return ROOT / "build" / "mag" / variant
 
 
+def runs_folder(variant):
+    return ROOT / "build" / "mag-run" / variant
+
+
 def run_folder(variant, name):
-    return ROOT / "build" / "mag-run" / variant / name
+    return runs_folder(variant) / name
 
 
 def schematic_path(variant, cell):
@@ -290,10 +299,31 @@ def run_magic(folder, script_text, rcfile, log_name):
 
 
 def export(cell, gds, schematic, out, run, rcfile):
-    """Write OUT/CELL.mag from the GDS, with the schematic's ports; remove it and raise when anything fails."""
+    """Write OUT/CELL.mag from the GDS, with the schematic's ports; remove it and raise when anything fails.
+
+    The run folder is emptied first. A failed export leaves in it only the script and log of its own Magic run, and
+    the ExportError names every file that it removed: the older .mag, the earlier run's files and its own .mag.
+    """
     out, run = pathlib.Path(out), pathlib.Path(run)
     target = out / f"{cell}.mag"
-    discard(target)
+    written = run / f"{cell}.mag"
+    earlier = clear(target, run)
+    try:
+        run.mkdir(parents=True)
+        _export(cell, gds, schematic, out, run, rcfile)
+        out.mkdir(parents=True, exist_ok=True)
+        replace(target, lambda temporary: shutil.copyfile(written, temporary))
+    except Exception as error:
+        mine = [written] if discard(written) else []
+        if run.is_dir() and not any(run.iterdir()):
+            run.rmdir()
+        message = str(error) if isinstance(error, ExportError) else f"{cell}: {type(error).__name__}: {error}"
+        removed = [path for path in dict.fromkeys(earlier + mine) if not path.exists()]
+        raise ExportError(message, removed) from None
+    return target
+
+
+def _export(cell, gds, schematic, out, run, rcfile):
     gds = pathlib.Path(gds).resolve()
     subcells, labels = hierarchy(gds, cell)
     ports = schematic_ports(schematic, cell)
@@ -302,9 +332,6 @@ def export(cell, gds, schematic, out, run, rcfile):
     if unlabelled:
         raise ExportError(f"{gds}: {cell} has no label for port {', '.join(unlabelled)} of {schematic}")
 
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
     for name in subcells:
         source = out / f"{name}.mag"
         if not source.is_file():
@@ -319,9 +346,19 @@ def export(cell, gds, schematic, out, run, rcfile):
     problems = port_problems(mag_ports(written), ports, roles)
     if problems:
         raise ExportError(f"{cell}: {'; '.join(problems)}; see {run / 'export.log'}")
-    out.mkdir(parents=True, exist_ok=True)
-    replace(target, lambda temporary: shutil.copyfile(written, temporary))
-    return target
+
+
+def clear(target, run):
+    """Remove a cell's .mag and its run folder, and return the files that were there."""
+    run = pathlib.Path(run)
+    found = [target] if discard(target) else []
+    if run.is_dir():
+        found += sorted(path for path in run.rglob("*") if not path.is_dir())
+        shutil.rmtree(run)
+    elif run.exists():
+        found.append(run)
+        run.unlink()
+    return found
 
 
 def write_gds(mag, cell, out_gds, run, rcfile):
@@ -367,22 +404,79 @@ def xor(first, second, cell, layers=KEPT):
 
 
 # VARIANT
-def built_cells(variant):
-    return sorted(path.stem for path in gds_folder(variant).glob("*.gds"))
+def usable_cores():
+    """The cores that this process may run on, which CI and taskset can narrow below the machine's count."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return max(1, os.cpu_count() or 1)
 
 
-def order(variant, cells):
-    """Cells grouped in levels, each level holding only cells whose subcells are in earlier levels or already out."""
-    below = {cell: hierarchy(gds_folder(variant) / f"{cell}.gds", cell)[0] for cell in cells}
+def variant_cells(variant):
+    """The cells that the build draws for a variant, and {generator: reason} for each that cannot list its cells."""
+    cells, unlisted = [], {}
+    for module in build.modules(variant):
+        try:
+            cells += build.cell_names(module, variant)
+        except Exception as error:
+            unlisted[module.NAME] = f"{module.NAME} cannot list its cells: {error}"
+    return list(dict.fromkeys(cells)), unlisted
+
+
+def mag_uses(path):
+    """The cells that an existing .mag uses, or none when there is no readable file."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError):
+        return []
+    return sorted({line.split()[1] for line in lines if line.startswith("use ") and len(line.split()) >= 2})
+
+
+def contents(variant, cells):
+    """{cell: the cells of the variant that it holds} from each GDS, and {cell: why its GDS cannot tell}.
+
+    A cell whose GDS cannot be read is taken to hold what its older .mag uses: only such a .mag would be left with
+    uses of another cell's older export.
+    """
+    below, unread = {}, {}
+    for cell in cells:
+        try:
+            names = hierarchy(gds_folder(variant) / f"{cell}.gds", cell)[0]
+        except ExportError as error:
+            unread[cell] = str(error)
+            names = mag_uses(mag_folder(variant) / f"{cell}.mag")
+        below[cell] = [name for name in names if name in cells and name != cell]
+    return below, unread
+
+
+def holders(wanted, below):
+    """The wanted cells and every cell that holds one of them, at any depth."""
+    chosen = set(wanted)
+    while True:
+        more = {cell for cell, names in below.items() if cell not in chosen and chosen.intersection(names)}
+        if not more:
+            return chosen
+        chosen |= more
+
+
+def order(chosen, below):
+    """The chosen cells in levels, each holding only cells of earlier levels or cells that are not chosen,
+    and the cells that hold each other."""
     levels, placed = [], set()
-    while len(placed) < len(cells):
-        level = [cell for cell in cells if cell not in placed and all(
-            name in placed or name not in below for name in below[cell])]
+    while len(placed) < len(chosen):
+        level = sorted(cell for cell in chosen if cell not in placed and all(
+            name in placed or name not in chosen for name in below.get(cell, ())))
         if not level:
-            raise ExportError(f"cells {', '.join(sorted(set(cells) - placed))} hold each other")
+            return levels, sorted(chosen - placed)
         levels.append(level)
         placed.update(level)
-    return levels, below
+    return levels, []
+
+
+def withdraw(variant, cell, reason):
+    """Remove a cell's .mag and run folder, naming each file that went."""
+    for path in clear(mag_folder(variant) / f"{cell}.mag", run_folder(variant, cell)):
+        print(f"removed {path.relative_to(ROOT)}: {reason}")
 
 
 def export_cell(variant, cell, rcfile):
@@ -396,46 +490,62 @@ def main(argv):
     status = answered(argv, USAGE)
     if status is not None:
         return status
-    variant, wanted = argv[0], argv[1:]
-    built = built_cells(variant)
-    if not built:
+    variant, wanted = argv[0], list(dict.fromkeys(argv[1:]))
+    cells, unlisted = variant_cells(variant)
+    if not cells and not unlisted:
+        print(f"no cell is built for variant {variant!r}", file=sys.stderr)
+        return 2
+    known = cells + [name for name in unlisted if name not in cells]
+    unknown = [cell for cell in wanted if cell not in known]
+    if unknown:
+        listed = ", ".join(sorted(known))
+        print(f"no cell {', '.join(unknown)} in variant {variant!r} (cells: {listed})", file=sys.stderr)
+        for reason in unlisted.values():
+            print(reason, file=sys.stderr)
+        return 2
+
+    # FAILURES KNOWN BEFORE ANY EXPORT
+    below, unread = contents(variant, known)
+    unread.update(unlisted)
+    # a cell is exported again with every cell that holds it, so that no use keeps an old timestamp
+    chosen = holders(wanted or known, below)
+    levels, looped = order(chosen, below)
+    failed = {}
+    for cell in sorted(chosen):
+        if cell in unread:
+            failed[cell] = unread[cell]
+    for cell in looped:
+        failed.setdefault(cell, f"cells {', '.join(looped)} hold each other")
+    if not any(gds_folder(variant).glob("*.gds")):
         print(f"no layout in {gds_folder(variant).relative_to(ROOT)} for variant {variant!r}; run make first",
               file=sys.stderr)
-        return 2
-    unknown = [cell for cell in wanted if cell not in built]
-    if unknown:
-        print(f"no layout of {', '.join(unknown)} in variant {variant!r} (cells: {', '.join(built)})",
-              file=sys.stderr)
-        return 2
-
+    rcfile = None
     try:
         rcfile = magicrc()
-        levels, below = order(variant, built)
     except ExportError as error:
-        for cell in wanted or built:
-            if discard(mag_folder(variant) / f"{cell}.mag"):
-                print(f"removed {(mag_folder(variant) / cell).relative_to(ROOT)}.mag: not exported")
-        print(error, file=sys.stderr)
-        return 1
+        for cell in chosen:
+            failed.setdefault(cell, str(error))
+    for reason in dict.fromkeys(failed.values()):
+        print(reason, file=sys.stderr)
+    for cell in sorted(failed):
+        # a cell that was not asked for is here because it holds one that was
+        held = [name for name in wanted if name in below[cell]] if wanted and cell not in wanted else []
+        withdraw(variant, cell, f"not exported, and it holds {', '.join(held)}, which was asked for" if held
+                 else "not exported")
 
-    # a cell is exported again with every cell that holds it, so that no use keeps an old timestamp
-    chosen = set(wanted or built)
-    for level in levels:
-        chosen.update(cell for cell in level if any(name in chosen for name in below[cell]))
-
-    failed = set()
-    workers = max(1, min(len(built), os.cpu_count() or 1))
+    # EXPORT, level by level
+    workers = max(1, min(len(chosen), usable_cores()))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         for level in levels:
             jobs = {}
             for cell in level:
-                if cell not in chosen:
+                if cell in failed:
                     continue
                 stopped = [name for name in below[cell] if name in failed]
                 if stopped:
-                    discard(mag_folder(variant) / f"{cell}.mag")
                     print(f"{cell}: not exported, because {', '.join(stopped)} failed", file=sys.stderr)
-                    failed.add(cell)
+                    failed[cell] = "stopped"
+                    withdraw(variant, cell, f"{cell} holds {', '.join(stopped)}, which failed")
                     continue
                 jobs[pool.submit(export_cell, variant, cell, rcfile)] = cell
             for job in concurrent.futures.as_completed(jobs):
@@ -444,15 +554,21 @@ def main(argv):
                     target, seconds = job.result()
                 except ExportError as error:
                     print(error, file=sys.stderr)
-                    failed.add(cell)
+                    for path in error.removed:
+                        print(f"removed {path.relative_to(ROOT)}: not exported")
+                    failed[cell] = str(error)
                     continue
                 print(f"{cell}: {seconds:.1f} s -> {target.relative_to(ROOT)}")
 
     # a whole export leaves only the cells of this build
     if not wanted:
         for stale in sorted(mag_folder(variant).glob("*.mag")):
-            if stale.stem not in built and discard(stale):
-                print(f"removed {stale.relative_to(ROOT)}: not built by this run")
+            if stale.stem not in known:
+                withdraw(variant, stale.stem, "not built by this run")
+        runs = runs_folder(variant)
+        for stale in sorted(runs.iterdir()) if runs.is_dir() else []:
+            if stale.name not in known:
+                withdraw(variant, stale.name, "not built by this run")
     return 1 if failed else 0
 
 

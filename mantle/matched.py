@@ -49,8 +49,12 @@ class CentroidArray:
         self.by_name = {group.name: group for group in self.groups}
         self.placement = place(self.groups, rows, supply)
         widths = {group.width for group in self.groups}
-        self.rows = [FingerRow(model, max(widths) / 1000, l, row, supply, contacts)
-                     for row in fingers(self.placement, self.groups, supply, sides, dummies)]
+        found = fingers(self.placement, self.groups, supply, sides, dummies)
+        # the guard ring faces the lowest row from below and the highest from above
+        facing = [("bottom", "top")] if len(found) == 1 else \
+            [("bottom",)] + [()] * (len(found) - 2) + [("top",)]
+        self.rows = [FingerRow(model, max(widths) / 1000, l, row, supply, contacts, ring_sides)
+                     for row, ring_sides in zip(found, facing)]
 
     def plan(self, x0=0, y0=0):
         """The geometry of a one-row array."""

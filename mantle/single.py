@@ -33,7 +33,7 @@ def place_device(cell, device: Mosfet, ring: str, body: str, x0: int = 0, y0: in
     outer = StrappedRow(device, nets, below).extent.grown(CLEARANCE + guard.width)
     row = StrappedRow(device, nets, below, x0 - outer.x1, y0 - outer.y1)
     row.draw(cell)
-    ring_geometry = guard.draw(cell, row.extent.grown(CLEARANCE))
+    ring_geometry = guard.draw(cell, row.extent.grown(CLEARANCE), row.geometry.taps)
 
     # DRAIN AND SOURCE STRAPS
     diff = row.geometry.diff

@@ -2,6 +2,7 @@ import json
 import math
 import numbers
 import pathlib
+import sys
 
 import sympy
 
@@ -74,8 +75,11 @@ def _result(expression, number):
 # LIMITS OF A RING
 
 def celsius(degrees):
-    """A temperature in K from degrees Celsius."""
-    return _number(degrees, "the temperature") + ZERO_CELSIUS
+    """A temperature in K from degrees Celsius, which must be above 0 K as in every formula here."""
+    kelvin = _number(degrees, "the temperature") + ZERO_CELSIUS
+    if kelvin <= 0:
+        raise SizingError(f"the temperature must be above -273.15 C (0 K), not {degrees} C")
+    return kelvin
 
 
 def thermal_voltage(kelvin, number=False):
@@ -364,7 +368,7 @@ class ParameterTable:
             self._fail(f"holds {unknown[0]!r}, which is not a key of a parameter table")
         self.generator = self._text(data["generator"], "generator")
         self.corner = self._text(data["corner"], "corner")
-        self.kelvin = celsius(self._real(data["temperature_c"], "temperature_c"))
+        self.kelvin = self._kelvin(data["temperature_c"])
         self.l_um = self._positive(data["l_um"], "l_um")
         if not isinstance(data["devices"], list) or not data["devices"]:
             self._fail("devices must be a list of fitted devices")
@@ -393,6 +397,13 @@ class ParameterTable:
         if self._real(value, key) <= 0:
             self._fail(f"{key} must be positive, not {value!r}")
         return value
+
+    def _kelvin(self, value):
+        degrees = self._real(value, "temperature_c")
+        try:
+            return celsius(degrees)
+        except SizingError:
+            raise TableError(f"{self.origin}: temperature_c must be above -273.15 (0 K), not {value!r}") from None
 
     def _device(self, entry, where):
         if not isinstance(entry, dict):
@@ -449,3 +460,21 @@ def read_table(path):
     except json.JSONDecodeError as error:
         raise TableError(f"{path}: is not JSON ({error})") from None
     return ParameterTable(data, path)
+
+
+# NO COMMAND
+
+USAGE = ("usage: import mantle.sizing (a library of the sizing formulas and the fit table reader, used by "
+         "python -m ulvro.size and python -m ulvro.fit, with no command of its own)")
+
+
+def main(argv):
+    if argv[:1] in (["-h"], ["--help"]):
+        print(USAGE)
+        return 0
+    print(USAGE, file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -22,7 +22,8 @@ class RingGeometry:
     segments: dict = field(default_factory=dict)  # name -> Box
 
 
-def _contacts(cell, box, along_x, size, space, layer, margin):
+def contacts(draw, box, along_x, size, space, layer, margin):
+    """Contacts of one size in a line along x or along y, centred in the box; draw(layer, box) draws each."""
     pitch = size + space
     if along_x:
         length, start, fixed = box.width - 2 * margin, box.x1 + margin, box.y1 + (box.height - size) // 2
@@ -36,9 +37,9 @@ def _contacts(cell, box, along_x, size, space, layer, margin):
     for k in range(count):
         a = start + k * pitch
         if along_x:
-            cell.box(layer, Box(a, fixed, a + size, fixed + size))
+            draw(layer, Box(a, fixed, a + size, fixed + size))
         else:
-            cell.box(layer, Box(fixed, a, fixed + size, a + size))
+            draw(layer, Box(fixed, a, fixed + size, a + size))
 
 
 def tap_strip(cell, kind, box, along_x=True):
@@ -48,9 +49,9 @@ def tap_strip(cell, kind, box, along_x=True):
     cell.box("li1", box)
     cell.box("met1", box)
     margin = rule("licon.7") if along_x else rule("licon.1")
-    _contacts(cell, box, along_x, rule("licon.1"), rule("licon.2"), "licon", margin)
+    contacts(cell.box, box, along_x, rule("licon.1"), rule("licon.2"), "licon", margin)
     margin = rule("m1.5") if along_x else rule("ct.2")
-    _contacts(cell, box, along_x, rule("ct.1"), rule("ct.2"), "mcon", margin)
+    contacts(cell.box, box, along_x, rule("ct.1"), rule("ct.2"), "mcon", margin)
     return box
 
 
@@ -65,7 +66,8 @@ class GuardRing:
         self.kind, self.net, self.width = kind, net, width
         self.well = well  # an n ring fills its box with nwell, unless the caller draws the well
 
-    def draw(self, cell, inner):
+    def draw(self, cell, inner, taps=()):
+        """The ring around inner, joined on met1 to each tap column (a met1 box across inner) of what it holds."""
         t = self.width
         outer = inner.grown(t)
         geometry = RingGeometry(self.kind, self.net, inner, outer)
@@ -77,6 +79,10 @@ class GuardRing:
         }
         for name, segment in geometry.segments.items():
             tap_strip(cell, self.kind, segment, along_x=name in ("bottom", "top"))
+        for column in taps:
+            if column.x1 < inner.x1 or column.x2 > inner.x2 or column.y1 < inner.y1 or column.y2 > inner.y2:
+                raise RuleError(f"tap column {column} is not inside the ring's box {inner}")
+            cell.box("met1", Box(column.x1, outer.y1, column.x2, outer.y2))
         if self.kind == "n" and self.well:
             cell.box("nwell", outer.grown(rule("difftap.10")))
         return geometry

@@ -133,7 +133,7 @@ class RingedRow:
         self.row = StrappedRow(array, nets, below, x0, y0)
         self.row.draw(cell)
         geometry = self.row.geometry
-        self.ring = GuardRing(*ring).draw(cell, self.row.extent.grown(CLEARANCE))
+        self.ring = GuardRing(*ring).draw(cell, self.row.extent.grown(CLEARANCE), self.row.geometry.taps)
         edge = self.ring.outer.grown(rule("difftap.10") if ring[0] == "n" else 0)
 
         # COLUMNS

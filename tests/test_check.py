@@ -29,14 +29,21 @@ class Sketch:
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(kdb.Box(x1, y1, x2, y2))
 
-    def row(self, order, ties=("vss", "vss"), moved=None, wide=None, unlinked=None):
+    def row(self, order, ties=("vss", "vss"), moved=None, wide=None, unlinked=None, taps=None):
         """Units named by the letters of order on one island, with a dummy tied to ties[0] at the left and
         ties[1] at the right (None: no dummy). moved shifts one unit by (index, nm); the unit at index wide is
-        twice as wide, centred on the row's line; the dummy at end unlinked keeps its right diffusion untied."""
+        twice as wide, centred on the row's line; the dummy at end unlinked keeps its right diffusion untied.
+        taps maps a unit index to the width of a tap column drawn before it, which ends one island and starts
+        the next one, BREAK from the tap on both sides."""
         fingers = ([("dummy", "left", ties[0])] if ties[0] else []) + [("unit", g, None) for g in order] \
             + ([("dummy", "right", ties[1])] if ties[1] else [])
-        x, unit = 0, 0
+        x, unit, start = 0, 0, 0
         for kind, name, net in fingers:
+            if kind == "unit" and unit in (taps or {}):
+                tap = x + SIDE + BREAK
+                self.box("diff", start, 0, x + SIDE, W)
+                self.box("tap", tap, 0, tap + taps[unit], W)
+                start = x = tap + taps[unit] + BREAK
             gx, y1, y2 = x + SIDE, 0, W
             if kind == "unit":
                 if moved and moved[0] == unit:
@@ -52,7 +59,7 @@ class Sketch:
                 self.tie(gx, net, name == unlinked)
             x = x + SIDE + L
         self.right = x + SIDE
-        self.box("diff", 0, 0, self.right, W)
+        self.box("diff", start, 0, self.right, W)
 
     def tie(self, gx, net, unlinked):
         """Dummy gate and both diffusions joined on li1, labelled with net."""
@@ -134,6 +141,24 @@ def test_unit_moved_by_one_grid_step_fails(tmp_path, capsys):
     assert line(lines, "centroid coincidence").startswith(
         "probe n: FAIL centroid coincidence: row 0: the pitch inside an island is 430 nm, but unit 2 (B) to "
         "unit 3 (A) is 435 nm, unit 3 (A) to unit 4 (A) is 425 nm")
+
+
+def test_tap_columns_keep_their_own_pitch(tmp_path, capsys):
+    # L + SIDE + BREAK + 410 + BREAK + SIDE = 1660 nm from gate to gate across a tap column
+    code, lines, _ = run(capsys, drawn(tmp_path, "ABBAABBA", taps={2: 410, 6: 410}))
+    assert code == 0
+    assert line(lines, "centroid coincidence") == ("probe n: PASS centroid coincidence: least largest offset 0.00 nm "
+                                                   "over 8 slots in 1 row(s); offsets A 0.00 nm, B 0.00 nm")
+    code, lines, _ = run(capsys, drawn(tmp_path, "ABBAABBA", taps={2: 410, 6: 415}))
+    assert code == 1
+    assert line(lines, "centroid coincidence").startswith(
+        "probe n: FAIL centroid coincidence: row 0: the pitch across a tap column is 1660 nm, but unit 5 (B) to "
+        "unit 6 (B) is 1665 nm")
+    code, lines, _ = run(capsys, drawn(tmp_path, "ABBAABBA", taps={2: 415, 6: 410}))
+    assert code == 1
+    assert line(lines, "centroid coincidence").startswith(
+        "probe n: FAIL centroid coincidence: row 0: the pitch across a tap column is 1665 nm, but unit 5 (B) to "
+        "unit 6 (B) is 1660 nm")
 
 
 def test_group_with_two_finger_widths_is_an_error(tmp_path, capsys):

@@ -1,5 +1,7 @@
+import concurrent.futures
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -7,7 +9,7 @@ import tomllib
 import klayout.db as kdb
 import pytest
 
-from mantle import magic
+from mantle import build, magic
 from mantle.build import ROOT
 from mantle.magic import KEPT, ExportError
 from mantle.tech import GRID, LAYERS
@@ -324,19 +326,60 @@ def command(root, *argv, env=None):
                           env=env)
 
 
-@pytest.fixture
-def ring(sources):
-    """A copy of the sources with the stage, the ring and one test cell built and exported."""
-    built = subprocess.run([sys.executable, "-m", "mantle.build", "st", "nfet_lvt_test", "st_stage", "ulvro"],
-                           cwd=sources, capture_output=True, text=True)
+@pytest.fixture(scope="module")
+def exported_sources(tmp_path_factory):
+    """A copy of the sources with every cell of st built and exported, made once for the tests that copy it."""
+    root = tmp_path_factory.mktemp("exported")
+    for name in ("cells", "mantle", "ulvro", "netlists", "tests/cases"):
+        shutil.copytree(ROOT / name, root / name, ignore=shutil.ignore_patterns("__pycache__"))
+    built = subprocess.run([sys.executable, "-m", "mantle.build", "st"], cwd=root, capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    result = command(sources, "st")
+    result = command(root, "st")
     assert result.returncode == 0, result.stderr
-    return sources
+    return root
+
+
+@pytest.fixture
+def ring(exported_sources, tmp_path):
+    """A copy of the sources with every cell of st, among them the stage and the ring, built and exported."""
+    root = tmp_path / "root"
+    shutil.copytree(exported_sources, root, symlinks=True)
+    return root
+
+
+ST = sorted(magic.variant_cells("st")[0])  # the cells that mantle.build draws for st
 
 
 def mags(root):
     return sorted(path.name for path in (root / "build" / "mag" / "st").glob("*.mag"))
+
+
+def but(*cells):
+    """The .mag files of every st cell but the named ones."""
+    return [f"{cell}.mag" for cell in ST if cell not in cells]
+
+
+def files(folder):
+    return sorted(path for path in folder.rglob("*") if path.is_file())
+
+
+def snapshot(root):
+    """{path: bytes} of every file of the export, to tell which were left alone."""
+    return {path.relative_to(root).as_posix(): path.read_bytes() for folder in ("mag", "mag-run")
+            for path in files(root / "build" / folder / "st")}
+
+
+def removed(result):
+    return sorted(line.split(":")[0].removeprefix("removed ") for line in result.stdout.splitlines()
+                  if line.startswith("removed "))
+
+
+def assert_no_use_of_a_missing_export(root):
+    """No .mag left in the folder uses a cell whose .mag is gone."""
+    folder = root / "build" / "mag" / "st"
+    for mag in folder.glob("*.mag"):
+        for name in magic.mag_uses(mag):
+            assert (folder / f"{name}.mag").is_file(), f"{mag.name} uses {name}, which has no export"
 
 
 @pytest.mark.parametrize("word", ["-h", "--help"])
@@ -345,18 +388,30 @@ def test_help_prints_the_usage(sources, word):
     assert result.returncode == 0 and result.stdout.startswith("usage: python -m mantle.magic")
 
 
-@pytest.mark.parametrize("argv", [[], ["--jobs"], ["st", "-x"]])
+@pytest.mark.parametrize("argv", [[], ["--jobs"], ["st", "-x"], ["nosuch"], ["st", "nosuch"]])
 def test_bad_arguments_are_refused(sources, argv):
     result = command(sources, *argv)
-    assert result.returncode == 2 and "usage:" in result.stderr
+    assert result.returncode == 2 and result.stderr
     assert not (sources / "build" / "mag").exists()
 
 
-def test_variant_without_layouts_and_unknown_cell(ring):
-    result = command(ring, "stb")
-    assert result.returncode == 2 and "run make first" in result.stderr
+def test_unknown_variant_and_unknown_cell_leave_the_export(ring):
+    before = snapshot(ring)
+    result = command(ring, "nosuch")
+    assert result.returncode == 2 and "no cell is built for variant 'nosuch'" in result.stderr
     result = command(ring, "st", "nosuch")
-    assert result.returncode == 2 and "no layout of nosuch" in result.stderr
+    assert result.returncode == 2 and "no cell nosuch in variant 'st'" in result.stderr
+    assert snapshot(ring) == before
+
+
+def test_variant_without_layouts_fails_and_removes_its_exports(ring):
+    folder = ring / "build" / "mag" / "stb"
+    folder.mkdir(parents=True)
+    (folder / "stb_tile.mag").write_text("magic\ntech sky130A\n")
+    result = command(ring, "stb")
+    assert result.returncode == 1 and "run make first" in result.stderr
+    assert "removed build/mag/stb/stb_tile.mag: not exported" in result.stdout
+    assert not list(folder.iterdir())
 
 
 def test_exporting_the_stage_exports_the_ring_again(ring):
@@ -370,14 +425,20 @@ def test_failed_stage_stops_the_ring(ring):
     result = command(ring, "st")
     assert result.returncode == 1
     assert "st_stage.spice: no such file" in result.stderr and "ulvro: not exported, because st_stage failed" in result.stderr
-    assert mags(ring) == ["nfet_lvt_test.mag"]
+    assert mags(ring) == but("st_stage", "ulvro")
+    assert_no_use_of_a_missing_export(ring)
 
 
 def test_stale_export_is_removed_by_a_whole_export(ring):
     (ring / "build" / "mag" / "st" / "gone.mag").write_text("magic\ntech sky130A\n")
+    (ring / "build" / "mag-run" / "st" / "gone").mkdir()
+    (ring / "build" / "mag-run" / "st" / "gone" / "export.log").write_text("")
     result = command(ring, "st")
-    assert result.returncode == 0 and "removed build/mag/st/gone.mag: not built by this run" in result.stdout
-    assert mags(ring) == ["nfet_lvt_test.mag", "st_stage.mag", "ulvro.mag"]
+    assert result.returncode == 0, result.stderr
+    assert removed(result) == ["build/mag-run/st/gone/export.log", "build/mag/st/gone.mag"]
+    assert "removed build/mag/st/gone.mag: not built by this run" in result.stdout
+    assert mags(ring) == but()
+    assert sorted(path.name for path in (ring / "build" / "mag-run" / "st").iterdir()) == ST
 
 
 @pytest.mark.parametrize("kit", [None, "nokit"])
@@ -389,8 +450,150 @@ def test_kit_that_cannot_be_found_removes_the_export(ring, kit):
     assert result.returncode == 1
     assert ("PDK_ROOT is not set" if kit is None else "no Magic startup file") in result.stderr
     assert mags(ring) == []
+    assert not (ring / "build" / "mag-run" / "st").exists() or not files(ring / "build" / "mag-run" / "st")
 
 
 def test_run_folders_are_one_for_each_cell(ring):
     runs = ring / "build" / "mag-run" / "st"
-    assert sorted(path.name for path in runs.iterdir()) == ["nfet_lvt_test", "st_stage", "ulvro"]
+    assert sorted(path.name for path in runs.iterdir()) == ST
+
+
+# REVIEW OF ISSUE 31: whatever fails, no export is left of the failed cell or of a cell that uses it
+def test_asked_cell_without_its_layout_fails_and_loses_its_export(ring):
+    (ring / "build" / "gds" / "st" / "nfet_lvt_test.gds").unlink()
+    run = ring / "build" / "mag-run" / "st" / "nfet_lvt_test"
+    earlier = [path.relative_to(ring).as_posix() for path in files(run)]
+    result = command(ring, "st", "nfet_lvt_test")
+    assert result.returncode == 1
+    assert "no GDS at" in result.stderr and "nfet_lvt_test.gds" in result.stderr
+    assert mags(ring) == but("nfet_lvt_test")
+    assert not run.exists()
+    assert removed(result) == sorted(["build/mag/st/nfet_lvt_test.mag", *earlier])
+
+
+def test_stage_without_its_layout_fails_the_whole_export_and_the_ring(ring):
+    (ring / "build" / "gds" / "st" / "st_stage.gds").unlink()
+    result = command(ring, "st")
+    assert result.returncode == 1
+    assert "no GDS at" in result.stderr and "ulvro: not exported, because st_stage failed" in result.stderr
+    assert not any(line.startswith("ulvro:") for line in result.stdout.splitlines())
+    assert "removed build/mag/st/ulvro.mag: ulvro holds st_stage, which failed" in result.stdout
+    assert mags(ring) == but("st_stage", "ulvro")
+    assert_no_use_of_a_missing_export(ring)
+
+
+@pytest.mark.parametrize("kit", [None, "nokit"])
+def test_kit_that_cannot_be_found_removes_the_asked_stage_and_the_ring(ring, kit):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    if kit:
+        env["PDK_ROOT"] = str(ring / kit)
+    before = snapshot(ring)
+    result = command(ring, "st", "st_stage", env=env)
+    assert result.returncode == 1
+    assert mags(ring) == but("st_stage", "ulvro")
+    assert "removed build/mag/st/ulvro.mag: not exported, and it holds st_stage, which was asked for" in (
+        result.stdout)
+    assert_no_use_of_a_missing_export(ring)
+    # the cells that do not hold the stage are left as they were
+    after = snapshot(ring)
+    assert {path: data for path, data in before.items() if path in after} == after
+    assert sorted(before.keys() - after.keys()) == removed(result)
+
+
+def test_failed_export_empties_its_run_folder_and_names_what_went(ring):
+    (ring / "netlists" / "st" / "st_stage.spice").unlink()
+    runs = ring / "build" / "mag-run" / "st"
+    earlier = [path.relative_to(ring).as_posix() for cell in ("st_stage", "ulvro") for path in files(runs / cell)]
+    assert "build/mag-run/st/st_stage/export.log" in earlier and "build/mag-run/st/ulvro/ulvro.mag" in earlier
+    result = command(ring, "st", "st_stage")
+    assert result.returncode == 1
+    assert not (runs / "st_stage").exists() and not (runs / "ulvro").exists()
+    assert removed(result) == sorted(["build/mag/st/st_stage.mag", "build/mag/st/ulvro.mag", *earlier])
+
+
+FAKE_MAGIC = """#!/bin/sh
+# saves the cell of the script, the last argument, with no ports
+for script; do :; done
+cell=$(sed -n 's/^save //p' "$script")
+printf 'magic\\ntech sky130A\\n' > "$cell.mag"
+echo "fake magic ran $script"
+"""
+
+
+def test_failed_magic_run_keeps_only_its_own_script_and_log(ring, tmp_path):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "magic").write_text(FAKE_MAGIC)
+    (bin_folder / "magic").chmod(0o755)
+    env = dict(os.environ, PATH=f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    run = ring / "build" / "mag-run" / "st" / "st_stage"
+    result = command(ring, "st", "st_stage", env=env)
+    assert result.returncode == 1
+    assert "st_stage: ports none, schematic in out vdd vss" in result.stderr
+    assert sorted(path.name for path in run.iterdir()) == ["export.log", "export.tcl"]
+    assert "fake magic ran export.tcl" in (run / "export.log").read_text()
+    assert "build/mag/st/st_stage.mag" in removed(result)
+    assert "build/mag-run/st/st_stage/st_stage.mag" in removed(result)
+    assert "build/mag-run/st/st_stage/export.log" not in removed(result)
+    assert mags(ring) == but("st_stage", "ulvro")
+
+
+@pytest.mark.parametrize("broken", ["ulvro", "st_stage"])
+def test_unreadable_layout_of_another_cell_spares_the_asked_one(ring, broken):
+    gds = ring / "build" / "gds" / "st" / f"{broken}.gds"
+    gds.write_bytes(gds.read_bytes()[:100])
+    before = snapshot(ring)
+    result = command(ring, "st", "nfet_lvt_test")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("nfet_lvt_test: ") and len(result.stdout.splitlines()) == 1
+    after = snapshot(ring)
+    assert before.keys() == after.keys()
+    assert {path for path in before if before[path] != after[path]} <= {
+        "build/mag/st/nfet_lvt_test.mag", "build/mag-run/st/nfet_lvt_test/export.log",
+        "build/mag-run/st/nfet_lvt_test/export.tcl", "build/mag-run/st/nfet_lvt_test/nfet_lvt_test.mag"}
+    assert (ring / "build" / "mag" / "st" / "nfet_lvt_test.mag").stat().st_mtime_ns >= gds.stat().st_mtime_ns
+
+
+def test_unreadable_ring_layout_removes_the_ring_when_the_stage_is_asked(ring):
+    gds = ring / "build" / "gds" / "st" / "ulvro.gds"
+    gds.write_bytes(gds.read_bytes()[:100])
+    result = command(ring, "st", "st_stage")
+    assert result.returncode == 1
+    assert "cannot read GDS" in result.stderr and "ulvro.gds" in result.stderr
+    assert result.stdout.count("st_stage: ") == 1
+    assert "removed build/mag/st/ulvro.mag: not exported, and it holds st_stage, which was asked for" in (
+        result.stdout)
+    assert mags(ring) == but("ulvro")
+    assert_no_use_of_a_missing_export(ring)
+
+
+# WORKERS
+def test_usable_cores_follow_the_affinity_and_fall_back_to_the_count(monkeypatch):
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {2, 5, 7}, raising=False)
+    assert magic.usable_cores() == 3
+    monkeypatch.delattr(os, "sched_getaffinity")
+    assert magic.usable_cores() == 64
+    monkeypatch.setattr(os, "cpu_count", lambda: None)
+    assert magic.usable_cores() == 1
+
+
+def test_export_starts_one_worker_for_each_usable_core(ring, monkeypatch, capsys):
+    """main, run here on the copy, asks the pool for as many workers as the affinity gives, not the machine."""
+    monkeypatch.setattr(magic, "ROOT", ring)
+    monkeypatch.setattr(build, "ROOT", ring)
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    asked = []
+    real = concurrent.futures.ThreadPoolExecutor
+
+    def recording(max_workers=None, **others):
+        asked.append(max_workers)
+        return real(max_workers=max_workers, **others)
+
+    monkeypatch.setattr(concurrent.futures, "ThreadPoolExecutor", recording)
+    status = magic.main(["st"])
+    out, err = capsys.readouterr()
+    assert status == 0, err
+    assert asked == [2]
+    assert all(f"{cell}: " in out and f"-> build/mag/st/{cell}.mag" in out for cell in ST)

@@ -59,6 +59,30 @@ def test_range_cell_ports_are_the_schematics():
     assert set(range_cell.build().ports) == set(line.split()[2:])
 
 
+def test_committed_schematic_is_the_one_typed_from_the_cases_file():
+    assert range_cell.SCHEMATIC.read_text() == range_cell.schematic(CASES)
+
+
+def test_a_new_case_is_typed_with_its_ports_and_fingers():
+    extra = {"device": "pfet", "w_um": 2.5, "l_um": 0.5, "fingers": 3, "shared": False}
+    text = range_cell.schematic(CASES + [extra])
+    number = len(CASES) + 1
+    ports = next(line for line in text.splitlines() if line.startswith(".subckt")).split()[2:]
+    assert ports[-5:] == [f"d{number}", f"g{number}", f"s{number}", "vdd", "vss"]
+    lines = [line for line in text.splitlines() if line.startswith(f"XM{number}_")]
+    assert lines == [f"XM{number}_{k} d{number} g{number} s{number} vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.5"
+                     for k in (1, 2, 3)]
+
+
+def test_rows_out_of_the_rings_reach_get_tap_columns():
+    wide = [case for case in CASES if case["w_um"] >= 30]
+    assert len(wide) == 2
+    for case in wide:
+        device = Mosfet(range_cell.MODELS[case["device"]], case["w_um"], case["l_um"], nf=case["fingers"],
+                        shared=case["shared"])
+        assert len(device.row.taps) == 2 and device.row._missed(device.plan()) is None
+
+
 # THE CASES FILE
 @pytest.mark.parametrize("text, words", [
     (None, "cannot read"),

@@ -1,8 +1,14 @@
+import contextlib
+import ctypes
 import hashlib
+import os
 import re
+import subprocess
+import sys
 
 import pytest
 
+from mantle.build import ROOT
 from mantle.tech import GRID
 from ulvro import size
 from ulvro.balance import PLANS, acm_balance
@@ -43,6 +49,19 @@ def test_refused_arguments_exit_2(argv, capsys):
         size.main(argv)
     assert stop.value.code == 2
     assert "usage" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("write", [["--method", "acm"], ["--unit", "50"]])
+@pytest.mark.parametrize("to", ["", " ", "out/"])
+def test_target_that_names_no_file_is_refused(write, to, monkeypatch, tmp_path, capsys):
+    # an empty name would fall back to the committed sizes file, so the test keeps both in tmp_path
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(size, "path_of", lambda variant: tmp_path / "committed.json")
+    with pytest.raises(SystemExit) as stop:
+        size.main(["st", "--write", "eight_1p68"] + write + ["--to", to])
+    assert stop.value.code == 2
+    assert f"--to must name a file, not {to!r}" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_missing_table_fails_with_its_name(monkeypatch, tmp_path, capsys):
@@ -140,3 +159,114 @@ def test_ratio_and_fingers_need_a_unit_and_sense(argv, capsys):
     with pytest.raises(SystemExit) as stop:
         size.main(argv)
     assert stop.value.code == 2
+
+
+# UNWRITABLE TARGET
+
+class CapabilityHeader(ctypes.Structure):
+    _fields_ = [("version", ctypes.c_uint32), ("pid", ctypes.c_int)]
+
+
+class CapabilityData(ctypes.Structure):
+    _fields_ = [("effective", ctypes.c_uint32), ("permitted", ctypes.c_uint32), ("inheritable", ctypes.c_uint32)]
+
+
+@contextlib.contextmanager
+def permissions_enforced():
+    """File permissions that bind root too.
+
+    Root writes in a read-only folder, so as root CAP_DAC_OVERRIDE and CAP_DAC_READ_SEARCH leave the effective
+    capabilities of this thread while the block runs. The user stays root, so the folders that root owns keep
+    their owner's rights, and the read-only folder is refused as it would be for its owner without root.
+    """
+    if os.geteuid() != 0:
+        yield
+        return
+    libc = ctypes.CDLL(None, use_errno=True)
+    header = CapabilityHeader(0x20080522, 0)  # _LINUX_CAPABILITY_VERSION_3, this thread
+    data = (CapabilityData * 2)()
+    if libc.capget(ctypes.byref(header), data) != 0:
+        raise OSError(ctypes.get_errno(), "capget failed")
+    saved = data[0].effective
+    data[0].effective &= ~(1 << 1 | 1 << 2)
+    if libc.capset(ctypes.byref(header), data) != 0:
+        raise OSError(ctypes.get_errno(), "capset failed")
+    try:
+        yield
+    finally:
+        data[0].effective = saved
+        if libc.capset(ctypes.byref(header), data) != 0:
+            raise OSError(ctypes.get_errno(), "capset failed to restore the capabilities")
+
+
+def tree(folder):
+    """Every path under folder, with a file's bytes, or None for a folder."""
+    return {str(path.relative_to(folder)): None if path.is_dir() else path.read_bytes()
+            for path in sorted(folder.rglob("*"))}
+
+
+def refuses_a_new_file(folder):
+    try:
+        (folder / "probe").write_text("")
+    except PermissionError:
+        return True
+    (folder / "probe").unlink()
+    return False
+
+
+WRITES = {
+    "balance": ["st", "--method", "acm", "--write", "eight_1p68"],
+    "unit": ["st", "--write", "eight_1p68", "--unit", "50"],
+}
+TARGETS = {
+    "folder is a file": ("file/ulvro.sizes.json", "{tmp}/file is not a folder"),
+    "target is a folder": ("empty", "it is a folder"),
+    "read-only folder": ("locked/ulvro.sizes.json", "Permission denied"),
+    "folder made in a read-only one": ("locked/new/ulvro.sizes.json",
+                                       r"its folder {tmp}/locked/new cannot be made \(Permission denied\)"),
+}
+
+
+@pytest.mark.parametrize("write", WRITES)
+@pytest.mark.parametrize("case", TARGETS)
+def test_unwritable_target_is_named_and_nothing_is_written(write, case, tmp_path, capsys):
+    (tmp_path / "file").write_text("older\n")
+    (tmp_path / "empty").mkdir()
+    (tmp_path / "locked").mkdir()
+    (tmp_path / "locked" / "ulvro.sizes.json").write_text("older\n")
+    before = tree(tmp_path)
+    name, reason = TARGETS[case]
+    target = tmp_path / name
+
+    (tmp_path / "locked").chmod(0o555)
+    try:
+        with permissions_enforced():
+            assert refuses_a_new_file(tmp_path / "locked"), "the read-only folder takes a new file"
+            status = size.main(WRITES[write] + ["--to", str(target)])
+    finally:
+        (tmp_path / "locked").chmod(0o755)
+
+    assert status == 1
+    error = capsys.readouterr().err
+    assert re.fullmatch(re.escape(f"ulvro.size: cannot write {target}: ") + reason.format(tmp=re.escape(str(tmp_path)))
+                        + "\n", error), error
+    assert tree(tmp_path) == before
+
+
+def test_unwritable_target_stops_the_command_without_a_traceback(tmp_path):
+    command = [sys.executable, "-m", "ulvro.size"] + WRITES["balance"] + ["--to", str(tmp_path)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr == f"ulvro.size: cannot write {tmp_path}: it is a folder\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("write", WRITES)
+@pytest.mark.parametrize("name", ["new/deeper/ulvro.sizes.json", "older.json"])
+def test_target_in_new_folders_or_over_an_older_file_is_written(write, name, tmp_path, capsys):
+    (tmp_path / "older.json").write_text("older\n")
+    target = tmp_path / name
+    assert size.main(WRITES[write] + ["--to", str(target)]) == 0
+    assert f"wrote {target}" in capsys.readouterr().out
+    assert load("st", target).devices["p0"].finger == PLANS["eight_1p68"]["p0"][2]
+    assert not [path for path in tmp_path.rglob(".*")]  # no temporary file left

@@ -2,14 +2,16 @@ import copy
 import json
 import math
 import re
+import subprocess
+import sys
 
 import pytest
 import sympy
 
 from mantle.build import ROOT
-from mantle.sizing import (BOLTZMANN, CHARGE, FACTOR_RANGE, SLOPE, SPECIFIC, TEMPERATURE, VB, VD, VG, VS, VT0,
-                           FitError, ParameterTable, SizingError, TableError, celsius, fit_weak_inversion,
-                           inverter_unity_supply, read_table, ring_stage_gain, schmitt_unity_supply,
+from mantle.sizing import (BOLTZMANN, CHARGE, FACTOR_RANGE, SLOPE, SPECIFIC, TEMPERATURE, USAGE, VB, VD, VG, VS,
+                           VT0, FitError, ParameterTable, SizingError, TableError, celsius, fit_weak_inversion,
+                           inverter_unity_supply, main, read_table, ring_stage_gain, schmitt_unity_supply,
                            specific_current, thermal_voltage, threshold_gm_ratio, threshold_voltage,
                            weak_inversion_current)
 
@@ -70,6 +72,43 @@ def test_limits_at_290_k_scale_with_the_temperature():
 
 def test_celsius_adds_273_15():
     assert celsius(27) == sympy.Rational(30015, 100)
+
+
+@pytest.mark.parametrize("degrees, shown", [
+    (-300, "-300"),
+    (-273.15, "-273.15"),  # exactly 0 K, which thermal_voltage refuses too
+    (-273.1500001, "-273.1500001"),
+    (sympy.Rational(-27315, 100), "-5463/20"),
+    (-1e300, "-1e+300"),
+])
+def test_celsius_at_or_under_absolute_zero_is_refused(degrees, shown):
+    with pytest.raises(SizingError, match=re.escape(f"must be above -273.15 C (0 K), not {shown} C")):
+        celsius(degrees)
+
+
+@pytest.mark.parametrize("degrees, kelvin", [
+    (-273.14, sympy.Rational(1, 100)),
+    (-273.1499999, sympy.Rational(1, 10 ** 7)),
+    (sympy.Rational(-27314, 100), sympy.Rational(1, 100)),
+    (-40, sympy.Rational(23315, 100)),
+])
+def test_celsius_just_above_absolute_zero_passes(degrees, kelvin):
+    assert celsius(degrees) == kelvin
+    assert thermal_voltage(celsius(degrees)) > 0
+
+
+@pytest.mark.parametrize("degrees, message", [
+    (math.nan, "finite real number"),
+    (-math.inf, "finite real number"),
+    (sympy.nan, "finite real number"),
+    (sympy.zoo, "must be a real number"),
+    ("27", "must be a real number"),
+    (None, "must be a real number"),
+    (True, "must be a real number"),
+])
+def test_garbled_celsius_is_refused(degrees, message):
+    with pytest.raises(SizingError, match=message):
+        celsius(degrees)
 
 
 # REFUSED ARGUMENTS
@@ -477,6 +516,9 @@ def doubled(data):
     (setting("0.55", "devices", 0, "vt0_v"), r"devices\[0\].vt0_v must be a finite number"),
     (setting(True, "devices", 0, "factor"), r"devices\[0\].factor must be a finite number"),
     (setting("27", "temperature_c"), "temperature_c must be a finite number"),
+    (setting(None, "temperature_c"), "temperature_c must be a finite number"),
+    (setting(-300, "temperature_c"), re.escape("temperature_c must be above -273.15 (0 K), not -300")),
+    (setting(-273.15, "temperature_c"), re.escape("temperature_c must be above -273.15 (0 K), not -273.15")),
     (setting([], "devices", 0, "checks"), r"devices\[0\].checks must list"),
     (check_without("model_a"), r"devices\[0\].checks\[0\] must give"),
     (setting(math.nan, "devices", 0, "checks", 0, "simulated_a"), r"checks\[0\].simulated_a must be a finite"),
@@ -489,6 +531,14 @@ def test_garbled_table_is_refused_with_its_path(tmp_path, spoil, message):
     path.write_text(json.dumps(data if replaced is None else replaced))
     with pytest.raises(TableError, match=re.escape(str(path)) + ".*" + message):
         read_table(path)
+
+
+def test_table_just_above_absolute_zero_reads(tmp_path):
+    data = committed()
+    data["temperature_c"] = -273.14
+    path = tmp_path / "acm.json"
+    path.write_text(json.dumps(data))
+    assert read_table(path).kelvin == sympy.Rational(1, 100)
 
 
 def test_missing_table_is_refused_with_its_path(tmp_path):
@@ -586,3 +636,23 @@ def test_p_device_current_is_the_n_model_with_every_sign_reversed(table):
     by_hand = (2 * math.e * device.specific_per_um * 6.72 * math.exp(pinch / phi)
                * (1 - math.exp(-0.03 / (device.factor * phi))))
     assert value == pytest.approx(-by_hand, rel=1e-12)
+
+
+# NO COMMAND
+@pytest.mark.parametrize("argv", [[], ["st"], ["--bogus"], ["-x", "-h"]])
+def test_command_is_refused_as_a_library(argv, capsys):
+    assert main(argv) == 2
+    out, error = capsys.readouterr()
+    assert (out, error) == ("", USAGE + "\n")
+    assert error.startswith("usage: import mantle.sizing") and "no command" in error
+
+
+@pytest.mark.parametrize("argv", [["-h"], ["--help"], ["--help", "st"]])
+def test_help_says_that_it_is_a_library(argv, capsys):
+    assert main(argv) == 0
+    assert capsys.readouterr() == (USAGE + "\n", "")
+
+
+def test_module_run_as_a_command_exits_2():
+    result = subprocess.run([sys.executable, "-m", "mantle.sizing"], cwd=ROOT, capture_output=True, text=True)
+    assert (result.returncode, result.stdout, result.stderr) == (2, "", USAGE + "\n")

@@ -146,10 +146,41 @@ def test_extremes_of_an_absent_net_is_an_error():
         ("novalue.spice", "novalue.spice:3: capacitor C1 has no value"),
         ("badsuffix.spice", "badsuffix.spice:3: .*'1.2q'"),
         ("nosubckt.spice", "nosubckt.spice: no .subckt line"),
+        ("empty.spice", "empty.spice: no .subckt line in 0 statements"),
     ],
 )
 def test_unreadable_netlist_is_an_error(name, says):
     with pytest.raises(SpiceError, match=says):
+        net_totals(CASES / name)
+
+
+def test_every_statement_of_the_extracted_netlist_is_read():
+    totals = net_totals(CASES / "magic.spice")
+    assert totals == pytest.approx(
+        {"o1": 1e-6 + 9.7679, "o2": 1e-6 + 19.8918, "vdd": 9.7679 + 10.6953, "vss": 19.8918 + 0.25, "x1": 10.6953,
+         "x2": 0.25},
+        rel=1e-12,
+    )
+
+
+@pytest.mark.parametrize(
+    "name, says",
+    [
+        ("junk.spice", "junk.spice:4: not a statement that Magic's extraction writes: '#@! garbled'"),
+        ("twovalues.spice", "twovalues.spice:3: capacitor C1 has '0.5f' after its value"),
+        ("multiplier.spice", "multiplier.spice:3: capacitor C1 has 'm=4' after its value"),
+        ("negative.spice", "negative.spice:4: capacitor Cw1 has the value '-0.25f', and only a positive one"),
+        ("zero.spice", "zero.spice:3: capacitor Cw0 has the value '0', and only a positive one"),
+        ("option.spice", "option.spice:2: not a statement that Magic's extraction writes: '.option scale=1e-6'"),
+        ("outside.spice", "outside.spice:5: Cw1 lies outside the .subckt"),
+        ("twocells.spice", "twocells.spice:5: a second .subckt"),
+        ("noends.spice", "noends.spice: .subckt noends has no .ends"),
+        ("resistor.spice", "resistor.spice:4: resistor Rfloat0 has '1e15' after its value"),
+        ("instance.spice", "instance.spice:3: instance X0 has 'garbled' where Magic writes a parameter"),
+    ],
+)
+def test_statement_that_magic_does_not_write_is_an_error(name, says):
+    with pytest.raises(WireCapError, match=says):
         net_totals(CASES / name)
 
 
@@ -172,6 +203,15 @@ def test_command_error_exits_2(capsys):
     assert main([str(CASES / "totals.spice"), "zz"]) == 2
     assert main([str(CASES / "totals.spice")]) == 2
     assert main(["--estimate", str(CASES / "totals.spice"), "a"]) == 2
+
+
+@pytest.mark.parametrize("name, line", [("junk.spice", 4), ("twovalues.spice", 3), ("multiplier.spice", 3),
+                                        ("negative.spice", 4)])
+def test_command_refuses_a_statement_with_its_line_and_sums_nothing(capsys, name, line):
+    assert main([str(CASES / name), "o1", "o2"]) == 2
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.startswith(f"error: {CASES / name}:{line}: ")
 
 
 def test_command_help(capsys):

@@ -1,5 +1,6 @@
 import argparse
 import json
+import os
 import sys
 
 from mantle.build import ROOT
@@ -66,6 +67,8 @@ def sizes_text(data):
 
 def main(argv):
     arguments = parser().parse_args(argv)
+    if arguments.to is not None and (not arguments.to.strip() or arguments.to.endswith(os.sep)):
+        parser().error(f"--to must name a file, not {arguments.to!r}")
     if (arguments.ratio or arguments.fingers is not None) and arguments.unit is None:
         parser().error("--ratio and --fingers go with --unit")
     if arguments.unit is not None:
@@ -118,8 +121,7 @@ def main(argv):
         data = sizes_data(sizes, arguments.write, found[arguments.method][arguments.write], arguments.method, command)
         target = arguments.to or path_of(variant)
         Sizes(data, target)
-        write_text(target, sizes_text(data))
-        print(f"wrote {target}")
+        status = write_sizes(target, data) or status
     return status
 
 
@@ -138,12 +140,41 @@ def write_unit(arguments):
         data = sizes_data(sizes, plan, arguments.unit, None, command)
         target = arguments.to or path_of(variant)
         Sizes(data, target)
-        write_text(target, sizes_text(data))
     except (OSError, ValueError) as error:
         print(f"ulvro.size: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
+    return write_sizes(target, data)
+
+
+def write_sizes(target, data):
+    """Write a sizes file, or say why it cannot be, and give the exit status.
+
+    A failed write leaves no file behind and any older file as it was, because write_text writes a temporary
+    file beside the target and moves it into place only when it is complete.
+    """
+    try:
+        write_text(target, sizes_text(data))
+    except OSError as error:
+        print(f"ulvro.size: cannot write {target}: {unwritable(target, error)}", file=sys.stderr)
+        return 1
     print(f"wrote {target}")
     return 0
+
+
+def unwritable(target, error):
+    """Why target could not be written, naming the path at fault rather than the temporary file."""
+    reason = error.strerror or str(error)
+    if os.path.isdir(target):
+        return "it is a folder"
+    folder = os.path.dirname(os.path.abspath(target))
+    existing = folder
+    while not os.path.lexists(existing):
+        existing = os.path.dirname(existing)
+    if not os.path.isdir(existing):
+        return f"{existing} is not a folder"
+    if existing != folder:
+        return f"its folder {folder} cannot be made ({reason})"
+    return reason
 
 
 if __name__ == "__main__":

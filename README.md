@@ -45,7 +45,7 @@ A met1 strap over both rows of P rings fills the channel and carries `vdd`. It i
 
 The ring measures 104.600 um by 83.760 um (8,761.3 um², against the specification's 10,000 um², from `signoff run signoff/ulvro.toml -D variant=st`). It passes signoff DRC, LVS (195 devices and 15 ports) and PEX. The `pfet_eighth` fault draws stage 7 as `st_stage_7` with its pfets at one eighth, and signoff's faults check finds the start row failing with it (swing ratio 0.306 at sf). Signoff DRC and LVS of the ring with that override were run only for the earlier sizes (6,855.4 um², on a scratch copy outside CI), not for these.
 
-The wiring capacitance of each ring net is the sum of every capacitor on that net in the netlist that signoff extracts (`build/signoff/ulvro-st/netlists/ulvro.spice`). `python -m mantle.wirecap NETLIST NET ...` prints it for each net, with the least and the greatest, and `make check` prints it for `o1` to `o13` after signoff. In the `st` run of `make check` in CI at 2c8a144 the least is 63.42 fF (`o4`, and `o1` the same) and the greatest 63.86 fF (`o13`). The stage's own columns, straps and gate contacts hold almost all of it.
+The wiring capacitance of each ring net is the sum of every capacitor on that net in the netlist that signoff extracts (`build/signoff/ulvro-st/netlists/ulvro.spice`). `python -m mantle.wirecap NETLIST NET ...` prints it for each net, with the least and the greatest, and `make check` prints it for `o1` to `o13` after signoff. The reader takes only what the extracted netlist holds: comments, `.global` cards, one `.subckt` with its `.ends`, and within it `X` instances with `name=value` parameters and `R` and `C` lines of exactly two nodes and one positive value. Anything else, such as a garbled line, a second value, a multiplier (`m=4`), a zero or negative capacitance, an `.option` card or an element outside the subcircuit, is an error that names its file and line, and nothing is summed. In the `st` run of `make check` in CI at 2c8a144 the least is 63.42 fF (`o4`, and `o1` the same) and the greatest 63.86 fF (`o13`). The stage's own columns, straps and gate contacts hold almost all of it.
 
 `tests/test_wirecap.py::test_ring_net_against_the_hand_calculation` compares `o1` with a hand calculation on the drawn GDS. The net's wires are traced on poly (field only), li1, met1 and met2 with KLayout regions. Each layer's area and perimeter are multiplied by the kit's area and fringe capacitance, and every edge that faces a wire of another net within 2 um adds the kit's sidewall coupling. The values come from `sky130A.tech`, extract style `ngspice`. The hand calculation gives 47.19 fF against 63.42 fF extracted, 25.6% low (the test run with `pytest -s` on the tree of 2c8a144), close to the 30% that the test allows; with the earlier sizes (27.5 um fingers, b8c23fe) it was 48.61 against 55.18 fF, 11.9% low. What the hand calculation leaves out has not been traced. The test still fails an extracted value halved or doubled. Without the sidewall term the calculation gave 22.8 fF with the earlier sizes, in a run outside the tests, because most of the net's capacitance is coupling to the neighbouring stripes of the long fingers.
 
@@ -90,7 +90,17 @@ The strip must be at least 0.845 um wide, one grid step over `nwell.1`. Magic re
 
 `mantle.devices` draws the low-Vt MOSFET rows. `Mosfet` is one device of any finger count, shared or unshared, with tied dummies at both ends, and `FingerRow` takes an ordered list of fingers, as the stage rows do. W and L are given in um, from 0.42 um and 0.35 um, on the 5 nm grid. Every gate sees 0.28 um of diffusion on each side, to the next gate or to the end of its island, so the end fingers of a row match the inner ones. Fingers that share no diffusion (the fingers of an unshared device, or a dummy beside a drain) get islands of their own, 0.27 um apart. A row may hold fingers of unequal width. Each island then keeps its own width, centred on the row's centre line so that every gate's centroid lies on one line, and the row breaks its diffusion wherever the width changes. A row is planned before it is drawn, so that a cell can place rows by their extents. Where a row is too narrow for its met2 straps to cross the diffusion, the straps go beyond the gate strap band and the met1 stripes are lengthened to them.
 
-`mosfet_range_test` holds the fixed configurations of `tests/cases/mosfet_range.json`, from one 0.42 um finger to four fingers of 27.5 um, odd and even counts, shared and unshared. Each device sits in its own guard ring with its own drain, gate and source ports (`d1`, `g1`, `s1` and so on), and its dummies are tied to its source. The nfet rings are joined to `vss` under the cell and the pfet rings to `vdd` over it. The cell passes signoff DRC, LVS and PEX with 23 devices, and signoff's `mosfet_range_test.area_um2` is 2408.4 um² (`signoff run signoff/ulvro.toml -D variant=st`).
+### Latch-up and tap columns
+
+Magic's full deck requires every n-diffusion to lie within 15 um of a p+ tap (LU.2, and LU.2.1 in a deep n-well) and every p-diffusion within 15 um of an n+ tap (LU.3). It grows each tap contact by 14.915 um in square steps, so a diffusion is reached when a tap contact lies within that distance of it along x or along y. A row in a guard ring drawn 0.4 um around it is reached from the ring's top and bottom while its widest finger is at most 29.83 um less the row's margins above and below the diffusion (27.47 um for a row of ten fingers of L = 3.38 um), and from the ring's sides while the row is short enough.
+
+Where neither holds, `FingerRow` draws tap columns between fingers. A tap column is a 0.41 um tap one diffusion break (0.27 um) from the islands on both sides, with the implant of the guard ring, contacted up to a met1 column that crosses both gate strap bands. The guard ring joins every column on met1 at its top and bottom, in `place_device`, `RingedRow` and the ring's cells alike. The columns go at the finger boundaries b and n − b, so that a row that is a mirror image stays one and every device keeps its centroid on the row's centre. Each step takes the boundary of the left half farthest to the right that still reaches the leftmost diffusion out of reach, and skips a boundary where the column would come within m1.2 of a gate pad. The placement checker takes the pitch across a tap column as a kind of its own. A row that needs tap columns but is not a mirror image, such as a branch-and-bound placement of 6:3:3 fingers, is refused, and so is a row whose gate pads leave it no boundary. The refusal names the rule and the widest finger that the row can draw at its count and length without tap columns. An array of two rows counts only the ring below its lower row and the ring above its upper row.
+
+The reach was compared with Magic's `drc(full)` style on devices drawn in their guard rings without tap columns, in runs outside CI. A ten-finger row of L = 3.38 um is clean at 27.47 um and fails at 27.48 um, as an nfet (LU.2) and as a pfet (LU.3). A four-finger nfet of 34 um is clean at L = 4.47 um and fails at L = 4.475 um. `tests/test_devices.py` holds the same edges. Every cell of both variants was drawn again with tap columns in the code and none of them needed one, so their GDS is unchanged.
+
+### The range cell
+
+`mosfet_range_test` holds the fixed configurations of `tests/cases/mosfet_range.json`, from one 0.42 um finger to four fingers of 27.5 um, odd and even counts, shared and unshared. Two rows need tap columns. One is a pfet of ten shared 31.58 um fingers of L = 3.38 um, which failed LU.3 at five places before tap columns were drawn. The other is an nfet of fourteen unshared 30 um fingers of L = 2 um, which fails LU.2 at twelve places without them. Each gets two columns. Each device sits in its own guard ring with its own drain, gate and source ports (`d1`, `g1`, `s1` and so on), and its dummies are tied to its source. The nfet rings are joined to `vss` under the cell and the pfet rings to `vdd` over it. The schematic, `netlists/st/mosfet_range_test.spice`, is typed from the same cases file by `python cells/mosfet_range_test.py`, which `make` runs, so a new case is judged by LVS with no edit of the schematic. The cell passes signoff DRC and LVS with 47 devices, and signoff's `mosfet_range_test.area_um2` is 6265.2 um² (`signoff run signoff/ulvro.toml -D variant=st --only drc,lvs`, on the tree of this change).
 
 ## The sizes file
 
@@ -135,7 +145,7 @@ All three have L = 0.5 um and sit in a guard ring on their supply. The pair's so
 
 ## Magic export
 
-`make mag` exports every cell of both variants to Magic, into `build/mag/<variant>/<cell>.mag`, after building the layouts. `python -m mantle.magic VARIANT [CELL ...]` does the same for one variant or some of its cells. For each cell, `mantle.magic` writes a Tcl script that Magic runs with the kit's `sky130A.magicrc` from `PDK_ROOT`, in batch mode (`-dnull -noconsole`) and in a run folder of its own, `build/mag-run/<variant>/<cell>/`, which keeps the script and Magic's log. Cells that do not hold one another are exported side by side.
+`make mag` exports every cell of both variants to Magic, into `build/mag/<variant>/<cell>.mag`, after building the layouts. `python -m mantle.magic VARIANT [CELL ...]` does the same for one variant or some of its cells. For each cell, `mantle.magic` writes a Tcl script that Magic runs with the kit's `sky130A.magicrc` from `PDK_ROOT`, in batch mode (`-dnull -noconsole`) and in a run folder of its own, `build/mag-run/<variant>/<cell>/`, which keeps the script and Magic's log. Cells that do not hold one another are exported side by side, by as many workers as the cores that the process may use (its CPU affinity, as `taskset` or CI sets it).
 
 The script reads the cell's GDS, numbers its ports in the order of the schematic's subcircuit line and saves the cell. A cell that holds others, such as the ring, is exported after them and loads their exports before it reads its GDS, so its `.mag` uses them by name with matching timestamps, and exporting the stage alone exports the ring again. Each port gets the direction that the schematic implies:
 
@@ -147,7 +157,7 @@ The script reads the cell's GDS, numbers its ports in the order of the schematic
 | reaches the channel of an nfet and of a pfet, or an output of a subcircuit in the same file | output | signal |
 | anything else | none | none |
 
-So `st_stage` has `in` as an input and `out` as an output, and every ring net of `ulvro` is an output. The `.mag` is moved into `build/mag/<variant>/` only after Magic has exited cleanly and its ports, read back from the file, match the schematic. A missing GDS, a GDS without the cell, a schematic port without a label, an unset `PDK_ROOT` or a missing `sky130A.magicrc` ends the export with an error and exit 1, and removes the cell's older `.mag`. A whole export also removes the `.mag` of a cell that is no longer built.
+So `st_stage` has `in` as an input and `out` as an output, and every ring net of `ulvro` is an output. The `.mag` is moved into `build/mag/<variant>/` only after Magic has exited cleanly and its ports, read back from the file, match the schematic. The cells of a variant are the ones that its generators in `cells/` draw, as `mantle.build` lists them. A cell name outside that list is refused with exit 2 before anything is written. A missing or unreadable GDS, a GDS without the cell, a schematic port without a label, an unset `PDK_ROOT`, a missing `sky130A.magicrc` or a failed Magic run fails the cell. The export then ends with exit 1 and removes the cell's older `.mag` and the `.mag` of every cell that holds it, even when only the stage was asked for, and empties their run folders. Only the script and log of a Magic run that failed stay, to be read. Every removed file is named on its own line. Which cells hold a cell is read from their GDS, and a cell whose GDS cannot be read is taken to hold what its older `.mag` uses, so another cell's broken layout neither stops the asked cells nor removes their exports. A whole export also removes the `.mag` and the run folder of a cell that is no longer built.
 
 To open the ring in Magic and extract it:
 
@@ -172,7 +182,7 @@ which writes `ulvro.spice` beside the cells. Magic finds the stage in the same f
 | `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the SPICE statement reader, the reader of extracted wiring capacitance, the layout build, the Magic export, the sizing formulas and weak-inversion fit, the ngspice runner, the trip-point reader and the waveform measures (crossings, swing, average, frequency) |
 | `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers, the fitted device table and its generator, the 60 mV balance and the sizes generator, the start-up bench's post script and the start-window study |
 | `cells/` | one layout generator per cell |
-| `netlists/` | the sizes files, hand-written schematics of the test cells, and the stage, tile and ring schematics that `ulvro/netlists.py` types out |
+| `netlists/` | the sizes files, hand-written schematics of the test cells but `mosfet_range_test`, whose schematic `cells/mosfet_range_test.py` types out, and the stage, tile and ring schematics that `ulvro/netlists.py` types out |
 | `benches/` | ngspice decks |
 | `signoff/` | the configuration, the cells of each variant (`ulvro-<variant>.cells.toml`), the locked limits and the pending list |
 | `doc/` | the design review table, the placement record and checker, the sizing note, and in `doc/window/` the window study's reports, each typed by the command in its first lines |
@@ -200,4 +210,19 @@ Then:
 | `make placement` | runs `python -m mantle.check` on every placement record with its GDS, and fails if any property fails |
 | `make check` | exports to Magic as `make mag` does and runs `signoff run signoff/ulvro.toml -D variant=<variant> -D view=mag --only drc,lvs` for both variants side by side, then `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then the tests (one of which reads the `st` run's extracted ring) and `make placement`, prints `signoff/pending` and all four signoff outputs, and prints the extracted capacitance of each ring net of `ulvro-st` with the least and the greatest |
 
-`make VARIANTS=st` builds and checks one variant. The ring-net comparison of the tests needs the `st` run, so `make VARIANTS=stb check` fails it. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap`, `python -m mantle.magic`, `python -m ulvro.fit`, `python -m ulvro.size`, `python -m ulvro.window` and `python -m ulvro.startup` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything.
+The commands below are run from the project's root with the project's Python, `.venv/bin/python -m ...`, or as `python -m ...` after `. .venv/bin/activate`. `make` makes `.venv/` with klayout, sympy and the other pinned packages, which a machine's own Python may lack.
+
+| command | options | does |
+|---|---|---|
+| `python -m mantle.build VARIANT [CELL ...]` | none | draws the cells of a variant, or the ones named, into `build/gds/` and `build/records/` |
+| `python -m ulvro.netlists [VARIANT ...]` | none | types the stage, tile and ring schematics of each variant (`st` when none is given) from its sizes file |
+| `python cells/mosfet_range_test.py` | none | types `netlists/st/mosfet_range_test.spice` from `tests/cases/mosfet_range.json` (needs `PYTHONPATH=.`) |
+| `python -m mantle.check GDS RECORD` | none | proves the placement record of one cell on its GDS |
+| `python -m mantle.magic VARIANT [CELL ...]` | none | exports the cells of a variant, or the ones named with every cell that holds them, to Magic |
+| `python -m mantle.wirecap NETLIST NET [NET ...]` | none | sums the capacitors of each net in an extracted netlist |
+| `python -m ulvro.fit [TABLE]` | none | fits the weak-inversion model to simulated currents and writes the table (default `ulvro/acm_lvt_tt.json`) |
+| `python -m ulvro.size VARIANT` | `--method acm` or `dc` (one method only), `--write PLAN` (write a sizes file at that plan's balance with one `--method`, or at `--unit`), `--to FILE` (where `--write` writes, default `netlists/VARIANT/ulvro.sizes.json`), `--unit UM` (write this N unit instead of a balance), `--ratio N0:N1:N2` and `--fingers COUNT` (with `--unit`, default the committed file's) | prints the 60 mV balance of each P finger plan, or writes a sizes file |
+| `python -m ulvro.window VARIANT` | `--plans A,B`, `--ratio N0:N1:N2` (default 2:1:1), `--fingers COUNT`, `--jobs COUNT` (ngspice runs at once), `--report FILE`, `--supplies` or `--kicks` at `--unit UM` for `--corners` (default `sf,fs`) | the start window of each P finger plan at 150 mV over the five corners, or the chosen point at other supplies and kicks |
+| `python -m ulvro.startup [FOLDER]` | none | the start-up figures of one bench run (FOLDER defaults to `$SIGNOFF_DIR`), as signoff's post script |
+
+`make VARIANTS=st` builds and checks one variant. The ring-net comparison of the tests needs the `st` run, so `make VARIANTS=stb check` fails it. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap`, `python -m mantle.magic`, `python -m ulvro.fit`, `python -m ulvro.size`, `python -m ulvro.window` and `python -m ulvro.startup` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything. `mantle.sizing` is a library with no command, so `python -m mantle.sizing` prints a line saying so on stderr and exits 2 (with `-h` or `--help` it prints the line and exits 0). `python -m ulvro.size` writes its sizes file under a temporary name and moves it into place, so a failed write leaves no file and an older one unchanged. A `--to FILE` that cannot be written (a folder, a path through a file, or a folder that cannot be made or written) stops the command with exit 1 and a message naming it, and an empty FILE or one ending in `/` is refused with exit 2.
