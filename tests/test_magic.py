@@ -458,7 +458,7 @@ def test_run_folders_are_one_for_each_cell(ring):
     assert sorted(path.name for path in runs.iterdir()) == ST
 
 
-# REVIEW OF ISSUE 31: whatever fails, no export is left of the failed cell or of a cell that uses it
+# FAILURES: NO EXPORT IS LEFT OF A FAILED CELL OR OF A CELL THAT USES IT
 def test_asked_cell_without_its_layout_fails_and_loses_its_export(ring):
     (ring / "build" / "gds" / "st" / "nfet_lvt_test.gds").unlink()
     run = ring / "build" / "mag-run" / "st" / "nfet_lvt_test"
