@@ -63,7 +63,7 @@ def draw(sizes, name=NAME):
     cols = {net: column(cell, x[net], min(ys) - OVERHANG, max(ys) + OVERHANG) for net, ys in stops.items()}
 
     # SUBSTRATE TAP ON VSS BETWEEN THE WELLS
-    tap_strip(cell, "p", substrate)
+    tap_strip(cell.box, "p", substrate)
 
     # GATES, TUB AND N-WELL TO THE O COLUMN
     for kind, strapped in (("n", n), ("p", p)):

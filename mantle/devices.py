@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from mantle.layout import Box
 from mantle.tech import GRID, RuleError, rule, snap_down, um
-from mantle.wells import CLEARANCE, RING, contacts
+from mantle.wells import CLEARANCE, RING, tap_strip
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8_lvt": "nfet",
@@ -228,12 +228,12 @@ class FingerRow:
         first = len(self._end_run(self.fingers))
         last = count - len(self._end_run(self.fingers[::-1]))
         candidates = [boundary for boundary in range(first + 1, last) if 2 * boundary <= count]
+        groups = [(finger.group, width) for finger, width in zip(self.fingers, self.widths)]
         while True:
             geometry = self._plan(0, 0, taps)
             missed = self._missed(geometry)
             if missed is None:
                 return taps
-            groups = [(finger.group, width) for finger, width in zip(self.fingers, self.widths)]
             if groups != groups[::-1]:
                 raise RuleError(self._reach_error(geometry, missed, "its fingers are not a mirror image, so a tap "
                                                                     "column would move a device's centroid"))
@@ -260,11 +260,11 @@ class FingerRow:
             reach.append((column.cx - rule("licon.1") // 2 - TAP_REACH, column.cx + rule("licon.1") // 2 + TAP_REACH))
         low = ring.y1 + TAP_REACH if "bottom" in self.ring_sides else None
         high = ring.y2 - TAP_REACH if "top" in self.ring_sides else None
+        if low is not None and high is not None and high <= low:
+            return None
         left = None
         for island in geometry.islands:
             if (low is not None and island.y2 <= low) or (high is not None and island.y1 >= high):
-                continue
-            if low is not None and high is not None and high <= low:
                 continue
             x = island.x1
             while x < island.x2:
@@ -281,12 +281,8 @@ class FingerRow:
 
     @staticmethod
     def _pad_clash(geometry):
-        for column in geometry.taps:
-            for pad in geometry.pads.values():
-                near = column.grown(rule("m1.2"))
-                if near.x1 < pad.x2 and pad.x1 < near.x2 and near.y1 < pad.y2 and pad.y1 < near.y2:
-                    return True
-        return False
+        pads = geometry.pads.values()
+        return any(column.grown(rule("m1.2")).overlaps(pad) for column in geometry.taps for pad in pads)
 
     def _reach_error(self, geometry, missed, why):
         ring = geometry.extent.grown(RING_CONTACT)
@@ -474,13 +470,10 @@ class FingerRow:
 
     # TAP COLUMNS: CONTACTED TO MET1, WHICH RUNS THROUGH BOTH STRAP BANDS FOR THE RING TO MEET
     def _tap_metal(self, geometry):
-        columns = []
-        for column in geometry.taps:
-            geometry.add("tap", column)
-            geometry.add("li1", column)
-            contacts(geometry.add, column, False, rule("licon.1"), rule("licon.2"), "licon", rule("licon.1"))
-            contacts(geometry.add, column, False, rule("ct.1"), rule("ct.2"), "mcon", rule("ct.2"))
-            columns.append(geometry.add("met1", Box(column.x1, geometry.extent.y1, column.x2, geometry.extent.y2)))
+        kind = "p" if self.kind == "nfet" else "n"
+        columns = [Box(column.x1, geometry.extent.y1, column.x2, geometry.extent.y2) for column in geometry.taps]
+        for column, metal in zip(geometry.taps, columns):
+            tap_strip(geometry.add, kind, column, along_x=False, implant=False, metal=metal)
         geometry.taps = columns
 
     # IMPLANT, THRESHOLD ADJUST AND WELL; A TAP COLUMN TAKES THE OTHER IMPLANT, ABUTTING IN THE MIDDLE OF EACH GAP

@@ -40,6 +40,10 @@ class Box:
         found = kdb.Box(*self.as_list()).transformed(trans)
         return Box(found.left, found.bottom, found.right, found.top)
 
+    def overlaps(self, other):
+        """Whether the two boxes share area; boxes that only touch do not."""
+        return self.x1 < other.x2 and other.x1 < self.x2 and self.y1 < other.y2 and other.y1 < self.y2
+
     def union(self, other):
         return Box(min(self.x1, other.x1), min(self.y1, other.y1),
                    max(self.x2, other.x2), max(self.y2, other.y2))

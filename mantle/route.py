@@ -109,8 +109,7 @@ class Router:
         if box.x1 < area.x1 or box.y1 < area.y1 or box.x2 > area.x2 or box.y2 > area.y2:
             raise RouteError(f"{net}: {layer} at {box} leaves the grid {area}")
         for found, layers, reason in self.keepout:
-            if (layers is None or layer in layers) and box.x1 < found.x2 and found.x1 < box.x2 \
-                    and box.y1 < found.y2 and found.y1 < box.y2:
+            if (layers is None or layer in layers) and box.overlaps(found):
                 raise RouteError(f"{net}: {layer} at {box} enters the {reason} at {found}")
         if layer in METALS and min(box.width, box.height) < width(layer):
             raise RouteError(f"{net}: {layer} at {box} is narrower than {METALS[layer][0]} ({width(layer)} nm)")

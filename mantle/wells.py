@@ -22,7 +22,7 @@ class RingGeometry:
     segments: dict = field(default_factory=dict)  # name -> Box
 
 
-def contacts(draw, box, along_x, size, space, layer, margin):
+def _contacts(draw, box, along_x, size, space, layer, margin):
     """Contacts of one size in a line along x or along y, centred in the box; draw(layer, box) draws each."""
     pitch = size + space
     if along_x:
@@ -42,16 +42,21 @@ def contacts(draw, box, along_x, size, space, layer, margin):
             draw(layer, Box(fixed, a, fixed + size, a + size))
 
 
-def tap_strip(cell, kind, box, along_x=True):
-    """A contacted tap from diffusion to met1, p+ or n+, its contacts in a line along x or along y."""
-    cell.box("tap", box)
-    cell.box("psdm" if kind == "p" else "nsdm", box.grown(rule("psd.5b")))
-    cell.box("li1", box)
-    cell.box("met1", box)
+def tap_strip(draw, kind, box, along_x=True, implant=True, metal=None):
+    """A contacted tap from diffusion to met1, p+ or n+, its contacts in a line along x or along y.
+
+    draw(layer, box) draws each shape. Without implant the caller draws it, and metal is a met1 box that
+    replaces the tap's own.
+    """
+    draw("tap", box)
+    if implant:
+        draw("psdm" if kind == "p" else "nsdm", box.grown(rule("psd.5b")))
+    draw("li1", box)
+    draw("met1", metal or box)
     margin = rule("licon.7") if along_x else rule("licon.1")
-    contacts(cell.box, box, along_x, rule("licon.1"), rule("licon.2"), "licon", margin)
+    _contacts(draw, box, along_x, rule("licon.1"), rule("licon.2"), "licon", margin)
     margin = rule("m1.5") if along_x else rule("ct.2")
-    contacts(cell.box, box, along_x, rule("ct.1"), rule("ct.2"), "mcon", margin)
+    _contacts(draw, box, along_x, rule("ct.1"), rule("ct.2"), "mcon", margin)
     return box
 
 
@@ -78,7 +83,7 @@ class GuardRing:
             "right": Box(inner.x2, inner.y1, outer.x2, inner.y2),
         }
         for name, segment in geometry.segments.items():
-            tap_strip(cell, self.kind, segment, along_x=name in ("bottom", "top"))
+            tap_strip(cell.box, self.kind, segment, along_x=name in ("bottom", "top"))
         for column in taps:
             if column.x1 < inner.x1 or column.x2 > inner.x2 or column.y1 < inner.y1 or column.y2 > inner.y2:
                 raise RuleError(f"tap column {column} is not inside the ring's box {inner}")

@@ -88,8 +88,7 @@ def reach(geometry, net, y):
     for stripe in geometry.metal_of(net):
         grown = Box(stripe.x1, min(stripe.y1, low), stripe.x2, max(stripe.y2, high))
         for (gate, _), pad in geometry.pads.items():
-            near = grown.grown(rule("m1.2"))
-            if near.x1 < pad.x2 and pad.x1 < near.x2 and near.y1 < pad.y2 and pad.y1 < near.y2:
+            if grown.grown(rule("m1.2")).overlaps(pad):
                 raise RuleError(f"the met1 stripe of {net!r}, lengthened to its strap at y {y}, comes within "
                                 f"m1.2 ({rule('m1.2')} nm) of the gate pad of {gate!r}")
         stripes.append(grown)

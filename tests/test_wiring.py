@@ -50,3 +50,11 @@ def test_straps_beyond_a_narrow_row_split_below_and_above():
     at = levels(row, ("a", "b", "c", "d"), below=2)
     assert at["a"] < at["b"] < row.diff.y1 < row.diff.y2 < at["c"] < at["d"]
     assert at["b"] - at["a"] == STRAP_PITCH and at["d"] - at["c"] == STRAP_PITCH
+
+
+def test_boxes_overlap_only_where_they_share_area():
+    a = Box(0, 0, 100, 100)
+    for other, expected in ((Box(99, 99, 200, 200), True), (Box(100, 0, 200, 100), False),
+                            (Box(0, 100, 100, 200), False), (Box(101, 0, 200, 100), False),
+                            (Box(20, 20, 30, 30), True)):
+        assert a.overlaps(other) is expected and other.overlaps(a) is expected

@@ -1,10 +1,3 @@
-"""Figures of one run of benches/startup.sp, from the waveform and the counts that the deck writes.
-
-    python -m ulvro.startup [FOLDER]    (FOLDER defaults to $SIGNOFF_DIR, where signoff runs the deck)
-
-Prints swing_ratio, started and supply_ua for every run, and freq_hz and freq_agree_pct for a ring that
-started. A file that is missing or cannot be read, or a deck and waveform that disagree, exits 1.
-"""
 import math
 import os
 import pathlib
