@@ -1,3 +1,4 @@
+import os
 import sys
 
 
@@ -14,3 +15,22 @@ def answered(argv, usage, least=1, most=None):
         print(usage, file=sys.stderr)
         return 2
     return None
+
+
+def post_script(argv, usage, name, printed, error):
+    """The exit status of a bench's post script, which prints the lines that printed(folder) gives for the run
+    folder named, or for $SIGNOFF_DIR, and names the folder's fault on stderr when it raises error."""
+    status = answered(argv, usage, least=0, most=1)
+    if status is not None:
+        return status
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: give the run folder, or run it from signoff, which sets SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        lines = printed(folder)
+    except error as fault:
+        print(f"{name}: {fault}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

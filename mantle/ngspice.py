@@ -84,3 +84,29 @@ def read_columns(path, names):
     if not rows:
         raise NgspiceError(f"{path}: holds a header and no values")
     return {name: [row[header.index(name)] for row in rows] for name in names}
+
+
+def read_values(path, required, optional=()):
+    """The 'name value' lines that a deck echoed to a file, as floats by name: every required name once,
+    optional names at most once, no other name, and finite numbers only."""
+    path = pathlib.Path(path)
+    found = {}
+    for number, line in enumerate(output_lines(path), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in tuple(required) + tuple(optional):
+            raise NgspiceError(f"{path}: line {number} is not one known name and its value: {line.strip()!r}")
+        if fields[0] in found:
+            raise NgspiceError(f"{path}: line {number} gives {fields[0]} a second time")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise NgspiceError(f"{path}: line {number} holds a value that is not a number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise NgspiceError(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
+        found[fields[0]] = value
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise NgspiceError(f"{path}: has no {missing[0]}")
+    return found

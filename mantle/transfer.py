@@ -6,11 +6,8 @@ class TransferError(ValueError):
     """A transfer curve with no single trip point."""
 
 
-def trip_point(inputs, outputs):
-    """The input at which an inverting stage's output equals its input, by linear interpolation.
-
-    The sweep must rise, start with the output above the input and end with it below, and cross once.
-    """
+def checked(inputs, outputs):
+    """The sweep as two lists of floats, with the input rising or falling at every step."""
     if len(inputs) != len(outputs):
         raise TransferError(f"the sweep has {len(inputs)} inputs and {len(outputs)} outputs")
     if len(inputs) < 2:
@@ -18,24 +15,47 @@ def trip_point(inputs, outputs):
     for index, pair in enumerate(zip(inputs, outputs)):
         if any(isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(v) for v in pair):
             raise TransferError(f"sweep point {index} is not a pair of finite numbers: {pair!r}")
-    if any(b <= a for a, b in zip(inputs, inputs[1:])):
-        raise TransferError("the input of the sweep does not rise at every step")
+    steps = [b - a for a, b in zip(inputs, inputs[1:])]
+    if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
+        raise TransferError("the input of the sweep neither rises nor falls at every step")
+    return [float(v) for v in inputs], [float(v) for v in outputs]
 
+
+def crossing(inputs, outputs):
+    """The balance of an inverting transfer swept up or down, as (input, k): the input at which the output
+    equals it, by linear interpolation between sweep points k and k + 1.
+
+    The output must be over the input at the sweep's lowest input, under it at the highest, and cross it
+    once. A point where the output equals the input counts as under it.
+    """
+    inputs, outputs = checked(inputs, outputs)
     gaps = [out - into for into, out in zip(inputs, outputs)]
-    if gaps[0] <= 0:
-        raise TransferError(f"the output is at or under the input at the start of the sweep ({inputs[0]} V): "
+    low, high = (0, -1) if inputs[0] < inputs[-1] else (-1, 0)
+    if gaps[low] <= 0:
+        raise TransferError(f"the output is at or under the input at the low end of the sweep ({inputs[low]} V): "
                             "the trip point is not inside the sweep")
-    if gaps[-1] >= 0:
-        raise TransferError(f"the output is at or over the input at the end of the sweep ({inputs[-1]} V): "
+    if gaps[high] >= 0:
+        raise TransferError(f"the output is at or over the input at the high end of the sweep ({inputs[high]} V): "
                             "the trip point is not inside the sweep")
-    crossings = []
-    for k in range(len(gaps) - 1):
-        falling = gaps[k] > 0 >= gaps[k + 1]
-        rising = gaps[k] <= 0 < gaps[k + 1]
-        if falling or rising:
-            crossings.append(inputs[k] + (inputs[k + 1] - inputs[k]) * gaps[k] / (gaps[k] - gaps[k + 1]))
-    if len(crossings) != 1:
-        listed = ", ".join(f"{value:.6g}" for value in crossings)
-        raise TransferError(f"the output crosses the input {len(crossings)} times (at {listed} V): no single "
+    found = [k for k in range(len(gaps) - 1) if (gaps[k] > 0) != (gaps[k + 1] > 0)]
+    at = [inputs[k] + (inputs[k + 1] - inputs[k]) * gaps[k] / (gaps[k] - gaps[k + 1]) for k in found]
+    if len(found) != 1:
+        listed = ", ".join(f"{value:.6g}" for value in at)
+        raise TransferError(f"the output crosses the input {len(found)} times (at {listed} V): no single "
                             "trip point")
-    return crossings[0]
+    return at[0], found[0]
+
+
+def trip_point(inputs, outputs):
+    """The input at which an inverting stage's output equals its input, from a rising sweep."""
+    if len(inputs) > 1 and any(b <= a for a, b in zip(inputs, inputs[1:])):
+        raise TransferError("the input of the sweep does not rise at every step")
+    return crossing(inputs, outputs)[0]
+
+
+def slope(inputs, outputs, k):
+    """The slope of the output against the input between sweep points k and k + 1."""
+    inputs, outputs = checked(inputs, outputs)
+    if not 0 <= k < len(inputs) - 1:
+        raise TransferError(f"a sweep of {len(inputs)} points has no step {k}")
+    return (outputs[k + 1] - outputs[k]) / (inputs[k + 1] - inputs[k])

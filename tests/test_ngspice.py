@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from mantle.ngspice import NgspiceError, read_columns, run
+from mantle.ngspice import NgspiceError, read_columns, read_values, run
 
 HEADER = " v(mid)          v(top)          i(v1)          \n"
 ROWS = (" 7.50000000e-01  1.00000000e+00 -2.50000000e-04 \n"
@@ -138,3 +138,30 @@ def test_pdk_root_unset_fails(batch, monkeypatch, value):
     with pytest.raises(NgspiceError, match="PDK_ROOT is not set"):
         run(deck(batch), batch)
     assert not (batch / "divider.log").exists()
+
+
+# ECHOED VALUES
+def test_echoed_values_with_an_optional_name(tmp_path):
+    path = tmp_path / "run.meas"
+    path.write_text("a 1\n\nb -2.5e-3\nc 4\n")
+    assert read_values(path, ("a", "b"), ("c", "d")) == {"a": 1.0, "b": -2.5e-3, "c": 4.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("a 1\n", "has no b"),
+    ("a 1\nb 2\ne 3\n", "line 3 is not one known name"),
+    ("a 1\nb 2\nb 3\n", "line 3 gives b a second time"),
+    ("a 1\nb two\n", "line 2 holds a value that is not a number"),
+    ("a 1\nb nan\n", "line 2 holds a value that is not finite"),
+    ("a 1 2\nb 2\n", "line 1 is not one known name"),
+], ids=["required missing", "unknown name", "twice", "word", "nan", "two values"])
+def test_echoed_values_refused(tmp_path, text, message):
+    path = tmp_path / "run.meas"
+    path.write_text(text)
+    with pytest.raises(NgspiceError, match=message):
+        read_values(path, ("a", "b"), ("c",))
+
+
+def test_echoed_values_missing_file(tmp_path):
+    with pytest.raises(NgspiceError, match="ngspice wrote no such file"):
+        read_values(tmp_path / "run.meas", ("a",))

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from mantle.transfer import TransferError, trip_point
+from mantle.transfer import TransferError, crossing, slope, trip_point
 
 INPUTS = [0.0, 0.01, 0.02, 0.03, 0.04, 0.05, 0.06]
 
@@ -38,13 +38,13 @@ def test_trip_point_just_inside_the_end_passes():
 
 @pytest.mark.parametrize("first", [0.0, -1e-9], ids=["on the input", "just under"])
 def test_trip_point_at_or_before_the_start_fails(first):
-    with pytest.raises(TransferError, match="at or under the input at the start of the sweep"):
+    with pytest.raises(TransferError, match="at or under the input at the low end of the sweep"):
         trip_point([0.0, 0.01, 0.02], [first, 0.0, 0.0])
 
 
 @pytest.mark.parametrize("last", [0.02, 0.02 + 1e-9], ids=["on the input", "just over"])
 def test_trip_point_at_or_past_the_end_fails(last):
-    with pytest.raises(TransferError, match="at or over the input at the end of the sweep"):
+    with pytest.raises(TransferError, match="at or over the input at the high end of the sweep"):
         trip_point([0.0, 0.01, 0.02], [0.06, 0.06, last])
 
 
@@ -60,17 +60,17 @@ def test_transfer_crossing_three_times_fails(outputs):
 
 # NO FALLING CROSSING
 def test_output_over_the_input_everywhere_fails():
-    with pytest.raises(TransferError, match="at or over the input at the end"):
+    with pytest.raises(TransferError, match="at or over the input at the high end"):
         trip_point(INPUTS, [0.07] * len(INPUTS))
 
 
 def test_output_under_the_input_everywhere_fails():
-    with pytest.raises(TransferError, match="at or under the input at the start"):
+    with pytest.raises(TransferError, match="at or under the input at the low end"):
         trip_point(INPUTS, [-0.01] * len(INPUTS))
 
 
 def test_rising_crossing_only_fails():
-    with pytest.raises(TransferError, match="at or under the input at the start"):
+    with pytest.raises(TransferError, match="at or under the input at the low end"):
         trip_point(INPUTS, [0.0, 0.0, 0.0, 0.06, 0.06, 0.06, 0.06])
 
 
@@ -89,3 +89,40 @@ def test_rising_crossing_only_fails():
 def test_garbled_sweep_fails(inputs, outputs, message):
     with pytest.raises(TransferError, match=message):
         trip_point(inputs, outputs)
+
+
+# SWEEPS UP AND DOWN
+def test_crossing_of_a_falling_sweep_is_the_same_balance():
+    inputs = [0.0, 0.01, 0.02, 0.03, 0.04]
+    outputs = [0.04, 0.035, 0.025, 0.005, 0.0]
+    up = crossing(inputs, outputs)
+    down = crossing(inputs[::-1], outputs[::-1])
+    assert up == (pytest.approx(0.02 + 0.01 * 5 / 30, rel=1e-12), 2)
+    assert down == (pytest.approx(up[0], rel=1e-12), 1)
+
+
+@pytest.mark.parametrize("inputs", [[0.0, 0.02, 0.01, 0.03], [0.03, 0.01, 0.02, 0.0], [0.0, 0.01, 0.01, 0.02]],
+                         ids=["rises, falls, rises", "falls, rises, falls", "a step of zero"])
+def test_sweep_that_turns_or_stalls_fails(inputs):
+    with pytest.raises(TransferError, match="neither rises nor falls at every step"):
+        crossing(inputs, [0.04, 0.03, 0.01, 0.0])
+
+
+@pytest.mark.parametrize("outputs, message", [([0.0, 0.0, 0.0], "at or under the input at the low end"),
+                                              ([0.06, 0.06, 0.06], "at or over the input at the high end")],
+                         ids=["under at the low end", "over at the high end"])
+def test_falling_sweep_out_of_its_range_names_the_end(outputs, message):
+    with pytest.raises(TransferError, match=message):
+        crossing([0.02, 0.01, 0.0], outputs)
+
+
+def test_slope_across_a_step_by_hand():
+    inputs, outputs = [0.0, 0.01, 0.02], [0.04, 0.03, -0.02]
+    assert slope(inputs, outputs, 1) == pytest.approx(-5.0, rel=1e-12)
+    assert slope(inputs[::-1], outputs[::-1], 0) == pytest.approx(-5.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("k", [-1, 2])
+def test_slope_of_a_step_outside_the_sweep_fails(k):
+    with pytest.raises(TransferError, match=f"has no step {k}"):
+        slope([0.0, 0.01, 0.02], [0.04, 0.03, 0.0], k)

@@ -1,10 +1,8 @@
-import math
-import os
 import pathlib
 import sys
 
-from mantle.command import answered
-from mantle.ngspice import NgspiceError, output_lines, read_columns
+from mantle.command import post_script
+from mantle.ngspice import NgspiceError, read_columns, read_values
 from mantle.waveform import WaveformError, average, crossings, frequency, swing
 
 NETS = [f"o{k}" for k in range(1, 14)]
@@ -28,28 +26,9 @@ def read_counts(path):
     """The deck's 'name value' lines, with every required name once and numbers only."""
     path = pathlib.Path(path)
     try:
-        lines = output_lines(path)
+        found = read_values(path, REQUIRED, STARTED_ONLY)
     except NgspiceError as error:
         raise StartupError(str(error)) from None
-    found = {}
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 or fields[0] not in REQUIRED + STARTED_ONLY:
-            raise StartupError(f"{path}: line {number} is not one known name and its value: {line.strip()!r}")
-        if fields[0] in found:
-            raise StartupError(f"{path}: line {number} gives {fields[0]} a second time")
-        try:
-            value = float(fields[1])
-        except ValueError:
-            raise StartupError(f"{path}: line {number} holds a value that is not a number: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise StartupError(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
-        found[fields[0]] = value
-    missing = [name for name in REQUIRED if name not in found]
-    if missing:
-        raise StartupError(f"{path}: has no {missing[0]}")
     given = [name for name in STARTED_ONLY if name in found]
     if given and len(given) != len(STARTED_ONLY):
         raise StartupError(f"{path}: gives {given[0]} without {[n for n in STARTED_ONLY if n not in found][0]}")
@@ -123,20 +102,7 @@ def lines(result):
 
 
 def main(argv):
-    status = answered(argv, USAGE, least=0, most=1)
-    if status is not None:
-        return status
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("ulvro.startup: give the run folder, or run it from signoff, which sets SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        result = measure(folder)
-    except StartupError as error:
-        print(f"ulvro.startup: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines(result)))
-    return 0
+    return post_script(argv, USAGE, "ulvro.startup", lambda folder: lines(measure(folder)), StartupError)
 
 
 if __name__ == "__main__":

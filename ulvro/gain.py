@@ -1,0 +1,82 @@
+import math
+import pathlib
+import sys
+
+from mantle.command import post_script
+from mantle.ngspice import NgspiceError, read_values
+from mantle.transfer import TransferError, slope
+from ulvro.trip import TripError, read_sweeps
+
+AC = "gain.meas"
+AC_REQUIRED = ("bias", "out", "frequency", "re", "im")
+FREQUENCY = 1.0  # Hz of the deck's .ac point
+BIAS_AGREEMENT = 1e-5  # of VDD, between the deck's .ac bias and the balance of the ramp up
+OUT_AGREEMENT = 1e-3  # of VDD, between o7 at the .ac operating point and the bias, which equals it at the balance
+SENSE_DEGREES = 10.0  # largest distance of the .ac phase from 180 degrees for an inverting stage
+USAGE = "usage: python -m ulvro.gain [FOLDER] (FOLDER defaults to $SIGNOFF_DIR)"
+
+
+def read_echoed(path, required):
+    """The deck's 'name value' lines, with every required name once, no other name and numbers only."""
+    try:
+        return read_values(path, required)
+    except NgspiceError as error:
+        raise TripError(str(error)) from None
+
+
+def distance_from_inverting(degrees):
+    """The angle in degrees between a phase and 180 degrees, from 0 to 180."""
+    return abs((degrees % 360.0) - 180.0)
+
+
+def figures(found, ac):
+    """The gain figures from the ramp up and the .ac point at its balance, by name.
+
+    gain_dc is the magnitude of the slope across the sweep step that holds the balance, gain_ac the .ac
+    magnitude of o7 for 1 V on o6, gain_agree_pct their difference over gain_ac, and gain_sense 1 when the
+    slope is negative and the .ac phase lies within SENSE_DEGREES of 180 degrees.
+    """
+    inputs, outputs = found["sweep"]
+    if abs(ac["bias"] - found["up"]) > BIAS_AGREEMENT * found["supply"]:
+        raise TripError(f"the deck ran the .ac at {ac['bias']:g} V, but the ramp up balances at "
+                        f"{found['up']:g} V")
+    if abs(ac["out"] - ac["bias"]) > OUT_AGREEMENT * found["supply"]:
+        raise TripError(f"at the .ac operating point o7 is {ac['out']:g} V, not the bias {ac['bias']:g} V: the "
+                        "operating point lies on another branch of the transfer")
+    if not math.isclose(ac["frequency"], FREQUENCY, rel_tol=1e-6):
+        raise TripError(f"the deck's .ac point is at {ac['frequency']:g} Hz, not {FREQUENCY:g} Hz")
+    try:
+        dc = slope(inputs, outputs, found["k"])
+    except TransferError as error:
+        raise TripError(f"the ramp up: {error}") from None
+    gain_ac = math.hypot(ac["re"], ac["im"])
+    if not gain_ac > 0:
+        raise TripError("the .ac value of o7 is 0: the deck's source carries no .ac magnitude")
+    phase = math.degrees(math.atan2(ac["im"], ac["re"]))
+    return {
+        "gain_dc": abs(dc),
+        "gain_ac": gain_ac,
+        "gain_agree_pct": 100 * abs(abs(dc) - gain_ac) / gain_ac,
+        "gain_sense": int(dc < 0 and distance_from_inverting(phase) <= SENSE_DEGREES),
+        "gain_phase_deg": phase,
+        "gain_step_mv": 1000 * abs(inputs[found["k"] + 1] - inputs[found["k"]]),
+    }
+
+
+def measure(folder):
+    folder = pathlib.Path(folder)
+    found = read_sweeps(folder)
+    return figures(found, read_echoed(folder / AC, AC_REQUIRED))
+
+
+def lines(result):
+    order = ("gain_dc", "gain_ac", "gain_agree_pct", "gain_sense", "gain_phase_deg", "gain_step_mv")
+    return [f"{name} = {result[name]:.6g}" for name in order]
+
+
+def main(argv):
+    return post_script(argv, USAGE, "ulvro.gain", lambda folder: lines(measure(folder)), TripError)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -129,6 +129,8 @@ That stage is then drawn as its own cell (`st_stage_7`) with its own schematic, 
 
 `benches/startup.sp` is the start-up bench that signoff runs (the `startup` bench of `signoff/ulvro.toml`): a ramped supply, a fixed 100 pA, 10 us kick into `o1`, and a transient run in segments that ends once every ring net has crossed VDD/2 twelve times, or at 400 ms. Its post script, `python -m ulvro.startup`, prints `swing_ratio`, `started`, `freq_hz`, `supply_ua` and `freq_agree_pct` from the waveform. `python -m ulvro.window` runs the same bench over the N unit of each P finger plan at 150 mV and the five corners, and bisects the edges of the start window. The classic ring's 60 mV balance lies under its start window in every plan tried, so it sits at the centre of its widest window (77.0 to 139.2 um, N0:N1:N2 = 1:1:1). The bulk-driven ring's balance lies inside its window, and it sits there.
 
+`benches/trip.sp` and `benches/gain.sp` are the trip and gain benches (the `trip` and `gain` benches of `signoff/ulvro.toml`). Each breaks the loop at `o6` with a source that forces it, and measures stage 7 in place, loaded by stage 8. `o6` ramps from 0 to VDD in 10 s and back in 10 s, in time steps of at most 10 ms, so each direction is a sweep in steps of at most VDD/1000. `python -m ulvro.trip` prints `offset_mv`, the balance point of the ramp up (where `o7` equals `o6`) minus VDD/2, and `hysteresis_mv` when the two directions balance more than two steps apart. `benches/gain.sp` also runs an `.ac` point at 1 Hz at that balance, and `python -m ulvro.gain` prints `gain_dc` (the slope across the step that holds the balance), `gain_ac`, `gain_agree_pct`, `gain_sense`, the phase and the step. The sweep is a slow ramp and not a `.dc` sweep, because signoff runs ngspice in HSPICE compatibility, where a `.dc` sweep solves every point from a cold start, and the bulk-driven ring's broken loop has unstable equilibria near its balance that cold starts land on. `doc/benches.md` describes each bench and gives its figures.
+
 ## Matched arrays
 
 `mantle.placer` arranges groups of units, one unit per finger, each with its finger width. For one row it builds half the row and mirrors it, so every group's gate-area centroid sits exactly on the row's centre, and at most one group may have an odd count (its odd unit goes in the middle). Two rows take half of every group in the upper row and the same row turned about the array centre in the lower one. Where the nets are given, the placer picks, among the orders that keep the centre, the one with the fewest diffusion breaks, starting from the supply. Counts that no mirror centres are placed by a branch-and-bound search for the arrangement whose farthest group is nearest the centre, and every unit of such a row gets its own island, so the slots keep one pitch.
@@ -179,13 +181,13 @@ which writes `ulvro.spice` beside the cells. Magic finds the stage in the same f
 
 | folder | contents |
 |---|---|
-| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the SPICE statement reader, the reader of extracted wiring capacitance, the layout build, the Magic export, the sizing formulas and weak-inversion fit, the ngspice runner, the trip-point reader and the waveform measures (crossings, swing, average, frequency) |
-| `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers, the fitted device table and its generator, the 60 mV balance and the sizes generator, the start-up bench's post script and the start-window study |
+| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the SPICE statement reader, the reader of extracted wiring capacitance, the layout build, the Magic export, the sizing formulas and weak-inversion fit, the ngspice runner, the balance point and slope of a swept transfer, and the waveform measures (crossings, swing, average, frequency) |
+| `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers, the fitted device table and its generator, the 60 mV balance and the sizes generator, the post scripts of the start-up, trip and gain benches, and the start-window study |
 | `cells/` | one layout generator per cell |
 | `netlists/` | the sizes files, hand-written schematics of the test cells but `mosfet_range_test`, whose schematic `cells/mosfet_range_test.py` types out, and the stage, tile and ring schematics that `ulvro/netlists.py` types out |
 | `benches/` | ngspice decks |
 | `signoff/` | the configuration, the cells of each variant (`ulvro-<variant>.cells.toml`), the locked limits and the pending list |
-| `doc/` | the design review table, the placement record and checker, the sizing note, and in `doc/window/` the window study's reports, each typed by the command in its first lines |
+| `doc/` | the design review table, the placement record and checker, the sizing note, the benches and their figures, and in `doc/window/` the window study's reports, each typed by the command in its first lines |
 | `tests/` | pytest tests, in `tests/cases/` the fixed configurations of the test cells and the fixed sizes files of the stage and tile tests, and in `tests/faults/` the planted faults |
 
 ## Building and checking
@@ -208,7 +210,7 @@ Then:
 | `make` | `.venv/`; for both variants, the stage, tile and ring schematics in `netlists/<variant>/` (tracked, so a changed sizes file shows in `git diff`), the layouts in `build/gds/<variant>/<cell>.gds` and the placement records in `build/records/<variant>/<cell>.json` |
 | `make mag` | the layouts as `make` does, then the Magic export of every cell in `build/mag/<variant>/`, with one run folder per cell in `build/mag-run/<variant>/` |
 | `make placement` | runs `python -m mantle.check` on every placement record with its GDS, and fails if any property fails |
-| `make check` | exports to Magic as `make mag` does and runs `signoff run signoff/ulvro.toml -D variant=<variant> -D view=mag --only drc,lvs` for both variants side by side, then `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then the tests (one of which reads the `st` run's extracted ring) and `make placement`, prints `signoff/pending` and all four signoff outputs, and prints the extracted capacitance of each ring net of `ulvro-st` with the least and the greatest |
+| `make check` | exports to Magic as `make mag` does and runs `signoff run signoff/ulvro.toml -D variant=<variant> -D view=mag --only drc,lvs` for both variants side by side, then `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then the tests (two of which read the `st` run: its extracted ring, and the ramp of its gain bench) and `make placement`, prints `signoff/pending` and all four signoff outputs, and prints the extracted capacitance of each ring net of `ulvro-st` with the least and the greatest |
 
 The commands below are run from the project's root with the project's Python, `.venv/bin/python -m ...`, or as `python -m ...` after `. .venv/bin/activate`. `make` makes `.venv/` with klayout, sympy and the other pinned packages, which a machine's own Python may lack.
 
@@ -224,5 +226,7 @@ The commands below are run from the project's root with the project's Python, `.
 | `python -m ulvro.size VARIANT` | `--method acm` or `dc` (one method only), `--write PLAN` (write a sizes file at that plan's balance with one `--method`, or at `--unit`), `--to FILE` (where `--write` writes, default `netlists/VARIANT/ulvro.sizes.json`), `--unit UM` (write this N unit instead of a balance), `--ratio N0:N1:N2` and `--fingers COUNT` (with `--unit`, default the committed file's) | prints the 60 mV balance of each P finger plan, or writes a sizes file |
 | `python -m ulvro.window VARIANT` | `--plans A,B`, `--ratio N0:N1:N2` (default 2:1:1), `--fingers COUNT`, `--jobs COUNT` (ngspice runs at once), `--report FILE`, `--supplies` or `--kicks` at `--unit UM` for `--corners` (default `sf,fs`) | the start window of each P finger plan at 150 mV over the five corners, or the chosen point at other supplies and kicks |
 | `python -m ulvro.startup [FOLDER]` | none | the start-up figures of one bench run (FOLDER defaults to `$SIGNOFF_DIR`), as signoff's post script |
+| `python -m ulvro.trip [FOLDER]` | none | the trip figures of one run of `benches/trip.sp`, as signoff's post script |
+| `python -m ulvro.gain [FOLDER]` | none | the gain figures of one run of `benches/gain.sp`, as signoff's post script |
 
-`make VARIANTS=st` builds and checks one variant. The ring-net comparison of the tests needs the `st` run, so `make VARIANTS=stb check` fails it. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap`, `python -m mantle.magic`, `python -m ulvro.fit`, `python -m ulvro.size`, `python -m ulvro.window` and `python -m ulvro.startup` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything. `mantle.sizing` is a library with no command, so `python -m mantle.sizing` prints a line saying so on stderr and exits 2 (with `-h` or `--help` it prints the line and exits 0). `python -m ulvro.size` writes its sizes file under a temporary name and moves it into place, so a failed write leaves no file and an older one unchanged. A `--to FILE` that cannot be written (a folder, a path through a file, or a folder that cannot be made or written) stops the command with exit 1 and a message naming it, and an empty FILE or one ending in `/` is refused with exit 2.
+`make VARIANTS=st` builds and checks one variant. The ring-net comparison and the hand reading of the gain ramp in the tests need the `st` run, so `make VARIANTS=stb check` fails them. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap`, `python -m mantle.magic`, `python -m ulvro.fit`, `python -m ulvro.size`, `python -m ulvro.window`, `python -m ulvro.startup`, `python -m ulvro.trip` and `python -m ulvro.gain` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything. `mantle.sizing` is a library with no command, so `python -m mantle.sizing` prints a line saying so on stderr and exits 2 (with `-h` or `--help` it prints the line and exits 0). `python -m ulvro.size` writes its sizes file under a temporary name and moves it into place, so a failed write leaves no file and an older one unchanged. A `--to FILE` that cannot be written (a folder, a path through a file, or a folder that cannot be made or written) stops the command with exit 1 and a message naming it, and an empty FILE or one ending in `/` is refused with exit 2.
