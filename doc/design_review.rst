@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), of its third (R17 and R18), of its fourth (R19 and R20), and of the findings that the project added to them (S1 to S10). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
+We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), of its third (R17 and R18), of its fourth (R19 and R20), and of the findings that the project added to them (S1 to S11). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
 
 Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D variant=stb`` (signoff 1.6c) and from ``make check``. Runs named "on a scratch copy" were made outside CI, on a copy of the project whose sizes file and signoff configuration were changed as the row says.
 
@@ -18,7 +18,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - A one-eighth fault on a 0.42 um pfet asks for 0.0525 um, which the generator refuses and the kit does not model.
      - high
      - Every pfet of the ring is at least 3.36 um wide, and the N widths scale with it.
-     - ``tests/test_sizes.py::test_no_pfet_below_3_36_um`` on the ``st`` and ``stb`` sizes files, and the one-step-under case. A sizes file with a narrower pfet is drawn with a warning that names it, tested by ``tests/test_build.py::test_narrow_pfet_is_drawn_with_a_warning``. The ``pfet_eighth`` fault of each variant (``tests/faults/pfet_eighth_st.patch``, ``pfet_eighth_stb.patch``) writes one 0.84 um finger for P0 and one 0.42 um finger each for P1 and P2 into stage 7, and signoff's faults check catches it on the start row at sf in both variants: swing ratio 0.306 on the extracted classic ring, and 0.527 on the bulk-driven schematic, against 0.6 (see R15).
+     - ``tests/test_sizes.py::test_no_pfet_below_3_36_um`` on the ``st`` and ``stb`` sizes files, and the one-step-under case. A sizes file with a narrower pfet is drawn with a warning that names it, tested by ``tests/test_build.py::test_narrow_pfet_is_drawn_with_a_warning``. The ``pfet_eighth`` fault of each variant (``tests/faults/pfet_eighth_st.patch``, ``pfet_eighth_stb.patch``) writes one 0.84 um finger for P0 and one 0.42 um finger each for P1 and P2 into stage 7, and signoff's faults check catches it on the start row at sf in both variants (``tests/test_faults.py`` applies every patch to a copy). Its swing ratio at tt, ss, ff, sf and fs is 1.016, 0.986, 1.010, 0.306 and 0.922 on the extracted classic ring, and 1.123, 1.010, 1.080, 0.527 and 0.964 on the bulk-driven schematic, against 0.6, so it fails at sf alone (``signoff sim signoff/ulvro.toml startup --samples 0``, and ``-D variant=stb ... --schematic``, on scratch copies of d13dc6b with each patch applied; see R15).
    * - R2
      - A row-end dummy tied to its well's net joins a bulk-driven ring net to a supply.
      - high
@@ -113,7 +113,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - One entry per device for all 13 stages leaves no way to draw one stage's pfets at one eighth, and a new finger count changes every stage.
      - high
      - The sizes file gives every device its units, fingers per unit and finger width, and an optional override of one stage's devices under the same validation. An overridden stage is drawn as its own cell (``st_stage_7``) with its own schematic, and the ring's schematic types its fingers from the override.
-     - ``tests/test_stage.py::test_stage_7_override_is_its_own_cell_at_one_eighth`` counts the P channel widths of ``st_stage_7`` on its GDS and the P lines of its schematic and of stage 7 in the ring. ``tests/test_sizes.py`` refuses overrides past each limit, and ``tests/test_build.py`` builds and removes the override cell with the file. The ``pfet_eighth`` fault of each variant writes the override into a copy's sizes file. Signoff rebuilds the classic ring with ``st_stage_7`` in place, or types the bulk-driven ring's schematic, and its faults check finds the start row failing at sf in both. Signoff DRC and LVS of the ring with the override were run only for the earlier sizes, on a scratch copy outside CI.
+     - ``tests/test_stage.py::test_stage_7_override_is_its_own_cell_at_one_eighth`` counts the P channel widths of ``st_stage_7`` on its GDS and the P lines of its schematic and of stage 7 in the ring. ``tests/test_sizes.py`` refuses overrides past each limit, and ``tests/test_build.py`` builds and removes the override cell with the file. The ``pfet_eighth`` fault of each variant writes the override into a copy's sizes file. Signoff rebuilds the classic ring with ``st_stage_7`` in place, or types the bulk-driven ring's schematic, and its faults check finds the start row failing at sf in both. Signoff DRC and LVS of the ring with the override were run only for the earlier sizes, on a scratch copy outside CI. The classic ring with ``st_stage_7`` at one eighth was extracted and simulated at all five corners by ``signoff sim`` on a scratch copy of d13dc6b; its figures are in R1.
    * - R16
      - An XOR on every layer of Magic's round trip fails on a correct export, because Magic regrows implants, lvtn and contacts.
      - medium
@@ -164,3 +164,8 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - low
      - The sizes file is written under a temporary name and moved into place, and a target that cannot be written stops the command with exit 1 and its path, leaving no file. An empty target or one ending in ``/`` is refused with exit 2. ``celsius`` refuses 0 K and below, and the table reader names the file and ``temperature_c``. ``mantle.sizing`` refuses to run as a command and says that it is a library.
      - ``tests/test_size.py::test_unwritable_target_is_named_and_nothing_is_written`` (a path through a file, a folder, a read-only folder and a folder to be made in one, for both write paths; as root the test drops the permission-override capabilities of its thread, and fails if the folder still takes a file), ``test_unwritable_target_stops_the_command_without_a_traceback``, ``test_target_that_names_no_file_is_refused`` and ``test_target_in_new_folders_or_over_an_older_file_is_written``. ``tests/test_sizing.py::test_celsius_at_or_under_absolute_zero_is_refused``, ``test_celsius_just_above_absolute_zero_passes``, ``test_garbled_celsius_is_refused``, ``test_table_just_above_absolute_zero_reads``, the new rows of ``test_garbled_table_is_refused_with_its_path``, ``test_command_is_refused_as_a_library``, ``test_help_says_that_it_is_a_library`` and ``test_module_run_as_a_command_exits_2``.
+   * - S11
+     - The trip and gain benches swept ``o6`` with ``.dc``. signoff runs ngspice in HSPICE compatibility, where a ``.dc`` sweep solves every point from a cold start. On the bulk-driven schematic the broken loop has unstable equilibria near the balance, with ``o7`` to ``o5`` all near mid-supply, and the sweep landed on them at some points: 17 of the 40 trip samples and the gain run were refused by the post script (several crossings, or a fine sweep that started on another branch), and a run took about 70 CPU-s.
+     - high
+     - The benches ramp ``o6`` from 0 to VDD in 100 s and back, in time steps of at most 100 ms, so that each step starts from the last one as the circuit does. The post scripts refuse a ramp that does not start, turn and end at 0, VDD and 0, that turns back or steps by more than VDD/1000, or that crosses the input more than once, and ``gain_dc`` is taken between points at least half a step either side of the balance.
+     - ``tests/test_trip.py`` (balance just inside and just outside the sweep, both directions in both orders, hysteresis just under and over two steps, flat transfers, three crossings, garbled and missing files, ramps that are not the deck's, the ``.ac`` gain off by two and the 5% limit from both sides, the sense just inside and past 10 degrees, and the classic ring's gain run read again by hand) and ``tests/test_transfer.py``. ``doc/benches.md`` gives the runs of both decks.

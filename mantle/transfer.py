@@ -53,9 +53,21 @@ def trip_point(inputs, outputs):
     return crossing(inputs, outputs)[0]
 
 
-def slope(inputs, outputs, k):
-    """The slope of the output against the input between sweep points k and k + 1."""
+def secant(inputs, outputs, around, half):
+    """The slope of the output against the input between two sweep points either side of an input: the last
+    at or under around - half and the first at or over around + half, as (slope, low point, high point).
+
+    Points closer to the input are passed over, so that a run of short steps there does not leave the slope to
+    the solver's tolerance. The sweep may rise or fall.
+    """
     inputs, outputs = checked(inputs, outputs)
-    if not 0 <= k < len(inputs) - 1:
-        raise TransferError(f"a sweep of {len(inputs)} points has no step {k}")
-    return (outputs[k + 1] - outputs[k]) / (inputs[k + 1] - inputs[k])
+    if not half > 0:
+        raise TransferError(f"a secant needs a positive half span, not {half!r}")
+    pairs = sorted(zip(inputs, outputs))
+    under = [pair for pair in pairs if pair[0] <= around - half]
+    over = [pair for pair in pairs if pair[0] >= around + half]
+    if not under or not over:
+        raise TransferError(f"the sweep from {pairs[0][0]:g} to {pairs[-1][0]:g} V holds no point {half:g} V "
+                            f"{'under' if not under else 'over'} {around:g} V")
+    low, high = under[-1], over[0]
+    return (high[1] - low[1]) / (high[0] - low[0]), low, high

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from mantle.transfer import TransferError, crossing, slope, trip_point
+from mantle.transfer import TransferError, crossing, secant, trip_point
 
 INPUTS = [0.0, 0.01, 0.02, 0.03, 0.04, 0.05, 0.06]
 
@@ -116,13 +116,28 @@ def test_falling_sweep_out_of_its_range_names_the_end(outputs, message):
         crossing([0.02, 0.01, 0.0], outputs)
 
 
-def test_slope_across_a_step_by_hand():
-    inputs, outputs = [0.0, 0.01, 0.02], [0.04, 0.03, -0.02]
-    assert slope(inputs, outputs, 1) == pytest.approx(-5.0, rel=1e-12)
-    assert slope(inputs[::-1], outputs[::-1], 0) == pytest.approx(-5.0, rel=1e-12)
+def test_secant_either_side_by_hand():
+    inputs = [0.0, 0.01, 0.0199, 0.02, 0.0201, 0.03, 0.04]
+    outputs = [0.04, 0.035, 0.9, 0.02, -0.9, 0.005, 0.0]  # the short steps at 0.02 are left out
+    found, low, high = secant(inputs, outputs, 0.02, 0.005)
+    assert found == pytest.approx((0.005 - 0.035) / 0.02, rel=1e-12)
+    assert (low, high) == ((0.01, 0.035), (0.03, 0.005))
+    assert secant(inputs[::-1], outputs[::-1], 0.02, 0.005)[0] == pytest.approx(found, rel=1e-12)
 
 
-@pytest.mark.parametrize("k", [-1, 2])
-def test_slope_of_a_step_outside_the_sweep_fails(k):
-    with pytest.raises(TransferError, match=f"has no step {k}"):
-        slope([0.0, 0.01, 0.02], [0.04, 0.03, 0.0], k)
+@pytest.mark.parametrize("around, half", [(0.02, 0.01), (0.02, 0.0100001)], ids=["on a point", "just past it"])
+def test_secant_takes_a_point_at_the_span_and_passes_over_one_inside(around, half):
+    inputs, outputs = [0.0, 0.01, 0.02, 0.03, 0.04], [0.04, 0.03, 0.02, 0.01, 0.0]
+    _, low, high = secant(inputs, outputs, around, half)
+    assert (low[0], high[0]) == ((0.01, 0.03) if half == 0.01 else (0.0, 0.04))
+
+
+@pytest.mark.parametrize("around, message", [(0.035, "no point 0.01 V over"), (0.005, "no point 0.01 V under")])
+def test_secant_past_the_sweep_fails(around, message):
+    with pytest.raises(TransferError, match=message):
+        secant([0.0, 0.01, 0.02, 0.03, 0.04], [0.04, 0.03, 0.02, 0.01, 0.0], around, 0.01)
+
+
+def test_secant_needs_a_positive_span():
+    with pytest.raises(TransferError, match="positive half span"):
+        secant([0.0, 0.01], [0.01, 0.0], 0.005, 0.0)

@@ -143,7 +143,7 @@ def test_gain_of_a_known_slope(tmp_path):
     assert found["gain_ac"] == pytest.approx(5.1, rel=1e-9)
     assert found["gain_agree_pct"] == pytest.approx(100 * 0.1 / 5.1, rel=1e-6)
     assert found["gain_sense"] == 1
-    assert found["gain_step_mv"] == pytest.approx(1000 * STEP, rel=1e-6)
+    assert found["gain_step_mv"] == pytest.approx(2000 * STEP, rel=1e-6)  # 0.0459 to 0.0461 V, half a step clear
 
 
 def test_ac_gain_off_by_two_exceeds_the_rows_limit(tmp_path):
@@ -225,23 +225,27 @@ def test_commands_need_a_folder(monkeypatch, capsys):
 
 # THE CLASSIC RING'S GAIN RUN, READ AGAIN BY HAND
 def hand_reading(path):
-    """The two points either side of the balance of the ramp up, read from the file with plain string
-    handling: the last point of the ramp up with o7 over o6, and the one after it."""
+    """The balance of the ramp up and the two points either side of it at least half a step (0.05 mV) away,
+    read from the file with plain string handling."""
     rows = [line.split() for line in path.read_text().splitlines()]
     header, rows = rows[0], [[float(v) for v in row] for row in rows[1:] if row]
     x, y = header.index("v(o6)"), header.index("v(o7)")
     top = max(range(len(rows)), key=lambda k: rows[k][x])
-    last_over = max(k for k in range(top + 1) if rows[k][y] > rows[k][x])
-    return rows[last_over][x], rows[last_over][y], rows[last_over + 1][x], rows[last_over + 1][y]
+    up = [(row[x], row[y]) for row in rows[:top + 1]]
+    last_over = max(k for k in range(len(up)) if up[k][1] > up[k][0])
+    (x0, y0), (x1, y1) = up[last_over], up[last_over + 1]
+    balance = x0 + (x1 - x0) * (y0 - x0) / ((y0 - x0) - (y1 - x1))
+    low = [point for point in up if point[0] <= balance - STEP / 2][-1]
+    high = [point for point in up if point[0] >= balance + STEP / 2][0]
+    return balance, low, high
 
 
 def test_offset_and_gain_of_the_classic_ring_against_a_hand_reading(tmp_path):
     assert (GAIN_RUN / "sweep.dat").exists(), f"{GAIN_RUN} is missing: run signoff run signoff/ulvro.toml -D variant=st"
     assert (GAIN_RUN / "sweep.dat").stat().st_mtime >= RING_GDS.stat().st_mtime, f"{GAIN_RUN} is older than {RING_GDS}"
-    x0, y0, x1, y1 = hand_reading(GAIN_RUN / "sweep.dat")
-    balance = x0 + (x1 - x0) * (y0 - x0) / ((y0 - x0) - (y1 - x1))
+    balance, (x0, y0), (x1, y1) = hand_reading(GAIN_RUN / "sweep.dat")
     slope = (y1 - y0) / (x1 - x0)
-    print(f"points ({x0:.8g}, {y0:.8g}) and ({x1:.8g}, {y1:.8g}): balance {balance:.8g} V, slope {slope:.6g}")
+    print(f"balance {balance:.8g} V; points ({x0:.8g}, {y0:.8g}) and ({x1:.8g}, {y1:.8g}), slope {slope:.6g}")
     assert slope < 0
 
     found = gain.measure(GAIN_RUN)

@@ -4,8 +4,8 @@ import sys
 
 from mantle.command import post_script
 from mantle.ngspice import NgspiceError, read_values
-from mantle.transfer import TransferError, slope
-from ulvro.trip import TripError, read_sweeps
+from mantle.transfer import TransferError, secant
+from ulvro.trip import STEPS, TripError, read_sweeps
 
 AC = "gain.meas"
 AC_REQUIRED = ("bias", "out", "frequency", "re", "im")
@@ -32,7 +32,8 @@ def distance_from_inverting(degrees):
 def figures(found, ac):
     """The gain figures from the ramp up and the .ac point at its balance, by name.
 
-    gain_dc is the magnitude of the slope across the sweep step that holds the balance, gain_ac the .ac
+    gain_dc is the magnitude of the slope between the points of the ramp up either side of the balance and at
+    least half a step of VDD / STEPS from it, gain_step_mv their distance, gain_ac the .ac
     magnitude of o7 for 1 V on o6, gain_agree_pct their difference over gain_ac, and gain_sense 1 when the
     slope is negative and the .ac phase lies within SENSE_DEGREES of 180 degrees.
     """
@@ -46,7 +47,7 @@ def figures(found, ac):
     if not math.isclose(ac["frequency"], FREQUENCY, rel_tol=1e-6):
         raise TripError(f"the deck's .ac point is at {ac['frequency']:g} Hz, not {FREQUENCY:g} Hz")
     try:
-        dc = slope(inputs, outputs, found["k"])
+        dc, low, high = secant(inputs, outputs, found["up"], found["supply"] / STEPS / 2)
     except TransferError as error:
         raise TripError(f"the ramp up: {error}") from None
     gain_ac = math.hypot(ac["re"], ac["im"])
@@ -59,7 +60,7 @@ def figures(found, ac):
         "gain_agree_pct": 100 * abs(abs(dc) - gain_ac) / gain_ac,
         "gain_sense": int(dc < 0 and distance_from_inverting(phase) <= SENSE_DEGREES),
         "gain_phase_deg": phase,
-        "gain_step_mv": 1000 * abs(inputs[found["k"] + 1] - inputs[found["k"]]),
+        "gain_step_mv": 1000 * (high[0] - low[0]),
     }
 
 
