@@ -168,4 +168,4 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - The trip and gain benches swept ``o6`` with ``.dc``. signoff runs ngspice in HSPICE compatibility, where a ``.dc`` sweep solves every point from a cold start. On the bulk-driven schematic the broken loop has unstable equilibria near the balance, with ``o7`` to ``o5`` all near mid-supply, and the sweep landed on them at some points: 17 of the 40 trip samples and the gain run were refused by the post script (several crossings, or a fine sweep that started on another branch), and a run took about 70 CPU-s.
      - high
      - The benches ramp ``o6`` from 0 to VDD in 100 s and back, in time steps of at most 100 ms, so that each step starts from the last one as the circuit does. The post scripts refuse a ramp that does not start, turn and end at 0, VDD and 0, that turns back or steps by more than VDD/1000, or that crosses the input more than once, and ``gain_dc`` is taken between points at least half a step either side of the balance.
-     - ``tests/test_trip.py`` (balance just inside and just outside the sweep, both directions in both orders, hysteresis just under and over two steps, flat transfers, three crossings, garbled and missing files, ramps that are not the deck's, the ``.ac`` gain off by two and the 5% limit from both sides, the sense just inside and past 10 degrees, and the classic ring's gain run read again by hand) and ``tests/test_transfer.py``. ``doc/benches.md`` gives the runs of both decks.
+     - ``tests/test_trip.py`` (balance just inside and just outside the sweep, both directions in both orders, hysteresis just under and over two steps, flat transfers, three crossings, garbled and missing files, ramps that are not the deck's, the ``.ac`` gain off by two and the 5% limit from both sides, the sense just inside and past 10 degrees, and the classic ring's gain run worked out again from the points of its ramp) and ``tests/test_transfer.py``. ``doc/benches.md`` gives the runs of both decks.

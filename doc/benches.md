@@ -1,0 +1,83 @@
+# Benches of the ring
+
+Signoff runs three benches of `ulvro`, each a plain ngspice deck under `benches/` with a post script in `ulvro/`. It runs them on the extracted classic ring (`-D variant=st`), and on the bulk-driven ring's schematic (`-D variant=stb`) until that ring is laid out (the rows' `/schematic` items). The corners, supplies and sample counts are the locked rows' (`signoff/ulvro.limits.toml`).
+
+| bench | forces | measures | figures | rows |
+|---|---|---|---|---|
+| `startup` (`benches/startup.sp`, `ulvro.startup`) | VDD ramps from 0 in 10 us with every net at 0; a 100 pA, 10 us pulse into `o1` | every ring net until each has crossed VDD/2 twelve times after the kick, or 400 ms | `swing_ratio`, `started`, `freq_hz`, `supply_ua`, `freq_agree_pct` | `start_150mv`, `mismatch_start_150mv`, `current_150mv`, `freq_agreement`, `start_80mv`, `frequency_150mv` |
+| `trip` (`benches/trip.sp`, `ulvro.trip`) | `o6`, by a source that breaks the loop there, ramped from 0 to VDD in 100 s and back in 100 s, in time steps of at most 100 ms | `o7`, stage 7's output, loaded by stage 8 | `offset_mv`, and `hysteresis_mv` when the two directions balance more than two steps apart | `trip_sigma_100mv` |
+| `gain` (`benches/gain.sp`, `ulvro.gain`) | the same ramp in the same run, then `o6` at the balance of the ramp up with 1 V of `.ac` | `o7` along the ramp, and its `.ac` value at 1 Hz | `gain_dc`, `gain_ac`, `gain_agree_pct`, `gain_sense`, `gain_phase_deg`, `gain_step_mv` | `gain_100mv`, `gain_agreement`, `gain_sense` |
+
+## Start-up
+
+The bench and its post script are described in `doc/sizing.md` (the start-window study runs the same deck). `swing_ratio` is the least peak-to-peak swing of the thirteen ring nets in the window over VDD, so a weak stage shows even when the rest of the ring toggles.
+
+## Trip and gain
+
+The loop is broken at `o6`: the source `Vf` holds it, stage 6 drives into that source, and stage 7 reads it in place, with stage 8 as its load. The balance point is where `o7` equals `o6`. `ulvro.trip` splits the ramp at its top into a sweep up and a sweep down, requires each to start, turn and end at 0, VDD and 0, to rise or fall at every step and to step by at most VDD/1000 on a steady supply, and finds each direction's balance by linear interpolation across the one step where `o7` falls under `o6` (`mantle.transfer.crossing`). A sweep with no such step, or with more than one, fails the run. `offset_mv` is the balance of the ramp up minus VDD/2. `hysteresis_mv`, the balance up minus the balance down, is printed only when the two lie more than two steps of VDD/1000 apart, and the row is judged on the ramp up either way.
+
+`ulvro.gain` takes the slope of `o7` against `o6` between two points of the ramp up, the last at or under the balance minus half a step (VDD/2000) and the first at or over the balance plus half a step (`mantle.transfer.secant`), and prints its magnitude as `gain_dc` with the two points' distance as `gain_step_mv`. The solver takes steps of well under a microvolt where the nets after `o7` switch, near the balance, and the slope across one of those is left to its tolerance. The deck finds the same balance in its control block, sets `Vf` to it, and runs an operating point and an `.ac` point at 1 Hz with 1 V on `Vf`; `gain_ac` is the magnitude of `o7` there and `gain_phase_deg` its phase. The post script refuses an `.ac` bias more than 1e-5 VDD from its own balance, and an operating point whose `o7` lies more than 1e-3 VDD from the bias (one on another branch of the transfer). `gain_agree_pct` is |gain_dc − gain_ac| / gain_ac, and `gain_sense` is 1 when the slope is negative and the phase lies within 10 degrees of 180.
+
+### Why a ramp and not a .dc sweep
+
+The first deck swept `o6` with `.dc`, coarse in steps of VDD/50 and then fine in steps of VDD/1000 around the balance, in both directions. signoff runs ngspice with `ngbehavior=hsa`, and in HSPICE compatibility a `.dc` sweep solves every point from a cold start with the whole operating-point ladder. In the bulk-driven ring every body is a ring net, so the stages after `o7` load the nets before them, and near the balance the broken loop also has unstable equilibria, in which `o7` to `o5` all sit near mid-supply. The runs of that deck, which was not committed, on the work tree before 09ed510:
+
+| run | what came out |
+|---|---|
+| `signoff sim signoff/ulvro.toml -D variant=stb trip --schematic --samples 40` | 17 of 40 samples refused by the post script, sample 4 for example because its fine sweep up started, from a cold start, 2.4 mV under its coarse sweep at the same input; 59 CPU-minutes for the 40 runs on six cores, about 70 CPU-s for sample 4 run alone |
+| `signoff sim ... -D variant=stb gain --schematic` | refused: the fine sweep up crosses the input five times between 52.56 and 52.96 mV |
+| a scratch `.dc` sweep of the bulk-driven schematic at tt, 100 mV, with signoff's start-up file, every net written | `o6` = 52.7 mV gave `o7` = 55.81 mV with `o9` to `o5` at the rails; 52.8 mV gave `o7` = 50.93 mV with `o8` to `o11` between 49.6 and 51.7 mV. An operating point at 52.8 mV started from that solution left it for `o7` = 55.33 mV, `o8` = 39.7 mV |
+| `signoff sim signoff/ulvro.toml trip --samples 40` (classic, extracted) | met: sigma 2.378566 mV, offsets −9.1206 to 1.3443 mV, about 2.2 CPU-s a run |
+
+The ramp goes from one time step to the next as the circuit does, so it follows the stable solution. At VDD per 100 s, `o7` moves about five times as fast as `o6`, and some 100 fF of net charge with about 0.5 fA, against stage currents of picoamperes. A first ramp of 10 s each way put the two directions' balance points up to 24.6 uV apart on the classic ring and left `o7` 68 uV under the bias at the `.ac` operating point (a whole signoff run on a clone of 09ed510); at 100 s they are within 2.42 uV on the classic ring and 0.82 uV on the bulk-driven one, over the 40 trip samples of each (CI at 961ccf2). On the classic ring, where `.dc` works, the two decks agree: trip sigma 2.378566 mV by `.dc` and 2.378533 mV by the ramp, over the same 40 seeds.
+
+## Figures
+
+From `make check` in CI at 961ccf2 (`signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb`, `build/signoff/ulvro-<variant>/spec/values.csv`). The classic ring is the extracted layout; the bulk-driven ring is its schematic, because it is not laid out yet.
+
+| row | figure | limit | corner | classic, extracted | bulk-driven, schematic |
+|---|---|---|---|---|---|
+| `start_150mv` | `startup.swing_ratio` | at least 0.6 | tt / ss / ff / sf / fs | 1.035 / 1.014 / 1.015 / 0.956 / 0.926 | 1.145 / 1.090 / 1.089 / 0.929 / 0.970 |
+| `mismatch_start_150mv` | `startup.started`, mean of 40 | at least 0.95 | tt | 1.0 | 1.0 |
+| `current_150mv` | `startup.supply_ua` | at most 2 uA | tt | 0.00365 uA | 0.00434 uA |
+| `freq_agreement` | `startup.freq_agree_pct` | at most 1% | tt | 1.3e-7 % | 1.5e-4 % |
+| `gain_100mv` | `gain.gain_dc` | at least 2 | tt | 5.304 | 5.337 |
+| `gain_agreement` | `gain.gain_agree_pct` | at most 5% | tt | 0.110 % | 0.261 % |
+| `gain_sense` | `gain.gain_sense` | at least 1 | tt | 1 | 1 |
+| `trip_sigma_100mv` | `trip.offset_mv`, sigma of 40 | at most 12 mV | tt | 2.379 mV | 2.270 mV |
+| `start_80mv` (stretch) | `startup.swing_ratio` | at least 0.6 | tt | 0.799 | 0.879 |
+| `frequency_150mv` (stretch) | `startup.freq_hz` | none | tt / ss / ff / sf / fs | 527.7 / 83.2 / 2056 / 43.0 / 1222 Hz | 2923 / 669.3 / 8990 / 368.7 / 5487 Hz |
+
+More of the same runs:
+
+| figure | classic, extracted | bulk-driven, schematic |
+|---|---|---|
+| trip offsets of the 40 samples, mean (least to greatest) | −3.631 mV (−9.120 to 1.345) | 3.803 mV (−1.474 to 7.475) |
+| hysteresis | none printed in any sample | none printed in any sample |
+| gain run: `gain_ac`, `gain_phase_deg`, `gain_step_mv` | 5.2985, 179.54°, 0.166 mV | 5.3511, 179.89°, 0.119 mV |
+| gain run: offset of its ramp up | −4.161 mV | 3.220 mV |
+
+The gain run of the classic ring, worked out step by step from the points of its `sweep.dat` (`tests/test_trip.py::test_offset_and_gain_of_the_classic_ring_against_a_hand_reading` does the same on every CI run): the ramp up has `o7` over `o6` last at (45.83913, 45.84003) mV and under it next at (45.83952, 45.83795) mV, so the balance is 45.83913 + 0.00039 × 0.90 / 2.47 = 45.83927 mV and the offset −4.161 mV. The points half a step clear are (45.72800, 46.43013) and (45.89421, 45.54849) mV, a slope of −0.88164 / 0.16621 = −5.304. The `.ac` value is −5.29833 + j0.04281, magnitude 5.2985 at 179.54°, so the two differ by 0.11%.
+
+CPU time of one run, from each bench's run folder of the same commit, run again alone with signoff's start-up file (ngspice user and system time):
+
+| bench | classic, extracted | bulk-driven, schematic |
+|---|---|---|
+| `startup`, 150 mV, tt / ss / ff / sf / fs | 15.7 / 67.3 / 7.3 / 136.4 / 11.2 s | 6.8 / 26.9 / 75.9 / 31.2 / 7.8 s |
+| `startup`, one mismatch sample at tt | 13.4 s | 13.4 s |
+| `startup`, 80 mV, tt | 47.1 s | 21.1 s |
+| `trip`, one mismatch sample | 5.9 s | 11.5 s |
+| `gain` | 4.3 s | 11.5 s |
+
+A whole `signoff run` of the classic ring, faults included, took 20.1 CPU-minutes (1175 s user and 30 s system, 424 s on six cores), and of the bulk-driven ring 26.2 CPU-minutes (1533 s user and 42 s system, 477 s on six cores), on a clone of 961ccf2.
+
+## The pfet_eighth faults
+
+Each variant's `pfet_eighth` fault writes stage 7's pfets at one eighth (one 0.84 um finger for P0, one 0.42 um finger each for P1 and P2) into a copy's sizes file, and must fail `start_150mv` at sf. The swing ratio at each corner, from `signoff sim signoff/ulvro.toml startup --samples 0` (classic, extracted) and `-D variant=stb startup --schematic --samples 0` (bulk-driven) on clones of d13dc6b with the patch applied:
+
+| ring | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| classic, `st_stage_7` drawn and extracted | 1.016 | 0.986 | 1.010 | 0.306 | 0.922 |
+| bulk-driven, schematic | 1.123 | 1.010 | 1.080 | 0.527 | 0.964 |
+
+Both fail at sf alone, and signoff's faults check catches both in CI.
