@@ -22,8 +22,8 @@ def checked(inputs, outputs):
 
 
 def crossing(inputs, outputs):
-    """The balance of an inverting transfer swept up or down, as (input, k): the input at which the output
-    equals it, by linear interpolation between sweep points k and k + 1.
+    """The balance of an inverting transfer swept up or down: the input at which the output equals it, by
+    linear interpolation across the one step where the output passes the input.
 
     The output must be over the input at the sweep's lowest input, under it at the highest, and cross it
     once. A point where the output equals the input counts as under it.
@@ -43,14 +43,14 @@ def crossing(inputs, outputs):
         listed = ", ".join(f"{value:.6g}" for value in at)
         raise TransferError(f"the output crosses the input {len(found)} times (at {listed} V): no single "
                             "trip point")
-    return at[0], found[0]
+    return at[0]
 
 
 def trip_point(inputs, outputs):
     """The input at which an inverting stage's output equals its input, from a rising sweep."""
     if len(inputs) > 1 and any(b <= a for a, b in zip(inputs, inputs[1:])):
         raise TransferError("the input of the sweep does not rise at every step")
-    return crossing(inputs, outputs)[0]
+    return crossing(inputs, outputs)
 
 
 def secant(inputs, outputs, around, half):

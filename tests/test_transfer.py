@@ -97,8 +97,8 @@ def test_crossing_of_a_falling_sweep_is_the_same_balance():
     outputs = [0.04, 0.035, 0.025, 0.005, 0.0]
     up = crossing(inputs, outputs)
     down = crossing(inputs[::-1], outputs[::-1])
-    assert up == (pytest.approx(0.02 + 0.01 * 5 / 30, rel=1e-12), 2)
-    assert down == (pytest.approx(up[0], rel=1e-12), 1)
+    assert up == pytest.approx(0.02 + 0.01 * 5 / 30, rel=1e-12)
+    assert down == pytest.approx(up, rel=1e-12)
 
 
 @pytest.mark.parametrize("inputs", [[0.0, 0.02, 0.01, 0.03], [0.03, 0.01, 0.02, 0.0], [0.0, 0.01, 0.01, 0.02]],

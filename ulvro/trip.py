@@ -71,9 +71,7 @@ def balance(name, sweep):
 def read_sweeps(folder):
     """The supply, the sweep up and both directions' balance points, from the deck's ramp."""
     supply, up, down = halves(*read_ramp(pathlib.Path(folder) / SWEEP))
-    at_up, _ = balance("up", up)
-    at_down, _ = balance("down", down)
-    return {"supply": supply, "up": at_up, "down": at_down, "sweep": up}
+    return {"supply": supply, "up": balance("up", up), "down": balance("down", down), "sweep": up}
 
 
 def figures(found):

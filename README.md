@@ -229,4 +229,4 @@ The commands below are run from the project's root with the project's Python, `.
 | `python -m ulvro.trip [FOLDER]` | none | the trip figures of one run of `benches/trip.sp`, as signoff's post script |
 | `python -m ulvro.gain [FOLDER]` | none | the gain figures of one run of `benches/gain.sp`, as signoff's post script |
 
-`make VARIANTS=st` builds and checks one variant. The ring-net comparison and the hand reading of the gain ramp in the tests need the `st` run, so `make VARIANTS=stb check` fails them. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap`, `python -m mantle.magic`, `python -m ulvro.fit`, `python -m ulvro.size`, `python -m ulvro.window`, `python -m ulvro.startup`, `python -m ulvro.trip` and `python -m ulvro.gain` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything. `mantle.sizing` is a library with no command, so `python -m mantle.sizing` prints a line saying so on stderr and exits 2 (with `-h` or `--help` it prints the line and exits 0). `python -m ulvro.size` writes its sizes file under a temporary name and moves it into place, so a failed write leaves no file and an older one unchanged. A `--to FILE` that cannot be written (a folder, a path through a file, or a folder that cannot be made or written) stops the command with exit 1 and a message naming it, and an empty FILE or one ending in `/` is refused with exit 2.
+`make VARIANTS=st` builds and checks one variant. The ring-net comparison and the second reading of the gain ramp in the tests need the `st` run, so `make VARIANTS=stb check` fails them. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap`, `python -m mantle.magic`, `python -m ulvro.fit`, `python -m ulvro.size`, `python -m ulvro.window`, `python -m ulvro.startup`, `python -m ulvro.trip` and `python -m ulvro.gain` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything. `mantle.sizing` is a library with no command, so `python -m mantle.sizing` prints a line saying so on stderr and exits 2 (with `-h` or `--help` it prints the line and exits 0). `python -m ulvro.size` writes its sizes file under a temporary name and moves it into place, so a failed write leaves no file and an older one unchanged. A `--to FILE` that cannot be written (a folder, a path through a file, or a folder that cannot be made or written) stops the command with exit 1 and a message naming it, and an empty FILE or one ending in `/` is refused with exit 2.
