@@ -53,18 +53,18 @@ def output_lines(path):
         raise NgspiceError(f"{path}: cannot be read ({error})") from None
 
 
-def read_columns(path, names):
+def read_columns(path, names, rising=None):
     """The named columns of a file written by wrdata with wr_vecnames, as lists of floats.
 
     A header repeated by appendwrite is skipped. Every row must hold one finite number for each name of
-    the header.
+    the header, and the column named by rising, if any, must grow from each row to the next.
     """
     path = pathlib.Path(path)
     lines = [line for line in output_lines(path) if line.strip()]
     if not lines:
         raise NgspiceError(f"{path}: is empty")
     header = lines[0].split()
-    missing = [name for name in names if name not in header]
+    missing = [name for name in tuple(names) + ((rising,) if rising else ()) if name not in header]
     if missing:
         raise NgspiceError(f"{path}: has no column {missing[0]!r} (columns: {', '.join(header)})")
     rows = []
@@ -80,6 +80,9 @@ def read_columns(path, names):
             raise NgspiceError(f"{path}: line {number} holds a value that is not a number: {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in values):
             raise NgspiceError(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
+        if rising and rows and not values[header.index(rising)] > rows[-1][header.index(rising)]:
+            raise NgspiceError(f"{path}: line {number} does not rise in {rising} from the row before it: "
+                               f"{line.strip()!r}")
         rows.append(values)
     if not rows:
         raise NgspiceError(f"{path}: holds a header and no values")

@@ -69,6 +69,26 @@ def test_garbled_wrdata_file_is_an_error_naming_it(tmp_path, text, message):
         read_columns(path, ("v(mid)", "v(top)"))
 
 
+TIMED = " time  v(mid)\n 1.0e-06  0.75\n 2.0e-06  0.375\n"
+
+
+def test_a_rising_column_that_rises_is_read(tmp_path):
+    path = written(tmp_path, TIMED + " 2.000001e-06  0.5\n")
+    assert read_columns(path, ("v(mid)",), rising="time") == {"v(mid)": [0.75, 0.375, 0.5]}
+
+
+@pytest.mark.parametrize("text, message", [
+    (TIMED + " 2.0e-06  0.5\n", "line 4 does not rise in time"),
+    (TIMED + " 1.5e-06  0.5\n", "line 4 does not rise in time"),
+    (" time  v(mid)\n 3.0e-06  0.75\n 2.0e-06  0.375\n 1.0e-06  0.5\n", "line 3 does not rise in time"),
+    (" v(mid)\n 0.75\n", "has no column 'time'"),
+], ids=["row written twice", "time falls", "time runs backwards", "no time column"])
+def test_a_rising_column_that_does_not_rise_is_an_error_naming_the_line(tmp_path, text, message):
+    path = written(tmp_path, text)
+    with pytest.raises(NgspiceError, match=re.escape(str(path)) + ": " + re.escape(message)):
+        read_columns(path, ("v(mid)",), rising="time")
+
+
 def test_missing_wrdata_file_is_an_error_naming_it(tmp_path):
     path = tmp_path / "absent.dat"
     with pytest.raises(NgspiceError, match=re.escape(str(path)) + ": ngspice wrote no such file"):

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from mantle.waveform import crossings
@@ -136,6 +138,16 @@ def test_garbled_waveform_row_fails(tmp_path):
     lines[40] = lines[40].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(StartupError, match="not a number"):
+        measure(tmp_path)
+
+
+def test_waveform_row_written_twice_fails_naming_the_file_and_line(tmp_path):
+    write_run(tmp_path)
+    path = tmp_path / "startup.dat"
+    lines = path.read_text().splitlines()
+    lines.insert(41, lines[40])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(StartupError, match=re.escape(f"{path}: line 42 does not rise in time")):
         measure(tmp_path)
 
 

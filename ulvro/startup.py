@@ -38,7 +38,7 @@ def read_counts(path):
 def read_waves(path):
     names = ["time"] + [f"v({net})" for net in NETS] + ["v(vdd)", "i(Vdd)"]
     try:
-        columns = read_columns(path, names)
+        columns = read_columns(path, names, rising="time")
     except NgspiceError as error:
         raise StartupError(str(error)) from None
     return {"time": columns["time"], "vdd": columns["v(vdd)"], "idd": columns["i(Vdd)"],
