@@ -3,7 +3,7 @@ Placement and its record
 
 A matched array is a set of device groups that share one or more rows. The placer treats each finger as one unit of its group, so a group of two units with two fingers each in the sizes file is four placer units. Every unit has its own finger width. The placer interleaves the units so that each group's gate-area centroid sits on the array's common centre. For one row it builds half the row and mirrors it, which needs at most one group with an odd count. For two rows it gives the upper row half of every group and turns it about the array centre for the lower row. Counts that allow neither are placed by a search for the least offset.
 
-Each array is drawn with a tied dummy at both ends of every row and, where the cell asks for one, a guard ring of four segments. The cell writes a placement record beside its layout, ``build/records/<variant>/<cell>.json``.
+Each array is drawn with a tied dummy at both ends of every row and inside a guard ring of four segments. The cell writes a placement record beside its layout, ``build/records/<variant>/<cell>.json``.
 
 The record
 ----------
@@ -42,7 +42,11 @@ The record is JSON. Coordinates are integers in database units (1 nm), in the fr
    * - ``supply``
      - the net that every dummy of the array is tied to
    * - ``guard``
-     - the guard ring's segments, each with its net, the layers that close the ring and its box; an empty list when the array has no ring
+     - the guard ring's segments, one or more, each with its net, the layers that close the ring and its box
+   * - ``unguarded``
+     - in place of ``guard``, for an array drawn without a ring: the reason, as text
+
+Every array of the project is drawn in a ring, so every record lists its segments. An empty or missing ``guard`` is what a generator that dropped its ring would write, and the checker refuses it. An array that is ever wanted without a ring says so with ``"unguarded": "<reason>"`` in place of ``guard``, which ``CentroidArray.entry(geometries, unguarded=reason)`` writes.
 
 The checker
 -----------
@@ -51,11 +55,12 @@ The checker
 
 - Centroid coincidence. The checker measures every gate (poly over diff) on the GDS, gives it to the unit whose box it overlaps, and takes each group's gate-area centroid and the common centre, the gate-area centroid of every unit, as exact rationals. The slots of the array are the positions of its units' gates. Within a row they must lie on one line, one pitch apart inside a diffusion island, one other pitch apart across a break, and a third pitch apart across a tap column (a break with tap drawn between the two gates). The checker then finds, by its own search over every assignment of the groups to those slots, the least value that the largest distance from a group's centroid to the common centre can take. Any group farther than that fails. A gate in the array that no unit or dummy claims fails too.
 - Dummy presence. Beyond the first and the last unit of every row there must be a dummy gate over diff, with its gate and both diffusions on one net, and that net must be the array's supply. The nets come from the GDS, through its contacts, metals and labels.
-- Guard-ring closure. The tap shapes inside the recorded segments, and separately the met1 shapes inside them, must each merge into one polygon with exactly one hole, and the hole must contain every gate of the array.
+- Guard-ring closure. The tap shapes inside the recorded segments, and separately the met1 shapes inside them, must each merge into one polygon with exactly one hole, and the hole must contain every gate of the array. An array with ``unguarded`` is reported as ``NOT APPLICABLE``, with its reason.
 
-The checker prints one line per property and array, starting with ``PASS`` or ``FAIL``, and exits with 1 if any property fails. The following are errors, never a pass. The checker says why and exits with 2.
+The checker prints one line per property and array, starting with ``PASS``, ``FAIL`` or ``NOT APPLICABLE``, and exits with 1 if any property fails. The following are errors, never a pass. The checker names the file and says why, and exits with 2.
 
 - A record that is missing, is not JSON or lacks a key.
+- An array whose ``guard`` is missing, empty or not a list of segments, an ``unguarded`` with no reason, and an array that gives both. The reason names the array (``tests/test_check.py::test_record_without_its_ring_is_an_error_that_names_the_record_and_array``).
 - A record that names a cell that the GDS does not hold, or a layer that the checker does not know.
 - A group whose units have gates of more than one area, such as fingers of two widths in one group. The least-offset search takes one weight per group (``tests/test_check.py::test_group_with_two_finger_widths_is_an_error``).
 - A search that exceeds its node count.

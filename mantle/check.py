@@ -18,7 +18,8 @@ LABELLED = ("li1", "met1", "met2", "met3")
 LISTED = 5  # positions named in one reason before the rest are counted
 
 TOP_KEYS = {"format": str, "cell": str, "generator": str, "arrays": list}
-ARRAY_KEYS = {"name": str, "model": str, "supply": str, "rows": int, "units": list, "dummies": list, "guard": list}
+ARRAY_KEYS = {"name": str, "model": str, "supply": str, "rows": int, "units": list, "dummies": list}
+RING_KEYS = {"guard": list, "unguarded": str}  # an array gives exactly one: its ring's segments, or why it has none
 UNIT_KEYS = {"group": str, "row": int, "box": list, "orientation": str}
 DUMMY_KEYS = {"row": int, "end": str, "box": list}
 SEGMENT_KEYS = {"segment": str, "net": str, "layers": list, "box": list}
@@ -69,7 +70,7 @@ def is_kind(value, kind):
     return isinstance(value, kind)
 
 
-def fields(entry, keys, where):
+def fields(entry, keys, where, optional=()):
     if not isinstance(entry, dict):
         raise CheckError(f"{where} is {json.dumps(entry)}, not an object")
     for key, kind in keys.items():
@@ -77,7 +78,7 @@ def fields(entry, keys, where):
             raise CheckError(f"{where} lacks the key {key!r}")
         if not is_kind(entry[key], kind):
             raise CheckError(f"{where}: {key!r} is {json.dumps(entry[key])}, not {KINDS[kind]}")
-    unknown = sorted(set(entry) - set(keys))
+    unknown = sorted(set(entry) - set(keys) - set(optional))
     if unknown:
         raise CheckError(f"{where}: unknown key {unknown[0]!r}")
 
@@ -128,7 +129,7 @@ def checked_record(record):
     names = set()
     for a, array in enumerate(record["arrays"]):
         where = f"arrays[{a}]"
-        fields(array, ARRAY_KEYS, where)
+        fields(array, ARRAY_KEYS, where, optional=RING_KEYS)
         where = f"array {array['name']!r}"
         if array["name"] in names:
             raise CheckError(f"{where} is recorded twice")
@@ -154,6 +155,8 @@ def checked_record(record):
             in_row(dummy, DUMMY_KEYS, at, array["rows"])
             if dummy["end"] not in ("left", "right"):
                 raise CheckError(f"{at}: end {dummy['end']!r} is neither left nor right")
+        if ring_of(array, where) == "unguarded":
+            continue
         for s, segment in enumerate(array["guard"]):
             at = f"{where} guard[{s}]"
             fields(segment, SEGMENT_KEYS, at)
@@ -165,6 +168,25 @@ def checked_record(record):
                     raise CheckError(f"{at}: unknown layer {json.dumps(layer)} in guard segment "
                                      f"{segment['segment']!r} (known: {', '.join(GUARD_LAYERS)})")
     return record
+
+
+def ring_of(array, where):
+    """Which of the ring keys the array gives, "guard" with one segment or more or "unguarded" with a reason."""
+    given = [key for key in RING_KEYS if key in array]
+    for key in given:
+        if not is_kind(array[key], RING_KEYS[key]):
+            raise CheckError(f"{where}: {key!r} is {json.dumps(array[key])}, not {KINDS[RING_KEYS[key]]}")
+    if len(given) > 1:
+        raise CheckError(f"{where} gives both a guard list and 'unguarded': give the ring's segments or the "
+                         f"reason it has none, not both")
+    wanted = "list the segments of the ring around it, or give 'unguarded' with the reason it has none"
+    if not given:
+        raise CheckError(f"{where} lacks the key 'guard': {wanted}")
+    if given == ["unguarded"] and not array["unguarded"].strip():
+        raise CheckError(f"{where}: 'unguarded' gives no reason")
+    if given == ["guard"] and not array["guard"]:
+        raise CheckError(f"{where}: the guard list is empty: {wanted}")
+    return given[0]
 
 
 # LAYOUT
@@ -811,9 +833,9 @@ class Array:
     # GUARD-RING CLOSURE
     def guard_ring(self):
         """The outcome and the holes of the layers that close."""
+        if "unguarded" in self.entry:
+            return Outcome("NOT APPLICABLE", GUARD, f"no ring, as the record says: {self.entry['unguarded']}"), []
         segments = self.entry["guard"]
-        if not segments:
-            return Outcome("NOT APPLICABLE", GUARD, "the record has no guard ring"), []
         reasons, holes, figures = [], [], []
         gates = self.gates()
         for layer in [name for name in GUARD_LAYERS if any(name in s["layers"] for s in segments)]:

@@ -80,10 +80,17 @@ class CentroidArray:
                 cell.box(layer, box)
         return geometries
 
-    def entry(self, geometries, ring=None):
-        """The record of this array as drawn, with the guard ring around it if it has one."""
+    def entry(self, geometries, ring=None, unguarded=None):
+        """The record of this array as drawn, with the segments of the guard ring around it.
+
+        An array drawn without a ring gives unguarded, the reason it has none. With neither, the guard list is
+        empty, which the checker refuses as a dropped ring.
+        """
         if len(geometries) != len(self.rows):
             raise ValueError(f"array {self.name!r} has {len(self.rows)} rows, and {len(geometries)} are given")
+        if unguarded is not None and (ring is not None or not isinstance(unguarded, str) or not unguarded.strip()):
+            raise ValueError(f"array {self.name!r}: unguarded is {unguarded!r}; give it as the reason for an "
+                             f"array without a ring, and only without one")
         units, dummies = [], []
         for number, (row, geometry) in enumerate(zip(self.rows, geometries)):
             first = next(index for index, finger in enumerate(row.fingers) if not finger.dummy)
@@ -96,12 +103,16 @@ class CentroidArray:
                 orientation = "R0" if group.a is None or finger.left == group.a else "MY"
                 units.append({"group": finger.group, "row": number, "box": gate.as_list(),
                               "orientation": orientation})
-        guard = []
+        found = {"name": self.name, "model": self.model, "supply": self.supply, "rows": len(self.rows),
+                 "units": units, "dummies": dummies}
+        if unguarded is not None:
+            found["unguarded"] = unguarded
+            return found
+        found["guard"] = []
         if ring is not None:
-            guard = [{"segment": name, "net": ring.net, "layers": ["tap", "met1"], "box": box.as_list()}
-                     for name, box in ring.segments.items()]
-        return {"name": self.name, "model": self.model, "supply": self.supply, "rows": len(self.rows),
-                "units": units, "dummies": dummies, "guard": guard}
+            found["guard"] = [{"segment": name, "net": ring.net, "layers": ["tap", "met1"], "box": box.as_list()}
+                              for name, box in ring.segments.items()]
+        return found
 
 
 class MatchedPair(CentroidArray):

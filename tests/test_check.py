@@ -1,5 +1,6 @@
 import itertools
 import json
+import pathlib
 import random
 from fractions import Fraction
 
@@ -8,12 +9,15 @@ import pytest
 
 from mantle import check
 from mantle.check import Search, SearchLimit, least_offset, main
+from mantle.matched import CentroidArray, PlacementRecord
+from mantle.placer import Group
 from mantle.tech import LAYERS
 
 # SYNTHETIC ROWS (nm): gates of L x W, 280 nm of diffusion to the next gate or the island end, islands 270 nm apart
 L, W, SIDE, BREAK = 150, 420, 280, 270
 PITCH = L + SIDE
 CELL = "probe"
+ALONE = "a row drawn alone, to judge the other properties"  # the sketch's reason for an array without a ring
 
 
 class Sketch:
@@ -91,7 +95,11 @@ class Sketch:
         gds, record = folder / "probe.gds", folder / "probe.json"
         self.layout.write(str(gds))
         array = {"name": "n", "model": "sky130_fd_pr__nfet_01v8_lvt", "supply": "vss", "rows": 1,
-                 "units": self.units if units is None else units, "dummies": self.dummies, "guard": self.guard}
+                 "units": self.units if units is None else units, "dummies": self.dummies}
+        if self.guard:
+            array["guard"] = self.guard
+        else:
+            array["unguarded"] = ALONE
         data = {"format": check.FORMAT, "cell": CELL, "generator": "tests/test_check.py", "arrays": [array]}
         data.update(changes)
         record.write_text(json.dumps(data))
@@ -240,7 +248,7 @@ def test_ring_with_a_5_nm_gap_fails(tmp_path, capsys, gap):
     assert text.endswith("has no hole") and text.count("gap") == 1  # the other layer closes
 
 
-def test_closed_ring_passes_and_no_ring_is_not_applicable(tmp_path, capsys):
+def test_closed_ring_passes_and_a_stated_no_ring_is_not_applicable(tmp_path, capsys):
     code, lines, _ = run(capsys, drawn(tmp_path, "ABBA", ring=True))
     assert code == 0
     assert line(lines, "guard-ring closure") == (
@@ -249,7 +257,7 @@ def test_closed_ring_passes_and_no_ring_is_not_applicable(tmp_path, capsys):
     code, lines, _ = run(capsys, drawn(tmp_path, "ABBA"))
     assert code == 0
     assert line(lines, "guard-ring closure") == ("probe n: NOT APPLICABLE guard-ring closure: "
-                                                 "the record has no guard ring")
+                                                 f"no ring, as the record says: {ALONE}")
 
 
 def test_gate_outside_the_hole_fails(tmp_path, capsys):
@@ -261,6 +269,73 @@ def test_gate_outside_the_hole_fails(tmp_path, capsys):
     assert line(lines, "guard-ring closure") == (
         "probe n: FAIL guard-ring closure: tap: gate outside the hole (-600,-600;2200,1420): (2505, 210); "
         "met1: gate outside the hole (-600,-600;2200,1420): (2505, 210)")
+
+
+# THE RECORD'S RING: segments, or the reason for none, never an empty or missing guard list
+MISSING = object()
+NO_RING = "list the segments of the ring around it, or give 'unguarded' with the reason it has none"
+
+
+@pytest.mark.parametrize("guard, unguarded, reason", [
+    ([], MISSING, f"array 'p': the guard list is empty: {NO_RING}"),
+    (MISSING, MISSING, f"array 'p' lacks the key 'guard': {NO_RING}"),
+    ("none", MISSING, "array 'p': 'guard' is \"none\", not a list"),
+    (None, MISSING, "array 'p': 'guard' is null, not a list"),
+    ([42], MISSING, "array 'p' guard[0] is 42, not an object"),
+    ([{"segment": "bottom", "layers": ["tap"], "box": [0, 0, 10, 10]}], MISSING,
+     "array 'p' guard[0] lacks the key 'net'"),
+    (MISSING, "", "array 'p': 'unguarded' gives no reason"),
+    (MISSING, " ", "array 'p': 'unguarded' gives no reason"),
+    (MISSING, ["none"], "array 'p': 'unguarded' is [\"none\"], not a string"),
+    ("copy", ALONE, "array 'p' gives both a guard list and 'unguarded'"),
+    ([], ALONE, "array 'p' gives both a guard list and 'unguarded'"),
+], ids=["empty", "missing", "string", "null", "number", "garbled segment", "empty reason", "blank reason",
+        "reason not a string", "ring and reason", "empty list and reason"])
+def test_record_without_its_ring_is_an_error_that_names_the_record_and_array(tmp_path, capsys, guard, unguarded,
+                                                                             reason):
+    sketch = Sketch()
+    sketch.row("ABBA")
+    sketch.ring()
+    gds, record = sketch.write(tmp_path)
+    data = json.loads(pathlib.Path(record).read_text())
+    second = dict(data["arrays"][0], name="p")  # the first array keeps its ring, so the message must name the second
+    for key, value in (("guard", guard), ("unguarded", unguarded)):
+        second.pop(key, None)
+        if value is not MISSING:
+            second[key] = data["arrays"][0]["guard"] if value == "copy" else value
+    data["arrays"].append(second)
+    pathlib.Path(record).write_text(json.dumps(data))
+    code, lines, err = run(capsys, (gds, record))
+    assert code == 2 and lines == []
+    assert err.startswith(f"error: {tmp_path}/probe.json: {reason}")
+
+
+def test_empty_guard_list_of_a_one_array_record_fails(tmp_path, capsys):
+    sketch = Sketch()
+    sketch.row("ABBA")
+    sketch.ring()
+    gds, record = sketch.write(tmp_path)
+    data = json.loads(pathlib.Path(record).read_text())
+    data["arrays"][0]["guard"] = []  # the ring is still drawn, and its segments are dropped from the record
+    pathlib.Path(record).write_text(json.dumps(data))
+    code, lines, err = run(capsys, (gds, record))
+    assert code == 2 and lines == []
+    assert err == f"error: {tmp_path}/probe.json: array 'n': the guard list is empty: {NO_RING}\n"
+
+
+def test_an_entry_without_a_ring_needs_its_reason_for_the_checker():
+    array = CentroidArray("p", "sky130_fd_pr__pfet_01v8_lvt", 0.5, [Group("a", 2, 420, "g", "vdd", "y")], "vdd")
+    geometries = array.plan_rows()
+    record = PlacementRecord("probe", "tests/test_check.py")
+    record.add(array.entry(geometries, unguarded=ALONE))
+    assert check.checked_record(json.loads(record.text()))["arrays"][0]["unguarded"] == ALONE
+    record = PlacementRecord("probe", "tests/test_check.py")
+    record.add(array.entry(geometries))
+    with pytest.raises(check.CheckError, match=f"array 'p': the guard list is empty: {NO_RING}"):
+        check.checked_record(json.loads(record.text()))
+    for unguarded in ("", " ", 1):
+        with pytest.raises(ValueError, match="unguarded"):
+            array.entry(geometries, unguarded=unguarded)
 
 
 # ERRORS: exit 2 with the reason, never a pass

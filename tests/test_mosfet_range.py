@@ -1,17 +1,19 @@
 import importlib.util
 import itertools
 import json
+import tomllib
 
+import klayout.db as kdb
 import pytest
 
 from mantle.build import ROOT
 from mantle.devices import Mosfet
 from mantle.layout import Cell
 from mantle.single import one_device, place_device
-from mantle.tech import rule
+from mantle.tech import LAYERS, rule
 from mantle.wiring import STRAP_MARGIN, STRAP_PITCH, levels
 
-from geometry import Read, diffusion_lengths, dummy_ends, gate_boxes, island_lengths, region
+from geometry import Read, diffusion_lengths, dummy_ends, gate_boxes, island_lengths, region, stack_nets
 
 spec = importlib.util.spec_from_file_location("mosfet_range_test", ROOT / "cells" / "mosfet_range_test.py")
 range_cell = importlib.util.module_from_spec(spec)
@@ -81,6 +83,72 @@ def test_rows_out_of_the_rings_reach_get_tap_columns():
         device = Mosfet(range_cell.MODELS[case["device"]], case["w_um"], case["l_um"], nf=case["fingers"],
                         shared=case["shared"])
         assert len(device.row.taps) == 2 and device.row._missed(device.plan()) is None
+
+
+# PORTS OF THE SCHEMATIC AND THE LAYOUT, FOR CASES OF ONE KIND OF DEVICE AND OF BOTH
+ONE_KIND = {
+    "pfet": [{"device": "pfet", "w_um": 0.42, "l_um": 0.5, "fingers": 2, "shared": True},
+             {"device": "pfet", "w_um": 1.68, "l_um": 0.5, "fingers": 3, "shared": False}],
+    "nfet": [{"device": "nfet", "w_um": 0.6, "l_um": 0.5, "fingers": 3, "shared": False},
+             {"device": "nfet", "w_um": 0.75, "l_um": 0.35, "fingers": 2, "shared": True}],
+}
+NEW_CASE = {"device": "pfet", "w_um": 2.5, "l_um": 0.5, "fingers": 3, "shared": False}
+
+
+def subckt_ports(text):
+    return next(line for line in text.splitlines() if line.startswith(".subckt")).split()[2:]
+
+
+def labelled_ports(read):
+    """Every label of the top cell that lies on a drawn shape of its own metal, as (name, metal)."""
+    found = []
+    for metal in ("li1", "met1", "met2", "met3"):
+        index = read.layout.find_layer(*LAYERS[f"{metal}.label"])
+        if index is None:
+            continue
+        shapes = region(read, metal)
+        for shape in read.top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            at = kdb.Region(kdb.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1))
+            if not shapes.interacting(at).is_empty():
+                found.append((shape.text.string, metal))
+    return found
+
+
+def ring_nets(read):
+    """Names of the nets that hold tap, through contacts and metal up to met1 ("" when unlabelled)."""
+    stack = ["tap", "licon", "li1", "mcon", "met1"]
+    l2n, made = stack_nets(read.layout, read.top, stack, labelled=("li1", "met1"))
+    circuit = l2n.netlist().circuit_by_name(read.top.name)
+    return {net.name or "" for net in circuit.each_net() if not l2n.shapes_of_net(net, made["tap"]).is_empty()}
+
+
+@pytest.mark.parametrize("kind", ["pfet", "nfet", "both with a new case"])
+def test_layout_labels_exactly_the_schematics_ports(tmp_path, kind):
+    found = ONE_KIND[kind] if kind in ONE_KIND else CASES + [NEW_CASE]
+    path = tmp_path / "cases.json"
+    path.write_text(json.dumps({"devices": found}))
+    found = range_cell.cases(path)
+    wanted = subckt_ports(range_cell.schematic(found, path))
+    cell = range_cell.draw(found)
+    read = written(tmp_path, cell)
+    labels = labelled_ports(read)
+    assert sorted(name for name, _ in labels) == sorted(wanted)
+    assert list(cell.ports) == wanted
+    supplies = {"vdd", "vss"} & set(wanted)
+    assert supplies == {range_cell.BODY[case["device"]][1] for case in found}
+    assert ring_nets(read) == supplies
+
+
+def test_range_cells_port_order_is_left_to_its_schematic():
+    # signoff judges an analog cell's port order only against a ports list of its [[cell]], so with none the
+    # typed schematic decides it, and a new case in the cases file needs no edit of the cells files
+    assert tomllib.loads((ROOT / "signoff" / "ulvro.limits.toml").read_text())["kind"] == "analog"
+    for variant in ("st", "stb"):
+        data = tomllib.loads((ROOT / "signoff" / f"ulvro-{variant}.cells.toml").read_text())
+        assert [entry for entry in data.get("cell", []) if entry["name"] == range_cell.NAME and "ports" in entry] == []
+    assert range_cell.NAME in tomllib.loads((ROOT / "signoff" / "ulvro-st.cells.toml").read_text())["library"]["cells"]
 
 
 # THE CASES FILE
