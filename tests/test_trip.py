@@ -1,4 +1,5 @@
 import pathlib
+import re
 import shutil
 
 import pytest
@@ -118,6 +119,45 @@ def test_point_written_twice_is_left_out(tmp_path):
     points = ramp(linear(0.043, 5.0))
     write_ramp(tmp_path, points[:300] + [points[299]] + points[300:1500] + [points[1499]] + points[1500:])
     assert offset(tmp_path)["offset_mv"] == pytest.approx(-7.0, abs=1e-6)
+
+
+# THE TIME COLUMN
+def test_ramp_written_from_200_s_down_to_0_fails_naming_the_file_and_line(tmp_path):
+    points = ramp(linear(0.05, 5.0))
+    times = [100.0 * (len(points) - 1 - k) / STEPS for k in range(len(points))]
+    write_ramp(tmp_path, points, times=times)
+    with pytest.raises(TripError, match=re.escape(f"{tmp_path / 'sweep.dat'}: line 3 does not rise in time")):
+        offset(tmp_path)
+
+
+def test_time_written_twice_fails_naming_the_file_and_line(tmp_path):
+    points = ramp(linear(0.05, 5.0))
+    times = [0.1 * k for k in range(len(points))]
+    times[700] = times[699]
+    write_ramp(tmp_path, points, times=times)
+    with pytest.raises(TripError, match=re.escape(f"{tmp_path / 'sweep.dat'}: line 702 does not rise in time")):
+        offset(tmp_path)
+
+
+def test_time_column_missing_fails(tmp_path):
+    write_ramp(tmp_path, ramp(linear(0.05, 5.0)), header="step v(o6) v(o7) v(vdd)")
+    with pytest.raises(TripError, match="has no column 'time'"):
+        offset(tmp_path)
+
+
+def test_hysteresis_read_backwards_in_time_fails_and_forwards_has_its_sign(tmp_path):
+    """Rows written from 200 s down to 0 read, in file order, as the ramp down swept up, which gave -5 and
+    -10 mV for a stage of +5 and +10 mV."""
+    points = ramp(linear(0.055, 5.0), linear(0.045, 5.0))
+    write_ramp(tmp_path, points)
+    assert offset(tmp_path) == pytest.approx({"offset_mv": 5.0, "hysteresis_mv": 10.0}, abs=1e-6)
+
+    times = [0.1 * k for k in range(len(points))]
+    write_ramp(tmp_path, points[::-1], times=times[::-1])
+    with pytest.raises(TripError, match=re.escape(f"{tmp_path / 'sweep.dat'}: line 3 does not rise in time")):
+        offset(tmp_path)
+    with pytest.raises(TripError, match="does not rise in time"):
+        gain.measure(tmp_path)
 
 
 def test_moving_supply_fails(tmp_path):

@@ -26,8 +26,10 @@ def ramp(up, down=None, steps=STEPS, top=VDD):
     return [(x, up(x)) for x in rising] + [(x, down(x)) for x in falling]
 
 
-def write_ramp(folder, points, supply=VDD, header="time v(o6) v(o7) v(vdd)"):
-    lines = [header] + [f"{k * 0.01:.8e} {x:.10e} {y:.10e} {supply:.8e}" for k, (x, y) in enumerate(points)]
+def write_ramp(folder, points, supply=VDD, header="time v(o6) v(o7) v(vdd)", times=None):
+    """sweep.dat of the points, at times 0, 0.1, 0.2 s and so on unless times are given."""
+    times = [k * 0.1 for k in range(len(points))] if times is None else times
+    lines = [header] + [f"{t:.8e} {x:.10e} {y:.10e} {supply:.8e}" for t, (x, y) in zip(times, points)]
     (folder / "sweep.dat").write_text("\n".join(lines) + "\n")
 
 

@@ -1,11 +1,12 @@
 import math
+import numbers
 import pathlib
 import sys
 
 from mantle.command import post_script
-from mantle.ngspice import NgspiceError, read_values
-from mantle.transfer import TransferError, secant
-from ulvro.trip import STEPS, TripError, read_sweeps
+from mantle.ngspice import NgspiceError, read_columns, read_values
+from mantle.transfer import TransferError, crossing, secant
+from ulvro.trip import FORCED, LEVEL_AGREEMENT, MEASURED, STEPS, SUPPLY, TripError, read_sweeps
 
 AC = "gain.meas"
 AC_REQUIRED = ("bias", "out", "frequency", "re", "im")
@@ -13,6 +14,8 @@ FREQUENCY = 1.0  # Hz of the deck's .ac point
 BIAS_AGREEMENT = 1e-5  # of VDD, between the deck's .ac bias and the balance of the ramp up
 OUT_AGREEMENT = 1e-3  # of VDD, between o7 at the .ac operating point and the bias, which equals it at the balance
 SENSE_DEGREES = 10.0  # largest distance of the .ac phase from 180 degrees for an inverting stage
+DC_SWEEP = "fine.dat"  # the fine .dc sweep of benches/gain_dc.sp
+DC_AGREEMENT_PCT = 1.0  # largest distance of the .dc slope's magnitude from the ramp's gain_dc
 USAGE = "usage: python -m ulvro.gain [FOLDER] (FOLDER defaults to $SIGNOFF_DIR)"
 
 
@@ -62,6 +65,47 @@ def figures(found, ac):
         "gain_phase_deg": phase,
         "gain_step_mv": 1000 * (high[0] - low[0]),
     }
+
+
+def dc_reading(folder):
+    """The balance of the fine .dc sweep of benches/gain_dc.sp and the slope of o7 against o6 there, as
+    (balance, slope).
+
+    The sweep must rise in o6 from each row to the next, by at most VDD / STEPS, on a steady supply, and the
+    slope is taken between the points at least half a step from the balance, as gain_dc is on the ramp.
+    """
+    path = pathlib.Path(folder) / DC_SWEEP
+    try:
+        columns = read_columns(path, [FORCED, MEASURED, SUPPLY], rising=FORCED)
+    except NgspiceError as error:
+        raise TripError(str(error)) from None
+    inputs, outputs, supplies = columns[FORCED], columns[MEASURED], columns[SUPPLY]
+    supply = supplies[0]
+    if not supply > 0:
+        raise TripError(f"{path}: the supply is {supply:g} V, not above 0")
+    if any(abs(value - supply) > LEVEL_AGREEMENT * supply for value in supplies):
+        raise TripError(f"{path}: the supply moves during the sweep, from {min(supplies):g} to {max(supplies):g} V")
+    for index, (low, high) in enumerate(zip(inputs, inputs[1:])):
+        if high - low > supply / STEPS * (1 + 1e-3):
+            raise TripError(f"{path}: step {index + 1} moves o6 by {high - low:g} V, more than VDD/{STEPS} "
+                            f"({supply / STEPS:g} V)")
+    try:
+        balance = crossing(inputs, outputs)
+        slope = secant(inputs, outputs, balance, supply / STEPS / 2)[0]
+    except TransferError as error:
+        raise TripError(f"{path}: {error}") from None
+    return balance, slope
+
+
+def dc_agreement_pct(slope, gain_dc):
+    """The distance of an inverting .dc slope from the ramp's gain_dc, a magnitude, in percent of gain_dc. A
+    slope that is not negative lies at least 100% away."""
+    for name, value in (("slope", slope), ("gain_dc", gain_dc)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise TripError(f"the {name} is not a finite number: {value!r}")
+    if not gain_dc > 0:
+        raise TripError(f"the ramp's gain_dc is {gain_dc:g}, not above 0")
+    return 100 * abs(-slope - gain_dc) / gain_dc
 
 
 def measure(folder):

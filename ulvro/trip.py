@@ -5,6 +5,7 @@ from mantle.command import post_script
 from mantle.ngspice import NgspiceError, read_columns
 from mantle.transfer import TransferError, crossing
 
+TIME = "time"
 FORCED = "v(o6)"  # the net that the deck ramps, stage 7's input
 MEASURED = "v(o7)"  # stage 7's output, loaded by stage 8
 SUPPLY = "v(vdd)"
@@ -20,9 +21,10 @@ class TripError(ValueError):
 
 
 def read_ramp(path):
-    """The forced input, the measured output and the supply at every step of the deck's ramp."""
+    """The forced input, the measured output and the supply at every step of the deck's ramp, whose time must
+    rise from each row to the next."""
     try:
-        columns = read_columns(path, [FORCED, MEASURED, SUPPLY])
+        columns = read_columns(path, [FORCED, MEASURED, SUPPLY], rising=TIME)
     except NgspiceError as error:
         raise TripError(str(error)) from None
     return columns[FORCED], columns[MEASURED], columns[SUPPLY]
@@ -32,8 +34,8 @@ def halves(inputs, outputs, supplies):
     """The supply and the ramp's two sweeps, up and down, each as (inputs, outputs).
 
     The ramp must start and end at 0 V, turn once at VDD, rise or fall at every step, and step by at most
-    VDD / STEPS, on a steady supply. Where ngspice cuts a time step it can write a point twice; a point whose
-    o6 equals the one before it is left out.
+    VDD / STEPS, on a steady supply. A point whose o6 equals the one before it, a time step shorter than the
+    file's digits show in o6, is left out.
     """
     if not inputs:
         raise TripError("the ramp holds no point")

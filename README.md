@@ -129,7 +129,7 @@ That stage is then drawn as its own cell (`st_stage_7`) with its own schematic, 
 
 `benches/startup.sp` is the start-up bench that signoff runs (the `startup` bench of `signoff/ulvro.toml`): a ramped supply, a fixed 100 pA, 10 us kick into `o1`, and a transient run in segments that ends once every ring net has crossed VDD/2 twelve times, or at 400 ms. Its post script, `python -m ulvro.startup`, prints `swing_ratio`, `started`, `freq_hz`, `supply_ua` and `freq_agree_pct` from the waveform. `python -m ulvro.window` runs the same bench over the N unit of each P finger plan at 150 mV and the five corners, and bisects the edges of the start window. The classic ring's 60 mV balance lies under its start window in every plan tried, so it sits at the centre of its widest window (77.0 to 139.2 um, N0:N1:N2 = 1:1:1). The bulk-driven ring's balance lies inside its window, and it sits there.
 
-`benches/trip.sp` and `benches/gain.sp` are the trip and gain benches (the `trip` and `gain` benches of `signoff/ulvro.toml`). Each breaks the loop at `o6` with a source that forces it, and measures stage 7 in place, loaded by stage 8. `o6` ramps from 0 to VDD in 100 s and back in 100 s, in time steps of at most 100 ms, so each direction is a sweep in steps of at most VDD/1000. `python -m ulvro.trip` prints `offset_mv`, the balance point of the ramp up (where `o7` equals `o6`) minus VDD/2, and `hysteresis_mv` when the two directions balance more than two steps apart. `benches/gain.sp` also runs an `.ac` point at 1 Hz at that balance, and `python -m ulvro.gain` prints `gain_dc` (the slope between the points of the ramp up either side of the balance and at least half a step from it), `gain_ac`, `gain_agree_pct`, `gain_sense`, the phase and the step. The sweep is a slow ramp and not a `.dc` sweep, because signoff runs ngspice in HSPICE compatibility, where a `.dc` sweep solves every point from a cold start, and the bulk-driven ring's broken loop has unstable equilibria near its balance that cold starts land on. `doc/benches.md` describes each bench and gives its figures.
+`benches/trip.sp` and `benches/gain.sp` are the trip and gain benches (the `trip` and `gain` benches of `signoff/ulvro.toml`). Each breaks the loop at `o6` with a source that forces it, and measures stage 7 in place, loaded by stage 8. `o6` ramps from 0 to VDD in 100 s and back in 100 s, in time steps of at most 100 ms, so each direction is a sweep in steps of at most VDD/1000. `python -m ulvro.trip` prints `offset_mv`, the balance point of the ramp up (where `o7` equals `o6`) minus VDD/2, and `hysteresis_mv` when the two directions balance more than two steps apart. `benches/gain.sp` also runs an `.ac` point at 1 Hz at that balance, and `python -m ulvro.gain` prints `gain_dc` (the slope between the points of the ramp up either side of the balance and at least half a step from it), `gain_ac`, `gain_agree_pct`, `gain_sense`, the phase and the step. The sweep is a slow ramp and not a `.dc` sweep, because signoff runs ngspice in HSPICE compatibility, where a `.dc` sweep solves every point from a cold start, and the bulk-driven ring's broken loop has unstable equilibria near its balance that cold starts land on. Two decks that no signoff bench runs go with them, each run by a test of its own. `benches/gain_dc.sp` takes the classic ring's slope at the balance by `.dc` sweeps, which must lie within 1% of the ramp's `gain_dc` (`tests/test_gain_dc.py`), and `benches/schmitt_dc.sp` sweeps a plain Schmitt trigger by `.dc` with and without `ngbehavior=hsa` (`tests/test_schmitt_dc.py`). `doc/benches.md` describes each bench and gives its figures.
 
 ## Matched arrays
 
@@ -210,7 +210,7 @@ Then:
 | `make` | `.venv/`; for both variants, the stage, tile and ring schematics in `netlists/<variant>/` (tracked, so a changed sizes file shows in `git diff`), the layouts in `build/gds/<variant>/<cell>.gds` and the placement records in `build/records/<variant>/<cell>.json` |
 | `make mag` | the layouts as `make` does, then the Magic export of every cell in `build/mag/<variant>/`, with one run folder per cell in `build/mag-run/<variant>/` |
 | `make placement` | runs `python -m mantle.check` on every placement record with its GDS, and fails if any property fails |
-| `make check` | exports to Magic as `make mag` does and runs `signoff run signoff/ulvro.toml -D variant=<variant> -D view=mag --only drc,lvs` for both variants side by side, then `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then the tests (two of which read the `st` run: its extracted ring, and the ramp of its gain bench) and `make placement`, prints `signoff/pending` and all four signoff outputs, and prints the extracted capacitance of each ring net of `ulvro-st` with the least and the greatest |
+| `make check` | exports to Magic as `make mag` does and runs `signoff run signoff/ulvro.toml -D variant=<variant> -D view=mag --only drc,lvs` for both variants side by side, then `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then the tests (three of which read the `st` run: its extracted ring, the ramp of its gain bench, and the extracted ring swept by `.dc` against the run's `gain_dc`) and `make placement`, prints `signoff/pending` and all four signoff outputs, and prints the extracted capacitance of each ring net of `ulvro-st` with the least and the greatest |
 
 The commands below are run from the project's root with the project's Python, `.venv/bin/python -m ...`, or as `python -m ...` after `. .venv/bin/activate`. `make` makes `.venv/` with klayout, sympy and the other pinned packages, which a machine's own Python may lack.
 
@@ -229,4 +229,4 @@ The commands below are run from the project's root with the project's Python, `.
 | `python -m ulvro.trip [FOLDER]` | none | the trip figures of one run of `benches/trip.sp`, as signoff's post script |
 | `python -m ulvro.gain [FOLDER]` | none | the gain figures of one run of `benches/gain.sp`, as signoff's post script |
 
-`make VARIANTS=st` builds and checks one variant. The ring-net comparison and the second reading of the gain ramp in the tests need the `st` run, so `make VARIANTS=stb check` fails them. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap`, `python -m mantle.magic`, `python -m ulvro.fit`, `python -m ulvro.size`, `python -m ulvro.window`, `python -m ulvro.startup`, `python -m ulvro.trip` and `python -m ulvro.gain` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything. `mantle.sizing` is a library with no command, so `python -m mantle.sizing` prints a line saying so on stderr and exits 2 (with `-h` or `--help` it prints the line and exits 0). `python -m ulvro.size` writes its sizes file under a temporary name and moves it into place, so a failed write leaves no file and an older one unchanged. A `--to FILE` that cannot be written (a folder, a path through a file, or a folder that cannot be made or written) stops the command with exit 1 and a message naming it, and an empty FILE or one ending in `/` is refused with exit 2.
+`make VARIANTS=st` builds and checks one variant. The ring-net comparison, the second reading of the gain ramp and the `.dc` reading of the gain in the tests need the `st` run, so `make VARIANTS=stb check` fails them. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap`, `python -m mantle.magic`, `python -m ulvro.fit`, `python -m ulvro.size`, `python -m ulvro.window`, `python -m ulvro.startup`, `python -m ulvro.trip` and `python -m ulvro.gain` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything. `mantle.sizing` is a library with no command, so `python -m mantle.sizing` prints a line saying so on stderr and exits 2 (with `-h` or `--help` it prints the line and exits 0). `python -m ulvro.size` writes its sizes file under a temporary name and moves it into place, so a failed write leaves no file and an older one unchanged. A `--to FILE` that cannot be written (a folder, a path through a file, or a folder that cannot be made or written) stops the command with exit 1 and a message naming it, and an empty FILE or one ending in `/` is refused with exit 2.

@@ -14,7 +14,7 @@ The bench and its post script are described in `doc/sizing.md` (the start-window
 
 ## Trip and gain
 
-The loop is broken at `o6`: the source `Vf` holds it, stage 6 drives into that source, and stage 7 reads it in place, with stage 8 as its load. The balance point is where `o7` equals `o6`. `ulvro.trip` splits the ramp at its top into a sweep up and a sweep down, requires each to start, turn and end at 0, VDD and 0, to rise or fall at every step and to step by at most VDD/1000 on a steady supply, and finds each direction's balance by linear interpolation across the one step where `o7` falls under `o6` (`mantle.transfer.crossing`). A sweep with no such step, or with more than one, fails the run. `offset_mv` is the balance of the ramp up minus VDD/2. `hysteresis_mv`, the balance up minus the balance down, is printed only when the two lie more than two steps of VDD/1000 apart, and the row is judged on the ramp up either way.
+The loop is broken at `o6`: the source `Vf` holds it, stage 6 drives into that source, and stage 7 reads it in place, with stage 8 as its load. The balance point is where `o7` equals `o6`. `ulvro.trip` reads the time column and refuses a row whose time does not rise from the row before, with the file and the line, so a file written backwards cannot pass as a ramp with the two directions swapped. It splits the ramp at its top into a sweep up and a sweep down, requires each to start, turn and end at 0, VDD and 0, to rise or fall at every step and to step by at most VDD/1000 on a steady supply, and finds each direction's balance by linear interpolation across the one step where `o7` falls under `o6` (`mantle.transfer.crossing`). A sweep with no such step, or with more than one, fails the run. `offset_mv` is the balance of the ramp up minus VDD/2. `hysteresis_mv`, the balance up minus the balance down, is printed only when the two lie more than two steps of VDD/1000 apart, and the row is judged on the ramp up either way.
 
 `ulvro.gain` takes the slope of `o7` against `o6` between two points of the ramp up, the last at or under the balance minus half a step (VDD/2000) and the first at or over the balance plus half a step (`mantle.transfer.secant`), and prints its magnitude as `gain_dc` with the two points' distance as `gain_step_mv`. The solver takes steps of well under a microvolt where the nets after `o7` switch, near the balance, and the slope across one of those is left to its tolerance. The deck finds the same balance in its control block, sets `Vf` to it, and runs an operating point and an `.ac` point at 1 Hz with 1 V on `Vf`; `gain_ac` is the magnitude of `o7` there and `gain_phase_deg` its phase. The post script refuses an `.ac` bias more than 1e-5 VDD from its own balance, and an operating point whose `o7` lies more than 1e-3 VDD from the bias (one on another branch of the transfer). `gain_agree_pct` is |gain_dc − gain_ac| / gain_ac, and `gain_sense` is 1 when the slope is negative and the phase lies within 10 degrees of 180.
 
@@ -30,6 +30,29 @@ The first deck swept `o6` with `.dc`, coarse in steps of VDD/50 and then fine in
 | `signoff sim signoff/ulvro.toml trip --samples 40` (classic, extracted) | met: sigma 2.378566 mV, offsets −9.1206 to 1.3443 mV, about 2.2 CPU-s a run |
 
 The ramp goes from one time step to the next as the circuit does, so it follows the stable solution. At VDD per 100 s, `o7` moves about five times as fast as `o6`, and some 100 fF of net charge with about 0.5 fA, against stage currents of picoamperes. A first ramp of 10 s each way put the two directions' balance points up to 24.6 uV apart on the classic ring and left `o7` 68 uV under the bias at the `.ac` operating point (a whole signoff run on a clone of 09ed510); at 100 s they are within 2.42 uV on the classic ring and 0.82 uV on the bulk-driven one, over the 40 trip samples of each (CI at 961ccf2). On the classic ring, where `.dc` works, the two decks agree: trip sigma 2.378566 mV by `.dc` and 2.378533 mV by the ramp, over the same 40 seeds.
+
+`benches/schmitt_dc.sp` shows the reason on every test run (`tests/test_schmitt_dc.py`). It is a plain Schmitt trigger of two inverters of the kit's 1.8 V fets, fed through 10 kΩ with 20 kΩ of feedback from the output, swept by `.dc` from 0 to 1.8 V and back in steps of 10 mV, once in ngspice's own mode and once under `ngbehavior=hsa`, with the kit's models at tt:
+
+| run | output passes 0.9 V, sweep up | sweep down | CPU time |
+|---|---|---|---|
+| ngspice's own mode | once, at 1.235 V | once, at 0.525 V | about 0.5 s |
+| `ngbehavior=hsa` | at 0.525, 0.655, 0.667, 0.859 and 1.235 V | at the same five inputs | about 0.5 s |
+
+In its own mode ngspice starts each point from the one before, so each direction stays on its stable branch up to its threshold, and the two thresholds lie 0.71 V apart. Under `ngbehavior=hsa` both directions pass mid-supply at the same five inputs. At 0.859 V the output passes mid-supply while falling as the input rises, on the unstable middle branch, so no hysteresis is seen. The test requires the two thresholds of the plain run more than VDD/4 apart, and under `ngbehavior=hsa` a pass against the input between them in both directions, at the same input within one step.
+
+### The .dc reading of the classic ring
+
+`benches/gain_dc.sp` takes the classic ring's gain a second way. It breaks the loop at `o6` as `benches/gain.sp` does, sweeps `o6` by `.dc` from 0 to VDD in steps of VDD/20 to find the balance, and then sweeps up in steps of VDD/1000 from ten steps under the balance to ten steps over it. `ulvro.gain.dc_reading` takes the balance of the fine sweep and the slope between its points at least half a step either side, as `gain_dc` is taken on the ramp. The deck is written anew. The `.dc` deck that gave the trip sigma of 2.378566 mV above swept both directions and was not kept.
+
+`tests/test_gain_dc.py` runs it on the extracted classic ring of signoff's `st` run (`build/signoff/ulvro-st/netlists/ulvro.spice`) at tt and 100 mV. The kit's cards and the start-up file are the ones that the same run gave its gain bench (`spec/gain/tt_vdd_0.1/run.sp` and `spice/.spiceinit`), and the slope's magnitude must lie within 1% of the run's `gain_100mv` figure in `spec/values.csv`. A missing netlist, figure or file of the run fails the test. The same sweep with its slope doubled about the balance, in a copy, must fail the comparison.
+
+The run keeps `ngbehavior=hsa`, as signoff runs ngspice. The classic ring's `o7` has one solution at each `o6`, because stage 7 shows no hysteresis at 100 mV and the stages after it see `o7` only at their gates, so every cold start lands on it. Under `ngbehavior=hsa` each point costs 0.2 to 0.4 CPU-s with gmin stepping, against a few milliseconds from the point before (after about 3 CPU-s of reading the models), which is why only the window around the balance is swept finely. Figures from the test with `pytest -s` on the work tree at bd9c76d with the deck added, and from one run of the deck without `ngbehavior=hsa` beside it. The ramp's figure and the extracted ring came from `signoff sim signoff/ulvro.toml gain --corner tt` on the same tree, not from a whole signoff run:
+
+| reading | balance | slope | distance from `gain_dc` | CPU time |
+|---|---|---|---|---|
+| ramp, `benches/gain.sp` | 45.8393 mV | −5.30435 (`gain_dc`) | | 17 s for the signoff sim, extraction included |
+| `.dc`, `ngbehavior=hsa` | 45.8382 mV | −5.30588 | 0.029 % | 11.4 to 20.7 s over three runs, on a machine shared with other runs |
+| `.dc`, ngspice's own mode | 45.8382 mV | −5.30583 | 0.028 % | 3.2 s |
 
 ## Figures
 
