@@ -1,9 +1,10 @@
 import math
 from dataclasses import dataclass, field
 
+from mantle.latchup import choose_taps, missed
 from mantle.layout import Box
 from mantle.tech import GRID, RuleError, rule, snap_down, um
-from mantle.wells import CLEARANCE, RING, tap_strip
+from mantle.wells import RING, tap_strip
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8_lvt": "nfet",
@@ -19,13 +20,7 @@ STRAP = rule("licon.1") + 2 * rule("licon.8")  # gate strap height
 SD_METAL = rule("via.1a") + 2 * rule("via.4a")  # met1 stripe width, enough for a via
 PAD_M1 = (rule("via.1a") + 2 * rule("via.5a"), rule("ct.1") + 2 * rule("m1.5"))  # met1 over a gate mcon
 SURFACE = {"nsdm", "psdm", "lvtn", "nwell"}  # layers left out of a row's extent
-
-# LATCH-UP: Magic's full deck grows every tap contact by 14.915 um in square steps (LU.2 and LU.2.1 for
-# n-diffusion, LU.3 for p-diffusion), and a ring drawn CLEARANCE around the row has its contacts licon.7 inside
-TAP_REACH = 14915
-RING_CONTACT = CLEARANCE + (RING - rule("licon.1")) // 2  # row extent to the edge of the ring's contacts
 TAP = RING  # tap column width
-LATCHUP = {"nfet": "LU.2 (LU.2.1 in a deep n-well), n-diffusion to a p+ tap", "pfet": "LU.3, p-diffusion to an n+ tap"}
 
 
 def model_kind(model):
@@ -167,7 +162,7 @@ class FingerRow:
         if not set(ring_sides) <= {"bottom", "top"}:
             raise ValueError(f"ring sides {ring_sides!r}: give bottom, top or both")
         self.ring_sides = tuple(ring_sides)
-        self.taps = self._choose_taps()
+        self.taps = choose_taps(self.kind, fingers, self.widths, self.ring_sides, lambda taps: self._plan(0, 0, taps))
 
     def _width(self, finger):
         """A finger's width in nm, refused where its island could not be centred on the row's centre line."""
@@ -215,86 +210,8 @@ class FingerRow:
         self._implants(geometry)
         return geometry
 
-    # TAP COLUMNS FOR LATCH-UP, IN PAIRS ABOUT THE ROW'S CENTRE
-    def _choose_taps(self):
-        """Finger boundaries that get a tap column, so that every diffusion lies within Magic's latch-up reach.
-
-        A boundary b lies between fingers b - 1 and b, and its mirror n - b is taken with it, so that a row
-        that is a mirror image stays one. Each step takes the boundary of the left half farthest to the right
-        that still reaches the leftmost diffusion left out, and whose met1 keeps m1.2 from every gate pad.
-        """
-        taps = frozenset()
-        count = len(self.fingers)
-        first = len(self._end_run(self.fingers))
-        last = count - len(self._end_run(self.fingers[::-1]))
-        candidates = [boundary for boundary in range(first + 1, last) if 2 * boundary <= count]
-        groups = [(finger.group, width) for finger, width in zip(self.fingers, self.widths)]
-        while True:
-            geometry = self._plan(0, 0, taps)
-            missed = self._missed(geometry)
-            if missed is None:
-                return taps
-            if groups != groups[::-1]:
-                raise RuleError(self._reach_error(geometry, missed, "its fingers are not a mirror image, so a tap "
-                                                                    "column would move a device's centroid"))
-            chosen = None
-            for boundary in sorted(set(candidates) - taps, reverse=True):
-                trial = taps | {boundary, count - boundary}
-                found = self._plan(0, 0, trial)
-                if self._pad_clash(found):
-                    continue
-                after = self._missed(found)
-                column = found.taps[sorted(trial).index(boundary)]
-                if after is None or after > column.x2:
-                    chosen = trial
-                    break
-            if chosen is None:
-                raise RuleError(self._reach_error(geometry, missed, "no tap column fits between its gate pads"))
-            taps = chosen
-
     def _missed(self, geometry):
-        """The leftmost x of diffusion out of reach of every tap contact, or None."""
-        ring = geometry.extent.grown(RING_CONTACT)
-        reach = [(None, ring.x1 + TAP_REACH), (ring.x2 - TAP_REACH, None)]
-        for column in geometry.taps:
-            reach.append((column.cx - rule("licon.1") // 2 - TAP_REACH, column.cx + rule("licon.1") // 2 + TAP_REACH))
-        low = ring.y1 + TAP_REACH if "bottom" in self.ring_sides else None
-        high = ring.y2 - TAP_REACH if "top" in self.ring_sides else None
-        if low is not None and high is not None and high <= low:
-            return None
-        left = None
-        for island in geometry.islands:
-            if (low is not None and island.y2 <= low) or (high is not None and island.y1 >= high):
-                continue
-            x = island.x1
-            while x < island.x2:
-                step = [b for a, b in reach if (a is None or a <= x) and (b is None or b >= x)]
-                if not step:
-                    break
-                if None in step:
-                    x = island.x2
-                    break
-                x = max(step) + 1
-            if x < island.x2 and (left is None or x < left):
-                left = x
-        return left
-
-    @staticmethod
-    def _pad_clash(geometry):
-        pads = geometry.pads.values()
-        return any(column.grown(rule("m1.2")).overlaps(pad) for column in geometry.taps for pad in pads)
-
-    def _reach_error(self, geometry, missed, why):
-        ring = geometry.extent.grown(RING_CONTACT)
-        below, above = geometry.diff.y1 - ring.y1, ring.y2 - geometry.diff.y2
-        widest = {("bottom", "top"): 2 * TAP_REACH - below - above, ("bottom",): TAP_REACH - below,
-                  ("top",): TAP_REACH - above}.get(self.ring_sides)
-        limit = "no finger is narrow enough" if widest is None or widest < rule("difftap.2") else \
-            f"the widest finger is {snap_down(widest) / 1000:g} um"
-        return (f"the {self.kind} row of {len(self.fingers)} fingers of W {self.w / 1000:g} um and L "
-                f"{self.l / 1000:g} um has diffusion {(missed - geometry.extent.x1) / 1000:g} um from its left "
-                f"end out of reach of every tap ({TAP_REACH / 1000:g} um, Magic's {LATCHUP[self.kind]}), and "
-                f"{why}: at this count and length {limit}")
+        return missed(geometry, self.ring_sides)
 
     # ISLANDS AND GATES, EACH ISLAND CENTRED ON THE ROW'S CENTRE LINE
     def _islands(self, geometry, x0, y0, taps=()):

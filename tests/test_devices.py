@@ -4,6 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from mantle.devices import Finger, FingerRow, Mosfet, chain
+from mantle.latchup import missed
 from mantle.layout import Cell
 from mantle.tech import RuleError
 
@@ -285,25 +286,7 @@ def test_equal_widths_given_explicitly_draw_the_row_of_width_w():
     assert shapes[0] == shapes[1]
 
 
-# LATCH-UP: TAP COLUMNS WHERE THE RING CANNOT REACH THE MIDDLE OF A ROW
-# The edges below were also drawn in their guard rings (mantle.single.place_device) without tap columns and
-# checked with Magic's full deck: 27.47 um and L 4.47 um clean, 27.48 um and L 4.475 um failing LU.2 or LU.3.
-def missed(row):
-    return row._missed(row.plan())
-
-
-@pytest.mark.parametrize("model", [NFET, PFET])
-def test_vertical_reach_edge(model):
-    assert Mosfet(model, 27.47, 3.38, nf=10).row.taps == frozenset()
-    row = Mosfet(model, 27.48, 3.38, nf=10).row
-    assert row.taps and missed(row) is None
-
-
-def test_horizontal_reach_edge():
-    assert Mosfet(NFET, 34, 4.47, nf=4).row.taps == frozenset()
-    assert Mosfet(NFET, 34, 4.475, nf=4).row.taps == frozenset({2, 4})
-
-
+# TAP COLUMNS AS DRAWN
 def test_wide_pfet_row_gets_tap_columns_in_mirror_pairs():
     device = Mosfet(PFET, 31.58, 3.38, nf=10)
     count = len(device.row.fingers)
@@ -311,7 +294,7 @@ def test_wide_pfet_row_gets_tap_columns_in_mirror_pairs():
     assert {count - boundary for boundary in device.row.taps} == device.row.taps
     cell = Cell("probe")
     geometry = device.draw(cell)
-    assert missed(device.row) is None
+    assert missed(geometry, device.row.ring_sides) is None
     assert len(geometry.taps) == 2
     taps = region(cell, "tap")
     assert taps.count() == 2 and all(piece.bbox().height() == 31580 for piece in taps.each())
@@ -320,39 +303,6 @@ def test_wide_pfet_row_gets_tap_columns_in_mirror_pairs():
     assert (region(cell, "diff") & taps).is_empty()
     for column in geometry.taps:
         assert (column.y1, column.y2) == (geometry.extent.y1, geometry.extent.y2)
-
-
-def test_matched_row_keeps_its_centroids_across_tap_columns():
-    from mantle.matched import CentroidArray
-    from mantle.placer import Group
-
-    groups = [Group("a", 8, 31580, "g", "vss", "d1"), Group("b", 8, 31580, "g", "x", "d2")]
-    array = CentroidArray("bank", NFET, 3.38, groups, "vss", contacts={"g": "left"})
-    (row,) = array.rows
-    assert row.taps
-    geometry = row.plan()
-    centre = (geometry.gates[0].cx + geometry.gates[-1].cx) / 2
-    for name in ("a", "b"):
-        xs = [gate.cx for finger, gate in zip(row.fingers, geometry.gates) if finger.group == name]
-        assert sum(xs) / len(xs) == centre
-
-
-def test_row_that_is_no_mirror_image_is_refused_with_the_widest_finger():
-    from mantle.matched import CentroidArray
-    from mantle.placer import Group
-
-    groups = [Group("a", 6, 31580, "g", "vss", "d1"), Group("b", 3, 31580, "g", "vss", "d2"),
-              Group("c", 3, 31580, "g", "vss", "d3")]
-    with pytest.raises(RuleError, match=r"LU\.2 .*not a mirror image.*the widest finger is 27\.47 um"):
-        CentroidArray("bank", NFET, 3.38, groups, "vss", contacts={"g": "left"})
-    groups = [Group("a", 6, 27470, "g", "vss", "d1"), Group("b", 3, 27470, "g", "vss", "d2"),
-              Group("c", 3, 27470, "g", "vss", "d3")]
-    assert CentroidArray("bank", NFET, 3.38, groups, "vss", contacts={"g": "left"}).rows[0].taps == frozenset()
-
-
-def test_row_whose_gate_pad_takes_the_only_place_is_refused():
-    with pytest.raises(RuleError, match=r"LU\.3.*no tap column fits between its gate pads"):
-        Mosfet(PFET, 34, 12, nf=2)
 
 
 def test_ring_sides_that_are_not_sides_are_refused():

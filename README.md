@@ -181,7 +181,7 @@ which writes `ulvro.spice` beside the cells. Magic finds the stage in the same f
 
 | folder | contents |
 |---|---|
-| `mantle/` | the library: technology and rules, devices, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the SPICE statement reader, the reader of extracted wiring capacitance, the layout build, the Magic export, the sizing formulas and weak-inversion fit, the ngspice runner, the balance point and slope of a swept transfer, and the waveform measures (crossings, swing, average, frequency) |
+| `mantle/` | the library: technology and rules, devices, the latch-up reach and tap-column plan of a row, guard rings, wiring, placer, matched arrays and their record, the placement checker, the router, the SPICE statement reader, the reader of extracted wiring capacitance, the layout build, the Magic export, the sizing formulas and weak-inversion fit, the ngspice runner, the balance point and slope of a swept transfer, and the waveform measures (crossings, swing, average, frequency) |
 | `ulvro/` | the ring's own code: stage and tile networks and finger order, the sizes reader, the netlist writers, the fitted device table and its generator, the 60 mV balance and the sizes generator, the post scripts of the start-up, trip and gain benches, and the start-window study |
 | `cells/` | one layout generator per cell |
 | `netlists/` | the sizes files, hand-written schematics of the test cells but `mosfet_range_test`, whose schematic `cells/mosfet_range_test.py` types out, and the stage, tile and ring schematics that `ulvro/netlists.py` types out |
