@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from mantle.latchup import choose_taps, missed
+from mantle.latchup import choose_taps
 from mantle.layout import Box
 from mantle.tech import GRID, RuleError, rule, snap_down, um
 from mantle.wells import RING, tap_strip
@@ -209,9 +209,6 @@ class FingerRow:
         self._tap_metal(geometry)
         self._implants(geometry)
         return geometry
-
-    def _missed(self, geometry):
-        return missed(geometry, self.ring_sides)
 
     # ISLANDS AND GATES, EACH ISLAND CENTRED ON THE ROW'S CENTRE LINE
     def _islands(self, geometry, x0, y0, taps=()):

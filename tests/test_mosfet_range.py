@@ -8,6 +8,7 @@ import pytest
 
 from mantle.build import ROOT
 from mantle.devices import Mosfet
+from mantle.latchup import missed
 from mantle.layout import Cell
 from mantle.single import one_device, place_device
 from mantle.tech import LAYERS, rule
@@ -82,7 +83,7 @@ def test_rows_out_of_the_rings_reach_get_tap_columns():
     for case in wide:
         device = Mosfet(range_cell.MODELS[case["device"]], case["w_um"], case["l_um"], nf=case["fingers"],
                         shared=case["shared"])
-        assert len(device.row.taps) == 2 and device.row._missed(device.plan()) is None
+        assert len(device.row.taps) == 2 and missed(device.plan(), device.row.ring_sides) is None
 
 
 # PORTS OF THE SCHEMATIC AND THE LAYOUT, FOR CASES OF ONE KIND OF DEVICE AND OF BOTH

@@ -96,7 +96,7 @@ Magic's full deck requires every n-diffusion to lie within 15 um of a p+ tap (LU
 
 Where neither holds, `FingerRow` draws tap columns between fingers. A tap column is a 0.41 um tap one diffusion break (0.27 um) from the islands on both sides, with the implant of the guard ring, contacted up to a met1 column that crosses both gate strap bands. The guard ring joins every column on met1 at its top and bottom, in `place_device`, `RingedRow` and the ring's cells alike. The columns go at the finger boundaries b and n − b, so that a row that is a mirror image stays one and every device keeps its centroid on the row's centre. Each step takes the boundary of the left half farthest to the right that still reaches the leftmost diffusion out of reach, and skips a boundary where the column would come within m1.2 of a gate pad. The placement checker takes the pitch across a tap column as a kind of its own. A row that needs tap columns but is not a mirror image, such as a branch-and-bound placement of 6:3:3 fingers, is refused, and so is a row whose gate pads leave it no boundary. The refusal names the rule and the widest finger that the row can draw at its count and length without tap columns. An array of two rows counts only the ring below its lower row and the ring above its upper row.
 
-The reach was compared with Magic's `drc(full)` style on devices drawn in their guard rings without tap columns, in runs outside CI. A ten-finger row of L = 3.38 um is clean at 27.47 um and fails at 27.48 um, as an nfet (LU.2) and as a pfet (LU.3). A four-finger nfet of 34 um is clean at L = 4.47 um and fails at L = 4.475 um. The ten-finger row of 31.58 um as an nfet in a deep n-well tub fails LU.2.1 at five places without tap columns and is clean with them. `tests/test_devices.py` holds the same edges. In the same way, 24 configurations drawn at random (seed 31, fingers of 20 to 40 um, L from 0.35 to 5 um, 1 to 24 fingers, shared or not, either gate side, one or two dummies, nfet or pfet) were drawn in their guard rings and were clean with Magic's full deck, 14 of them with tap columns. Every cell of both variants was drawn again with tap columns in the code and none of them needed one, so their GDS is unchanged.
+The reach was compared with Magic's `drc(full)` style on devices drawn in their guard rings without tap columns, in runs outside CI. A ten-finger row of L = 3.38 um is clean at 27.47 um and fails at 27.48 um, as an nfet (LU.2) and as a pfet (LU.3). A four-finger nfet of 34 um is clean at L = 4.47 um and fails at L = 4.475 um. The ten-finger row of 31.58 um as an nfet in a deep n-well tub fails LU.2.1 at five places without tap columns and is clean with them. `tests/test_latchup.py` holds the same edges. In the same way, 24 configurations drawn at random (seed 31, fingers of 20 to 40 um, L from 0.35 to 5 um, 1 to 24 fingers, shared or not, either gate side, one or two dummies, nfet or pfet) were drawn in their guard rings and were clean with Magic's full deck, 14 of them with tap columns. Every cell of both variants was drawn again with tap columns in the code and none of them needed one, so their GDS is unchanged.
 
 ### The range cell
 
