@@ -2,16 +2,26 @@ Start-up of the ulvro ring from a ramped supply, with a fixed kick into o1
 
 * VDD ramps from 0 in 10 us with every net at 0 (the operating point at t = 0 has no supply), and a
 * 100 pA, 10 us current pulse into o1 stands for noise, the same at every corner and sample. The run
-* goes on in segments of 1/200 of the cap until every ring net has crossed VDD/2 twelve times after
-* the kick, or until the cap of 400 ms, which holds those crossings at the slowest corner of the window
-* study. A first pass takes time steps of at most 4 us: a ring that does not make its crossings by the
-* cap ends there, and is measured on that waveform. A ring that makes them runs again from the start
+* goes on in segments of 1/200 of the cap until every ring net has crossed VDD/2 twelve times in the
+* fundamental mode, or until the cap of 400 ms, which holds those crossings at the slowest corner of the
+* window study. A first pass takes time steps of at most 4 us: a ring that does not make its crossings by
+* the cap ends there, and is measured on that waveform. A ring that makes them runs again from the start
 * with steps of at most 2 us, and that waveform gives the figures (at 20 us, about 12 steps to a period,
 * a 4 kHz ring came out up to 5% slow, and its two frequency estimates 1.2% apart; a first pass at 20 us
-* took five times the Newton iterations of one at 4 us on the bulk-driven ring). The stop counts each
-* step across VDD/2 whose later sample lies after the kick; the .meas counts a crossing after the kick by
-* its interpolated time. The deck writes every ring net, the supply and its current to startup.dat, and
-* the counts and the .meas frequency to startup.meas; ulvro/startup.py reads both and prints the figures.
+* took five times the Newton iterations of one at 4 us on the bulk-driven ring).
+*
+* A mismatch sample can come up with three pulses running round the ring at three times the frequency,
+* and drop to one pulse milliseconds later. The pulse count at a sample is the number of neighbouring
+* net pairs on the same side of VDD/2 (odd, since the ring is odd). Crossings are counted from t1, the
+* first sample after the kick with a single pair. The window starts at the sixth crossing after t1 on
+* the last net to make it, and must hold a sample with a single pair: while an edge is between two
+* stages the count reads 3 for a moment, but in a higher mode it never falls to 1. A window without
+* one is dropped, and the count starts again at the next single pair.
+*
+* The stop counts each step across VDD/2 whose later sample lies after t1; the .meas counts a crossing
+* after t1 by its interpolated time. The deck writes every ring net, the supply and its current to
+* startup.dat, and the counts and the .meas frequency to startup.meas; ulvro/startup.py reads both and
+* prints the figures.
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Vss vss 0 0
 Ikick 0 o1 PULSE(0 100p 10u 1n 1n 10u 1)
@@ -30,31 +40,78 @@ let segment = cap / 200
 let tstep = cap / 100000
 let pass = 0
 
-* PASSES OF SEGMENTS: COUNT THE CROSSINGS OF VDD/2 AFTER THE KICK ON EVERY NET, GO ON UNTIL EACH HAS ENOUGH
+* PASSES OF SEGMENTS: FROM THE FIRST SINGLE PULSE, COUNT THE CROSSINGS OF VDD/2 ON EVERY NET UNTIL EACH
+* HAS ENOUGH AND THE WINDOW HOLDS ONE PULSE
 while pass < 2
   let pass = pass + 1
   let tnext = segment
   delete all
   stop when time > $&tnext
   tran $&tstep $&cap
+  let tfrom = t0
+  let t1 = 0
+  let tw = 0
   let least = 0
+  let pulses = 13
   let vh = 0
   let done = 0
   while done < 1
     let vh = vecmax(v(vdd)) / 2
     let n = length(time)
-    let late = time[1,n-1] gt t0
-    let least = count
-    foreach net o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
-      let high = v($net) gt vh
-      let crossed = mean(abs(high[1,n-1] - high[0,n-2]) * late) * (n - 1)
-      if crossed < least
-        let least = crossed
+    let t1 = time[n-1]
+    let least = 0
+
+    * pulse count at every sample
+    let h1 = v(o1) gt vh
+    let h2 = v(o2) gt vh
+    let h3 = v(o3) gt vh
+    let h4 = v(o4) gt vh
+    let h5 = v(o5) gt vh
+    let h6 = v(o6) gt vh
+    let h7 = v(o7) gt vh
+    let h8 = v(o8) gt vh
+    let h9 = v(o9) gt vh
+    let h10 = v(o10) gt vh
+    let h11 = v(o11) gt vh
+    let h12 = v(o12) gt vh
+    let h13 = v(o13) gt vh
+    let pairs = (h1 eq h2) + (h2 eq h3) + (h3 eq h4) + (h4 eq h5) + (h5 eq h6) + (h6 eq h7) + (h7 eq h8) + (h8 eq h9) + (h9 eq h10) + (h10 eq h11) + (h11 eq h12) + (h12 eq h13) + (h13 eq h1)
+
+    * first single pulse after tfrom, and the crossings after it
+    let single = (pairs eq 1) * (time gt tfrom)
+    let first = vecmin(vector(n) + n * (1 - single))
+    if first < n
+      let t1 = time[first]
+      let late = time[1,n-1] gt t1
+      let least = count
+      foreach net o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
+        let high = v($net) gt vh
+        let crossed = mean(abs(high[1,n-1] - high[0,n-2]) * late) * (n - 1)
+        if crossed < least
+          let least = crossed
+        end
       end
     end
+
+    * window from the sixth crossing after t1 on the last net to make it
     if least >= count
-      let done = 1
+      let tw = 0
+      foreach net o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
+        meas tran tcross when v($net)=$&vh cross=$&window td=$&t1 > /dev/null
+        if tcross > tw
+          let tw = tcross
+        end
+      end
+      let pulses = vecmin(pairs + 13 * (time lt tw))
+      if pulses > 1
+        let tfrom = time[n-1]
+        let t1 = time[n-1]
+        let least = 0
+      else
+        let done = 1
+      end
     end
+
     if time[n-1] > cap - segment / 2
       let done = 1
     end
@@ -78,21 +135,16 @@ echo "window $&window" >> startup.meas
 echo "cap $&cap" >> startup.meas
 echo "tend $&tend" >> startup.meas
 echo "vh $&vh" >> startup.meas
+echo "t1 $&t1" >> startup.meas
 echo "least $&least" >> startup.meas
 
-* THE .MEAS FREQUENCY, ONLY WHEN EVERY NET HAS ITS CROSSINGS: TWO PERIODS OF O1 FROM THE WINDOW'S START,
-* THE TIME AT WHICH THE LAST NET MAKES ITS SIXTH CROSSING
+* THE .MEAS FREQUENCY, ONLY WHEN EVERY NET HAS ITS CROSSINGS IN ONE PULSE: TWO PERIODS OF O1 FROM THE
+* WINDOW'S START
 if least >= count
-  let tw = 0
-  foreach net o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
-    meas tran tcross when v($net)=$&vh cross=$&window td=$&t0 > /dev/null
-    if tcross > tw
-      let tw = tcross
-    end
-  end
   meas tran tperiods trig v(o1) val=$&vh td=$&tw rise=1 targ v(o1) val=$&vh td=$&tw rise=3 > /dev/null
   let freq = 2 / tperiods
   echo "tw $&tw" >> startup.meas
+  echo "pulses $&pulses" >> startup.meas
   echo "freq_meas $&freq" >> startup.meas
 end
 wrdata startup.dat v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(o8) v(o9) v(o10) v(o11) v(o12) v(o13) v(vdd) i(Vdd)

@@ -22,6 +22,13 @@ def net_wave(time, period, phase, swing):
     return min(VDD / 2 + swing / 2, max(VDD / 2 - swing / 2, value))
 
 
+def mode_wave(time, period, index, pulses, swing):
+    """Net index of a ring running with an odd number of pulses, each stage half a period plus pulses/26 late."""
+    phase = index * (0.5 + pulses / 26)
+    value = VDD / 2 + 0.6 * swing * math.sin(2 * math.pi * (time * pulses / period - phase))
+    return min(VDD / 2 + swing / 2, max(VDD / 2 - swing / 2, value))
+
+
 def crossing_times(times, values, level, after):
     found = []
     for k in range(1, len(times)):
@@ -31,12 +38,24 @@ def crossing_times(times, values, level, after):
     return found
 
 
+def pair_counts(waves, level, samples):
+    """Neighbouring net pairs on the same side of level, sample by sample."""
+    found = []
+    for k in range(samples):
+        high = [waves[net][k] > level for net in NETS]
+        found.append(sum(1 for index in range(13) if high[index] == high[(index + 1) % 13]))
+    return found
+
+
 def write_run(folder, period=1e-3, end=8e-3, step=5e-6, swings=None, order=None, current=-6e-9, flat=False,
-              counts_change=None, phases=None, t0=T0):
+              counts_change=None, phases=None, t0=T0, higher=None):
     """Write startup.dat and startup.meas for a ring of 13 nets, each with its own swing, into folder.
 
-    The stop count takes every step whose later sample lies after t0, and the window's start takes each
-    net's crossings whose interpolated time lies after t0, as the deck's stop and its .meas count them.
+    The count starts at t1, the first sample after t0 with a single pulse. The stop takes every step whose
+    later sample lies after t1, and the window's start each net's crossings whose interpolated time lies
+    after t1, as the deck's stop and its .meas count them. With higher = (until, pulses) the ring runs in
+    that mode, at pulses times the frequency, before the time until; a window without a single pulse is
+    dropped as the deck drops it, here at the end of the run.
     """
     swings = swings or {}
     phases = phases or {}
@@ -46,6 +65,10 @@ def write_run(folder, period=1e-3, end=8e-3, step=5e-6, swings=None, order=None,
         wave_period = None if flat else period
         phase = phases.get(net, index * 6 / 13)
         waves[net] = [net_wave(t, wave_period, phase, swings.get(net, VDD)) for t in times]
+        if higher and not flat:
+            until, pulses = higher
+            waves[net] = [mode_wave(t, period, index, pulses, swings.get(net, VDD)) if t < until else value
+                          for t, value in zip(times, waves[net])]
     vdd = [min(VDD, VDD * t / 10e-6) for t in times]
     names = ["time"] + [f"v({net})" for net in (order or NETS)] + ["v(vdd)", "i(Vdd)"]
     rows = []
@@ -56,14 +79,23 @@ def write_run(folder, period=1e-3, end=8e-3, step=5e-6, swings=None, order=None,
     (folder / "startup.dat").write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
 
     level = VDD / 2
-    found = {net: crossing_times(times, waves[net], level, t0) for net in NETS}
+    pairs = pair_counts(waves, level, len(times))
+    t1 = next((t for t, count in zip(times, pairs) if t > t0 and count == 1), times[-1])
+    found = {net: crossing_times(times, waves[net], level, t1) for net in NETS}
     least = min(COUNT, min(len(found[net]) for net in NETS))
-    counts = {"t0": t0, "count": COUNT, "window": WINDOW, "cap": CAP, "tend": times[-1], "vh": level, "least": least}
+    counts = {"t0": t0, "count": COUNT, "window": WINDOW, "cap": CAP, "tend": times[-1], "vh": level, "t1": t1,
+              "least": least}
     if least >= COUNT:
-        tw = max([t for t, _ in found[net] if t > t0][WINDOW - 1] for net in NETS)
-        rises = [t for t, rising in found["o1"] if rising and t >= tw]
-        counts["tw"] = tw
-        counts["freq_meas"] = 2 / (rises[2] - rises[0])
+        tw = max([t for t, _ in found[net] if t > t1][WINDOW - 1] for net in NETS)
+        pulses = min(count for t, count in zip(times, pairs) if t >= tw)
+        if pulses == 1:
+            rises = [t for t, rising in found["o1"] if rising and t >= tw]
+            counts["tw"] = tw
+            counts["pulses"] = pulses
+            counts["freq_meas"] = 2 / (rises[2] - rises[0])
+        else:
+            counts["t1"] = times[-1]
+            counts["least"] = 0
     counts.update(counts_change or {})
     text = "".join(f"{name} {value}\n" if isinstance(value, str) else f"{name} {value:.9g}\n"
                    for name, value in counts.items() if value is not None)

@@ -81,7 +81,7 @@ def test_meas_frequency_off_by_a_factor_of_two_breaks_the_one_percent_row(tmp_pa
 @pytest.mark.parametrize("change, message", [
     ({"vh": VDD / 2 + 2e-4}, "counted crossings of"),
     ({"least": 11}, "counted 11 crossings"),
-    ({"tw": None, "freq_meas": None}, "frequency is missing"),
+    ({"tw": None, "pulses": None, "freq_meas": None}, "frequency is missing"),
     ({"tend": 0.004}, "the deck ended at"),
     ({"window": 12}, "0 < window < count"),
 ])
@@ -99,7 +99,7 @@ def test_window_start_just_past_its_agreement_fails(tmp_path):
 
 
 def test_stuck_ring_with_a_meas_frequency_fails(tmp_path):
-    write_run(tmp_path, flat=True, counts_change={"tw": 0.001, "freq_meas": 1000})
+    write_run(tmp_path, flat=True, counts_change={"tw": 0.001, "pulses": 1, "freq_meas": 1000})
     with pytest.raises(StartupError, match="frequency is given"):
         measure(tmp_path)
 
@@ -161,7 +161,7 @@ def test_printed_figures(tmp_path, capsys):
     write_run(tmp_path)
     assert startup.main([str(tmp_path)]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
-    assert names == ["swing_ratio", "started", "freq_hz", "supply_ua", "freq_agree_pct"]
+    assert names == ["swing_ratio", "started", "pulses", "freq_hz", "supply_ua", "freq_agree_pct"]
 
 
 # A CROSSING ON THE STEP ACROSS T0
@@ -211,3 +211,80 @@ def test_deck_end_just_inside_and_just_past_its_agreement(tmp_path, factor, pass
     else:
         with pytest.raises(StartupError, match="the deck ended at"):
             measure(tmp_path)
+
+
+# HIGHER MODES
+def test_three_pulses_before_one_delay_the_window_until_one(tmp_path):
+    counts = write_run(tmp_path, end=12e-3, higher=(3e-3, 3))
+    assert counts["t1"] >= 3e-3
+    found = measure(tmp_path)
+    assert found["pulses"] == 1
+    assert found["started"] == 1
+    assert found["freq_hz"] == pytest.approx(1000, rel=1e-3)
+
+
+def test_three_pulses_before_one_counted_from_t0_fail(tmp_path):
+    counts = write_run(tmp_path, end=12e-3, higher=(3e-3, 3))
+    write_run(tmp_path, end=12e-3, higher=(3e-3, 3), counts_change={"t1": 25e-6})
+    with pytest.raises(StartupError, match="where the waveform holds 3 pulses"):
+        measure(tmp_path)
+    assert counts["t1"] >= 3e-3
+
+
+def test_ring_in_three_pulses_at_the_cap_is_reported_in_that_mode_and_not_started(tmp_path, capsys):
+    counts = write_run(tmp_path, higher=(1, 3))
+    assert counts["least"] == 0 and "tw" not in counts
+    found = measure(tmp_path)
+    assert found["pulses"] == 3
+    assert found["started"] == 0
+    assert found["swing_ratio"] == pytest.approx(1.0, abs=1e-3)
+    assert "freq_hz" not in found and "freq_agree_pct" not in found
+    assert startup.main([str(tmp_path)]) == 0
+    assert "pulses = 3" in capsys.readouterr().out
+
+
+def test_window_of_three_pulses_given_by_the_deck_is_not_a_start(tmp_path):
+    # a deck that took a window in the three-pulse mode: its figures are refused, never printed as a start
+    ring = tmp_path / "ring"
+    ring.mkdir()
+    counts = write_run(ring, end=8e-3)
+    write_run(tmp_path, higher=(1, 3), counts_change={
+        "t1": 25e-6, "least": 12, "tw": counts["tw"], "pulses": 1, "freq_meas": 3000})
+    with pytest.raises(StartupError, match="pulses"):
+        measure(tmp_path)
+
+
+@pytest.mark.parametrize("given, held", [(1, 3), (3, 1)])
+def test_pulses_of_deck_and_waveform_that_disagree_fail(tmp_path, given, held):
+    if held == 1:
+        write_run(tmp_path, counts_change={"pulses": given})
+    else:
+        ring = tmp_path / "ring"
+        ring.mkdir()
+        counts = write_run(ring, end=12e-3, higher=(3e-3, 3))
+        write_run(tmp_path, end=12e-3, higher=(11e-3, 3), counts_change={
+            "t1": counts["t1"], "least": 12, "tw": counts["tw"], "pulses": given, "freq_meas": counts["freq_meas"]})
+    with pytest.raises(StartupError, match="pulses"):
+        measure(tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"t1": 10e-6}, "after t0"),
+    ({"t1": 1.0001e-3}, "no sample of the waveform"),
+    ({"t1": None}, "has no t1"),
+    ({"t1": "soon"}, "not a number"),
+])
+def test_count_start_that_the_waveform_does_not_hold_fails(tmp_path, change, message):
+    write_run(tmp_path, counts_change=change)
+    with pytest.raises(StartupError, match=message):
+        measure(tmp_path)
+
+
+def test_pulse_count_reads_one_pair_in_the_fundamental_mode_and_three_in_the_next(tmp_path):
+    # thirteen nets alternating with one pair alike, then with three pairs alike
+    waves = {net: [VDD * (k % 2), VDD * (k % 2)] for k, net in enumerate(NETS)}
+    for net in ("o5", "o9"):
+        waves[net][1] = VDD - waves[net][1]
+    assert list(startup.pulse_count(waves, VDD / 2)) == [1, 5]
+    waves["o9"][1] = VDD - waves["o9"][1]
+    assert list(startup.pulse_count(waves, VDD / 2)) == [1, 3]

@@ -1,6 +1,8 @@
 import pathlib
 import sys
 
+import numpy
+
 from mantle.command import post_script
 from mantle.ngspice import NgspiceError, read_columns, read_values
 from mantle.waveform import WaveformError, average, crossings, frequency, swing
@@ -11,10 +13,11 @@ WAVES = "startup.dat"
 COUNTS = "startup.meas"
 START_SWING = 0.6  # least swing over VDD of a ring that started, the start row's own limit
 STUCK_WINDOW = 0.4  # a ring that never made its crossings is measured over this last part of its run
-REQUIRED = ("t0", "count", "window", "cap", "tend", "vh", "least")
-STARTED_ONLY = ("tw", "freq_meas")
+REQUIRED = ("t0", "count", "window", "cap", "tend", "vh", "t1", "least")
+STARTED_ONLY = ("tw", "pulses", "freq_meas")
 VH_AGREEMENT = 1e-4  # V between the deck's VDD/2 and the waveform's
 TW_AGREEMENT = 1e-3  # of the run's length, between the deck's window start and the waveform's
+SAMPLE_AGREEMENT = 1e-6  # of the run's length, between the deck's t1 and its sample in the waveform
 USAGE = "usage: python -m ulvro.startup [FOLDER] (FOLDER defaults to $SIGNOFF_DIR)"
 
 
@@ -35,6 +38,12 @@ def read_counts(path):
     return found
 
 
+def pulse_count(waves, level):
+    """Neighbouring ring net pairs on the same side of level, at every sample (1 in the fundamental mode)."""
+    high = [numpy.asarray(waves[net]) > level for net in NETS]
+    return sum((high[k] == high[(k + 1) % len(NETS)]).astype(int) for k in range(len(NETS)))
+
+
 def read_waves(path):
     names = ["time"] + [f"v({net})" for net in NETS] + ["v(vdd)", "i(Vdd)"]
     try:
@@ -47,7 +56,7 @@ def read_waves(path):
 
 def figures(counts, waves):
     """The bench's figures from the deck's counts and the waveform, by name."""
-    time = waves["time"]
+    time = numpy.asarray(waves["time"], dtype=float)
     vdd = max(waves["vdd"])
     if not vdd > 0:
         raise StartupError(f"the supply never rises above 0 V (largest {vdd:g} V)")
@@ -62,27 +71,33 @@ def figures(counts, waves):
                            f"{counts['window']:g}: give whole numbers with 0 < window < count")
 
     try:
-        found = {net: crossings(time, waves[net], level, counts["t0"]) for net in NETS}
+        pairs = pulse_count(waves, level)
+        single = first_single(time, pairs, counts)
+        found = {net: crossings(time, waves[net], level, single) for net in NETS}
         least = min(count, min(len(found[net]) for net in NETS))
         if least != counts["least"]:
-            raise StartupError(f"the deck counted {counts['least']:g} crossings on its quietest net, "
-                               f"the waveform holds {least}")
+            raise StartupError(f"the deck counted {counts['least']:g} crossings on its quietest net after "
+                               f"{single:g} s, the waveform holds {least}")
         counted = least >= count
         if counted != ("tw" in counts):
             raise StartupError("the deck's .meas frequency is " + ("missing" if counted else "given") +
                                f" for a run whose every net crossed VDD/2 {least} times of {count}")
         if counted:
-            # the deck's .meas counts a crossing by its interpolated time, after t0 (td), while its stop
-            # counts every step whose later sample lies after t0; the two differ only on a step across t0
-            start = max([t for t, _ in found[net] if t > counts["t0"]][window - 1] for net in NETS)
+            # the deck's .meas counts a crossing by its interpolated time, after t1 (td), and its stop
+            # every step whose later sample lies after t1, the same crossings since t1 is a sample
+            start = max([t for t, _ in found[net] if t > single][window - 1] for net in NETS)
             if abs(start - counts["tw"]) > TW_AGREEMENT * time[-1]:
                 raise StartupError(f"the deck's window starts at {counts['tw']:g} s, the waveform's at {start:g} s")
         else:
             start = time[-1] * (1 - STUCK_WINDOW)
+        pulses = int(pairs[time >= start].min())
+        if counted and pulses != counts["pulses"]:
+            raise StartupError(f"the deck found {counts['pulses']:g} pulses in its window, the waveform {pulses}")
         ratio = min(swing(time, waves[net], start) for net in NETS) / vdd
         supply = -average(time, waves["idd"], start)
-        result = {"swing_ratio": ratio, "started": int(counted and ratio >= START_SWING), "supply_ua": 1e6 * supply}
-        if counted:
+        started = counted and pulses == 1 and ratio >= START_SWING
+        result = {"swing_ratio": ratio, "started": int(started), "pulses": pulses, "supply_ua": 1e6 * supply}
+        if counted and pulses == 1:
             estimate = frequency([t for t, sense in found[MEASURED] if sense > 0 and t >= start])
             result["freq_hz"] = counts["freq_meas"]
             result["freq_agree_pct"] = 100 * abs(counts["freq_meas"] - estimate) / estimate
@@ -91,13 +106,27 @@ def figures(counts, waves):
     return result
 
 
+def first_single(time, pairs, counts):
+    """The deck's t1, checked: a sample after t0 with one pulse, or the run's end when it found none."""
+    t1 = counts["t1"]
+    if abs(t1 - time[-1]) <= SAMPLE_AGREEMENT * time[-1]:
+        return float(time[-1])
+    index = int(numpy.argmin(abs(time - t1)))
+    if abs(time[index] - t1) > SAMPLE_AGREEMENT * time[-1]:
+        raise StartupError(f"the deck counts crossings from {t1:g} s, which is no sample of the waveform")
+    if not time[index] > counts["t0"] or pairs[index] != 1:
+        raise StartupError(f"the deck counts crossings from {t1:g} s, where the waveform holds {pairs[index]} pulses"
+                           f" (the count starts after t0 = {counts['t0']:g} s, at one pulse)")
+    return float(time[index])
+
+
 def measure(folder):
     folder = pathlib.Path(folder)
     return figures(read_counts(folder / COUNTS), read_waves(folder / WAVES))
 
 
 def lines(result):
-    order = ("swing_ratio", "started", "freq_hz", "supply_ua", "freq_agree_pct")
+    order = ("swing_ratio", "started", "pulses", "freq_hz", "supply_ua", "freq_agree_pct")
     return [f"{name} = {result[name]:.6g}" for name in order if name in result]
 
 
