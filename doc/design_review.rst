@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), of its third (R17 and R18), of its fourth (R19 and R20), and of the findings that the project added to them (S1 to S11). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
+We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), of its third (R17 and R18), of its fourth (R19 and R20), and of the findings that the project added to them (S1 to S18). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
 
 Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D variant=stb`` (signoff 1.6c) and from ``make check``. Runs named "on a scratch copy" were made outside CI, on a copy of the project whose sizes file and signoff configuration were changed as the row says.
 
@@ -147,8 +147,8 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
    * - S7
      - A pfet of 31.58 um, L = 3.38 um and ten shared fingers (a row about 46 um long) was drawn without a word and failed Magic's LU.3 at five places along the middle of its row, out of reach of its guard ring above, below and at the sides.
      - high
-     - ``FingerRow`` finds the diffusion out of the 14.915 um reach of Magic's latch-up rules (LU.2, LU.2.1 and LU.3) from a ring drawn around the row, and draws tap columns at mirror-image finger boundaries, each joined to the guard ring on met1. A row that is not a mirror image, or whose gate pads leave no boundary, is refused with the rule and the widest finger at its count and length. The placement checker takes the pitch across a tap column as a kind of its own.
-     - ``tests/test_devices.py::test_vertical_reach_edge`` and ``test_horizontal_reach_edge`` hold the edges that Magic's ``drc(full)`` style gave on rings drawn without tap columns (27.47 um clean and 27.48 um failing for ten fingers of L = 3.38 um, nfet and pfet; L = 4.47 um clean and 4.475 um failing for four 34 um nfet fingers), in runs outside CI. ``test_wide_pfet_row_gets_tap_columns_in_mirror_pairs``, ``test_matched_row_keeps_its_centroids_across_tap_columns``, ``test_row_that_is_no_mirror_image_is_refused_with_the_widest_finger``, ``test_row_whose_gate_pad_takes_the_only_place_is_refused`` and ``test_guard_ring_joins_each_tap_column_and_refuses_one_outside`` cover the columns. ``tests/test_check.py::test_tap_columns_keep_their_own_pitch`` passes equal columns and fails one 5 nm wider, in both orders. ``tests/cases/mosfet_range.json`` holds the failing pfet and an nfet of fourteen unshared 30 um fingers of L = 2 um, which failed LU.2 at twelve places without tap columns, and signoff DRC and LVS judge both in ``mosfet_range_test`` in every CI run. Its schematic is typed from the same file (``tests/test_mosfet_range.py::test_committed_schematic_is_the_one_typed_from_the_cases_file``).
+     - ``FingerRow`` calls ``mantle.latchup``, which finds the diffusion out of the 14.915 um reach of Magic's latch-up rules (LU.2, LU.2.1 and LU.3) from a ring drawn around the row and chooses tap columns at mirror-image finger boundaries. The row draws each column, joined to the guard ring on met1. A row that is not a mirror image, or whose gate pads leave no boundary, is refused with the rule and the widest finger at its count and length. The placement checker takes the pitch across a tap column as a kind of its own.
+     - ``tests/test_latchup.py::test_vertical_reach_edge`` and ``test_horizontal_reach_edge`` hold the edges that Magic's ``drc(full)`` style gave on rings drawn without tap columns (27.47 um clean and 27.48 um failing for ten fingers of L = 3.38 um, nfet and pfet; L = 4.47 um clean and 4.475 um failing for four 34 um nfet fingers), in runs outside CI. ``test_side_reach_edge`` and ``test_reach_across_the_row_counts_only_the_sides_of_its_ring`` take the reach one grid step either side of each limit on bare islands. ``test_leftmost_diffusion_out_of_reach_whatever_the_island_order`` gives two islands out of reach in both orders, and ``test_refusal_names_the_widest_finger_that_its_ring_reaches`` covers each side of the ring. ``test_matched_row_keeps_its_centroids_across_tap_columns``, ``test_row_that_is_no_mirror_image_is_refused_with_the_widest_finger`` and ``test_row_whose_gate_pad_takes_the_only_place_is_refused`` cover the plan. ``tests/test_devices.py::test_wide_pfet_row_gets_tap_columns_in_mirror_pairs`` and ``test_guard_ring_joins_each_tap_column_and_refuses_one_outside`` cover the columns as drawn. The plan moved out of ``FingerRow`` at 0fbb51d, and every cell of both variants was the same by KLayout XOR on every layer before and after (a script outside the repository, on builds of bd9c76d and 0fbb51d). ``tests/test_check.py::test_tap_columns_keep_their_own_pitch`` passes equal columns and fails one 5 nm wider, in both orders. ``tests/cases/mosfet_range.json`` holds the failing pfet and an nfet of fourteen unshared 30 um fingers of L = 2 um, which failed LU.2 at twelve places without tap columns, and signoff DRC and LVS judge both in ``mosfet_range_test`` in every CI run. Its schematic is typed from the same file (``tests/test_mosfet_range.py::test_committed_schematic_is_the_one_typed_from_the_cases_file``).
    * - S8
      - The Magic export kept a stale ``.mag`` when the asked cell's GDS was missing (exit 2), exported the ring against an older stage and then removed the stage's ``.mag`` (exit 0), kept the ring's ``.mag`` when the stage failed for an unset ``PDK_ROOT``, left the previous run's files in a failed cell's run folder, removed an asked cell's ``.mag`` because another cell's GDS was truncated, and started one worker per core of the machine whatever the affinity.
      - medium
@@ -169,3 +169,38 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - high
      - The benches ramp ``o6`` from 0 to VDD in 100 s and back, in time steps of at most 100 ms, so that each step starts from the last one as the circuit does. The post scripts refuse a ramp that does not start, turn and end at 0, VDD and 0, that turns back or steps by more than VDD/1000, or that crosses the input more than once, and ``gain_dc`` is taken between points at least half a step either side of the balance.
      - ``tests/test_trip.py`` (balance just inside and just outside the sweep, both directions in both orders, hysteresis just under and over two steps, flat transfers, three crossings, garbled and missing files, ramps that are not the deck's, the ``.ac`` gain off by two and the 5% limit from both sides, the sense just inside and past 10 degrees, and the classic ring's gain run worked out again from the points of its ramp) and ``tests/test_transfer.py``. ``doc/benches.md`` gives the runs of both decks.
+   * - S12
+     - ``python -m ulvro.window`` met bad input only after it had started: ``--plans ""`` and ``--unit inf`` gave tracebacks, sizes that cannot be drawn gave a traceback from a run thread, an unknown corner ran ngspice and left run folders (``--corners ../../../../../escape/x`` wrote a ring and a deck outside ``build/window-run``), ``--corners fs,fs`` ran fs twice, ``--unit`` and ``--corners`` without their study were ignored, a ``--report`` that could not be written was found after the sweep or named its temporary file (``--report ""`` exited 0 with no report), a cut-short ``figures.json`` gave a traceback, and ``--jobs`` defaulted to ``os.cpu_count()``.
+     - medium
+     - Plans and corners are read against the study's own tables, each once, and a run point refuses a variant, plan or corner that is not in them, so none becomes a folder part unchecked. ``--unit`` and ``--corners`` go with ``--supplies`` or ``--kicks`` only, and ``--unit`` must be a finite width. The sizes of every point, each plan's ring and the deck are typed before the first run, and sizes that cannot be drawn exit 1 with the sizes reader's message. The report is checked before the first run, and a later failed write names the report. A cached ``figures.json`` that cannot be read is run again. ``--jobs`` defaults to ``mantle.magic.usable_cores``.
+     - ``tests/test_window.py::test_plans_that_name_no_plan_exit_2``, ``test_plan_named_twice_exits_2``, ``test_unknown_plan_fails_before_any_run``, ``test_unit_that_is_no_finite_width_exits_2``, ``test_sizes_that_cannot_be_drawn_exit_1_before_any_run``, ``test_sizes_just_inside_every_bound_go_on_to_the_first_run``, ``test_sweep_with_fingers_under_the_least_width_exits_1_before_any_run``, ``test_corner_that_is_not_the_kits_is_refused_before_any_run``, ``test_corner_named_twice_is_refused``, ``test_point_refuses_a_folder_part_it_does_not_know``, ``test_unit_and_corners_without_their_study_exit_2``, ``test_report_that_cannot_be_written_exits_1_before_any_run``, ``test_report_that_names_no_file_exits_2``, ``test_report_that_fails_after_the_study_is_named_and_no_temporary_file_is_left``, ``test_cached_figures_cut_short_or_garbled_are_run_again``, ``test_intact_cached_figures_are_read_without_a_run`` and ``test_default_jobs_are_the_usable_cores_not_the_machines_count``. Each bad-input test fails if ngspice is called or a run folder is made.
+   * - S13
+     - ``python -m ulvro.size --unit inf`` printed a traceback, ``--unit 1e300`` was refused as off the 5 nm grid, ``--unit 1e6`` wrote 250 mm fingers, ``--ratio 1000000:1:1`` wrote a million units, ``--ratio 1_0:1:1`` was read as 10:1:1, and a ``--to`` that could not be written was found only after the dc balance had been run. A lopsided row of about 1,000 units ended in the placer with a bare ``RecursionError``.
+     - low
+     - The sizes reader refuses a finger wider than 1010 um, where the last width bin of both lvt models in the kit's combined library ends and ngspice finds no model, and a network row of more than 256 fingers. The placer refuses more than 256 units, because it seeks a mirrored row's order one unit at a time by recursion and its time grows about as the fourth power of the counts (86:86:84 took 41 s on a loaded machine). ``ulvro.size`` gives both bounds for ``--unit`` and ``--ratio`` with their reason and exits 2 past them, refuses a unit that is not finite, reads ``--ratio`` and ``--fingers`` in the ASCII digits alone, and checks ``--to`` before it seeks a balance.
+     - ``tests/test_size.py::test_unit_that_is_no_finite_width_exits_2``, ``test_unit_past_the_widest_finger_is_refused_as_too_wide``, ``test_unit_at_the_widest_and_the_least_finger_is_written``, ``test_unit_under_the_least_finger_is_refused_with_the_sizes_message``, ``test_ratio_past_what_a_row_holds_is_refused_with_the_reason``, ``test_ratio_of_more_units_than_a_row_holds_is_refused_as_it_is_read``, ``test_ratio_just_inside_what_a_row_holds_is_written``, ``test_ratio_in_anything_but_plain_digits_is_refused``, ``test_fingers_in_anything_but_plain_digits_are_refused``, ``test_ratio_of_plain_digits_with_leading_zeros_is_read`` and ``test_unwritable_target_is_refused_before_the_balance_is_sought``. ``tests/test_sizes.py::test_finger_of_the_widest_model_is_taken_and_one_grid_step_wider_refused``, ``test_finger_far_too_wide_is_refused_as_too_wide_not_off_the_grid``, ``test_widest_finger_is_the_end_of_the_widest_bin_of_both_lvt_models`` (reads the bin edge from the kit), ``test_row_of_256_fingers_is_taken``, ``test_row_past_256_fingers_is_refused_with_the_reason`` and ``test_override_past_256_fingers_in_a_row_is_refused``. ``tests/test_placer.py::test_more_units_than_the_placer_arranges_are_refused_with_the_reason`` (996:2:2 and 2:2:253) and ``test_lopsided_row_at_the_limit_is_placed`` (252:2:2 in both orders).
+   * - S14
+     - ``ulvro.trip`` never read the time column. A ramp written from 200 s down to 0 exited 0, and with hysteresis it printed the offset and the hysteresis with the wrong sign (−5 and −10 mV against +5 and +10 mV).
+     - medium
+     - The trip post script, and the gain post script through it, read the ramp with its time column and refuse a row whose time does not rise, with the file and the line.
+     - ``tests/test_trip.py::test_ramp_written_from_200_s_down_to_0_fails_naming_the_file_and_line``, ``test_time_written_twice_fails_naming_the_file_and_line``, ``test_time_column_missing_fails`` and ``test_hysteresis_read_backwards_in_time_fails_and_forwards_has_its_sign``. The start-up post script's half of the finding (a waveform row written twice, named without its file and line) is ``tests/test_startup.py::test_waveform_row_written_twice_fails_naming_the_file_and_line``.
+   * - S15
+     - ``mosfet_range_test`` with only pfet cases failed signoff LVS: its typed schematic listed ``vdd`` and ``vss``, and the layout drew the ``vss`` bus only when an nfet was present. The cell's port list in ``signoff/ulvro-st.cells.toml`` was extended by hand, so a new case failed LVS on port order until it was edited.
+     - medium
+     - The schematic and the layout list ``vdd`` only with a pfet and ``vss`` only with an nfet, and the layout labels its ports in the schematic's order. The cells file gives no port list for the cell (a list is optional for an analog cell), so the typed schematic decides the order.
+     - ``tests/test_mosfet_range.py::test_layout_labels_exactly_the_schematics_ports`` types and draws a pfet-only, an nfet-only and a mixed case file with a new case, and compares the labelled ports, their order and the ring nets with the schematic. ``test_range_cells_port_order_is_left_to_its_schematic`` holds the cells files without a port list for the cell. Signoff DRC and LVS of the committed range cell (47 devices and 38 ports) run in every CI run. The pfet-only and nfet-only files were compared by KLayout in the test, not run through signoff LVS.
+   * - S16
+     - ``python -m mantle.check`` passed a record whose ``guard`` list was empty as NOT APPLICABLE, so a record whose ring was dropped could not be told apart from an array without one.
+     - medium
+     - Every array gives ``guard`` with one segment or more, or ``unguarded`` with the reason it has no ring. An empty, missing or garbled guard list, a blank reason, or both keys together is an error that names the record and the array. An array with ``unguarded`` is NOT APPLICABLE with its reason. No array of either variant is drawn without a ring.
+     - ``tests/test_check.py::test_empty_guard_list_of_a_one_array_record_fails``, ``test_record_without_its_ring_is_an_error_that_names_the_record_and_array`` (11 cases), ``test_closed_ring_passes_and_a_stated_no_ring_is_not_applicable`` and ``test_an_entry_without_a_ring_needs_its_reason_for_the_checker``. ``make placement`` passes every array of both variants in every CI run.
+   * - S17
+     - The ``.dc`` deck that ``gain_agreement`` speaks of, and that gave the classic ring's first trip figures, was never committed, and the reason for the ramp (a ``.dc`` sweep under ``ngbehavior=hsa`` lands on unstable branches) was shown by no test.
+     - low
+     - ``benches/gain_dc.sp`` takes the classic ring's slope at the balance by ``.dc`` under ``ngbehavior=hsa``, a coarse sweep to find the balance and then ten steps of VDD/1000 either side, as a second reading of ``gain_dc``. ``benches/schmitt_dc.sp`` sweeps a two-inverter Schmitt trigger of the kit's 1.8 V devices up and down with and without ``ngbehavior=hsa``.
+     - ``tests/test_gain_dc.py`` runs the ``.dc`` deck on the extracted classic ring of CI's ``st`` signoff run at tt and 100 mV and holds its slope within 1% of that run's ``gain_dc``. A copy of the sweep with its slope doubled fails, as do the comparison just past 1% from both sides and a missing netlist, figure or run file. With ``pytest -s`` on 3e129f9, against ``signoff sim signoff/ulvro.toml gain --corner tt``, the slope was 5.30588 against 5.30435 (0.029%). ``tests/test_schmitt_dc.py`` holds the hysteresis over VDD/4 without hsa (0.71 V, 1.235 V up and 0.525 V down) and none under hsa, where both directions pass mid-supply at the same inputs and the output falls as the input rises at 0.859 V.
+   * - S18
+     - A fresh mismatch draw of the extracted classic ring gave sample 612320006 with ``freq_hz = 1719.03`` and ``supply_ua = 0.00655``: its ring came up with three pulses, and the bench took its twelve crossings and its window in that mode. Samples 15 and 34 of the 40 that CI runs did the same, at 1614.07 and 1570.70 Hz.
+     - high
+     - The deck counts the pulses at every sample as the neighbouring ring net pairs on the same side of VDD/2, counts crossings from the first sample after the kick with one pulse, and drops a window that holds no sample with one pulse, going on until one does or the cap. The post script checks t1 and the window's pulses against the waveform, prints ``pulses``, and reports a ring still in a higher mode at the cap with its pulse count and ``started = 0``.
+     - ``tests/test_startup_modes.py::test_sample_that_starts_with_three_pulses_is_measured_after_it_drops_to_one`` runs sample 612320006 on the extracted classic ring with signoff's header and start-up file, and holds three pulses from 1 ms to t1, t1 between 4 and 6 ms, and one pulse, a start and 480 to 560 Hz in the window (519.66 Hz in a run at aa6aab0). ``tests/test_startup.py`` holds a synthetic ring in three pulses before one (``test_three_pulses_before_one_delay_the_window_until_one``), the same counted from the kick (refused), a ring in three pulses at the cap (``pulses = 3``, not started, no frequency), a deck window in three pulses, deck and waveform pulses that disagree in both orders, a t1 before the kick, off the samples, missing or garbled, and the pulse count of fixed patterns. ``doc/benches.md`` (Higher modes at start) gives samples 15 and 34 before and after, and how often and how long the mode lasted over CI's 40 samples. A first form of the deck took the window's start by a ``.meas`` whose ``td`` held t1 to six digits only, so a count could start one crossing late, and the bulk-driven ring's signoff run refused 8 of its 40 tt samples and its fs run with the post script's window check. The deck now finds the window's start on the steps that its stop counts.

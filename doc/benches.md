@@ -4,13 +4,31 @@ Signoff runs three benches of `ulvro`, each a plain ngspice deck under `benches/
 
 | bench | forces | measures | figures | rows |
 |---|---|---|---|---|
-| `startup` (`benches/startup.sp`, `ulvro.startup`) | VDD ramps from 0 in 10 us with every net at 0; a 100 pA, 10 us pulse into `o1` | every ring net until each has crossed VDD/2 twelve times after the kick, or 400 ms | `swing_ratio`, `started`, `freq_hz`, `supply_ua`, `freq_agree_pct` | `start_150mv`, `mismatch_start_150mv`, `current_150mv`, `freq_agreement`, `start_80mv`, `frequency_150mv` |
+| `startup` (`benches/startup.sp`, `ulvro.startup`) | VDD ramps from 0 in 10 us with every net at 0; a 100 pA, 10 us pulse into `o1` | every ring net until each has crossed VDD/2 twelve times with one pulse running round the ring, or 400 ms | `swing_ratio`, `started`, `pulses`, `freq_hz`, `supply_ua`, `freq_agree_pct` | `start_150mv`, `mismatch_start_150mv`, `current_150mv`, `freq_agreement`, `start_80mv`, `frequency_150mv` |
 | `trip` (`benches/trip.sp`, `ulvro.trip`) | `o6`, by a source that breaks the loop there, ramped from 0 to VDD in 100 s and back in 100 s, in time steps of at most 100 ms | `o7`, stage 7's output, loaded by stage 8 | `offset_mv`, and `hysteresis_mv` when the two directions balance more than two steps apart | `trip_sigma_100mv` |
 | `gain` (`benches/gain.sp`, `ulvro.gain`) | the same ramp in the same run, then `o6` at the balance of the ramp up with 1 V of `.ac` | `o7` along the ramp, and its `.ac` value at 1 Hz | `gain_dc`, `gain_ac`, `gain_agree_pct`, `gain_sense`, `gain_phase_deg`, `gain_step_mv` | `gain_100mv`, `gain_agreement`, `gain_sense` |
 
 ## Start-up
 
 The bench and its post script are described in `doc/sizing.md` (the start-window study runs the same deck). `swing_ratio` is the least peak-to-peak swing of the thirteen ring nets in the window over VDD, so a weak stage shows even when the rest of the ring toggles.
+
+### Higher modes at start
+
+A ring of thirteen inverting stages can also run with three (or five) pulses going round it at once, at about three times the fundamental frequency. We count the pulses at each sample as the neighbouring ring net pairs that sit on the same side of VDD/2. The count is odd, 1 in the fundamental mode and 3 in the next. It also reads 3 for a moment in the fundamental mode, while an edge is between two stages and the next stage crosses VDD/2 before its input does. In the classic ring at sf this holds 70% of the time, in stretches of 1.3 ms between dips to 1 of about 0.5 ms (a run of the deck at aa6aab0 outside signoff, with signoff's deck header). In a higher mode the count falls to 1 only when two of its pulses meet and vanish together, which ends that mode.
+
+The deck therefore counts crossings from t1, the first sample after the kick at which the count is 1. The window starts at the sixth crossing after t1 on the last net to make it, and must hold a sample at which the count is 1. A window without one is dropped, and the count starts again at the next sample with one pulse, so the run goes on, still counted in crossings, until the ring runs in its fundamental mode or reaches the cap. `pulses` is the least count in the window. A ring still in a higher mode at the cap prints `pulses` of 3 or more and `started = 0`, and no frequency or agreement.
+
+Before aa6aab0 the count started at the kick. Mismatch sample 612320006 of a fresh draw (`signoff sim signoff/ulvro.toml startup trip --corner tt --samples 40 --seed 20261232`) came up with three pulses, and the bench printed `freq_hz = 1719.03` and `supply_ua = 0.00655` from a window in that mode. Two of the 40 samples that CI runs do the same:
+
+| sample (seed) | three pulses until | old deck `freq_hz` | now: t1 | now: `freq_hz` | now: run ends at |
+|---|---|---|---|---|---|
+| 15 | 8.01 ms | 1614.07 | 8.013 ms | 510.90 | 20.0 ms |
+| 34 | 4.93 ms | 1570.70 | 4.933 ms | 521.94 | 18.0 ms |
+| 612320006 | 4.32 ms | 1719.03 (from the draw above) | 4.323 ms | 519.66 | 16.0 ms |
+
+The old deck's figures of samples 15 and 34 come from runs of the deck of bd9c76d with signoff's header and seed, outside signoff. The times at which three pulses end come from runs of the same samples to 100 ms with steps of at most 2 us, also outside signoff; they dropped to one pulse and stayed there until 100 ms. The other figures come from `signoff sim signoff/ulvro.toml startup --corner tt` at aa6aab0, and the third row from the same deck on seed 612320006 outside signoff. `tests/test_startup_modes.py` runs that sample on the extracted classic ring in every CI run, and holds three pulses from 1 ms to t1, t1 between 4 and 6 ms, and one pulse, a start and 480 to 560 Hz in the window.
+
+In that run, 2 of CI's 40 samples (5%) came up in the three-pulse mode, for 4.8 and 7.8 ms after the first time the count read 3. In the other 38 the count falls from 13 (every net low after the ramp) through 3 to 1 within 0.125 to 1.249 ms of the start, and holds 3 for at most 1.05 ms on the way (sample 30), about half a fundamental period. All 40 started in the fundamental mode at 499.5 to 544.5 Hz. A sample in a higher mode costs a longer run, here 6 and 8 ms of simulated time more than the 12 ms of the others.
 
 ## Trip and gain
 
