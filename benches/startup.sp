@@ -18,9 +18,9 @@ Start-up of the ulvro ring from a ramped supply, with a fixed kick into o1
 * stages the count reads 3 for a moment, but in a higher mode it never falls to 1. A window without
 * one is dropped, and the count starts again at the next single pair.
 *
-* The stop counts each step across VDD/2 whose later sample lies after t1; the .meas counts a crossing
-* after t1 by its interpolated time. The deck writes every ring net, the supply and its current to
-* startup.dat, and the counts and the .meas frequency to startup.meas; ulvro/startup.py reads both and
+* The stop counts each step across VDD/2 whose later sample lies after t1, and the window's start is the
+* crossing in the sixth such step, interpolated. The deck writes every ring net, the supply and its current
+* to startup.dat, and the counts and the .meas frequency to startup.meas; ulvro/startup.py reads both and
 * prints the figures.
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Vss vss 0 0
@@ -93,11 +93,18 @@ while pass < 2
       end
     end
 
-    * window from the sixth crossing after t1 on the last net to make it
+    * window from the sixth crossing after t1 on the last net to make it, found on the steps that the stop
+    * counts and interpolated in its step (a .meas td takes t1 to six digits only)
     if least >= count
       let tw = 0
+      let step = vector(n - 1)
       foreach net o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
-        meas tran tcross when v($net)=$&vh cross=$&window td=$&t1 > /dev/null
+        let wave = v($net)
+        let high = wave gt vh
+        let crossed = abs(high[1,n-1] - high[0,n-2]) * late
+        let sofar = avg(crossed) * (step + 1)
+        let at = vecmin(step + n * (sofar lt window - 0.5))
+        let tcross = time[at] + (time[at+1] - time[at]) * (vh - wave[at]) / (wave[at+1] - wave[at])
         if tcross > tw
           let tw = tcross
         end

@@ -86,7 +86,7 @@ def write_run(folder, period=1e-3, end=8e-3, step=5e-6, swings=None, order=None,
     counts = {"t0": t0, "count": COUNT, "window": WINDOW, "cap": CAP, "tend": times[-1], "vh": level, "t1": t1,
               "least": least}
     if least >= COUNT:
-        tw = max([t for t, _ in found[net] if t > t1][WINDOW - 1] for net in NETS)
+        tw = max(found[net][WINDOW - 1][0] for net in NETS)
         pulses = min(count for t, count in zip(times, pairs) if t >= tw)
         if pulses == 1:
             rises = [t for t, rising in found["o1"] if rising and t >= tw]

@@ -83,9 +83,7 @@ def figures(counts, waves):
             raise StartupError("the deck's .meas frequency is " + ("missing" if counted else "given") +
                                f" for a run whose every net crossed VDD/2 {least} times of {count}")
         if counted:
-            # the deck's .meas counts a crossing by its interpolated time, after t1 (td), and its stop
-            # every step whose later sample lies after t1, the same crossings since t1 is a sample
-            start = max([t for t, _ in found[net] if t > single][window - 1] for net in NETS)
+            start = max(found[net][window - 1][0] for net in NETS)
             if abs(start - counts["tw"]) > TW_AGREEMENT * time[-1]:
                 raise StartupError(f"the deck's window starts at {counts['tw']:g} s, the waveform's at {start:g} s")
         else:
