@@ -270,3 +270,117 @@ def test_target_in_new_folders_or_over_an_older_file_is_written(write, name, tmp
     assert f"wrote {target}" in capsys.readouterr().out
     assert load("st", target).devices["p0"].finger == PLANS["eight_1p68"]["p0"][2]
     assert not [path for path in tmp_path.rglob(".*")]  # no temporary file left
+
+
+# BOUNDS OF THE UNIT AND THE RATIO, CHECKED BEFORE ANY RUN
+@pytest.fixture
+def no_runs(monkeypatch):
+    """The second method failing the test if it is sought."""
+    def called(*arguments, **keywords):
+        pytest.fail("ngspice was called")
+
+    monkeypatch.setattr(size, "dc_balance", called)
+
+
+def stopped(argv, capsys):
+    with pytest.raises(SystemExit) as stop:
+        size.main(argv)
+    error = capsys.readouterr().err
+    assert stop.value.code == 2, error
+    assert "usage" in error and "Traceback" not in error
+    return error
+
+
+UNIT = ["st", "--write", "one_6p72_3p36"]
+
+
+@pytest.mark.parametrize("unit", ["inf", "-inf", "nan", "0", "-1"])
+def test_unit_that_is_no_finite_width_exits_2(unit, no_runs, tmp_path, capsys):
+    assert "--unit must be a finite width in um above 0" in stopped(UNIT + [f"--unit={unit}", "--to",
+                                                                            str(tmp_path / "x.json")], capsys)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("unit, fingers", [("4040.02", []), ("2020.01", ["--fingers", "2"]), ("1e6", []),
+                                           ("1e300", [])])
+def test_unit_past_the_widest_finger_is_refused_as_too_wide(unit, fingers, no_runs, tmp_path, capsys):
+    error = stopped(UNIT + ["--unit", unit, "--to", str(tmp_path / "x.json")] + fingers, capsys)
+    assert f"--unit {float(unit):g} um is too wide" in error
+    assert "1010 um is the widest finger that the kit's lvt models cover" in error and "grid" not in error
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("unit, fingers, finger", [("4040", [], 1010000), ("2020", ["--fingers", "2"], 1010000),
+                                                   ("1.68", [], 420)])
+def test_unit_at_the_widest_and_the_least_finger_is_written(unit, fingers, finger, no_runs, tmp_path):
+    target = tmp_path / "x.json"
+    assert size.main(UNIT + ["--unit", unit, "--to", str(target)] + fingers) == 0
+    assert load("st", target).devices["n0"].finger == finger
+
+
+def test_unit_under_the_least_finger_is_refused_with_the_sizes_message(no_runs, tmp_path, capsys):
+    assert size.main(UNIT + ["--unit", "1.66", "--to", str(tmp_path / "x.json")]) == 1
+    assert "n.n0.finger_um 0.415 um is under difftap.2" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("ratio, fingers, words", [
+    ("63:1:1", [], "N0:N1:N2 63:1:1 at 4 N fingers per unit puts 260 fingers in the N row, over the 256"),
+    ("1:1:1", ["--fingers", "86"], "N0:N1:N2 1:1:1 at 86 N fingers per unit puts 258 fingers in the N row"),
+    ("255:1:1", ["--fingers", "1"], "N0:N1:N2 255:1:1 is 257 units, over the 256 fingers"),
+])
+def test_ratio_past_what_a_row_holds_is_refused_with_the_reason(ratio, fingers, words, no_runs, tmp_path, capsys):
+    error = stopped(UNIT + ["--unit", "108.1", "--ratio", ratio, "--to", str(tmp_path / "x.json")] + fingers, capsys)
+    assert words in error and "that one row of the stage may hold, because the placer's search" in error
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("ratio", ["1000000:1:1", "256:1:1"])
+def test_ratio_of_more_units_than_a_row_holds_is_refused_as_it_is_read(ratio, no_runs, capsys):
+    error = stopped(UNIT + ["--unit", "108.1", "--ratio", ratio], capsys)
+    assert "units, over the 256 fingers that one row of the stage may hold, because the placer" in error
+
+
+@pytest.mark.parametrize("ratio, fingers", [("62:1:1", []), ("254:1:1", ["--fingers", "1"]),
+                                            ("1:1:1", ["--fingers", "85"])])
+def test_ratio_just_inside_what_a_row_holds_is_written(ratio, fingers, no_runs, tmp_path):
+    target = tmp_path / "x.json"
+    assert size.main(UNIT + ["--unit", "108.1", "--ratio", ratio, "--to", str(target)] + fingers) == 0
+    written = load("st", target)
+    assert sum(written.devices[name].fingers for name in ("n0", "n1", "n2")) in (256, 255)
+
+
+@pytest.mark.parametrize("ratio", ["1_0:1:1", "\uff11:1:1", "+1:1:1", " 1:1:1", "1:1:1 ", "-1:1:1", "1.0:1:1",
+                                   "\u00b2:1:1", "0x1:1:1"])
+def test_ratio_in_anything_but_plain_digits_is_refused(ratio, no_runs, capsys):
+    error = stopped(UNIT + ["--unit", "108.1", f"--ratio={ratio}"], capsys)
+    assert "must be written in the digits 0 to 9 alone" in error
+
+
+@pytest.mark.parametrize("fingers", ["1_0", "\uff14", "+4", " 4", "4.0"])
+def test_fingers_in_anything_but_plain_digits_are_refused(fingers, no_runs, capsys):
+    error = stopped(UNIT + ["--unit", "108.1", f"--fingers={fingers}"], capsys)
+    assert "must be written in the digits 0 to 9 alone" in error
+
+
+def test_ratio_of_plain_digits_with_leading_zeros_is_read():
+    assert size.parser().parse_args(["st", "--ratio", "02:1:01"]).ratio == (2, 1, 1)
+
+
+@pytest.mark.parametrize("case", TARGETS)
+def test_unwritable_target_is_refused_before_the_balance_is_sought(case, no_runs, tmp_path, capsys):
+    (tmp_path / "file").write_text("older\n")
+    (tmp_path / "empty").mkdir()
+    (tmp_path / "locked").mkdir()
+    name, reason = TARGETS[case]
+    target = tmp_path / name
+    (tmp_path / "locked").chmod(0o555)
+    try:
+        with permissions_enforced():
+            status = size.main(["st", "--method", "dc", "--write", "eight_1p68", "--to", str(target)])
+    finally:
+        (tmp_path / "locked").chmod(0o755)
+    assert status == 1
+    error = capsys.readouterr().err
+    assert re.fullmatch(re.escape(f"ulvro.size: cannot write {target}: ") + reason.format(tmp=re.escape(str(tmp_path)))
+                        + "\n", error), error

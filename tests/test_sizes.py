@@ -1,10 +1,13 @@
 import copy
 import json
+import os
+import pathlib
+import re
 
 import pytest
 
 from mantle.build import ROOT
-from ulvro.sizes import DEVICES, Sizes, SizesError, load, path_of
+from ulvro.sizes import DEVICES, FINGER_MOST_UM, ROW_MOST, Sizes, SizesError, load, path_of
 
 VARIANTS = ["st", "stb"]
 SIZES = sorted((ROOT / "netlists").glob("*/ulvro.sizes.json"))
@@ -258,3 +261,59 @@ def test_stage_named_twice_in_the_overrides_is_refused():
     data = with_override()
     data["overrides"]["07"] = copy.deepcopy(EIGHTH)
     refused(data, "overrides.07", "second time")
+
+
+# WIDEST FINGER
+@pytest.mark.parametrize("key", ["n.n1.finger_um", "p.p0.finger_um"])
+def test_finger_of_the_widest_model_is_taken_and_one_grid_step_wider_refused(key):
+    assert Sizes(changed(key, 1010.0)).devices[key.split(".")[1]].finger == 1010000
+    refused(changed(key, 1010.005), key, "1010.005 um is wider than 1010 um", "kit's lvt models")
+
+
+@pytest.mark.parametrize("value", [1e6, 1e300])
+def test_finger_far_too_wide_is_refused_as_too_wide_not_off_the_grid(value):
+    message = refused(changed("n.n0.finger_um", value), "n.n0.finger_um", "wider than 1010 um")
+    assert "grid" not in message
+
+
+def test_widest_finger_is_the_end_of_the_widest_bin_of_both_lvt_models():
+    """The kit's combined models, as the benches load them: the last width bin of each lvt device."""
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set, so the kit's models cannot be read"
+    text = (pathlib.Path(pdk) / "sky130A/libs.tech/combined/continuous/models_fet.spice").read_text()
+    for model in ("nlowvt_model", "plowvt_model"):
+        blocks = re.findall(rf"^\.model {model}\.\d+ [np]mos\n((?:\+.*\n)+)", text, re.MULTILINE)
+        widest = {float(value) for block in blocks for value in re.findall(r"wmax = (\S+)", block)}
+        assert len(blocks) > 10 and widest, f"no width bins of {model} read"
+        assert max(widest) * 1e6 == pytest.approx(FINGER_MOST_UM, abs=1e-9)
+
+
+# FINGERS IN ONE ROW
+def network(kind, units, fingers_per_unit, finger_um):
+    names = ("n0", "n1", "n2") if kind == "n" else ("p0", "p1", "p2")
+    return {name: {"units": count, "fingers_per_unit": fingers_per_unit, "finger_um": finger_um}
+            for name, count in zip(names, units)}
+
+
+@pytest.mark.parametrize("kind, finger_um", [("n", 27.5), ("p", 1.68)])
+@pytest.mark.parametrize("units, fingers_per_unit", [((254, 1, 1), 1), ((126, 1, 1), 2), ((1, 1, 2), 64)])
+def test_row_of_256_fingers_is_taken(kind, finger_um, units, fingers_per_unit):
+    data = copy.deepcopy(BASE)
+    data[kind] = network(kind, units, fingers_per_unit, finger_um)
+    assert sum(device.fingers for name, device in Sizes(data).devices.items() if name[0] == kind) == ROW_MOST
+
+
+@pytest.mark.parametrize("kind, finger_um", [("n", 27.5), ("p", 1.68)])
+@pytest.mark.parametrize("units, fingers_per_unit, count", [((255, 1, 1), 1, 257), ((1, 1, 1), 86, 258),
+                                                            ((1000000, 1, 1), 4, 4000008)])
+def test_row_past_256_fingers_is_refused_with_the_reason(kind, finger_um, units, fingers_per_unit, count):
+    data = copy.deepcopy(BASE)
+    data[kind] = network(kind, units, fingers_per_unit, finger_um)
+    refused(data, f"{kind} puts {count} fingers in one row, over the 256", "placer")
+
+
+def test_override_past_256_fingers_in_a_row_is_refused():
+    devices = {"n": {"n0": {"units": 252, "fingers_per_unit": 1, "finger_um": 27.5}}}
+    assert sum(Sizes(with_override(devices=devices)).stage(7)[name].fingers for name in ("n0", "n1", "n2")) == 256
+    devices["n"]["n0"]["units"] = 253
+    refused(with_override(devices=devices), "overrides.7.n puts 257 fingers in one row")

@@ -1,7 +1,10 @@
+import json
+import os
 import shutil
 
 import pytest
 
+from mantle import magic
 from mantle.ngspice import read_columns
 from startup_waves import NETS
 from ulvro import window
@@ -241,9 +244,209 @@ def test_refused_arguments_exit_2(argv, capsys):
     assert "usage" in capsys.readouterr().err
 
 
-def test_unknown_plan_fails_before_any_run(capsys):
-    assert window.main(["st", "--plans", "nokit"]) == 1
+def test_unknown_plan_fails_before_any_run(no_runs, capsys):
+    with pytest.raises(SystemExit) as stop:
+        window.main(["st", "--plans", "nokit"])
+    assert stop.value.code == 2
     assert "no finger plan 'nokit'" in capsys.readouterr().err
+    assert not no_runs.exists()
+
+
+# BAD INPUT STOPS BEFORE THE FIRST RUN
+@pytest.fixture
+def no_runs(monkeypatch, tmp_path):
+    """The run folder in tmp_path, and every way to ngspice failing the test if taken."""
+    def called(*arguments, **keywords):
+        pytest.fail("ngspice was called")
+
+    runs = tmp_path / "window-run"
+    monkeypatch.setattr(window, "RUNS", runs)
+    monkeypatch.setattr(window, "run", called)
+    monkeypatch.setattr(window, "dc_balance", called)
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    return runs
+
+
+def refused(argv, code, capsys):
+    """The exit status and message of a command that must stop with code."""
+    try:
+        status = window.main(argv)
+    except SystemExit as stop:
+        status = stop.code
+    error = capsys.readouterr().err
+    assert status == code, error
+    return error
+
+
+KICK_STUDY = ["st", "--kicks", "--plans", "one_6p72_3p36"]
+
+
+@pytest.mark.parametrize("plans", ["", ",", ",,"])
+def test_plans_that_name_no_plan_exit_2(plans, no_runs, capsys):
+    assert "names no finger plan" in refused(["st", "--plans", plans], 2, capsys)
+    assert not no_runs.exists()
+
+
+def test_plan_named_twice_exits_2(no_runs, capsys):
+    assert "names the finger plan four_3p36 twice" in refused(["st", "--plans", "four_3p36,four_3p36"], 2, capsys)
+    assert not no_runs.exists()
+
+
+@pytest.mark.parametrize("study", ["--supplies", "--kicks"])
+@pytest.mark.parametrize("unit", ["nan", "inf", "-inf", "0", "-50"])
+def test_unit_that_is_no_finite_width_exits_2(study, unit, no_runs, capsys):
+    argv = ["st", study, "--plans", "one_6p72_3p36", f"--unit={unit}"]
+    assert "--unit must be a finite width in um above 0" in refused(argv, 2, capsys)
+    assert not no_runs.exists()
+
+
+@pytest.mark.parametrize("extra, words", [
+    (["--unit", "108.1", "--fingers", "1000"], "n puts 3000 fingers in one row, over the 256"),
+    (["--unit", "0.3"], "finger_um 0.075 um is under difftap.2"),
+    (["--unit", "1.66"], "finger_um 0.415 um is under difftap.2"),
+    (["--unit", "4040.02"], "finger_um 1010.005 um is wider than 1010 um"),
+    (["--unit", "1e300"], "um is wider than 1010 um"),
+    (["--unit", "108.1", "--ratio", "63:1:1"], "n puts 260 fingers in one row, over the 256"),
+])
+def test_sizes_that_cannot_be_drawn_exit_1_before_any_run(extra, words, no_runs, capsys):
+    error = refused(KICK_STUDY + extra, 1, capsys)
+    assert error.startswith("ulvro.window: ") and words in error and "Traceback" not in error
+    assert not no_runs.exists()
+
+
+@pytest.mark.parametrize("extra", [["--unit", "1.68"], ["--unit", "4040"], ["--unit", "2020", "--fingers", "2"],
+                                   ["--unit", "108.1", "--ratio", "62:1:1"]])
+def test_sizes_just_inside_every_bound_go_on_to_the_first_run(extra, no_runs):
+    with pytest.raises(pytest.fail.Exception, match="ngspice was called"):
+        window.main(KICK_STUDY + extra + ["--jobs", "1"])
+
+
+def test_sweep_with_fingers_under_the_least_width_exits_1_before_any_run(no_runs, capsys):
+    error = refused(["st", "--plans", "one_6p72_3p36", "--fingers", "60"], 1, capsys)
+    assert "under difftap.2" in error
+    assert not no_runs.exists()
+
+
+@pytest.mark.parametrize("corners", ["xx", "", ",", "tt,xx", "TT", "../../../../../escape/x", "tt/../../x"])
+def test_corner_that_is_not_the_kits_is_refused_before_any_run(corners, no_runs, tmp_path, capsys):
+    error = refused(KICK_STUDY + ["--unit", "108.1", "--corners", corners], 2, capsys)
+    assert "corner" in error
+    assert not no_runs.exists()
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("corners", ["fs,fs", "sf,fs,sf"])
+def test_corner_named_twice_is_refused(corners, no_runs, capsys):
+    assert "twice" in refused(KICK_STUDY + ["--unit", "108.1", "--corners", corners], 2, capsys)
+    assert not no_runs.exists()
+
+
+@pytest.mark.parametrize("what, value", [("variant", "../x"), ("plan", "../x"), ("corner", "../x"), ("corner", "")])
+def test_point_refuses_a_folder_part_it_does_not_know(what, value):
+    parts = {"variant": "st", "plan": "four_3p36", "corner": "sf", **{what: value}}
+    with pytest.raises(WindowError, match="no "):
+        Point(parts["variant"], parts["plan"], (2, 1, 1), 50.0, parts["corner"])
+
+
+@pytest.mark.parametrize("extra", [["--unit", "108.1"], ["--corners", "sf"], ["--corners", "tt", "--unit", "50"]])
+def test_unit_and_corners_without_their_study_exit_2(extra, no_runs, capsys):
+    assert "go with --supplies or --kicks" in refused(["st", "--plans", "one_6p72_3p36"] + extra, 2, capsys)
+    assert not no_runs.exists()
+
+
+# THE REPORT, CHECKED BEFORE THE FIRST RUN
+STUDIES = {"sweep": ["st", "--plans", "one_6p72_3p36"], "kicks": KICK_STUDY + ["--unit", "108.1"]}
+REPORTS = {
+    "folder is a file": ("file/report.md", "{tmp}/file is not a folder"),
+    "report is a folder": ("folder", "it is a folder"),
+    "folder under a file": ("file/deeper/report.md", "{tmp}/file is not a folder"),
+}
+
+
+@pytest.mark.parametrize("study", STUDIES)
+@pytest.mark.parametrize("case", REPORTS)
+def test_report_that_cannot_be_written_exits_1_before_any_run(study, case, no_runs, tmp_path, capsys):
+    (tmp_path / "file").write_text("older\n")
+    (tmp_path / "folder").mkdir()
+    name, reason = REPORTS[case]
+    report = tmp_path / name
+    error = refused(STUDIES[study] + ["--report", str(report)], 1, capsys)
+    assert error == f"ulvro.window: cannot write {report}: {reason.format(tmp=tmp_path)}\n"
+    assert not no_runs.exists()
+    assert (tmp_path / "file").read_text() == "older\n" and list((tmp_path / "folder").iterdir()) == []
+
+
+@pytest.mark.parametrize("study", STUDIES)
+@pytest.mark.parametrize("report", ["", " ", "out/"])
+def test_report_that_names_no_file_exits_2(study, report, no_runs, capsys):
+    assert f"--report must name a file, not {report!r}" in refused(STUDIES[study] + ["--report", report], 2, capsys)
+    assert not no_runs.exists()
+
+
+def test_report_that_fails_after_the_study_is_named_and_no_temporary_file_is_left(monkeypatch, tmp_path, capsys):
+    report = tmp_path / "out" / "report.md"
+
+    def study(*arguments, **keywords):
+        (tmp_path / "out").write_text("made while the study ran\n")
+        return {"one_6p72_3p36": {"points": {}, "balance": 60.0, "windows": []}}
+
+    monkeypatch.setattr(window, "study", study)
+    error = refused(["st", "--plans", "one_6p72_3p36", "--report", str(report)], 1, capsys)
+    assert error == f"ulvro.window: cannot write {report}: {tmp_path}/out is not a folder\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["out"]
+
+
+# A CACHED RUN CUT SHORT
+FIGURES = {"swing_ratio": 0.97, "started": 1, "freq_hz": 500.0}
+
+
+@pytest.fixture
+def cached_point(monkeypatch, tmp_path):
+    """A point whose run is counted, not simulated, and its figures file."""
+    ran = []
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    monkeypatch.setattr(window, "run", lambda deck, folder: ran.append(folder))
+    monkeypatch.setattr(window, "measure", lambda folder: dict(FIGURES))
+    sizes = load("st")
+    point = Point("st", "one_6p72_3p36", (1, 1, 1), window.drawn_unit(sizes, 108.1), "sf")
+    done = point.folder(tmp_path) / "figures.json"
+    assert window.run_point(point, sizes, tmp_path) == FIGURES and len(ran) == 1
+    return point, sizes, done, ran
+
+
+def test_intact_cached_figures_are_read_without_a_run(cached_point, tmp_path):
+    point, sizes, done, ran = cached_point
+    assert window.run_point(point, sizes, tmp_path) == FIGURES and len(ran) == 1
+
+
+@pytest.mark.parametrize("garble", ["cut short", "empty", "not an object", "no figures", "figures without started",
+                                    "another key", "not UTF-8"])
+def test_cached_figures_cut_short_or_garbled_are_run_again(garble, cached_point, tmp_path):
+    point, sizes, done, ran = cached_point
+    whole = done.read_text()
+    kept = json.loads(whole)
+    text = {
+        "cut short": whole[:len(whole) // 2],
+        "empty": "",
+        "not an object": "[1, 2]\n",
+        "no figures": json.dumps({"key": kept["key"]}),
+        "figures without started": json.dumps({"key": kept["key"], "figures": {"swing_ratio": 0.97}}),
+        "another key": json.dumps({"key": "0" * 64, "figures": FIGURES}),
+    }.get(garble)
+    if text is None:
+        done.write_bytes(b"\xff\xfe" + whole.encode())
+    else:
+        done.write_text(text)
+    assert window.run_point(point, sizes, tmp_path) == FIGURES and len(ran) == 2
+    assert json.loads(done.read_text()) == kept
+
+
+# JOBS
+def test_default_jobs_are_the_usable_cores_not_the_machines_count(monkeypatch):
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 2, 5}, raising=False)
+    assert window.usable_cores is magic.usable_cores
+    assert window.parser().parse_args(["st"]).jobs == 3
 
 
 # THE SWEEP AND ITS BISECTION, WITH A RING THAT STARTS FROM 50.3 TO 80.6 UM AT EVERY CORNER

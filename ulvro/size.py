@@ -1,5 +1,7 @@
 import argparse
+import errno
 import json
+import math
 import os
 import sys
 
@@ -7,8 +9,9 @@ from mantle.build import ROOT
 from mantle.output import write_text
 from mantle.sizing import read_table
 from ulvro.balance import (AGREEMENT, BALANCE_SUPPLY, PLAN_TEXT, PLANS, TABLE, acm_balance, dc_balance, devices,
-                           difference, plan_sizes, ratio_of, unit_of)
-from ulvro.sizes import Sizes, data_of, load, path_of
+                           difference, plan_sizes, unit_of)
+from ulvro.sizes import (FINGER_MOST_UM, ROW_MOST, ROW_REASON, Sizes, count_of, data_of, load, path_of,
+                         ratio_of)
 
 METHODS = ("acm", "dc")
 RUNS = ROOT / "build" / "size-run"
@@ -31,7 +34,8 @@ def parser():
     found.add_argument("--unit", metavar="UM", type=float,
                        help="write the N unit given, the start-window study's choice (doc/sizing.md), not a balance")
     found.add_argument("--ratio", type=ratio_of, help="with --unit: N0:N1:N2 in units (default: the committed file's)")
-    found.add_argument("--fingers", type=int, help="with --unit: N fingers per unit (default: the committed file's)")
+    found.add_argument("--fingers", type=count_of,
+                       help="with --unit: N fingers per unit (default: the committed file's)")
     return found
 
 
@@ -74,15 +78,15 @@ def main(argv):
     if arguments.unit is not None:
         if not arguments.write or arguments.method:
             parser().error("--unit goes with --write and without --method")
-        if arguments.fingers is not None and arguments.fingers < 1:
-            parser().error("--fingers must be at least 1")
-        if not arguments.unit > 0:
-            parser().error("--unit must be a width in um above 0")
+        if not math.isfinite(arguments.unit) or not arguments.unit > 0:
+            parser().error(f"--unit must be a finite width in um above 0, not {arguments.unit:g}")
         return write_unit(arguments)
     if arguments.write and not arguments.method:
         parser().error("--write needs --method acm or --method dc")
     if arguments.to and not arguments.write:
         parser().error("--to goes with --write")
+    if arguments.write and not writable(arguments.to or path_of(arguments.variant)):
+        return 1
     variant = arguments.variant
     methods = [arguments.method] if arguments.method else list(METHODS)
     plans = [arguments.write] if arguments.write else list(PLANS)
@@ -133,12 +137,27 @@ def write_unit(arguments):
         command += f" --ratio {':'.join(map(str, arguments.ratio))}"
     if arguments.fingers is not None:
         command += f" --fingers {arguments.fingers}"
+    target = arguments.to or path_of(variant)
     try:
         sizes = load(variant)
-        ratio = arguments.ratio or tuple(sizes.devices[name].units for name in ("n0", "n1", "n2"))
+    except (OSError, ValueError) as error:
+        print(f"ulvro.size: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    ratio = arguments.ratio or tuple(sizes.devices[name].units for name in ("n0", "n1", "n2"))
+    per_unit = arguments.fingers or sizes.devices["n0"].fingers_per_unit
+    if arguments.unit > per_unit * FINGER_MOST_UM:
+        parser().error(f"--unit {arguments.unit:g} um is too wide: at {per_unit} N fingers per unit it takes "
+                       f"fingers of {arguments.unit / per_unit:g} um, and {FINGER_MOST_UM:g} um is the widest finger "
+                       f"that the kit's lvt models cover, so the N unit can be at most {per_unit * FINGER_MOST_UM:g} um")
+    if sum(ratio) * per_unit > ROW_MOST:
+        parser().error(f"N0:N1:N2 {':'.join(map(str, ratio))} at {per_unit} N fingers per unit puts "
+                       f"{sum(ratio) * per_unit} fingers in the N row, over the {ROW_MOST} that one row of the stage "
+                       f"may hold, {ROW_REASON}")
+    if not writable(target):
+        return 1
+    try:
         sizes = plan_sizes(sizes, plan, arguments.unit, ratio, arguments.fingers)
         data = sizes_data(sizes, plan, arguments.unit, None, command)
-        target = arguments.to or path_of(variant)
         Sizes(data, target)
     except (OSError, ValueError) as error:
         print(f"ulvro.size: {type(error).__name__}: {error}", file=sys.stderr)
@@ -161,9 +180,12 @@ def write_sizes(target, data):
     return 0
 
 
-def unwritable(target, error):
-    """Why target could not be written, naming the path at fault rather than the temporary file."""
-    reason = error.strerror or str(error)
+def unwritable(target, error=None):
+    """Why target could not be written, naming the path at fault rather than the temporary file.
+
+    With no error, the reason that a write would meet, found without writing, or None where none is seen.
+    """
+    reason = (error.strerror or str(error)) if error else os.strerror(errno.EACCES)
     if os.path.isdir(target):
         return "it is a folder"
     folder = os.path.dirname(os.path.abspath(target))
@@ -172,9 +194,19 @@ def unwritable(target, error):
         existing = os.path.dirname(existing)
     if not os.path.isdir(existing):
         return f"{existing} is not a folder"
+    if error is None and os.access(existing, os.W_OK | os.X_OK, effective_ids=True):
+        return None
     if existing != folder:
         return f"its folder {folder} cannot be made ({reason})"
     return reason
+
+
+def writable(target, command="ulvro.size"):
+    """Whether target can be written, checked before any work; if not, say why."""
+    reason = unwritable(target)
+    if reason:
+        print(f"{command}: cannot write {target}: {reason}", file=sys.stderr)
+    return reason is None
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import pathlib
@@ -11,6 +12,13 @@ DEVICES = NETWORKS["n"] + NETWORKS["p"]
 TOP_KEYS = ("source", "variant", "stages", "l_um", "n", "p")
 DEVICE_KEYS = ("units", "fingers_per_unit", "finger_um")
 PFET_LEAST_UM = 3.36  # eight times the least pfet finger, so that one eighth can still be drawn
+FINGER_MOST_UM = 1010.0  # the widest bin of the kit's nfet_01v8_lvt and pfet_01v8_lvt models ends here
+
+# The placer orders a mirrored row by a search whose time grows about as the fourth power of its finger
+# counts (84:86:86 fingers take 15 s) and which recurses once per finger of half the row, so that about
+# 1,000 fingers exceed Python's recursion limit. Rows are held to this count to keep every build short.
+ROW_MOST = 256  # fingers in one network's row of a stage
+ROW_REASON = "because the placer's search for a row's order grows about as the fourth power of its counts"
 
 
 class SizesError(ValueError):
@@ -63,6 +71,7 @@ class Sizes:
         self.devices = {}
         for kind, names in NETWORKS.items():
             self.devices.update(self._network(data[kind], kind, names, names))
+            self._row(self.devices, kind, kind)
 
         self.overrides = {}
         overrides = data.get("overrides", {})
@@ -82,6 +91,8 @@ class Sizes:
                 devices.update(self._network(network, f"{key}.{kind}", NETWORKS[kind], ()))
             if devices == self.devices:
                 self._fail(key, "changes nothing")
+            for kind in changes:
+                self._row(devices, kind, f"{key}.{kind}")
             self.overrides[int(number)] = devices
 
     # VALIDATION
@@ -111,10 +122,13 @@ class Sizes:
             self._fail(key, f"must be at least {least}, not {value}")
         return value
 
-    def _length(self, value, key, rule_name):
+    def _length(self, value, key, rule_name, most=None):
         self._number(value, key)
         if value <= 0:
             self._fail(key, f"must be positive, not {value} um")
+        if most is not None and value > most:
+            self._fail(key, f"{value} um is wider than {most:g} um, the widest finger that the kit's lvt models "
+                            "cover, so ngspice would find no model for it")
         nm = round(value * 1000)
         if abs(nm - value * 1000) > 1e-6 or nm % GRID:
             self._fail(key, f"{value} um is off the {GRID} nm grid")
@@ -136,9 +150,14 @@ class Sizes:
                 name,
                 self._whole(entry["units"], f"{where}.units", least=1),
                 self._whole(entry["fingers_per_unit"], f"{where}.fingers_per_unit", least=1),
-                self._length(entry["finger_um"], f"{where}.finger_um", "difftap.2"),
+                self._length(entry["finger_um"], f"{where}.finger_um", "difftap.2", FINGER_MOST_UM),
             )
         return devices
+
+    def _row(self, devices, kind, key):
+        count = sum(devices[name].fingers for name in NETWORKS[kind])
+        if count > ROW_MOST:
+            self._fail(key, f"puts {count} fingers in one row, over the {ROW_MOST} that a row may hold, {ROW_REASON}")
 
     # QUERIES
     def stage(self, number):
@@ -165,6 +184,34 @@ def data_of(source, variant, stages, l_nm, devices):
              for name, d in devices.items()}
     return {"source": source, "variant": variant, "stages": stages, "l_um": l_nm / 1000,
             "n": {name: entry[name] for name in NETWORKS["n"]}, "p": {name: entry[name] for name in NETWORKS["p"]}}
+
+
+# COMMAND ARGUMENTS
+
+def digits(text, what):
+    """A whole number of at least 1, written in the ASCII digits alone, for a command's arguments."""
+    if not text.isascii() or not text.isdigit():
+        raise argparse.ArgumentTypeError(f"{what} must be written in the digits 0 to 9 alone, not {text!r}")
+    if int(text) < 1:
+        raise argparse.ArgumentTypeError(f"{what} must be at least 1, not {text}")
+    return int(text)
+
+
+def ratio_of(text):
+    """N0:N1:N2 from text such as 2:1:1."""
+    parts = text.split(":")
+    if len(parts) != 3:
+        raise argparse.ArgumentTypeError(f"N0:N1:N2 must be three whole numbers such as 2:1:1, not {text!r}")
+    found = tuple(digits(part, f"{name} of N0:N1:N2") for name, part in zip(("N0", "N1", "N2"), parts))
+    if sum(found) > ROW_MOST:
+        raise argparse.ArgumentTypeError(f"N0:N1:N2 {text} is {sum(found)} units, over the {ROW_MOST} fingers that "
+                                         f"one row of the stage may hold, {ROW_REASON}")
+    return found
+
+
+def count_of(text):
+    """A count of N fingers per unit."""
+    return digits(text, "N fingers per unit")
 
 
 def path_of(variant):

@@ -9,7 +9,7 @@ swept over one fixed range, and each edge of a window is then bisected until it 
 1 um. The sf and fs corners, which bound the window, run at every width; tt, ss and ff run where both of
 them started, since a width at which either is stuck lies outside the window whatever the others do.
 Every run has a folder of its own under build/window-run and one ngspice thread, and the runs are spread
-over the machine's cores. A run whose deck and netlist are unchanged is read again, not
+over the cores that the process may run on. A run whose deck and netlist are unchanged is read again, not
 simulated again.
 """
 import argparse
@@ -22,18 +22,23 @@ import pathlib
 import sys
 
 from mantle.build import ROOT
+from mantle.magic import usable_cores
 from mantle.ngspice import NgspiceError, run
 from mantle.output import write_text
+from mantle.placer import PlacementError
 from ulvro.balance import (BALANCE_SUPPLY, PLAN_TEXT, PLANS, BalanceError, dc_balance, n_finger, plan_sizes,
-                           ratio_of, unit_of, with_fingers)
+                           unit_of, with_fingers)
 from ulvro.netlists import ring
-from ulvro.sizes import load
+from ulvro.size import unwritable, writable
+from ulvro.sizes import SizesError, count_of, load, ratio_of
 from ulvro.startup import StartupError, measure
 
 DECK = ROOT / "benches" / "startup.sp"
 RUNS = ROOT / "build" / "window-run"
+VARIANTS = ("st", "stb")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 FIRST = ("sf", "fs")  # the corners that bound the window, run at every width; the others where both started
+FIGURES = ("started", "swing_ratio")  # what the study reads of a run
 SUPPLY = 0.15  # V, the start row's
 LOW, HIGH, STEP = 20.0, 200.0, 1.1  # um of N unit, and the largest ratio between neighbouring widths
 EDGE = 1.0  # um to which each window edge is bisected
@@ -136,10 +141,16 @@ class Point:
     __slots__ = ("variant", "plan", "ratio", "unit", "corner", "vdd", "cap", "kick", "fingers")
 
     def __init__(self, variant, plan, ratio, unit, corner, vdd=SUPPLY, cap=None, kick=KICKS[0], fingers=None):
+        # each of these names a part of the run's folder, so none is taken unchecked
+        for what, value, known in (("variant", variant, VARIANTS), ("finger plan", plan, PLANS),
+                                   ("corner", corner, CORNERS)):
+            if value not in known:
+                raise WindowError(f"no {what} {value!r} ({what}s: {', '.join(known)})")
         self.variant, self.plan, self.ratio, self.unit = variant, plan, tuple(ratio), unit
         self.corner, self.vdd, self.cap, self.kick, self.fingers = corner, vdd, cap, tuple(kick), fingers
 
-    def folder(self, root=RUNS):
+    def folder(self, root=None):
+        root = RUNS if root is None else root
         ratio = "-".join(map(str, self.ratio))
         kick = "" if self.kick == KICKS[0] else f"_kick{'-' if self.kick[1] < 0 else '+'}{self.kick[0]}"
         fingers = f"_{self.fingers}f" if self.fingers else ""
@@ -206,17 +217,33 @@ def run_key(deck, netlist):
     return hashlib.sha256("\n".join(kept).encode()).hexdigest()
 
 
-def run_point(point, sizes, root=RUNS):
+def cached(path, key):
+    """The figures of an earlier run of the same deck and netlist, or None where there are none to trust.
+
+    A file cut short or garbled is not trusted, so its point is run again and the file replaced.
+    """
+    try:
+        kept = json.loads(path.read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(kept, dict) or kept.get("key") != key:
+        return None
+    figures = kept.get("figures")
+    if not isinstance(figures, dict) or any(name not in figures for name in FIGURES):
+        return None
+    return figures
+
+
+def run_point(point, sizes, root=None):
     """The figures of one run, simulated once for each deck and netlist."""
     netlist = merged(ring(plan_sizes(sizes, point.plan, point.unit, point.ratio, point.fingers)))
     deck = deck_text(point)
     key = run_key(deck, netlist)
     folder = point.folder(root)
     done = folder / "figures.json"
-    if done.exists():
-        kept = json.loads(done.read_text())
-        if kept.get("key") == key:
-            return kept["figures"]
+    kept = cached(done, key)
+    if kept is not None:
+        return kept
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("figures.json", "startup.dat", "startup.meas"):
         (folder / stale).unlink(missing_ok=True)
@@ -246,8 +273,25 @@ def run_all(points, sizes, jobs):
 
 def base_sizes(variant, fingers):
     """The committed sizes at that many N fingers per unit (None: the committed count), and that count."""
-    sizes = with_fingers(load(variant), fingers)
+    committed = load(variant)
+    try:
+        sizes = with_fingers(committed, fingers)
+    except SizesError as error:
+        raise WindowError(f"at {fingers} N fingers per unit, {error}") from None
     return sizes, sizes.devices["n0"].fingers_per_unit
+
+
+def checked(variant, plans, ratio, units, fingers):
+    """Refuse before the first run what a run would refuse.
+
+    Every plan's sizes are checked at every unit, its ring is typed once, and the deck is typed once.
+    """
+    sizes, fingers = base_sizes(variant, fingers)
+    for plan in plans:
+        for unit in units:
+            plan_sizes(sizes, plan, unit, ratio)
+        merged(ring(plan_sizes(sizes, plan, units[0], ratio)))
+    deck_text(Point(variant, plans[0], ratio, units[0], FIRST[0], fingers=fingers))
 
 
 def study(variant, plans, ratio, jobs, corners=CORNERS, fingers=None):
@@ -257,6 +301,7 @@ def study(variant, plans, ratio, jobs, corners=CORNERS, fingers=None):
         if plan not in PLANS:
             raise WindowError(f"no finger plan {plan!r} (plans: {', '.join(PLANS)})")
     units = sorted({drawn_unit(sizes, width) for width in sweep()})
+    checked(variant, plans, ratio, units, fingers)
     results = {plan: {} for plan in plans}
 
     def measure_units(wanted):
@@ -295,6 +340,7 @@ def supplies(variant, plan, ratio, unit, jobs, corners, levels=MARGIN_SUPPLIES, 
     """The figures of each corner at each supply, for one plan at one N unit."""
     sizes, fingers = base_sizes(variant, fingers)
     unit = drawn_unit(sizes, unit)
+    checked(variant, [plan], ratio, [unit], fingers)
     points = [Point(variant, plan, ratio, unit, corner, vdd, None if vdd == SUPPLY else MARGIN_CAP, fingers=fingers)
               for corner in corners for vdd in levels]
     return {(p.corner, p.vdd): figures for p, figures in run_all(points, sizes, jobs).items()}
@@ -304,6 +350,7 @@ def kicks(variant, plan, ratio, unit, jobs, corners, fingers=None):
     """The figures of each corner with the bench's kick, with it on o7, and with its sign turned (R11)."""
     sizes, fingers = base_sizes(variant, fingers)
     unit = drawn_unit(sizes, unit)
+    checked(variant, [plan], ratio, [unit], fingers)
     points = [Point(variant, plan, ratio, unit, corner, kick=kick, fingers=fingers) for corner in corners
               for kick in KICKS]
     return {(p.corner, p.kick): figures for p, figures in run_all(points, sizes, jobs).items()}
@@ -353,26 +400,47 @@ def report(variant, ratio, fingers, found, corners=CORNERS):
     return "\n".join(lines)
 
 
+def names_of(text, known, what):
+    """Names from comma-separated text, each known and given once; empty items are passed over."""
+    found = [name for name in text.split(",") if name]
+    if not found:
+        raise argparse.ArgumentTypeError(f"{text!r} names no {what}: give one or more of {', '.join(known)}")
+    for name in found:
+        if name not in known:
+            raise argparse.ArgumentTypeError(f"no {what} {name!r} ({what}s: {', '.join(known)})")
+        if found.count(name) > 1:
+            raise argparse.ArgumentTypeError(f"{text!r} names the {what} {name} twice")
+    return found
+
+
+def plans_of(text):
+    return names_of(text, PLANS, "finger plan")
+
+
+def corners_of(text):
+    return names_of(text, CORNERS, "corner")
+
+
 def parser():
     found = argparse.ArgumentParser(prog="python -m ulvro.window", description=__doc__.split("\n\n")[0])
-    found.add_argument("variant", choices=("st", "stb"))
-    found.add_argument("--plans", default=",".join(PLANS), help="comma-separated finger plans")
+    found.add_argument("variant", choices=VARIANTS)
+    found.add_argument("--plans", type=plans_of, default=",".join(PLANS), help="comma-separated finger plans")
     found.add_argument("--ratio", type=ratio_of, default=(2, 1, 1), help="N0:N1:N2 in units (default 2:1:1)")
-    found.add_argument("--fingers", type=int, help="N fingers per unit (default: the committed sizes file's)")
-    found.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
+    found.add_argument("--fingers", type=count_of, help="N fingers per unit (default: the committed sizes file's)")
+    found.add_argument("--jobs", type=int, default=usable_cores(),
+                       help="ngspice runs at once (default: the cores that this process may run on)")
     found.add_argument("--report", metavar="FILE", help="write the window tables to FILE as well")
     found.add_argument("--supplies", action="store_true",
                        help="the corners at 150, 130, 110 and 90 mV for one plan at --unit, instead of the sweep")
     found.add_argument("--kicks", action="store_true",
                        help="the corners with the kick on o1, on o7 and of the other sign, for one plan at --unit")
     found.add_argument("--unit", type=float, help="N unit in um for --supplies and --kicks")
-    found.add_argument("--corners", default="sf,fs", help="corners for --supplies and --kicks (default sf,fs)")
+    found.add_argument("--corners", type=corners_of, help="corners for --supplies and --kicks (default sf,fs)")
     return found
 
 
-def point_study(arguments, plan):
+def point_study(arguments, plan, corners):
     """The supplies or kicks study of one plan at one N unit, as a table with its command."""
-    corners = arguments.corners.split(",")
     fingers = base_sizes(arguments.variant, arguments.fingers)[1]
     ratio = ":".join(map(str, arguments.ratio))
     what = "--kicks" if arguments.kicks else "--supplies"
@@ -399,30 +467,41 @@ def point_study(arguments, plan):
 
 def main(argv):
     arguments = parser().parse_args(argv)
-    plans = [plan for plan in arguments.plans.split(",") if plan]
+    plans = arguments.plans
+    single = arguments.supplies or arguments.kicks
     if arguments.jobs < 1:
         parser().error("--jobs must be at least 1")
-    if arguments.fingers is not None and arguments.fingers < 1:
-        parser().error("--fingers must be at least 1")
-    if (arguments.supplies or arguments.kicks) and (len(plans) != 1 or arguments.unit is None):
-        parser().error("--supplies and --kicks need one plan in --plans and --unit")
     if arguments.supplies and arguments.kicks:
         parser().error("--supplies and --kicks are two studies: ask for one")
+    if not single and (arguments.unit is not None or arguments.corners is not None):
+        parser().error("--unit and --corners go with --supplies or --kicks")
+    if single and (len(plans) != 1 or arguments.unit is None):
+        parser().error("--supplies and --kicks need one plan in --plans and --unit")
+    if arguments.unit is not None and not (math.isfinite(arguments.unit) and arguments.unit > 0):
+        parser().error(f"--unit must be a finite width in um above 0, not {arguments.unit:g}")
+    if arguments.report is not None:
+        if not arguments.report.strip() or arguments.report.endswith(os.sep):
+            parser().error(f"--report must name a file, not {arguments.report!r}")
+        if not writable(arguments.report, "ulvro.window"):
+            return 1
     try:
-        if arguments.kicks or arguments.supplies:
-            text = point_study(arguments, plans[0])
-            print(text)
-            if arguments.report:
-                write_text(arguments.report, text + "\n")
-            return 0
-        found = study(arguments.variant, plans, arguments.ratio, arguments.jobs, fingers=arguments.fingers)
-    except (WindowError, BalanceError, OSError) as error:
+        if single:
+            text = point_study(arguments, plans[0], arguments.corners or list(FIRST))
+        else:
+            found = study(arguments.variant, plans, arguments.ratio, arguments.jobs, fingers=arguments.fingers)
+            text = report(arguments.variant, arguments.ratio, base_sizes(arguments.variant, arguments.fingers)[1],
+                          found)
+    except (WindowError, BalanceError, SizesError, PlacementError, OSError) as error:
         print(f"ulvro.window: {error}", file=sys.stderr)
         return 1
-    text = report(arguments.variant, arguments.ratio, base_sizes(arguments.variant, arguments.fingers)[1], found)
     print(text)
-    if arguments.report:
-        write_text(arguments.report, text + "\n")
+    if arguments.report is not None:
+        try:
+            write_text(arguments.report, text + "\n")
+        except OSError as error:
+            print(f"ulvro.window: cannot write {arguments.report}: {unwritable(arguments.report, error)}",
+                  file=sys.stderr)
+            return 1
     return 0
 
 

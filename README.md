@@ -223,10 +223,10 @@ The commands below are run from the project's root with the project's Python, `.
 | `python -m mantle.magic VARIANT [CELL ...]` | none | exports the cells of a variant, or the ones named with every cell that holds them, to Magic |
 | `python -m mantle.wirecap NETLIST NET [NET ...]` | none | sums the capacitors of each net in an extracted netlist |
 | `python -m ulvro.fit [TABLE]` | none | fits the weak-inversion model to simulated currents and writes the table (default `ulvro/acm_lvt_tt.json`) |
-| `python -m ulvro.size VARIANT` | `--method acm` or `dc` (one method only), `--write PLAN` (write a sizes file at that plan's balance with one `--method`, or at `--unit`), `--to FILE` (where `--write` writes, default `netlists/VARIANT/ulvro.sizes.json`), `--unit UM` (write this N unit instead of a balance), `--ratio N0:N1:N2` and `--fingers COUNT` (with `--unit`, default the committed file's) | prints the 60 mV balance of each P finger plan, or writes a sizes file |
-| `python -m ulvro.window VARIANT` | `--plans A,B`, `--ratio N0:N1:N2` (default 2:1:1), `--fingers COUNT`, `--jobs COUNT` (ngspice runs at once), `--report FILE`, `--supplies` or `--kicks` at `--unit UM` for `--corners` (default `sf,fs`) | the start window of each P finger plan at 150 mV over the five corners, or the chosen point at other supplies and kicks |
+| `python -m ulvro.size VARIANT` | `--method acm` or `dc` (one method only), `--write PLAN` (write a sizes file at that plan's balance with one `--method`, or at `--unit`), `--to FILE` (where `--write` writes, default `netlists/VARIANT/ulvro.sizes.json`), `--unit UM` (write this N unit instead of a balance, at most 1010 um for each N finger of a unit), `--ratio N0:N1:N2` and `--fingers COUNT` (with `--unit`, in the digits 0 to 9, default the committed file's, at most 256 fingers in the N row) | prints the 60 mV balance of each P finger plan, or writes a sizes file |
+| `python -m ulvro.window VARIANT` | `--plans A,B`, `--ratio N0:N1:N2` (default 2:1:1), `--fingers COUNT`, `--jobs COUNT` (ngspice runs at once, default the cores that the process may run on), `--report FILE`, `--supplies` or `--kicks` at `--unit UM` for `--corners` (of tt, ss, ff, sf and fs, default `sf,fs`), where `--unit` and `--corners` go with one of the two only | the start window of each P finger plan at 150 mV over the five corners, or the chosen point at other supplies and kicks |
 | `python -m ulvro.startup [FOLDER]` | none | the start-up figures of one bench run (FOLDER defaults to `$SIGNOFF_DIR`), as signoff's post script |
 | `python -m ulvro.trip [FOLDER]` | none | the trip figures of one run of `benches/trip.sp`, as signoff's post script |
 | `python -m ulvro.gain [FOLDER]` | none | the gain figures of one run of `benches/gain.sp`, as signoff's post script |
 
-`make VARIANTS=st` builds and checks one variant. The ring-net comparison and the second reading of the gain ramp in the tests need the `st` run, so `make VARIANTS=stb check` fails them. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap`, `python -m mantle.magic`, `python -m ulvro.fit`, `python -m ulvro.size`, `python -m ulvro.window`, `python -m ulvro.startup`, `python -m ulvro.trip` and `python -m ulvro.gain` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything. `mantle.sizing` is a library with no command, so `python -m mantle.sizing` prints a line saying so on stderr and exits 2 (with `-h` or `--help` it prints the line and exits 0). `python -m ulvro.size` writes its sizes file under a temporary name and moves it into place, so a failed write leaves no file and an older one unchanged. A `--to FILE` that cannot be written (a folder, a path through a file, or a folder that cannot be made or written) stops the command with exit 1 and a message naming it, and an empty FILE or one ending in `/` is refused with exit 2.
+`make VARIANTS=st` builds and checks one variant. The ring-net comparison and the second reading of the gain ramp in the tests need the `st` run, so `make VARIANTS=stb check` fails them. Every output is written under a temporary name and moved into place when it is complete, with the mode that the umask gives. A cell that fails to build leaves none of its outputs behind (its layout, its placement record, and the schematics typed from a refused sizes file), and every output that a build removes is named on its own line. A whole build removes layouts and stage schematics that no longer belong to the sizes file. `python -m mantle.build st CELL` builds one cell. `python -m mantle.build`, `python -m ulvro.netlists`, `python -m mantle.check`, `python -m mantle.wirecap`, `python -m mantle.magic`, `python -m ulvro.fit`, `python -m ulvro.size`, `python -m ulvro.window`, `python -m ulvro.startup`, `python -m ulvro.trip` and `python -m ulvro.gain` print their usage with `-h` or `--help`, and refuse an unknown argument before they write anything. `mantle.sizing` is a library with no command, so `python -m mantle.sizing` prints a line saying so on stderr and exits 2 (with `-h` or `--help` it prints the line and exits 0). `python -m ulvro.size` writes its sizes file under a temporary name and moves it into place, so a failed write leaves no file and an older one unchanged. A `--to FILE` that cannot be written (a folder, a path through a file, or a folder that cannot be made or written) stops the command with exit 1 and a message naming it before any balance is sought, and an empty FILE or one ending in `/` is refused with exit 2. `python -m ulvro.window` checks its arguments, the sizes of every point and its `--report FILE` in the same way before the first run. A plan or corner named twice or not known, a `--unit` that is not a finite width, and an empty report name exit 2, and sizes that cannot be drawn or a report that cannot be written exit 1 with the message of the sizes reader or the report's path. A cached `figures.json` that cannot be read is not trusted, and its point is run again.
