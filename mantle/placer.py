@@ -5,6 +5,10 @@ from functools import lru_cache
 
 SEARCH_LIMIT = 200_000  # arrangements tried for counts that cannot be mirrored
 
+# The order of a mirrored row is sought one unit of the half row at a time, by recursion, so that about
+# 1,000 units exceed Python's recursion limit, and its time grows about as the fourth power of the counts.
+UNITS_MOST = 256  # units in one placement
+
 
 class PlacementError(ValueError):
     """Groups that the placer cannot arrange."""
@@ -56,6 +60,10 @@ def check(groups, rows):
             raise PlacementError(f"group {group.name!r} has {group.count!r} units: give a whole number from 1")
         if isinstance(group.width, bool) or not isinstance(group.width, int) or group.width <= 0:
             raise PlacementError(f"group {group.name!r} has a finger width of {group.width!r}: give nm above 0")
+    total = sum(group.count for group in groups)
+    if total > UNITS_MOST:
+        raise PlacementError(f"{total} units: the placer arranges at most {UNITS_MOST}, because it seeks a row's "
+                             "order one unit at a time and its time grows about as the fourth power of the counts")
     wired = [group.gate is not None for group in groups]
     if any(wired) and not all(wired):
         raise PlacementError("give the nets of every group or of none")

@@ -3,7 +3,7 @@ from fractions import Fraction
 import pytest
 
 from mantle.check import least_offset
-from mantle.placer import SEARCH_LIMIT, Group, PlacementError, offsets, place
+from mantle.placer import SEARCH_LIMIT, UNITS_MOST, Group, PlacementError, offsets, place
 from ulvro.stage import NETWORKS
 
 PITCH = 780  # gate pitch of a shared row at L = 0.5 um, nm
@@ -135,3 +135,18 @@ def test_refusals(groups, rows, message):
 def test_a_search_past_its_step_count_is_refused():
     with pytest.raises(PlacementError, match=f"more than the {SEARCH_LIMIT} steps"):
         place(groups_of(25, 13, 11))
+
+
+def wired_groups(*counts):
+    return [Group(name, count, 1000, f"g{name}", "vss", "x") for name, count in zip("abc", counts)]
+
+
+@pytest.mark.parametrize("counts", [(996, 2, 2), (2, 2, 253)], ids=["lopsided 1000", "one past the limit"])
+def test_more_units_than_the_placer_arranges_are_refused_with_the_reason(counts):
+    with pytest.raises(PlacementError, match=f"at most {UNITS_MOST}, because"):
+        place(wired_groups(*counts), 1, "vss")
+
+
+@pytest.mark.parametrize("counts", [(252, 2, 2), (2, 2, 252)])
+def test_lopsided_row_at_the_limit_is_placed(counts):
+    assert len(place(wired_groups(*counts), 1, "vss").rows[0]) == UNITS_MOST

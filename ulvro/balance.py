@@ -1,4 +1,3 @@
-import argparse
 import math
 import pathlib
 
@@ -82,17 +81,6 @@ def plan_sizes(sizes, plan, unit_um, ratio, fingers=None):
         found[name] = Device(name, units, found[name].fingers_per_unit, found[name].finger)
     source = f"plan {plan}, N unit {unit_um:g} um, N0:N1:N2 {':'.join(map(str, ratio))}"
     return Sizes(data_of(source, sizes.variant, sizes.stages, sizes.l, found), f"{plan} sizes of {sizes.origin}")
-
-
-def ratio_of(text):
-    """N0:N1:N2 from text such as 2:1:1, for a command's arguments."""
-    try:
-        found = tuple(int(part) for part in text.split(":"))
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"N0:N1:N2 must be three whole numbers, not {text!r}") from None
-    if len(found) != 3 or min(found) < 1:
-        raise argparse.ArgumentTypeError(f"N0:N1:N2 must be three whole numbers of at least 1, not {text!r}")
-    return found
 
 
 def unit_of(devices_):

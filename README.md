@@ -115,7 +115,7 @@ Finger width is a sizing variable, because the kit's width bins change the curre
 |---|---|---|---|---|
 | current per um | 2.38 nA | 1.47 nA | 0.62 nA | 0.60 nA |
 
-A file that is missing, unreadable, not UTF-8 or not JSON is reported once, with its path and the reason, by the netlist writer and by each cell that reads it. A file is refused, with its path, the key and the rule, when a key is missing or unknown, a number is a string or a fraction where a count belongs, the stage count is even or under 3, a finger width or L is not positive, a finger is under 0.42 um (`difftap.2`) or off the 5 nm grid, or L is under 0.35 um (`poly.1b`). A pfet under 3.36 um in all is drawn, with the warning described under The classic stage. Every plan that the sizes file can hold is placed (see Matched arrays below). A row with at most one device of odd finger count is a mirror image with every device on the centre. Other counts, such as 2:1:1 fingers, are placed by a search for the least offset, with every finger on its own island, and a row of fingers of unequal width breaks its diffusion wherever the width changes. Counts whose search exceeds the placer's step count (25:13:11 fingers is one) are refused with the counts.
+A file that is missing, unreadable, not UTF-8 or not JSON is reported once, with its path and the reason, by the netlist writer and by each cell that reads it. A file is refused, with its path, the key and the rule, when a key is missing or unknown, a number is a string or a fraction where a count belongs, the stage count is even or under 3, a finger width or L is not positive, a finger is under 0.42 um (`difftap.2`) or off the 5 nm grid, or L is under 0.35 um (`poly.1b`). A finger wider than 1010 um (where the widest bin of the kit's lvt models ends) and a network row of more than 256 fingers are refused too, and the placer itself arranges at most 256 units, because it seeks a mirrored row's order one unit at a time, by recursion. A pfet under 3.36 um in all is drawn, with the warning described under The classic stage. Every plan that the sizes file can hold is placed (see Matched arrays below). A row with at most one device of odd finger count is a mirror image with every device on the centre. Other counts, such as 2:1:1 fingers, are placed by a search for the least offset, with every finger on its own island, and a row of fingers of unequal width breaks its diffusion wherever the width changes. Counts whose search exceeds the placer's step count (25:13:11 fingers is one) are refused with the counts.
 
 An optional `overrides` entry gives one stage's devices of its own, under the same rules:
 
