@@ -127,7 +127,7 @@ That stage is then drawn as its own cell (`st_stage_7`) with its own schematic, 
 
 `mantle.sizing` holds the reference's limits of a ring in weak inversion as sympy expressions, the ACM weak-inversion current, and its fit to simulated currents. `ulvro/acm_lvt_tt.json` is the fitted table of the kit's lvt devices at each finger width that the stage draws, written by `python -m ulvro.fit` from `benches/acm_fit_nfet.sp` and `benches/acm_fit_pfet.sp`. `python -m ulvro.size VARIANT` prints the N unit at which the stage's networks balance at 60 mV for each P finger plan, from the fitted model and from the drawn stage's trip point in ngspice, and `--write PLAN` writes a sizes file at one of them. `doc/sizing.md` gives the figures and the method.
 
-`benches/startup.sp` is the start-up bench that signoff runs (the `startup` bench of `signoff/ulvro.toml`): a ramped supply, a fixed 100 pA, 10 us kick into `o1`, and a transient run in segments that ends once every ring net has crossed VDD/2 twelve times with one pulse running round the ring, or at 400 ms. Its post script, `python -m ulvro.startup`, prints `swing_ratio`, `started`, `pulses`, `freq_hz`, `supply_ua` and `freq_agree_pct` from the waveform. `python -m ulvro.window` runs the same bench over the N unit of each P finger plan at 150 mV and the five corners, and bisects the edges of the start window. The classic ring's 60 mV balance lies under its start window in every plan tried, so it sits at the centre of its widest window (77.0 to 139.2 um, N0:N1:N2 = 1:1:1). The bulk-driven ring's balance lies inside its window, and it sits there.
+`benches/startup.sp` is the start-up bench that signoff runs (the `startup` bench of `signoff/ulvro.toml`): a ramped supply, a fixed 100 pA, 10 us kick into `o1`, and a transient run in segments that ends once every ring net has crossed VDD/2 twelve times with one pulse running round the ring, or at 400 ms. Its post script, `python -m ulvro.startup`, prints `swing_ratio`, `started`, `pulses`, `freq_hz`, `supply_ua` and `freq_agree_pct` from the waveform. A mismatch sample can come up with three pulses running round the ring, and the bench measures it only once it runs with one (`doc/benches.md`, Higher modes at start). `tests/test_startup_modes.py` runs such a sample, seed 612320006, on the extracted classic ring of the `st` run. `python -m ulvro.window` runs the same bench over the N unit of each P finger plan at 150 mV and the five corners, and bisects the edges of the start window. The classic ring's 60 mV balance lies under its start window in every plan tried, so it sits at the centre of its widest window (77.0 to 139.2 um, N0:N1:N2 = 1:1:1). The bulk-driven ring's balance lies inside its window, and it sits there.
 
 `benches/trip.sp` and `benches/gain.sp` are the trip and gain benches (the `trip` and `gain` benches of `signoff/ulvro.toml`). Each breaks the loop at `o6` with a source that forces it, and measures stage 7 in place, loaded by stage 8. `o6` ramps from 0 to VDD in 100 s and back in 100 s, in time steps of at most 100 ms, so each direction is a sweep in steps of at most VDD/1000. `python -m ulvro.trip` prints `offset_mv`, the balance point of the ramp up (where `o7` equals `o6`) minus VDD/2, and `hysteresis_mv` when the two directions balance more than two steps apart. `benches/gain.sp` also runs an `.ac` point at 1 Hz at that balance, and `python -m ulvro.gain` prints `gain_dc` (the slope between the points of the ramp up either side of the balance and at least half a step from it), `gain_ac`, `gain_agree_pct`, `gain_sense`, the phase and the step. The sweep is a slow ramp and not a `.dc` sweep, because signoff runs ngspice in HSPICE compatibility, where a `.dc` sweep solves every point from a cold start, and the bulk-driven ring's broken loop has unstable equilibria near its balance that cold starts land on. Two decks that no signoff bench runs go with them, each run by a test of its own. `benches/gain_dc.sp` takes the classic ring's slope at the balance by `.dc` sweeps, which must lie within 1% of the ramp's `gain_dc` (`tests/test_gain_dc.py`), and `benches/schmitt_dc.sp` sweeps a plain Schmitt trigger by `.dc` with and without `ngbehavior=hsa` (`tests/test_schmitt_dc.py`). `doc/benches.md` describes each bench and gives its figures.
 
