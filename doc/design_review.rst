@@ -188,7 +188,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - ``mosfet_range_test`` with only pfet cases failed signoff LVS: its typed schematic listed ``vdd`` and ``vss``, and the layout drew the ``vss`` bus only when an nfet was present. The cell's port list in ``signoff/ulvro-st.cells.toml`` was extended by hand, so a new case failed LVS on port order until it was edited.
      - medium
      - The schematic and the layout list ``vdd`` only with a pfet and ``vss`` only with an nfet, and the layout labels its ports in the schematic's order. The cells file gives no port list for the cell (a list is optional for an analog cell), so the typed schematic decides the order.
-     - ``tests/test_mosfet_range.py::test_layout_labels_exactly_the_schematics_ports`` types and draws a pfet-only, an nfet-only and a mixed case file with a new case, and compares the labelled ports, their order and the ring nets with the schematic. ``test_range_cells_port_order_is_left_to_its_schematic`` holds the cells files without a port list for the cell. Signoff DRC and LVS of the committed range cell (47 devices and 38 ports) run in every CI run. The pfet-only and nfet-only files were compared by KLayout in the test, not run through signoff LVS.
+     - ``tests/test_mosfet_range.py::test_layout_labels_exactly_the_schematics_ports`` types and draws a pfet-only, an nfet-only and a mixed case file with a new case, and compares the labelled ports, their order and the ring nets with the schematic. ``test_range_cells_port_order_is_left_to_its_schematic`` holds the cells files without a port list for the cell. Signoff DRC and LVS of the committed range cell (47 devices and 38 ports) run in every CI run. Outside CI, ``signoff run signoff/ulvro.toml -D variant=st --only drc,lvs`` passed DRC and LVS on scratch copies of 10dc242 whose cases file held only the first four pfet cases, and only the first four nfet cases, of the committed file.
    * - S16
      - ``python -m mantle.check`` passed a record whose ``guard`` list was empty as NOT APPLICABLE, so a record whose ring was dropped could not be told apart from an array without one.
      - medium
