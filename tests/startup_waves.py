@@ -51,11 +51,12 @@ def write_run(folder, period=1e-3, end=8e-3, step=5e-6, swings=None, order=None,
               counts_change=None, phases=None, t0=T0, higher=None):
     """Write startup.dat and startup.meas for a ring of 13 nets, each with its own swing, into folder.
 
-    The count starts at t1, the first sample after t0 with a single pulse. The stop takes every step whose
-    later sample lies after t1, and the window's start each net's crossings whose interpolated time lies
-    after t1, as the deck's stop and its .meas count them. With higher = (until, pulses) the ring runs in
-    that mode, at pulses times the frequency, before the time until; a window without a single pulse is
-    dropped as the deck drops it, here at the end of the run.
+    The count starts at t1, at first t0. The stop takes every step whose later sample lies after t1, and the
+    window starts at the crossing in each net's sixth such step. With higher = (until, pulses) the ring runs
+    in that mode, at pulses times the frequency, before the time until. A window is kept as the deck keeps
+    it, with one pulse at or before its start and in it; otherwise t1 becomes the first sample with one
+    pulse after the window's start, with the whole waveform in view where the deck sees a segment at a
+    time.
     """
     swings = swings or {}
     phases = phases or {}
@@ -80,22 +81,26 @@ def write_run(folder, period=1e-3, end=8e-3, step=5e-6, swings=None, order=None,
 
     level = VDD / 2
     pairs = pair_counts(waves, level, len(times))
-    t1 = next((t for t, count in zip(times, pairs) if t > t0 and count == 1), times[-1])
-    found = {net: crossing_times(times, waves[net], level, t1) for net in NETS}
-    least = min(COUNT, min(len(found[net]) for net in NETS))
-    counts = {"t0": t0, "count": COUNT, "window": WINDOW, "cap": CAP, "tend": times[-1], "vh": level, "t1": t1,
-              "least": least}
-    if least >= COUNT:
+    counts = {"t0": t0, "count": COUNT, "window": WINDOW, "cap": CAP, "tend": times[-1], "vh": level}
+    t1 = t0
+    while True:
+        found = {net: crossing_times(times, waves[net], level, t1) for net in NETS}
+        least = min(COUNT, min(len(found[net]) for net in NETS))
+        if least < COUNT:
+            break
         tw = max(found[net][WINDOW - 1][0] for net in NETS)
+        before = any(t0 < t <= tw and count == 1 for t, count in zip(times, pairs))
         pulses = min(count for t, count in zip(times, pairs) if t >= tw)
-        if pulses == 1:
+        if before and pulses == 1:
             rises = [t for t, rising in found["o1"] if rising and t >= tw]
-            counts["tw"] = tw
-            counts["pulses"] = pulses
-            counts["freq_meas"] = 2 / (rises[2] - rises[0])
-        else:
-            counts["t1"] = times[-1]
-            counts["least"] = 0
+            counts.update(t1=t1, least=least, tw=tw, pulses=pulses, freq_meas=2 / (rises[2] - rises[0]))
+            break
+        t1 = next((t for t, count in zip(times, pairs) if t > tw and count == 1), None)
+        if t1 is None:
+            t1, least = times[-1], 0
+            break
+    counts.setdefault("t1", t1)
+    counts.setdefault("least", least)
     counts.update(counts_change or {})
     text = "".join(f"{name} {value}\n" if isinstance(value, str) else f"{name} {value:.9g}\n"
                    for name, value in counts.items() if value is not None)

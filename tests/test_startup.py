@@ -223,12 +223,33 @@ def test_three_pulses_before_one_delay_the_window_until_one(tmp_path):
     assert found["freq_hz"] == pytest.approx(1000, rel=1e-3)
 
 
-def test_three_pulses_before_one_counted_from_t0_fail(tmp_path):
+def test_three_pulses_before_one_counted_from_a_sample_in_three_pulses_fail(tmp_path):
     counts = write_run(tmp_path, end=12e-3, higher=(3e-3, 3))
     write_run(tmp_path, end=12e-3, higher=(3e-3, 3), counts_change={"t1": 25e-6})
     with pytest.raises(StartupError, match="where the waveform holds 3 pulses"):
         measure(tmp_path)
     assert counts["t1"] >= 3e-3
+
+
+@pytest.mark.parametrize("until, message", [(0.5e-3, None), (1.6e-3, "before the ring first ran with one pulse")],
+                         ids=["one pulse before the window", "three pulses at its start"])
+def test_window_counted_from_the_kick_must_start_after_one_pulse(tmp_path, until, message):
+    # in three pulses until 0.5 ms the kick's count reaches its sixth crossing at about 2 ms, after the mode
+    # drops to one; in three pulses until 1.6 ms it reaches it at about 1 ms, in three pulses
+    ring = tmp_path / "ring"
+    ring.mkdir()
+    write_run(ring, end=12e-3, higher=(until, 3))
+    waves = startup.read_waves(ring / "startup.dat")
+    found = {net: crossings(waves["time"], waves[net], VDD / 2, 20e-6) for net in NETS}
+    tw = max(found[net][5][0] for net in NETS)
+    rises = [t for t, sense in found["o1"] if sense > 0 and t >= tw]
+    write_run(tmp_path, end=12e-3, higher=(until, 3), counts_change={
+        "t1": 20e-6, "least": 12, "tw": tw, "pulses": 1, "freq_meas": 2 / (rises[2] - rises[0])})
+    if message:
+        with pytest.raises(StartupError, match=message):
+            measure(tmp_path)
+    else:
+        assert measure(tmp_path)["pulses"] == 1
 
 
 def test_ring_in_three_pulses_at_the_cap_is_reported_in_that_mode_and_not_started(tmp_path, capsys):
@@ -269,7 +290,7 @@ def test_pulses_of_deck_and_waveform_that_disagree_fail(tmp_path, given, held):
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"t1": 10e-6}, "after t0"),
+    ({"t1": 10e-6}, "the count starts at t0"),
     ({"t1": 1.0001e-3}, "no sample of the waveform"),
     ({"t1": None}, "has no t1"),
     ({"t1": "soon"}, "not a number"),

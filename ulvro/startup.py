@@ -72,7 +72,7 @@ def figures(counts, waves):
 
     try:
         pairs = pulse_count(waves, level)
-        single = first_single(time, pairs, counts)
+        single = count_start(time, pairs, counts)
         found = {net: crossings(time, waves[net], level, single) for net in NETS}
         least = min(count, min(len(found[net]) for net in NETS))
         if least != counts["least"]:
@@ -86,6 +86,8 @@ def figures(counts, waves):
             start = max(found[net][window - 1][0] for net in NETS)
             if abs(start - counts["tw"]) > TW_AGREEMENT * time[-1]:
                 raise StartupError(f"the deck's window starts at {counts['tw']:g} s, the waveform's at {start:g} s")
+            if not (pairs[(time > counts["t0"]) & (time <= start)] == 1).any():
+                raise StartupError(f"the deck's window starts at {start:g} s, before the ring first ran with one pulse")
         else:
             start = time[-1] * (1 - STUCK_WINDOW)
         pulses = int(pairs[time >= start].min())
@@ -104,9 +106,11 @@ def figures(counts, waves):
     return result
 
 
-def first_single(time, pairs, counts):
-    """The deck's t1, checked: a sample after t0 with one pulse, or the run's end when it found none."""
+def count_start(time, pairs, counts):
+    """The deck's t1, checked: the kick, a sample after it with one pulse, or the run's end when it has none."""
     t1 = counts["t1"]
+    if t1 == counts["t0"]:
+        return t1
     if abs(t1 - time[-1]) <= SAMPLE_AGREEMENT * time[-1]:
         return float(time[-1])
     index = int(numpy.argmin(abs(time - t1)))
@@ -114,7 +118,7 @@ def first_single(time, pairs, counts):
         raise StartupError(f"the deck counts crossings from {t1:g} s, which is no sample of the waveform")
     if not time[index] > counts["t0"] or pairs[index] != 1:
         raise StartupError(f"the deck counts crossings from {t1:g} s, where the waveform holds {pairs[index]} pulses"
-                           f" (the count starts after t0 = {counts['t0']:g} s, at one pulse)")
+                           f" (the count starts at t0 = {counts['t0']:g} s, or after it at one pulse)")
     return float(time[index])
 
 

@@ -16,7 +16,9 @@ The bench and its post script are described in `doc/sizing.md` (the start-window
 
 A ring of thirteen inverting stages can also run with three (or five) pulses going round it at once, at about three times the fundamental frequency. We count the pulses at each sample as the neighbouring ring net pairs that sit on the same side of VDD/2. The count is odd, 1 in the fundamental mode and 3 in the next. It also reads 3 for a moment in the fundamental mode, while an edge is between two stages and the next stage crosses VDD/2 before its input does. In the classic ring at sf this holds 70% of the time, in stretches of 1.3 ms between dips to 1 of about 0.5 ms (a run of the deck at aa6aab0 outside signoff, with signoff's deck header). In a higher mode the count falls to 1 only when two of its pulses meet and vanish together, which ends that mode.
 
-The deck therefore counts crossings from t1, the first sample after the kick at which the count is 1. The window starts at the sixth crossing after t1 on the last net to make it, and must hold a sample at which the count is 1. A window without one is dropped, and the count starts again at the next sample with one pulse, so the run goes on, still counted in crossings, until the ring runs in its fundamental mode or reaches the cap. `pulses` is the least count in the window. A ring still in a higher mode at the cap prints `pulses` of 3 or more and `started = 0`, and no frequency or agreement.
+The deck counts crossings from t1, the kick at first, and the window starts at the sixth crossing after t1 on the last net to make it. The window is kept only when the count has read 1 at some sample after the kick and at or before the window's start, and reads 1 at some sample of the window, so that the ring ran in its fundamental mode before the window began and still does in it. Otherwise the window is dropped, and t1 becomes the first sample with one pulse after the dropped window's start. The run goes on, still counted in crossings, until a window is kept or the run reaches the cap. `pulses` is the least count in the window. A ring still in a higher mode at the cap prints `pulses` of 3 or more and `started = 0`, and no frequency or agreement. A ring that starts in its fundamental mode keeps its first window, so its run is as long as before.
+
+A first form of this deck (aa6aab0) counted from the first sample with one pulse in every run. It lengthened the slow runs by the time the ring takes to settle, 25 ms of 166 ms at sf, and it took the window's start by a `.meas` whose `td` held t1 to six digits only, so that a count could start one crossing late. The bulk-driven ring's signoff run then refused its fs run and 8 of its 40 tt samples with the post script's window check. The deck now finds the window's start on the steps that its stop counts.
 
 Before aa6aab0 the count started at the kick. Mismatch sample 612320006 of a fresh draw (`signoff sim signoff/ulvro.toml startup trip --corner tt --samples 40 --seed 20261232`) came up with three pulses, and the bench printed `freq_hz = 1719.03` and `supply_ua = 0.00655` from a window in that mode. Two of the 40 samples that CI runs do the same:
 

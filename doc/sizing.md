@@ -84,18 +84,18 @@ The figures were printed by `python -m ulvro.size st` and `python -m ulvro.size 
 
 ## The start-up bench
 
-`benches/startup.sp` is the `startup` bench of `signoff/ulvro.toml`, and the window study below runs the same deck. VDD ramps from 0 in 10 us with every ring net at 0, and a 100 pA, 10 us current pulse into `o1` after the ramp stands for noise, the same at every corner and sample. The transient runs in segments of 2 ms (1/200 of its cap). After each segment the control block counts, on every ring net, the steps across VDD/2 from t1, the first sample after the kick at which exactly one pair of neighbouring ring nets sits on the same side of VDD/2 (one pulse running round the ring). The run ends once every net has twelve and the window holds a sample with one pulse, or at the cap of 400 ms. A window without such a sample is dropped, and the count starts again at the next sample with one pulse (see `doc/benches.md`, Higher modes at start). A first pass takes steps of at most 4 us. A ring that makes its crossings runs again from the start with steps of at most 2 us, and that waveform is measured. At 20 us a 4 kHz bulk-driven ring came out up to 5% slow and its two frequency estimates 1.2% apart, and a first pass at 20 us took five times the Newton iterations of one at 4 us on the bulk-driven ring. The deck writes every ring net, VDD and its current with `wrdata`, and its counts and `.meas` frequency to a file of its own.
+`benches/startup.sp` is the `startup` bench of `signoff/ulvro.toml`, and the window study below runs the same deck. VDD ramps from 0 in 10 us with every ring net at 0, and a 100 pA, 10 us current pulse into `o1` after the ramp stands for noise, the same at every corner and sample. The transient runs in segments of 2 ms (1/200 of its cap). After each segment the control block counts, on every ring net, the steps across VDD/2 from t1, the kick at first. The run ends once every net has twelve and the window runs with one pulse, or at the cap of 400 ms. One pulse runs round the ring where exactly one pair of neighbouring ring nets sits on the same side of VDD/2. A window is kept when this held at some sample after the kick and at or before its start, and holds at some sample in it; otherwise it is dropped, and t1 becomes the first sample with one pulse after its start (see `doc/benches.md`, Higher modes at start). The run takes steps of at most 2 us. At 20 us a 4 kHz bulk-driven ring came out up to 5% slow and its two frequency estimates 1.2% apart. Until the commit that brought in the pulse count, a first pass at 4 us found whether the ring made its crossings before the measured run at 2 us started from the beginning; a started ring's figures came from the second run alone, so dropping the first pass changed none of them and took about a third off each run (the classic ring at sf: 240.8 against 157.6 CPU-s, tend 162 ms, in runs outside signoff on one core of this machine). A ring that never makes its crossings now runs to the cap at 2 us, about twice the time of its old first pass. The deck writes every ring net, VDD and its current with `wrdata`, and its counts and `.meas` frequency to a file of its own.
 
 `python -m ulvro.startup`, the bench's post script, reads both files and prints:
 
 - `swing_ratio`: the least peak-to-peak swing over the 13 ring nets in the window, over VDD. The window runs from the time at which the last net makes its sixth crossing after t1 to the end. For a ring that never made its crossings, it is the last 40% of the run.
-- `started`: 1 only when every net made its twelve crossings, the window holds one pulse and `swing_ratio` is at least 0.6.
+- `started`: 1 only when every net made its twelve crossings, the window runs with one pulse and `swing_ratio` is at least 0.6.
 - `pulses`: the least number of neighbouring ring net pairs on the same side of VDD/2 at any sample of the window, 1 in the fundamental mode. A ring still in a higher mode at the cap prints 3 or more here and `started = 0`, with no frequency.
 - `supply_ua`: the time average of the supply current over the window.
 - `freq_hz`: the deck's `.meas` frequency, two periods of `o1` from the window's start. Printed only for a ring that started.
 - `freq_agree_pct`: that frequency against a numpy estimate from every rising crossing of `o1` in the window, in percent. Printed only for a ring that started.
 
-The post script recounts the pulses and the crossings from the waveform and fails when t1, its count, the window's start, the window's pulses or VDD/2 differ from the deck's, or when t1 is not a sample after the kick with one pulse. A missing file, a garbled line or a value that is not a number fails it with an error, never a 0 (`tests/test_startup.py`). The deck's stop counts a step across VDD/2 whose later sample lies after t1, and its `.meas` counts a crossing after t1 by its interpolated time. Since t1 is a sample, the two counts are the same. `tests/test_window.py` runs the bench once on the classic ring at tt and holds `freq_hz`, `swing_ratio` and `freq_agree_pct` to a plain reading of the same waveform: the period from two rising crossings of VDD/2 on `o7`, and the least peak-to-peak over the nets. A `.meas` frequency off by a factor of 2 either way gives `freq_agree_pct` of 50 or 100, over the row's 1%.
+The post script recounts the pulses and the crossings from the waveform and fails when t1, its count, the window's start, the window's pulses or VDD/2 differ from the deck's, when t1 is neither the kick nor a sample after it with one pulse, or when the window starts before the first sample with one pulse. A missing file, a garbled line or a value that is not a number fails it with an error, never a 0 (`tests/test_startup.py`). The deck's stop counts a step across VDD/2 whose later sample lies after t1, and the window's start is the interpolated crossing in each net's sixth such step, read the same way by the post script. `tests/test_window.py` runs the bench once on the classic ring at tt and holds `freq_hz`, `swing_ratio` and `freq_agree_pct` to a plain reading of the same waveform: the period from two rising crossings of VDD/2 on `o7`, and the least peak-to-peak over the nets. A `.meas` frequency off by a factor of 2 either way gives `freq_agree_pct` of 50 or 100, over the row's 1%.
 
 ## The start window
 
