@@ -28,9 +28,9 @@ Before aa6aab0 the count started at the kick. Mismatch sample 612320006 of a fre
 | 34 | 4.93 ms | 1570.70 | 4.933 ms | 521.94 | 18.0 ms |
 | 612320006 | 4.32 ms | 1719.03 (from the draw above) | 4.323 ms | 519.66 | 16.0 ms |
 
-The old deck's figures of samples 15 and 34 come from runs of the deck of bd9c76d with signoff's header and seed, outside signoff. The times at which three pulses end come from runs of the same samples to 100 ms with steps of at most 2 us, also outside signoff; they dropped to one pulse and stayed there until 100 ms. The other figures come from `signoff sim signoff/ulvro.toml startup --corner tt` at aa6aab0, and the third row from the same deck on seed 612320006 outside signoff. `tests/test_startup_modes.py` runs that sample on the extracted classic ring in every CI run, and holds three pulses from 1 ms to t1, t1 between 4 and 6 ms, and one pulse, a start and 480 to 560 Hz in the window.
+The old deck's figures of samples 15 and 34 come from runs of the deck of bd9c76d with signoff's header and seed, outside signoff. The times at which three pulses end come from runs of the same samples to 100 ms with steps of at most 2 us, also outside signoff; they dropped to one pulse and stayed there until 100 ms. The other figures come from `signoff sim signoff/ulvro.toml startup --corner tt` at 9e5dcd4 (the same t1, frequencies and run ends as at aa6aab0), and the third row from the deck of 9e5dcd4 on seed 612320006 outside signoff, with signoff's header. `tests/test_startup_modes.py` runs that sample on the extracted classic ring in every CI run, and holds three pulses from 1 ms to t1, t1 between 4 and 6 ms, and one pulse, a start and 480 to 560 Hz in the window.
 
-In that run, 2 of CI's 40 samples (5%) came up in the three-pulse mode, for 4.8 and 7.8 ms after the first time the count read 3. In the other 38 the count falls from 13 (every net low after the ramp) through 3 to 1 within 0.125 to 1.249 ms of the start, and holds 3 for at most 1.05 ms on the way (sample 30), about half a fundamental period. All 40 started in the fundamental mode at 499.5 to 544.5 Hz. A sample in a higher mode costs a longer run, here 6 and 8 ms of simulated time more than the 12 ms of the others.
+In the run at aa6aab0, whose waveforms the pulse count was read from, 2 of CI's 40 samples (5%) came up in the three-pulse mode, for 4.8 and 7.8 ms after the first time the count read 3. In the other 38 the count falls from 13 (every net low after the ramp) through 3 to 1 within 0.125 to 1.249 ms of the start, and holds 3 for at most 1.05 ms on the way (sample 30), about half a fundamental period. All 40 started in the fundamental mode at 499.5 to 544.5 Hz. A sample in a higher mode costs a longer run, here 6 and 8 ms of simulated time more than the 12 ms of most others. At 9e5dcd4, 38 samples keep the window counted from the kick, and 15 and 34 count again from 8.013 and 4.933 ms.
 
 ## Trip and gain
 
