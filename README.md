@@ -100,7 +100,7 @@ The reach was compared with Magic's `drc(full)` style on devices drawn in their 
 
 ### The range cell
 
-`mosfet_range_test` holds the fixed configurations of `tests/cases/mosfet_range.json`, from one 0.42 um finger to four fingers of 27.5 um, odd and even counts, shared and unshared. Two rows need tap columns. One is a pfet of ten shared 31.58 um fingers of L = 3.38 um, which failed LU.3 at five places before tap columns were drawn. The other is an nfet of fourteen unshared 30 um fingers of L = 2 um, which fails LU.2 at twelve places without them. Each gets two columns. Each device sits in its own guard ring with its own drain, gate and source ports (`d1`, `g1`, `s1` and so on), and its dummies are tied to its source. The nfet rings are joined to `vss` under the cell and the pfet rings to `vdd` over it. The schematic, `netlists/st/mosfet_range_test.spice`, is typed from the same cases file by `python cells/mosfet_range_test.py`, which `make` runs, so a new case is judged by LVS with no edit of the schematic. The cell passes signoff DRC, LVS and PEX with 47 devices, and signoff's `mosfet_range_test.area_um2` is 6265.2 um² (`signoff run signoff/ulvro.toml -D variant=st` in CI at 0cf405a).
+`mosfet_range_test` holds the fixed configurations of `tests/cases/mosfet_range.json`, from one 0.42 um finger to four fingers of 27.5 um, odd and even counts, shared and unshared. Two rows need tap columns. One is a pfet of ten shared 31.58 um fingers of L = 3.38 um, which failed LU.3 at five places before tap columns were drawn. The other is an nfet of fourteen unshared 30 um fingers of L = 2 um, which fails LU.2 at twelve places without them. Each gets two columns. Each device sits in its own guard ring with its own drain, gate and source ports (`d1`, `g1`, `s1` and so on), and its dummies are tied to its source. The nfet rings are joined to `vss` under the cell and the pfet rings to `vdd` over it, and the cell lists `vss` only when it holds an nfet and `vdd` only when it holds a pfet. The schematic, `netlists/st/mosfet_range_test.spice`, is typed from the same cases file by `python cells/mosfet_range_test.py`, which `make` runs, and the layout labels its ports in the schematic's order. `signoff/ulvro-st.cells.toml` gives no port list for the cell, so a new case is judged by LVS with no edit of the schematic or the cells file. The cell passes signoff DRC, LVS and PEX with 47 devices, and signoff's `mosfet_range_test.area_um2` is 6265.2 um² (`signoff run signoff/ulvro.toml -D variant=st` in CI at 0cf405a).
 
 ## The sizes file
 
