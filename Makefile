@@ -41,7 +41,8 @@ mag: all
 	@$(EXPORT)
 
 # Signoff judges the Magic export first and the GDS after it, because each run empties build/signoff/NAME and
-# one test compares a ring net of the GDS run's extracted netlist with a hand calculation.
+# one test compares a ring net of the GDS run's extracted netlist with a hand calculation. The tests read the
+# classic ring's run alone, so they start when it ends, beside the rest of the bulk-driven ring's run.
 check: all
 	@mkdir -p build; \
 	status=0; \
@@ -52,12 +53,14 @@ check: all
 			>build/signoff-mag-$$variant.txt 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	pids=""; \
+	pids=""; classic=""; \
 	for variant in $(VARIANTS); do \
-		signoff run signoff/ulvro.toml -D variant=$$variant >build/signoff-$$variant.txt 2>&1 & pids="$$pids $$!"; \
+		signoff run signoff/ulvro.toml -D variant=$$variant >build/signoff-$$variant.txt 2>&1 & \
+		if [ $$variant = st ]; then classic=$$!; else pids="$$pids $$!"; fi; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ -n "$$classic" ]; then wait $$classic || status=1; fi; \
 	$(PY) -m pytest -q || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	$(MAKE) --no-print-directory placement || status=1; \
 	echo "signoff/pending:"; \
 	sed '/^#/d;/^$$/d' signoff/pending; \

@@ -4,10 +4,12 @@ Start-up of the ulvro ring from a ramped supply, with a fixed kick into o1
 * 100 pA, 10 us current pulse into o1 stands for noise, the same at every corner and sample. The run
 * goes on in segments of 1/200 of the cap until every ring net has crossed VDD/2 twelve times in the
 * fundamental mode, or until the cap of 400 ms, which holds those crossings at the slowest corner of the
-* window study. Time steps are at most 2 us (at 20 us, about 12 steps to a period, a 4 kHz ring came out up
-* to 5% slow, and its two frequency estimates 1.2% apart). A first pass at 4 us, which only found whether
-* the ring made its crossings before this one ran from the start, took a third of the CPU time of a
-* started ring and is gone.
+* window study. A first pass with time steps of at most 4 us runs only until every net has crossed VDD/2
+* twice after the kick: a ring that does not by the cap ends there, and is measured on that waveform. A
+* ring that does runs again from the start with steps of at most 2 us, and that waveform gives the figures
+* (at 20 us, about 12 steps to a period, a 4 kHz ring came out up to 5% slow, and its two frequency
+* estimates 1.2% apart; a first pass at 20 us took five times the Newton iterations of one at 4 us on the
+* bulk-driven ring).
 *
 * A mismatch sample can come up with three pulses running round the ring at three times the frequency,
 * and drop to one pulse milliseconds later. The pulse count at a sample is the number of neighbouring
@@ -37,109 +39,128 @@ let count = 12
 let window = 6
 let cap = 400m
 let segment = cap / 200
-let tstep = cap / 200000
+let probe = 2
+let tstep = cap / 100000
+let pass = 0
 
-* SEGMENTS: COUNT THE CROSSINGS OF VDD/2 ON EVERY NET FROM T1 UNTIL EACH HAS ENOUGH AND THE WINDOW RUNS
-* WITH ONE PULSE
-let tnext = segment
-stop when time > $&tnext
-tran $&tstep $&cap
-let t1 = t0
-let tfrom = t0
-let waiting = 0
-let tw = 0
-let least = 0
-let pulses = 13
-let vh = 0
-let done = 0
-while done < 1
-  let vh = vecmax(v(vdd)) / 2
-  let n = length(time)
+* PASSES OF SEGMENTS: COUNT THE CROSSINGS OF VDD/2 ON EVERY NET FROM T1 UNTIL EACH HAS ENOUGH AND THE
+* WINDOW RUNS WITH ONE PULSE
+while pass < 2
+  let pass = pass + 1
+  let tnext = segment
+  delete all
+  stop when time > $&tnext
+  tran $&tstep $&cap
+  let t1 = t0
+  let tfrom = t0
+  let waiting = 0
+  let tw = 0
   let least = 0
+  let pulses = 13
+  let vh = 0
+  let done = 0
+  while done < 1
+    let vh = vecmax(v(vdd)) / 2
+    let n = length(time)
+    let least = 0
 
-  * pulse count at every sample
-  let h1 = v(o1) gt vh
-  let h2 = v(o2) gt vh
-  let h3 = v(o3) gt vh
-  let h4 = v(o4) gt vh
-  let h5 = v(o5) gt vh
-  let h6 = v(o6) gt vh
-  let h7 = v(o7) gt vh
-  let h8 = v(o8) gt vh
-  let h9 = v(o9) gt vh
-  let h10 = v(o10) gt vh
-  let h11 = v(o11) gt vh
-  let h12 = v(o12) gt vh
-  let h13 = v(o13) gt vh
-  let pairs = (h1 eq h2) + (h2 eq h3) + (h3 eq h4) + (h4 eq h5) + (h5 eq h6) + (h6 eq h7) + (h7 eq h8) + (h8 eq h9) + (h9 eq h10) + (h10 eq h11) + (h11 eq h12) + (h12 eq h13) + (h13 eq h1)
+    * pulse count at every sample
+    let h1 = v(o1) gt vh
+    let h2 = v(o2) gt vh
+    let h3 = v(o3) gt vh
+    let h4 = v(o4) gt vh
+    let h5 = v(o5) gt vh
+    let h6 = v(o6) gt vh
+    let h7 = v(o7) gt vh
+    let h8 = v(o8) gt vh
+    let h9 = v(o9) gt vh
+    let h10 = v(o10) gt vh
+    let h11 = v(o11) gt vh
+    let h12 = v(o12) gt vh
+    let h13 = v(o13) gt vh
+    let pairs = (h1 eq h2) + (h2 eq h3) + (h3 eq h4) + (h4 eq h5) + (h5 eq h6) + (h6 eq h7) + (h7 eq h8) + (h8 eq h9) + (h9 eq h10) + (h10 eq h11) + (h11 eq h12) + (h12 eq h13) + (h13 eq h1)
 
-  * after a dropped window, the count starts again at the first single pulse after its start
-  if waiting > 0
-    let single = (pairs eq 1) * (time gt tfrom)
-    let first = vecmin(vector(n) + n * (1 - single))
-    if first < n
-      let t1 = time[first]
-      let waiting = 0
-    end
-  end
-
-  * crossings after t1
-  if waiting < 1
-    let late = time[1,n-1] gt t1
-    let least = count
-    foreach net o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
-      let high = v($net) gt vh
-      let crossed = mean(abs(high[1,n-1] - high[0,n-2]) * late) * (n - 1)
-      if crossed < least
-        let least = crossed
-      end
-    end
-  end
-
-  * window from the sixth crossing after t1 on the last net to make it, found on the steps that the stop
-  * counts and interpolated in its step (a .meas td takes t1 to six digits only)
-  if least >= count
-    let tw = 0
-    let step = vector(n - 1)
-    foreach net o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
-      let wave = v($net)
-      let high = wave gt vh
-      let crossed = abs(high[1,n-1] - high[0,n-2]) * late
-      let sofar = avg(crossed) * (step + 1)
-      let at = vecmin(step + n * (sofar lt window - 0.5))
-      let tcross = time[at] + (time[at+1] - time[at]) * (vh - wave[at]) / (wave[at+1] - wave[at])
-      if tcross > tw
-        let tw = tcross
+    * after a dropped window, the count starts again at the first single pulse after its start
+    if waiting > 0
+      let single = (pairs eq 1) * (time gt tfrom)
+      let first = vecmin(vector(n) + n * (1 - single))
+      if first < n
+        let t1 = time[first]
+        let waiting = 0
       end
     end
 
-    * kept only with one pulse at a sample after the kick and at or before its start, and at a sample in it
-    let before = vecmax((pairs eq 1) * (time gt t0) * (time le tw))
-    let pulses = vecmin(pairs + 13 * (time lt tw))
-    let kept = 0
-    if before > 0
-      if pulses < 2
-        let kept = 1
+    * crossings after t1
+    if waiting < 1
+      let late = time[1,n-1] gt t1
+      let least = count
+      foreach net o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
+        let high = v($net) gt vh
+        let crossed = mean(abs(high[1,n-1] - high[0,n-2]) * late) * (n - 1)
+        if crossed < least
+          let least = crossed
+        end
       end
     end
-    if kept > 0
-      let done = 1
+
+    * the first pass only finds whether every net crosses VDD/2 probe times
+    if pass < 2
+      if least >= probe
+        let done = 1
+      end
     else
-      let tfrom = tw
-      let waiting = 1
-      let least = 0
+      * window from the sixth crossing after t1 on the last net to make it, found on the steps that the stop
+      * counts and interpolated in its step (a .meas td takes t1 to six digits only)
+      if least >= count
+        let tw = 0
+        let step = vector(n - 1)
+        foreach net o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
+          let wave = v($net)
+          let high = wave gt vh
+          let crossed = abs(high[1,n-1] - high[0,n-2]) * late
+          let sofar = avg(crossed) * (step + 1)
+          let at = vecmin(step + n * (sofar lt window - 0.5))
+          let tcross = time[at] + (time[at+1] - time[at]) * (vh - wave[at]) / (wave[at+1] - wave[at])
+          if tcross > tw
+            let tw = tcross
+          end
+        end
+
+        * kept only with one pulse at a sample after the kick and at or before its start, and at a sample in it
+        let before = vecmax((pairs eq 1) * (time gt t0) * (time le tw))
+        let pulses = vecmin(pairs + 13 * (time lt tw))
+        let kept = 0
+        if before > 0
+          if pulses < 2
+            let kept = 1
+          end
+        end
+        if kept > 0
+          let done = 1
+        else
+          let tfrom = tw
+          let waiting = 1
+          let least = 0
+        end
+      end
+    end
+
+    if time[n-1] > cap - segment / 2
+      let done = 1
+    end
+    if done < 1
+      let tnext = tnext + segment
+      delete all
+      stop when time > $&tnext
+      resume
     end
   end
-
-  if time[n-1] > cap - segment / 2
-    let done = 1
+  if pass < 2
+    if least < probe
+      break
+    end
   end
-  if done < 1
-    let tnext = tnext + segment
-    delete all
-    stop when time > $&tnext
-    resume
-  end
+  let tstep = cap / 200000
 end
 let tend = time[length(time)-1]
 if waiting > 0

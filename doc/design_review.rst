@@ -202,5 +202,5 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
    * - S18
      - A fresh mismatch draw of the extracted classic ring gave sample 612320006 with ``freq_hz = 1719.03`` and ``supply_ua = 0.00655``: its ring came up with three pulses, and the bench took its twelve crossings and its window in that mode. Samples 15 and 34 of the 40 that CI runs did the same, at 1614.07 and 1570.70 Hz.
      - high
-     - The deck counts the pulses at every sample as the neighbouring ring net pairs on the same side of VDD/2, counts crossings from the kick, and keeps a window only when the count read 1 at a sample after the kick and at or before its start and reads 1 at a sample in it. Otherwise it drops the window and counts again from the first sample with one pulse after its start, until a window is kept or the cap. The deck runs in one pass at 2 us: its old first pass at 4 us decided only whether the second ran, and took a third of each run's CPU time, which CI needed back to stay within its hour. The post script checks t1 and the window's pulses against the waveform, prints ``pulses``, and reports a ring still in a higher mode at the cap with its pulse count and ``started = 0``.
+     - The deck counts the pulses at every sample as the neighbouring ring net pairs on the same side of VDD/2, counts crossings from the kick, and keeps a window only when the count read 1 at a sample after the kick and at or before its start and reads 1 at a sample in it. Otherwise it drops the window and counts again from the first sample with one pulse after its start, until a window is kept or the cap. The first pass at 4 us now runs only until every net has crossed VDD/2 twice: it decides only whether the 2 us run goes ahead, and run to twelve crossings it took a third of each started ring's CPU time, which CI needed back to stay within its hour. The post script checks t1 and the window's pulses against the waveform, prints ``pulses``, and reports a ring still in a higher mode at the cap with its pulse count and ``started = 0``.
      - ``tests/test_startup_modes.py::test_sample_that_starts_with_three_pulses_is_measured_after_it_drops_to_one`` runs sample 612320006 on the extracted classic ring with signoff's header and start-up file, and holds three pulses from 1 ms to t1, t1 between 4 and 6 ms, and one pulse, a start and 480 to 560 Hz in the window (519.66 Hz in runs at aa6aab0 and 9e5dcd4). ``tests/test_startup.py`` holds a synthetic ring in three pulses before one (``test_three_pulses_before_one_delay_the_window_until_one``), the same counted from the kick (refused), a ring in three pulses at the cap (``pulses = 3``, not started, no frequency), a deck window in three pulses, deck and waveform pulses that disagree in both orders, a t1 before the kick, off the samples, missing or garbled, and the pulse count of fixed patterns. ``doc/benches.md`` (Higher modes at start) gives samples 15 and 34 before and after, and how often and how long the mode lasted over CI's 40 samples. A first form of the deck (aa6aab0) counted from the first sample with one pulse in every run, which lengthened the slow corners' runs, and took the window's start by a ``.meas`` whose ``td`` held t1 to six digits only, so a count could start one crossing late. The bulk-driven ring's signoff run refused 8 of its 40 tt samples and its fs run with the post script's window check. The deck now finds the window's start on the steps that its stop counts. ``test_window_counted_from_the_kick_must_start_after_one_pulse`` keeps a window counted from the kick after the mode drops and refuses one that starts in three pulses.

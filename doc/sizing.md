@@ -84,7 +84,7 @@ The figures were printed by `python -m ulvro.size st` and `python -m ulvro.size 
 
 ## The start-up bench
 
-`benches/startup.sp` is the `startup` bench of `signoff/ulvro.toml`, and the window study below runs the same deck. VDD ramps from 0 in 10 us with every ring net at 0, and a 100 pA, 10 us current pulse into `o1` after the ramp stands for noise, the same at every corner and sample. The transient runs in segments of 2 ms (1/200 of its cap). After each segment the control block counts, on every ring net, the steps across VDD/2 from t1, the kick at first. The run ends once every net has twelve and the window runs with one pulse, or at the cap of 400 ms. One pulse runs round the ring where exactly one pair of neighbouring ring nets sits on the same side of VDD/2. A window is kept when this held at some sample after the kick and at or before its start, and holds at some sample in it; otherwise it is dropped, and t1 becomes the first sample with one pulse after its start (see `doc/benches.md`, Higher modes at start). The run takes steps of at most 2 us. At 20 us a 4 kHz bulk-driven ring came out up to 5% slow and its two frequency estimates 1.2% apart. Until the commit that brought in the pulse count, a first pass at 4 us found whether the ring made its crossings before the measured run at 2 us started from the beginning; a started ring's figures came from the second run alone, so dropping the first pass changed none of them and took about a third off each run (the classic ring at sf: 240.8 against 157.6 CPU-s, tend 162 ms, in runs outside signoff on one core of this machine). A ring that never makes its crossings now runs to the cap at 2 us, about twice the time of its old first pass. The deck writes every ring net, VDD and its current with `wrdata`, and its counts and `.meas` frequency to a file of its own.
+`benches/startup.sp` is the `startup` bench of `signoff/ulvro.toml`, and the window study below runs the same deck. VDD ramps from 0 in 10 us with every ring net at 0, and a 100 pA, 10 us current pulse into `o1` after the ramp stands for noise, the same at every corner and sample. The transient runs in segments of 2 ms (1/200 of its cap). After each segment the control block counts, on every ring net, the steps across VDD/2 from t1, the kick at first. The run ends once every net has twelve and the window runs with one pulse, or at the cap of 400 ms. One pulse runs round the ring where exactly one pair of neighbouring ring nets sits on the same side of VDD/2. A window is kept when this held at some sample after the kick and at or before its start, and holds at some sample in it; otherwise it is dropped, and t1 becomes the first sample with one pulse after its start (see `doc/benches.md`, Higher modes at start). A first pass with steps of at most 4 us runs only until every net has crossed VDD/2 twice after the kick. A ring that does not by the cap ends there and is measured on that waveform. A ring that does runs again from the start with steps of at most 2 us, and that waveform is measured. At 20 us a 4 kHz bulk-driven ring came out up to 5% slow and its two frequency estimates 1.2% apart, and a first pass at 20 us took five times the Newton iterations of one at 4 us on the bulk-driven ring. Until the commit that brought in the pulse count, the first pass ran until every net had its twelve crossings, a third of a started ring's CPU time (the classic ring at sf: 240.8 CPU-s against 157.6 CPU-s for the 2 us run alone, tend 162 ms, in runs outside signoff on one core of this machine), and it gave none of a started ring's figures. The deck writes every ring net, VDD and its current with `wrdata`, and its counts and `.meas` frequency to a file of its own.
 
 `python -m ulvro.startup`, the bench's post script, reads both files and prints:
 
