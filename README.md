@@ -210,7 +210,7 @@ Then:
 | `make` | `.venv/`; for both variants, the stage, tile and ring schematics in `netlists/<variant>/` (tracked, so a changed sizes file shows in `git diff`), the layouts in `build/gds/<variant>/<cell>.gds` and the placement records in `build/records/<variant>/<cell>.json` |
 | `make mag` | the layouts as `make` does, then the Magic export of every cell in `build/mag/<variant>/`, with one run folder per cell in `build/mag-run/<variant>/` |
 | `make placement` | runs `python -m mantle.check` on every placement record with its GDS, and fails if any property fails |
-| `make check` | exports to Magic as `make mag` does and runs `signoff run signoff/ulvro.toml -D variant=<variant> -D view=mag --only drc,lvs` for both variants side by side, then `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then the tests (three of which read the `st` run: its extracted ring, the ramp of its gain bench, and the extracted ring swept by `.dc` against the run's `gain_dc`) and `make placement`, prints `signoff/pending` and all four signoff outputs, and prints the extracted capacitance of each ring net of `ulvro-st` with the least and the greatest |
+| `make check` | exports to Magic as `make mag` does and runs `signoff run signoff/ulvro.toml -D variant=<variant> -D view=mag --only drc,lvs` for both variants side by side, then `signoff run signoff/ulvro.toml -D variant=st` and `-D variant=stb` side by side, each whole, into `build/signoff/ulvro-<variant>/`, then the tests as soon as the `st` run ends, beside the rest of the `stb` run (four of them read the `st` run: its extracted ring, the ramp of its gain bench, the extracted ring swept by `.dc` against the run's `gain_dc`, and its start-up deck and header, run again on mismatch sample 612320006; none reads the `stb` run), then `make placement` once both runs have ended, prints `signoff/pending` and all four signoff outputs, and prints the extracted capacitance of each ring net of `ulvro-st` with the least and the greatest |
 
 The commands below are run from the project's root with the project's Python, `.venv/bin/python -m ...`, or as `python -m ...` after `. .venv/bin/activate`. `make` makes `.venv/` with klayout, sympy and the other pinned packages, which a machine's own Python may lack.
 
