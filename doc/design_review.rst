@@ -185,7 +185,7 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - The trip post script, and the gain post script through it, read the ramp with its time column and refuse a row whose time does not rise, with the file and the line.
      - ``tests/test_trip.py::test_ramp_written_from_200_s_down_to_0_fails_naming_the_file_and_line``, ``test_time_written_twice_fails_naming_the_file_and_line``, ``test_time_column_missing_fails`` and ``test_hysteresis_read_backwards_in_time_fails_and_forwards_has_its_sign``. The start-up post script's half of the finding (a waveform row written twice, named without its file and line) is ``tests/test_startup.py::test_waveform_row_written_twice_fails_naming_the_file_and_line``.
    * - S15
-     - ``mosfet_range_test`` with only pfet cases failed signoff LVS: its typed schematic listed ``vdd`` and ``vss``, and the layout drew the ``vss`` bus only when an nfet was present. The cell's port list in ``signoff/ulvro-st.cells.toml`` was extended by hand, so a new case failed LVS on port order until it was edited.
+     - ``mosfet_range_test`` with only pfet cases failed signoff LVS: its typed schematic listed ``vdd`` and ``vss``, and the layout drew the ``vss`` bus only when an nfet was present. The cell's port list in ``signoff/ulvro-st.cells.toml`` was a fixed list, not typed from the cases file, so a new case failed LVS on port order until the list was changed.
      - medium
      - The schematic and the layout list ``vdd`` only with a pfet and ``vss`` only with an nfet, and the layout labels its ports in the schematic's order. The cells file gives no port list for the cell (a list is optional for an analog cell), so the typed schematic decides the order.
      - ``tests/test_mosfet_range.py::test_layout_labels_exactly_the_schematics_ports`` types and draws a pfet-only, an nfet-only and a mixed case file with a new case, and compares the labelled ports, their order and the ring nets with the schematic. ``test_range_cells_port_order_is_left_to_its_schematic`` holds the cells files without a port list for the cell. Signoff DRC and LVS of the committed range cell (47 devices and 38 ports) run in every CI run. Outside CI, ``signoff run signoff/ulvro.toml -D variant=st --only drc,lvs`` passed DRC and LVS on scratch copies of 10dc242 whose cases file held only the first four pfet cases, and only the first four nfet cases, of the committed file.

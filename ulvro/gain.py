@@ -6,7 +6,7 @@ import sys
 from mantle.command import post_script
 from mantle.ngspice import NgspiceError, read_columns, read_values
 from mantle.transfer import TransferError, crossing, secant
-from ulvro.trip import FORCED, LEVEL_AGREEMENT, MEASURED, STEPS, SUPPLY, TripError, read_sweeps
+from ulvro.trip import FORCED, MEASURED, STEPS, SUPPLY, TripError, fine_step, read_sweeps, steady_supply
 
 AC = "gain.meas"
 AC_REQUIRED = ("bias", "out", "frequency", "re", "im")
@@ -80,19 +80,13 @@ def dc_reading(folder):
     except NgspiceError as error:
         raise TripError(str(error)) from None
     inputs, outputs, supplies = columns[FORCED], columns[MEASURED], columns[SUPPLY]
-    supply = supplies[0]
-    if not supply > 0:
-        raise TripError(f"{path}: the supply is {supply:g} V, not above 0")
-    if any(abs(value - supply) > LEVEL_AGREEMENT * supply for value in supplies):
-        raise TripError(f"{path}: the supply moves during the sweep, from {min(supplies):g} to {max(supplies):g} V")
-    for index, (low, high) in enumerate(zip(inputs, inputs[1:])):
-        if high - low > supply / STEPS * (1 + 1e-3):
-            raise TripError(f"{path}: step {index + 1} moves o6 by {high - low:g} V, more than VDD/{STEPS} "
-                            f"({supply / STEPS:g} V)")
     try:
+        supply = steady_supply(supplies, "sweep")
+        for index, (low, high) in enumerate(zip(inputs, inputs[1:])):
+            fine_step(index, high - low, supply, "sweep")
         balance = crossing(inputs, outputs)
         slope = secant(inputs, outputs, balance, supply / STEPS / 2)[0]
-    except TransferError as error:
+    except (TripError, TransferError) as error:
         raise TripError(f"{path}: {error}") from None
     return balance, slope
 

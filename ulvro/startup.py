@@ -72,12 +72,12 @@ def figures(counts, waves):
 
     try:
         pairs = pulse_count(waves, level)
-        single = count_start(time, pairs, counts)
-        found = {net: crossings(time, waves[net], level, single) for net in NETS}
+        t1 = count_start(time, pairs, counts)
+        found = {net: crossings(time, waves[net], level, t1) for net in NETS}
         least = min(count, min(len(found[net]) for net in NETS))
         if least != counts["least"]:
             raise StartupError(f"the deck counted {counts['least']:g} crossings on its quietest net after "
-                               f"{single:g} s, the waveform holds {least}")
+                               f"{t1:g} s, the waveform holds {least}")
         counted = least >= count
         if counted != ("tw" in counts):
             raise StartupError("the deck's .meas frequency is " + ("missing" if counted else "given") +

@@ -41,12 +41,8 @@ def halves(inputs, outputs, supplies):
         raise TripError("the ramp holds no point")
     kept = [0] + [k for k in range(1, len(inputs)) if inputs[k] != inputs[k - 1]]
     inputs, outputs, supplies = ([values[k] for k in kept] for values in (inputs, outputs, supplies))
-    supply = supplies[0]
-    if not supply > 0:
-        raise TripError(f"the supply is {supply:g} V, not above 0")
+    supply = steady_supply(supplies, "ramp")
     tolerance = LEVEL_AGREEMENT * supply
-    if any(abs(value - supply) > tolerance for value in supplies):
-        raise TripError(f"the supply moves during the ramp, from {min(supplies):g} to {max(supplies):g} V")
     top = max(range(len(inputs)), key=inputs.__getitem__)
     for name, value, want in (("start", inputs[0], 0.0), ("top", inputs[top], supply), ("end", inputs[-1], 0.0)):
         if abs(value - want) > tolerance:
@@ -57,10 +53,24 @@ def halves(inputs, outputs, supplies):
         if (step <= 0) if rising else (step >= 0):
             raise TripError(f"the ramp {'rises' if rising else 'falls'} to step {index + 1}, but o6 goes from "
                             f"{inputs[index]:g} to {inputs[index + 1]:g} V")
-        if abs(step) > supply / STEPS * (1 + 1e-3):
-            raise TripError(f"step {index + 1} of the ramp moves o6 by {abs(step):g} V, more than VDD/{STEPS} "
-                            f"({supply / STEPS:g} V)")
+        fine_step(index, step, supply, "ramp")
     return supply, (inputs[:top + 1], outputs[:top + 1]), (inputs[top:], outputs[top:])
+
+
+def steady_supply(supplies, sweep):
+    """The supply of a sweep, above 0 and the same at every point within LEVEL_AGREEMENT."""
+    supply = supplies[0]
+    if not supply > 0:
+        raise TripError(f"the supply is {supply:g} V, not above 0")
+    if any(abs(value - supply) > LEVEL_AGREEMENT * supply for value in supplies):
+        raise TripError(f"the supply moves during the {sweep}, from {min(supplies):g} to {max(supplies):g} V")
+    return supply
+
+
+def fine_step(index, step, supply, sweep):
+    if abs(step) > supply / STEPS * (1 + 1e-3):
+        raise TripError(f"step {index + 1} of the {sweep} moves o6 by {abs(step):g} V, more than VDD/{STEPS} "
+                        f"({supply / STEPS:g} V)")
 
 
 def balance(name, sweep):
