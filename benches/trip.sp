@@ -13,6 +13,11 @@ Trip point of stage 7 inside the ulvro ring, with the loop broken at o6
 * the stable solution at others. A ramp goes from one time step to the next as the circuit does. At VDD per
 * 100 s, o7 moves about five times as fast as o6, so some 100 fF of net charge with about 0.5 fA, against
 * stage currents of picoamperes. doc/benches.md gives the runs.
+*
+* The ramp is integrated by Gear's second-order method. On this quasi-static ramp it took 12 to 45% fewer
+* Newton iterations than the trapezoidal rule on mismatch samples 1 to 3 of the bulk-driven ring, and 21 to
+* 22% fewer on those of the classic ring, with the same offsets within 0.01 uV (doc/benches.md, Trip and
+* gain, gives the runs). benches/gain.sp keeps the trapezoidal rule.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vf o6 0 dc 0 PWL(0 0 100 {vdd} 200 0)
@@ -23,6 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+option method=gear
 tran 100m 200 0 100m
 wrdata sweep.dat v(o6) v(o7) v(vdd)
 .endc

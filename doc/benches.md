@@ -60,6 +60,21 @@ The ramp goes from one time step to the next as the circuit does, so it follows 
 
 In its own mode ngspice starts each point from the one before, so each direction stays on its stable branch up to its threshold, and the two thresholds lie 0.71 V apart. Under `ngbehavior=hsa` both directions pass mid-supply at the same five inputs. At 0.859 V the output passes mid-supply while falling as the input rises, on the unstable middle branch, so no hysteresis is seen. The test requires the two thresholds of the plain run more than VDD/4 apart, and under `ngbehavior=hsa` a pass against the input between them in both directions, at the same input within one step.
 
+### Gear's method on the trip ramp
+
+`benches/trip.sp` integrates its ramp by Gear's second-order method (`option method=gear`), and `benches/gain.sp` keeps ngspice's default trapezoidal rule. On the quasi-static ramp the two give the same balance, and Gear's method takes fewer Newton iterations. The runs were the trip deck of 7d1ae0c on mismatch samples 1 to 3 of each ring, with signoff's header and seed from the CI run at 7d1ae0c, outside signoff, one run to a core, `rusage all` after the transient:
+
+| ring, sample | Newton iterations, trapezoidal | Newton iterations, Gear | offset_mv, trapezoidal | offset_mv, Gear |
+|---|---|---|---|---|
+| classic, 1 | 5964 | 4669 | −1.67189 | −1.67189 |
+| classic, 2 | 6615 | 5137 | −5.99406 | −5.99405 |
+| classic, 3 | 6950 | 5475 | −2.32147 | −2.32147 |
+| bulk-driven, 1 | 12570 | 8925 | 6.36816 | 6.36816 |
+| bulk-driven, 2 | 11209 | 6111 | 7.46636 | 7.46635 |
+| bulk-driven, 3 | 10072 | 8849 | 1.33796 | 1.33796 |
+
+The bulk-driven ring's trip runs were the largest share of CI's simulation time, about 39 CPU-s each on one core with the trapezoidal rule. Other ways tried on the same samples, outside signoff, and not kept: time steps of at most 50 ms in place of 100 ms took fewer iterations on bulk-driven sample 1 (11267) but more on samples 2 to 5; and a second pass fine only near the balance of a coarse first pass, ten times as fast elsewhere, took 42.5 CPU-s on sample 1 against 38.6 CPU-s, because the bulk-driven ring took 11 to 18 Newton iterations a step at the larger steps.
+
 ### The .dc reading of the classic ring
 
 `benches/gain_dc.sp` takes the classic ring's gain a second way. It breaks the loop at `o6` as `benches/gain.sp` does, sweeps `o6` by `.dc` from 0 to VDD in steps of VDD/20 to find the balance, and then sweeps up in steps of VDD/1000 from ten steps under the balance to ten steps over it. `ulvro.gain.dc_reading` takes the balance of the fine sweep and the slope between its points at least half a step either side, as `gain_dc` is taken on the ramp. The deck is written anew. The `.dc` deck that gave the trip sigma of 2.378566 mV above swept both directions and was not kept.
