@@ -6,10 +6,14 @@ Start-up of the ulvro ring from a ramped supply, with a fixed kick into o1
 * fundamental mode, or until the cap of 400 ms, which holds those crossings at the slowest corner of the
 * window study. A first pass with time steps of at most 4 us runs only until every net has crossed VDD/2
 * twice after the kick: a ring that does not by the cap ends there, and is measured on that waveform. A
-* ring that does runs again from the start with steps of at most 2 us, and that waveform gives the figures
-* (at 20 us, about 12 steps to a period, a 4 kHz ring came out up to 5% slow, and its two frequency
-* estimates 1.2% apart; a first pass at 20 us took five times the Newton iterations of one at 4 us on the
-* bulk-driven ring).
+* ring that does runs again from the start, and that waveform gives the figures (at 20 us, about 12 steps
+* to a period, a 4 kHz ring came out up to 5% slow, and its two frequency estimates 1.2% apart; a first
+* pass at 20 us took five times the Newton iterations of one at 4 us on the bulk-driven ring). The second
+* pass takes steps of at most 2 us, or, for a slow ring, of a whole multiple of 2 us up to 50 us that
+* keeps at least 500 steps in twice the shortest gap between the last two crossings of any net in the
+* first pass; ulvro/startup.py refuses a window with steps over 2 us and over 1/100 of its period. A ring
+* of 500 Hz or faster keeps 2 us; the classic ring at sf (43 Hz) takes 32 us, and its frequency moved
+* by 0.04% (doc/benches.md, Start-up, gives the runs).
 *
 * A mismatch sample can come up with three pulses running round the ring at three times the frequency,
 * and drop to one pulse milliseconds later. The pulse count at a sample is the number of neighbouring
@@ -40,6 +44,8 @@ let window = 6
 let cap = 400m
 let segment = cap / 200
 let probe = 2
+let steps = 500
+let most = 25
 let tstep = cap / 100000
 let pass = 0
 
@@ -160,7 +166,34 @@ while pass < 2
       break
     end
   end
-  let tstep = cap / 200000
+
+  * the second pass takes steps of at most 2 us, or a whole multiple of 2 us up to 50 us that keeps at
+  * least 500 steps in twice the shortest gap between the last two crossings of a net in the first pass
+  if pass < 2
+    let base = cap / 200000
+    let half = cap
+    let step = vector(n - 1)
+    foreach net o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
+      let high = v($net) gt vh
+      let crossed = abs(high[1,n-1] - high[0,n-2]) * late
+      let sofar = avg(crossed) * (step + 1)
+      let total = sofar[n-2]
+      let a = vecmin(step + n * (sofar lt total - 1.5))
+      let b = vecmin(step + n * (sofar lt total - 0.5))
+      let gap = time[b+1] - time[a+1]
+      if gap < half
+        let half = gap
+      end
+    end
+    let ratio = floor(2 * half / steps / base)
+    if ratio < 1
+      let ratio = 1
+    end
+    if ratio > most
+      let ratio = most
+    end
+    let tstep = ratio * base
+  end
 end
 let tend = time[length(time)-1]
 if waiting > 0

@@ -42,6 +42,29 @@ def test_start_swing_limit(tmp_path, ratio, started):
     assert found["started"] == started
 
 
+# TIME STEPS IN THE WINDOW: AT MOST 2 US, OR AT LEAST 100 STEPS A PERIOD
+@pytest.mark.parametrize("step, passes", [(19.9e-6, True), (20.1e-6, False)],
+                         ids=["just under 1/100 of the period", "just over 1/100 of the period"])
+def test_slow_ring_needs_a_hundred_steps_a_period(tmp_path, step, passes):
+    write_run(tmp_path, period=2e-3, end=16e-3, step=step)
+    if passes:
+        assert measure(tmp_path)["freq_hz"] == pytest.approx(500, rel=1e-3)
+    else:
+        with pytest.raises(StartupError, match="over 2e-06 s and over 1/100 of its period"):
+            measure(tmp_path)
+
+
+@pytest.mark.parametrize("step, passes", [(1.999e-6, True), (2.01e-6, False)],
+                         ids=["just under 2 us", "just over 2 us"])
+def test_fast_ring_may_take_steps_of_2_us(tmp_path, step, passes):
+    write_run(tmp_path, period=50e-6, end=400e-6, step=step, t0=2e-6)
+    if passes:
+        assert measure(tmp_path)["freq_hz"] == pytest.approx(20000, rel=1e-2)
+    else:
+        with pytest.raises(StartupError, match="steps by up to 2.01e-06 s"):
+            measure(tmp_path)
+
+
 # ORDER OF THE NETS
 def test_columns_in_another_order_give_the_same_figures(tmp_path):
     (tmp_path / "a").mkdir()

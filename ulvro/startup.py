@@ -18,6 +18,9 @@ STARTED_ONLY = ("tw", "pulses", "freq_meas")
 VH_AGREEMENT = 1e-4  # V between the deck's VDD/2 and the waveform's
 TW_AGREEMENT = 1e-3  # of the run's length, between the deck's window start and the waveform's
 SAMPLE_AGREEMENT = 1e-6  # of the run's length, between the deck's t1 and its sample in the waveform
+BASE_STEP = 2e-6  # s, the deck's largest time step in its second pass, made larger only for a ring under 500 Hz
+STEPS_PER_PERIOD = 100  # least steps in a period of the window, where the deck takes steps over BASE_STEP
+STEP_AGREEMENT = 1e-3  # of a step, for the solver's rounding of its largest step
 USAGE = "usage: python -m ulvro.startup [FOLDER] (FOLDER defaults to $SIGNOFF_DIR)"
 
 
@@ -99,11 +102,21 @@ def figures(counts, waves):
         result = {"swing_ratio": ratio, "started": int(started), "pulses": pulses, "supply_ua": 1e6 * supply}
         if counted and pulses == 1:
             estimate = frequency([t for t, sense in found[MEASURED] if sense > 0 and t >= start])
+            fine_enough(time[time >= start], 1 / estimate)
             result["freq_hz"] = counts["freq_meas"]
             result["freq_agree_pct"] = 100 * abs(counts["freq_meas"] - estimate) / estimate
     except WaveformError as error:
         raise StartupError(str(error)) from None
     return result
+
+
+def fine_enough(window, period):
+    """Refuses a window whose largest time step is over BASE_STEP and over period / STEPS_PER_PERIOD."""
+    largest = float(numpy.max(numpy.diff(window)))
+    allowed = max(BASE_STEP, period / STEPS_PER_PERIOD)
+    if largest > allowed * (1 + STEP_AGREEMENT):
+        raise StartupError(f"the window steps by up to {largest:g} s, over {BASE_STEP:g} s and over 1/{STEPS_PER_PERIOD}"
+                           f" of its period of {period:g} s")
 
 
 def count_start(time, pairs, counts):

@@ -32,6 +32,21 @@ The old deck's figures of samples 15 and 34 come from runs of the deck of bd9c76
 
 In the run at aa6aab0, whose waveforms the pulse count was read from, 2 of CI's 40 samples (5%) came up in the three-pulse mode, for 4.8 and 7.8 ms after the first time the count read 3. In the other 38 the count falls from 13 (every net low after the ramp) through 3 to 1 within 0.125 to 1.249 ms of the start, and holds 3 for at most 1.05 ms on the way (sample 30), about half a fundamental period. All 40 started in the fundamental mode at 499.5 to 544.5 Hz. A sample in a higher mode costs a longer run, here 6 and 8 ms of simulated time more than the 12 ms of most others. At 9e5dcd4, 38 samples keep the window counted from the kick, and 15 and 34 count again from 8.013 and 4.933 ms.
 
+### The second pass's time step
+
+The second pass of `benches/startup.sp` takes steps of at most 2 us, or, for a slow ring, of a whole multiple of 2 us up to 50 us that keeps at least 500 steps in twice the shortest gap between the last two crossings of any net in the first pass. A ring whose nets each spend a different time above and below VDD/2 gets the shorter of the two. `ulvro.startup` refuses a window whose largest step is over 2 us and over 1/100 of the period it measures there (`tests/test_startup.py`, steps just under and just over each bound).
+
+The runs, each folder of the CI run at 7d1ae0c (on this machine, eight cores) run again outside signoff with signoff's start-up file, once with its own deck and once with the deck of this change, one run to a core while other runs shared the machine, so the CPU times are rough:
+
+| ring, corner | second-pass step | CPU-s, deck of 7d1ae0c | CPU-s, this deck | `freq_hz`, before and after | `swing_ratio`, before and after |
+|---|---|---|---|---|---|
+| classic, sf | 32 us | 203.8 | 54.7 | 42.9778, 42.9604 | 0.956165, 0.956169 |
+| classic, ss | 22 us | 103.2 | 45.3 | 83.1977, 83.2002 | 1.01371, 1.01316 |
+| classic, tt at 80 mV | 14 us | 95.6 | 35.5 | 125.004, 124.991 | 0.799414, 0.799414 |
+| bulk-driven, sf | 4 us | 65.7 | 61.5 | 368.744, 369.259 | 0.929263, 0.928348 |
+
+The classic ring at tt, ff and fs and its mismatch sample 1, and the bulk-driven ring at ss and at tt at 80 mV, kept 2 us and gave the same figures to every printed digit. A first pass at larger steps was tried for the stuck rings of the `pfet_eighth` faults: at 10 us the classic fault at sf took 132 CPU-s against 211, with the same swing ratio to five digits, but the bulk-driven ring at ff took 246 CPU-s against 174, so the first pass stays at 4 us.
+
 ## Trip and gain
 
 The loop is broken at `o6`: the source `Vf` holds it, stage 6 drives into that source, and stage 7 reads it in place, with stage 8 as its load. The balance point is where `o7` equals `o6`. `ulvro.trip` reads the time column and refuses a row whose time does not rise from the row before, with the file and the line, so a file written backwards cannot pass as a ramp with the two directions swapped. It splits the ramp at its top into a sweep up and a sweep down, requires each to start, turn and end at 0, VDD and 0, to rise or fall at every step and to step by at most VDD/1000 on a steady supply, and finds each direction's balance by linear interpolation across the one step where `o7` falls under `o6` (`mantle.transfer.crossing`). A sweep with no such step, or with more than one, fails the run. `offset_mv` is the balance of the ramp up minus VDD/2. `hysteresis_mv`, the balance up minus the balance down, is printed only when the two lie more than two steps of VDD/1000 apart, and the row is judged on the ramp up either way.

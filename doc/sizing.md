@@ -84,7 +84,7 @@ The figures were printed by `python -m ulvro.size st` and `python -m ulvro.size 
 
 ## The start-up bench
 
-`benches/startup.sp` is the `startup` bench of `signoff/ulvro.toml`, and the window study below runs the same deck. VDD ramps from 0 in 10 us with every ring net at 0, and a 100 pA, 10 us current pulse into `o1` after the ramp stands for noise, the same at every corner and sample. The transient runs in segments of 2 ms (1/200 of its cap). After each segment the control block counts, on every ring net, the steps across VDD/2 from t1, the kick at first. The run ends once every net has twelve and the window runs with one pulse, or at the cap of 400 ms. One pulse runs round the ring where exactly one pair of neighbouring ring nets sits on the same side of VDD/2. A window is kept when this held at some sample after the kick and at or before its start, and holds at some sample in it; otherwise it is dropped, and t1 becomes the first sample with one pulse after its start (see `doc/benches.md`, Higher modes at start). A first pass with steps of at most 4 us runs only until every net has crossed VDD/2 twice after the kick. A ring that does not by the cap ends there and is measured on that waveform. A ring that does runs again from the start with steps of at most 2 us, and that waveform is measured. At 20 us a 4 kHz bulk-driven ring came out up to 5% slow and its two frequency estimates 1.2% apart, and a first pass at 20 us took five times the Newton iterations of one at 4 us on the bulk-driven ring. Until the commit that brought in the pulse count, the first pass ran until every net had its twelve crossings, a third of a started ring's CPU time (the classic ring at sf: 240.8 CPU-s against 157.6 CPU-s for the 2 us run alone, tend 162 ms, in runs outside signoff on one core of this machine), and it gave none of a started ring's figures. The deck writes every ring net, VDD and its current with `wrdata`, and its counts and `.meas` frequency to a file of its own.
+`benches/startup.sp` is the `startup` bench of `signoff/ulvro.toml`, and the window study below runs the same deck. VDD ramps from 0 in 10 us with every ring net at 0, and a 100 pA, 10 us current pulse into `o1` after the ramp stands for noise, the same at every corner and sample. The transient runs in segments of 2 ms (1/200 of its cap). After each segment the control block counts, on every ring net, the steps across VDD/2 from t1, the kick at first. The run ends once every net has twelve and the window runs with one pulse, or at the cap of 400 ms. One pulse runs round the ring where exactly one pair of neighbouring ring nets sits on the same side of VDD/2. A window is kept when this held at some sample after the kick and at or before its start, and holds at some sample in it; otherwise it is dropped, and t1 becomes the first sample with one pulse after its start (see `doc/benches.md`, Higher modes at start). A first pass with steps of at most 4 us runs only until every net has crossed VDD/2 twice after the kick. A ring that does not by the cap ends there and is measured on that waveform. A ring that does runs again from the start with steps of at most 2 us, or of up to 50 us for a ring under 500 Hz, at least 500 steps in twice the shortest gap between two crossings of a net in the first pass (`doc/benches.md`, The second pass's time step), and that waveform is measured. At 20 us a 4 kHz bulk-driven ring came out up to 5% slow and its two frequency estimates 1.2% apart, and a first pass at 20 us took five times the Newton iterations of one at 4 us on the bulk-driven ring. Until the commit that brought in the pulse count, the first pass ran until every net had its twelve crossings, a third of a started ring's CPU time (the classic ring at sf: 240.8 CPU-s against 157.6 CPU-s for the 2 us run alone, tend 162 ms, in runs outside signoff on one core of this machine), and it gave none of a started ring's figures. The deck writes every ring net, VDD and its current with `wrdata`, and its counts and `.meas` frequency to a file of its own.
 
 `python -m ulvro.startup`, the bench's post script, reads both files and prints:
 
@@ -103,7 +103,7 @@ The post script recounts the pulses and the crossings from the waveform and fail
 
 Cases of the issue's table were repeated first, before the study relied on the rest. The issue's table has the classic ring with `one_6p72_3p36` at 2:1:1 starting at all five corners at 55 um, and stuck at fs at 52.5 um and at sf at 65 um. A first version of the bench (one pass at 20 us, in a run outside the tests) gave the same verdicts at 55, 52.5 and 65 um, and stuck at fs at 45 um. In the study with the deck of 425fd02 (`doc/window/st_2-1-1_2f.md`), the ring starts at all five corners at 55.08 um, and is stuck at fs at 54.47 um and at sf at 64.78 um.
 
-The full tables, one row for each width and a verdict with the swing ratio for each corner, are in `doc/window/`. Each was typed by the command named in its first lines. The attempts were run with the deck of 425fd02, whose first pass took steps of at most 20 us. The chosen points were run again with the deck as committed now (first pass at 4 us), and gave the same windows: `doc/window/st_1-1-1_4f.md`, `doc/window/stb_2-1-1_8f_final.md`, `*_supplies.md` and `*_kicks.md`. The balance in each table is the trip-point balance at that ratio and finger count.
+The full tables, one row for each width and a verdict with the swing ratio for each corner, are in `doc/window/`. Each was typed by the command named in its first lines. The attempts were run with the deck of 425fd02, whose first pass took steps of at most 20 us. The chosen points were run again with the deck whose first pass is at 4 us and whose second pass then kept 2 us at every frequency, and gave the same windows (they were not run again after the second pass's step came to follow a slow ring's period; `doc/benches.md`, The second pass's time step): `doc/window/st_1-1-1_4f.md`, `doc/window/stb_2-1-1_8f_final.md`, `*_supplies.md` and `*_kicks.md`. The balance in each table is the trip-point balance at that ratio and finger count.
 
 ### Classic ring (`st`)
 
