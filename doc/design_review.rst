@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), of its third (R17 and R18), of its fourth (R19 and R20), and of the findings that the project added to them (S1 to S18). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
+We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), of its third (R17 and R18), of its fourth (R19 and R20), and of the findings that the project added to them (S1 to S19). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
 
 Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D variant=stb`` (signoff 1.6c) and from ``make check``. Runs named "on a scratch copy" were made outside CI, on a copy of the project whose sizes file and signoff configuration were changed as the row says.
 
@@ -204,3 +204,8 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - high
      - The deck counts the pulses at every sample as the neighbouring ring net pairs on the same side of VDD/2, counts crossings from the kick, and keeps a window only when the count read 1 at a sample after the kick and at or before its start and reads 1 at a sample in it. Otherwise it drops the window and counts again from the first sample with one pulse after its start, until a window is kept or the cap. The first pass at 4 us now runs only until every net has crossed VDD/2 twice: it decides only whether the 2 us run goes ahead, and run to twelve crossings it took a third of each started ring's CPU time, which CI needed back to stay within its hour. The post script checks t1 and the window's pulses against the waveform, prints ``pulses``, and reports a ring still in a higher mode at the cap with its pulse count and ``started = 0``.
      - ``tests/test_startup_modes.py::test_sample_that_starts_with_three_pulses_is_measured_after_it_drops_to_one`` runs sample 612320006 on the extracted classic ring with signoff's header and start-up file, and holds three pulses from 1 ms to t1, t1 between 4 and 6 ms, and one pulse, a start and 480 to 560 Hz in the window (519.66 Hz in runs at aa6aab0 and 9e5dcd4). ``tests/test_startup.py`` holds a synthetic ring in three pulses before one (``test_three_pulses_before_one_delay_the_window_until_one``), the same counted from the kick (refused), a ring in three pulses at the cap (``pulses = 3``, not started, no frequency), a deck window in three pulses, deck and waveform pulses that disagree in both orders, a t1 before the kick, off the samples, missing or garbled, and the pulse count of fixed patterns. ``doc/benches.md`` (Higher modes at start) gives samples 15 and 34 before and after, and how often and how long the mode lasted over CI's 40 samples. A first form of the deck (aa6aab0) counted from the first sample with one pulse in every run, which lengthened the slow corners' runs, and took the window's start by a ``.meas`` whose ``td`` held t1 to six digits only, so a count could start one crossing late. The bulk-driven ring's signoff run refused 8 of its 40 tt samples and its fs run with the post script's window check. The deck now finds the window's start on the steps that its stop counts. ``test_window_counted_from_the_kick_must_start_after_one_pulse`` keeps a window counted from the kick after the mode drops and refuses one that starts in three pulses.
+   * - S19
+     - ``.ci/run`` took longer than its hour on two cores: 3648 s at 10dc242, 3901 s at 6a16113 and 3604 s at 00026e1, each on a clean clone under ``taskset -c 0,1`` on this machine. Most of the time went to simulation: the bulk-driven ring's trip runs (about 39 CPU-s each, 40 of them) and the slow corners of the classic ring's start-up runs, whose second pass took steps of at most 2 us on a 43 Hz ring.
+     - medium
+     - ``benches/trip.sp`` integrates its ramp by Gear's second-order method, which took 12 to 45% fewer Newton iterations on the samples run, with the same offsets. The second pass of ``benches/startup.sp`` takes, for a ring under 500 Hz, a whole multiple of 2 us up to 50 us that keeps at least 500 steps in twice the shortest gap between two crossings of a net in its first pass, and ``ulvro.startup`` refuses a window whose steps are over 2 us and over 1/100 of its period. Other ways were tried and not kept (``doc/benches.md``, The second pass's time step and Gear's method on the trip ramp).
+     - ``.ci/run`` at 340b780 on a clean clone with an empty HOME under ``taskset -c 0,1`` took 3184 s (check step 3140 s), green, with ``ulvro-st`` at SIGNOFF PASS and ``ulvro-stb`` at SIGNOFF OPEN on its pending rows. Against the run at 7d1ae0c, every trip offset of both rings moved by at most 0.083 uV, and only four start-up runs changed figures, the classic ring at sf, ss and 80 mV and the bulk-driven ring at sf, the largest by 0.14% in frequency (``doc/benches.md``). ``tests/test_startup.py`` holds a slow ring with steps just under and just over 1/100 of its period, and a fast one just under and just over 2 us.

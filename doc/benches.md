@@ -45,7 +45,7 @@ The runs, each folder of the CI run at 7d1ae0c (on this machine, eight cores) ru
 | classic, tt at 80 mV | 14 us | 95.6 | 35.5 | 125.004, 124.991 | 0.799414, 0.799414 |
 | bulk-driven, sf | 4 us | 65.7 | 61.5 | 368.744, 369.259 | 0.929263, 0.928348 |
 
-The classic ring at tt, ff and fs and its mismatch sample 1, and the bulk-driven ring at ss and at tt at 80 mV, kept 2 us and gave the same figures to every printed digit. A first pass at larger steps was tried for the stuck rings of the `pfet_eighth` faults: at 10 us the classic fault at sf took 132 CPU-s against 211, with the same swing ratio to five digits, but the bulk-driven ring at ff took 246 CPU-s against 174, so the first pass stays at 4 us.
+The classic ring at tt, ff and fs and its mismatch sample 1, and the bulk-driven ring at ss and at tt at 80 mV, kept 2 us and gave the same figures to every printed digit. In the `.ci/run` at 340b780 these four runs were the only start-up runs of the two spec checks whose figures changed from the run at 7d1ae0c: every other corner and all 40 mismatch samples of each ring gave the same figures to every printed digit. A first pass at larger steps was tried for the stuck rings of the `pfet_eighth` faults: at 10 us the classic fault at sf took 132 CPU-s against 211, with the same swing ratio to five digits, but the bulk-driven ring at ff took 246 CPU-s against 174, so the first pass stays at 4 us.
 
 ## Trip and gain
 
@@ -88,7 +88,7 @@ In its own mode ngspice starts each point from the one before, so each direction
 | bulk-driven, 2 | 11209 | 6111 | 7.46636 | 7.46635 |
 | bulk-driven, 3 | 10072 | 8849 | 1.33796 | 1.33796 |
 
-The bulk-driven ring's trip runs were the largest share of CI's simulation time, about 39 CPU-s each on one core with the trapezoidal rule. Other ways tried on the same samples, outside signoff, and not kept: time steps of at most 50 ms in place of 100 ms took fewer iterations on bulk-driven sample 1 (11267) but more on samples 2 to 5; and a second pass fine only near the balance of a coarse first pass, ten times as fast elsewhere, took 42.5 CPU-s on sample 1 against 38.6 CPU-s, because the bulk-driven ring took 11 to 18 Newton iterations a step at the larger steps.
+Over all 40 trip samples of each ring, the offsets of a `.ci/run` at 340b780 (on a clean clone with an empty HOME, under `taskset -c 0,1` on this machine) differ from those of one at 7d1ae0c (on all eight cores) by at most 0.083 uV on the classic ring (sample 30) and 0.070 uV on the bulk-driven ring (sample 17). Trip sigma went from 2.3785331 to 2.3785326 mV on the classic ring and from 2.2698351 to 2.2698366 mV on the bulk-driven one. The bulk-driven ring's trip runs were the largest share of CI's simulation time, about 39 CPU-s each on one core with the trapezoidal rule. Other ways tried on the same samples, outside signoff, and not kept: time steps of at most 50 ms in place of 100 ms took fewer iterations on bulk-driven sample 1 (11267) but more on samples 2 to 5; and a second pass fine only near the balance of a coarse first pass, ten times as fast elsewhere, took 42.5 CPU-s on sample 1 against 38.6 CPU-s, because the bulk-driven ring took 11 to 18 Newton iterations a step at the larger steps.
 
 ### The .dc reading of the classic ring
 
