@@ -208,4 +208,4 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - ``.ci/run`` took longer than its hour on two cores: 3648 s at 10dc242, 3901 s at 6a16113 and 3604 s at 00026e1, each on a clean clone under ``taskset -c 0,1`` on this machine. Most of the time went to simulation: the bulk-driven ring's trip runs (about 39 CPU-s each, 40 of them) and the slow corners of the classic ring's start-up runs, whose second pass took steps of at most 2 us on a 43 Hz ring.
      - medium
      - ``benches/trip.sp`` integrates its ramp by Gear's second-order method, which took 12 to 45% fewer Newton iterations on the samples run, with the same offsets. The second pass of ``benches/startup.sp`` takes, for a ring under 500 Hz, a whole multiple of 2 us up to 50 us that keeps at least 500 steps in twice the shortest gap between two crossings of a net in its first pass, and ``ulvro.startup`` refuses a window whose steps are over 2 us and over 1/100 of its period. Other ways were tried and not kept (``doc/benches.md``, The second pass's time step and Gear's method on the trip ramp).
-     - ``.ci/run`` at 340b780 on a clean clone with an empty HOME under ``taskset -c 0,1`` took 3184 s (check step 3140 s), green, with ``ulvro-st`` at SIGNOFF PASS and ``ulvro-stb`` at SIGNOFF OPEN on its pending rows. Against the run at 7d1ae0c, every trip offset of both rings moved by at most 0.083 uV, and only four start-up runs changed figures, the classic ring at sf, ss and 80 mV and the bulk-driven ring at sf, the largest by 0.14% in frequency (``doc/benches.md``). ``tests/test_startup.py`` holds a slow ring with steps just under and just over 1/100 of its period, and a fast one just under and just over 2 us.
+     - ``.ci/run`` at 340b780 on a clean clone with an empty HOME under ``taskset -c 0,1`` took 3184 s (check step 3140 s) while a second ``.ci/run`` (at e4d1f1f, 3381 s) ran on two other cores of the machine, and at c207385, alone on the machine, 2450 s (check step 2427 s). Both were green, with ``ulvro-st`` at SIGNOFF PASS and ``ulvro-stb`` at SIGNOFF OPEN on its pending rows. In the run at 340b780, against the run at 7d1ae0c, every trip offset of both rings moved by at most 0.083 uV, and only four start-up runs changed figures, the classic ring at sf, ss and 80 mV and the bulk-driven ring at sf, the largest by 0.14% in frequency (``doc/benches.md``). ``tests/test_startup.py`` holds a slow ring with steps just under and just over 1/100 of its period, and a fast one just under and just over 2 us.
