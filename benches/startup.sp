@@ -161,15 +161,13 @@ while pass < 2
       resume
     end
   end
-  if pass < 2
-    if least < probe
-      break
-    end
-  end
 
   * the second pass takes steps of at most 2 us, or a whole multiple of 2 us up to 50 us that keeps at
   * least 500 steps in twice the shortest gap between the last two crossings of a net in the first pass
   if pass < 2
+    if least < probe
+      break
+    end
     let base = cap / 200000
     let half = cap
     let step = vector(n - 1)

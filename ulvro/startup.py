@@ -115,8 +115,8 @@ def fine_enough(window, period):
     largest = float(numpy.max(numpy.diff(window)))
     allowed = max(BASE_STEP, period / STEPS_PER_PERIOD)
     if largest > allowed * (1 + STEP_AGREEMENT):
-        raise StartupError(f"the window steps by up to {largest:g} s, over {BASE_STEP:g} s and over 1/{STEPS_PER_PERIOD}"
-                           f" of its period of {period:g} s")
+        raise StartupError(f"the window steps by up to {largest:g} s, over {BASE_STEP:g} s and over "
+                           f"1/{STEPS_PER_PERIOD} of its period of {period:g} s")
 
 
 def count_start(time, pairs, counts):
