@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), of its third (R17 and R18), of its fourth (R19 and R20), and of the findings that the project added to them (S1 to S19). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
+We keep one row per finding of the plan's design review (R1 to R12), of its second review (R13 to R16), of its third (R17 and R18), of its fourth (R19 and R20), and of the findings that the project added to them (S1 to S20). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" means that the part holding the fix does not exist, and the part is on ``signoff/pending``.
 
 Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D variant=stb`` (signoff 1.6c) and from ``make check``. Runs named "on a scratch copy" were made outside CI, on a copy of the project whose sizes file and signoff configuration were changed as the row says.
 
@@ -209,3 +209,8 @@ Figures come from ``signoff run signoff/ulvro.toml -D variant=st`` and ``-D vari
      - medium
      - ``benches/trip.sp`` integrates its ramp by Gear's second-order method, which took 12 to 45% fewer Newton iterations on the samples run, with the same offsets. The second pass of ``benches/startup.sp`` takes, for a ring under 500 Hz, a whole multiple of 2 us up to 50 us that keeps at least 500 steps in twice the shortest gap between two crossings of a net in its first pass, and ``ulvro.startup`` refuses a window whose steps are over 2 us and over 1/100 of its period. Other ways were tried and not kept (``doc/benches.md``, The second pass's time step and Gear's method on the trip ramp).
      - ``.ci/run`` at 340b780 on a clean clone with an empty HOME under ``taskset -c 0,1`` took 3184 s (check step 3140 s) while a second ``.ci/run`` (at e4d1f1f, 3381 s) ran on two other cores of the machine, and at c207385, alone on the machine, 2450 s (check step 2427 s). Both were green, with ``ulvro-st`` at SIGNOFF PASS and ``ulvro-stb`` at SIGNOFF OPEN on its pending rows. In the run at 340b780, against the run at 7d1ae0c, every trip offset of both rings moved by at most 0.083 uV, and only four start-up runs changed figures, the classic ring at sf, ss and 80 mV and the bulk-driven ring at sf, the largest by 0.14% in frequency (``doc/benches.md``). ``tests/test_startup.py`` holds a slow ring with steps just under and just over 1/100 of its period, and a fast one just under and just over 2 us.
+   * - S20
+     - The classic ring does not start at 150 mV at sf, −40 °C or fs, 85 °C, and the README named no temperature.
+     - medium
+     - The README gives 27 °C and these cases.
+     - No project run; ``mantle:study:corner_crossings`` stays open.

@@ -1,6 +1,6 @@
 # MANTLE
 
-MANTLE is a Python library of matched layout primitives for SKY130, built on `klayout.db`. It draws its own low-Vt MOSFET rows with tied dummies, its own guard rings and deep n-well tubs, and it is proved on `ulvro`, a 13-stage ring of 6T Schmitt-trigger stages for thermoelectric cold start that must start at 150 mV. The ring comes in two variants: classic (`st`), with every nfet body on `vss` and every pfet body on `vdd`, and bulk-driven (`stb`), with every body tied to its own gate. At a few thermal voltages every device is in weak inversion and the stage gain depends on how well the N and P networks balance, so the layout keeps both networks interleaved about one centre.
+MANTLE is a Python library of matched layout primitives for SKY130, built on `klayout.db`. It draws its own low-Vt MOSFET rows with tied dummies, its own guard rings and deep n-well tubs, and it is proved on `ulvro`, a 13-stage ring of 6T Schmitt-trigger stages for thermoelectric cold start that must start at 150 mV at 27 °C, the specification's temperature. The ring comes in two variants: classic (`st`), with every nfet body on `vss` and every pfet body on `vdd`, and bulk-driven (`stb`), with every body tied to its own gate. At a few thermal voltages every device is in weak inversion and the stage gain depends on how well the N and P networks balance, so the layout keeps both networks interleaved about one centre.
 
 ## The classic stage
 
@@ -44,6 +44,8 @@ A met1 strap over both rows of P rings fills the channel and carries `vdd`. It i
 | `o7`, `o13` | met1 | the turn's column, in the channel |
 
 The ring measures 104.600 um by 83.760 um (8,761.3 um², against the specification's 10,000 um², from `signoff run signoff/ulvro.toml -D variant=st`). It passes signoff DRC, LVS (195 devices and 15 ports) and PEX. The `pfet_eighth` fault draws stage 7 as `st_stage_7` with its pfets at one eighth, and signoff's faults check finds the start row failing with it (swing ratio 0.306 at sf). Signoff DRC and LVS of the ring with that override were run only for the earlier sizes (6,855.4 um², on a scratch copy outside CI), not for these.
+
+At 150 mV the ring does not start at sf, −40 °C or at fs, 85 °C, and it is very slow to start at ss, −40 °C. The other crossings of the corner study have not been run by the project.
 
 The wiring capacitance of each ring net is the sum of every capacitor on that net in the netlist that signoff extracts (`build/signoff/ulvro-st/netlists/ulvro.spice`). `python -m mantle.wirecap NETLIST NET ...` prints it for each net, with the least and the greatest, and `make check` prints it for `o1` to `o13` after signoff. The reader takes only what the extracted netlist holds: comments, `.global` cards, one `.subckt` with its `.ends`, and within it `X` instances with `name=value` parameters and `R` and `C` lines of exactly two nodes and one positive value. Anything else, such as a garbled line, a second value, a multiplier (`m=4`), a zero or negative capacitance, an `.option` card or an element outside the subcircuit, is an error that names its file and line, and nothing is summed. In the `st` run of `make check` in CI at 2c8a144 the least is 63.42 fF (`o4`, and `o1` the same) and the greatest 63.86 fF (`o13`). The stage's own columns, straps and gate contacts hold almost all of it.
 
